@@ -1,0 +1,53 @@
+# baksif: third-order complex channel filter in class AB switched currents (IHP SG13G2)
+#   make         the synthesis table, then the whole filter at typical (tone bench), printed
+#   make test    unit tests, then `signoff run` on each configuration (what CI runs)
+#   make tables  gm/ID and inverter delay tables from ngspice sweeps (three corners)
+#   make budget  the error budget
+
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all synth filter test pytest signoff pending tables budget start loop clocks iq offset clean
+
+all: synth filter
+
+synth:
+	$(PYTHON) -m baksif.synth
+
+# the whole filter on transistors at typical: gain, THD, image rejection, power, settling
+filter:
+	signoff sim signoff/baksif.toml tone --corner tt
+
+test: pytest pending signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+pending:
+	@echo "== signoff/pending: what is not met or not built yet =="
+	@cat signoff/pending
+
+signoff:
+	@set -e; for c in $(SIGNOFF_CONFIGS); do echo "== signoff run $$c =="; signoff run $$c; done
+
+tables:
+	$(PYTHON) scripts/tables.py
+
+budget:
+	$(PYTHON) -m baksif.budget
+
+# single benches at typical, while designing
+start:
+	signoff sim signoff/baksif.toml greg_start --corner tt
+loop:
+	signoff sim signoff/baksif.toml loop --corner tt
+clocks:
+	signoff sim signoff/baksif.toml clkgen_check --corner tt
+iq:
+	signoff sim signoff/baksif.toml iq --corner tt
+offset:
+	signoff sim signoff/baksif.toml offset --corner tt
+
+clean:
+	rm -rf build .pytest_cache

@@ -1,0 +1,569 @@
+"""Error budget of the filter, made before sizing: python3 -m baksif.budget
+
+It splits noise, I/Q mismatch, offset and charge injection among the blocks sh, cint1,
+cint2 and cint3, and turns each share into a block target (J, C, W/L, device area).
+Sources of its numbers:
+  coefficients        baksif.synth.coefficients()
+  gm/ID, ID/W, Cgg/WL,
+  gamma, d ln gm/dVGS tables/gmid_<dev>_<corner>.csv (scripts/tables.py, ngspice sweeps)
+  mismatch            the kit's sg13g2_moslv_mismatch.lib (threshold and current-factor
+                      sigma of one device per sqrt(W L))
+  rppd corners        260 / 286 / 234 ohm/sq typ / wcs / bcs: G = 1/R moves by R's ratio
+Design review findings that set the equations: R6 (noise weights), R7 (offset), R10, R11
+(mismatch designed at slow_cold with 1.5 dB margin).  Every equation is written out below
+beside its reason; run the module to print the tables.
+"""
+
+import csv
+import math
+import os
+import re
+from pathlib import Path
+
+import numpy as np
+
+from baksif import synth
+
+ROOT = Path(__file__).resolve().parent.parent
+TABLES = ROOT / "tables"
+K_B = 1.380649e-23
+BLOCKS = ("sh", "cint1", "cint2", "cint3")
+
+# ---- the targets -------------------------------------------------------------------
+FS_PEAK = 20e-6            # full scale, differential peak current (architecture section 2)
+SNR_DESIGN_DB = 58.0       # design target (row 55 dB, 3 dB for what the budget leaves out, R6)
+BAND = (0.4e6, 1.6e6)      # SNR band
+NOISE_SHARE = {"sh": 0.10, "cint1": 0.35, "cint2": 0.20, "cint3": 0.35}   # R6
+IBR_IDEAL_DB = 32.7        # ideal bilinear response (baksif.synth prints it)
+IBR_ROW_DB = 25.0          # specification row
+IBR_MARGIN_DB = 1.5        # R11: designed at slow_cold with >= 1.5 dB margin
+MIRROR_SHARE = {"sh": 1 / 6, "cint1": 1 / 2, "cint2": 1 / 6, "cint3": 1 / 6}  # cint1 half
+N_WORST_10 = 2.56          # worst of 10 Gaussian draws stays inside 2.56 sigma with 90 % odds
+N_WORST_5 = 2.31           # worst of 5 draws, 90 % odds
+OFFSET_PCT = 2.0           # row: 2 % of FS peak = 0.4 uA at the output
+SIGMA_DVT_CINT3 = 1.5e-3   # R7: sigma of the memory-to-copy threshold difference on cint3
+
+# ---- the unit memory (cells/gmem.sp) and the regulated G ----------------------------
+L_MEM_UM = 3.0                       # gmem: L = 3 um (g_ds/G about 0.3 %)
+W_N_UM, W_P_UM = 6.0, 24.0           # gmem: Wp/Wn = 4
+R_RATIO = W_P_UM / W_N_UM            # P area = 4 x N area in every memory and copy
+G_TT = 180e-6                        # G = 1/R at typical
+RPPD = {"tt": 260.0, "slow_cold": 286.0, "fast_hot": 234.0}     # ohm/sq, typ/wcs/bcs
+TEMP_C = {"tt": 27.0, "slow_cold": -10.0, "fast_hot": 70.0}
+TAU_MAX = 10e-9            # settling: >= 7 tau in the 70 ns usable phase at slow_cold
+VDDA_MAX_SLOW = 0.98       # headroom: 1.08 V less 0.1 V across the pass device
+SWITCH_W_UM, SWITCH_L_UM = 2.0, 0.3   # memory gate switch (cells/icore.sp, nsw)
+
+
+def g_reg(corner):
+    """G = 1/R follows the rppd corner: G = G_tt * R_typ / R_corner."""
+    return G_TT * RPPD["tt"] / RPPD[corner]
+
+
+# ---- kit data -----------------------------------------------------------------------
+
+def kit_mismatch(pdk_root=None):
+    """One-device sigma per sqrt(W L) from the kit: {'nmos': (A_VT V um, A_beta um), ...}."""
+    root = Path(pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk"))
+    path = root / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models" / "sg13g2_moslv_mismatch.lib"
+    text = path.read_text()        # a missing kit file stops the budget: no silent default
+    out = {}
+    for dev in ("nmos", "pmos"):
+        vals = {}
+        for q in ("delvto", "factuo"):
+            m = re.search(rf"^\.param\s+sg13g2_lv_{dev}_{q}_mm\s*=\s*([0-9.eE+-]+)", text, re.M)
+            if not m:
+                raise RuntimeError(f"{path}: no sg13g2_lv_{dev}_{q}_mm")
+            vals[q] = float(m.group(1))
+        # the kit: delvto = agauss(0, delvto_mm / sqrt(m W L / um^2)), factuo likewise
+        out[dev] = (vals["delvto"], vals["factuo"])
+    return out
+
+
+class Table:
+    """One device at one corner and one L, from tables/gmid_<dev>_<corner>.csv."""
+
+    def __init__(self, dev, corner, l_um=L_MEM_UM, root=TABLES):
+        path = Path(root) / f"gmid_{dev}_{corner}.csv"
+        with open(path) as fh:
+            rows = list(csv.DictReader(ln for ln in fh if not ln.startswith("#")))
+        rows = [{k: float(v) for k, v in r.items()} for r in rows if float(r["L_um"]) == l_um]
+        if len(rows) < 10:
+            raise RuntimeError(f"{path}: too few points at L = {l_um} um")
+        self.col = {k: np.array([r[k] for r in rows]) for k in rows[0]}
+        self.log_idw = np.log(self.col["id_w_A_per_m"])
+
+    def at(self, id_w, name):
+        """Column `name` at current density id_w (A/m), interpolated in log(ID/W)."""
+        x = math.log(id_w)
+        if not self.log_idw[0] <= x <= self.log_idw[-1]:
+            raise ValueError(f"ID/W {id_w:.3g} A/m outside the table")
+        return float(np.interp(x, self.log_idw, self.col[name]))
+
+
+def _strong_inversion_cox(corner="tt"):
+    """C_gg/(W L) of the NMOS at L = 0.3 um and V_GS = 1 V: the switch's channel Cox."""
+    t = Table("nmos", corner, 0.3)
+    k = int(np.argmin(np.abs(t.col["vgs_V"] - 1.0)))
+    return t.col["cgg_wl_fF_per_um2"][k] * 1e-15
+
+
+def _gm_id_max(dev, corner, l_um=L_MEM_UM):
+    return float(Table(dev, corner, l_um).col["gm_id_per_V"].max())
+
+
+def memory_point(corner, g_target, w_n=W_N_UM, w_p=W_P_UM, l_um=L_MEM_UM):
+    """Quiescent point of a memory whose G = gm_n + gm_p is held at g_target by the rail.
+
+    Both devices carry J; gm = (gm/ID)(J) * J from the tables; solve for J by bisection.
+    """
+    tn, tp = Table("nmos", corner, l_um), Table("pmos", corner, l_um)
+
+    def g_of(j):
+        return (tn.at(j / (w_n * 1e-6), "gm_id_per_V") + tp.at(j / (w_p * 1e-6), "gm_id_per_V")) * j
+
+    lo, hi = 0.2e-6, 60e-6
+    for _ in range(60):
+        mid = math.sqrt(lo * hi)
+        lo, hi = (mid, hi) if g_of(mid) < g_target else (lo, mid)
+    j = math.sqrt(lo * hi)
+    idn, idp = j / (w_n * 1e-6), j / (w_p * 1e-6)
+    pt = {"J": j, "G": g_of(j), "corner": corner}
+    for key, t, idw in (("n", tn, idn), ("p", tp, idp)):
+        for name in ("gm_id_per_V", "vgs_V", "cgg_wl_fF_per_um2", "gamma", "dlngm_per_V",
+                     "gds_id_per_V", "vth_V"):
+            pt[f"{name}_{key}"] = t.at(idw, name)
+    pt["gm_n"] = pt["gm_id_per_V_n"] * j
+    pt["gm_p"] = pt["gm_id_per_V_p"] * j
+    pt["vdda"] = pt["vgs_V_n"] + pt["vgs_V_p"]
+    # noise of the pair: S = 4kT (gamma_n gm_n + gamma_p gm_p) = 4kT gamma_eff G
+    pt["gamma_eff"] = (pt["gamma_n"] * pt["gm_n"] + pt["gamma_p"] * pt["gm_p"]) / pt["G"]
+    # gate capacitance per um^2 of N area (the P device has R_RATIO times the area)
+    pt["cgate_per_um2n"] = (pt["cgg_wl_fF_per_um2_n"] + R_RATIO * pt["cgg_wl_fF_per_um2_p"]) * 1e-15
+    pt["gds_over_g"] = (pt["gds_id_per_V_n"] + pt["gds_id_per_V_p"]) * j / pt["G"]
+    pt["cgg_strong_n"] = _strong_inversion_cox(corner)       # switch channel Cox
+    pt["gm_id_max_n"] = _gm_id_max("nmos", corner)           # weak-inversion slope 1/(n U_T)
+    return pt
+
+
+# ---- (a) noise ----------------------------------------------------------------------
+
+def noise_weights(co):
+    """Input-referred weight of each block's sampled memory noise (design review R6).
+
+    A memory adds its sampled noise straight into its state, while signals enter a state
+    through its coefficient, doubled by the bilinear (1 + 1/z) near the band: weight
+    (1/(2 k alpha))^2, with the state scaling k.  The S/H's noise rides with the signal
+    into the same k*alpha1 copy: weight 1.
+    """
+    k = co["k"]
+    return {"sh": 1.0,
+            "cint1": (1 / (2 * k * co["alpha1"])) ** 2,
+            "cint2": (1 / (2 * k * co["alpha2"])) ** 2,
+            "cint3": (1 / (2 * k * co["alpha3"])) ** 2}
+
+
+def band_fraction(ts):
+    """Share of a white sampled noise that falls in the band: (f_high - f_low)/(fs/2)."""
+    return (BAND[1] - BAND[0]) / (1 / (2 * ts))
+
+
+def noise_allowed(snr_db=SNR_DESIGN_DB):
+    """Differential output noise power allowed in the band (A^2): (FS^2/2) / 10^(SNR/10)."""
+    return (FS_PEAK ** 2 / 2) / 10 ** (snr_db / 10)
+
+
+def memory_noise(g, c, gamma, temp_c):
+    """Sampled noise current of one memory: e = G sqrt((4/3) gamma k T / C) (A rms)."""
+    return g * math.sqrt((4 / 3) * gamma * K_B * (temp_c + 273.15) / c)
+
+
+def noise_c_min(co, g, gamma, temp_c, snr_db=SNR_DESIGN_DB):
+    """Smallest memory C per block that keeps its share of the in-band noise.
+
+    In-band differential noise of a block = w * 2 e^2 * B (two independent balanced
+    halves; one memory of each half samples each Ts), = share * allowed.
+    """
+    w = noise_weights(co)
+    b = band_fraction(co["Ts"])
+    p_allowed = noise_allowed(snr_db)
+    out = {}
+    for blk in BLOCKS:
+        e2 = NOISE_SHARE[blk] * p_allowed / (2 * w[blk] * b)
+        out[blk] = g ** 2 * (4 / 3) * gamma * K_B * (temp_c + 273.15) / e2
+    return out
+
+
+def snr_db(co, c, g, gamma, temp_c):
+    """SNR with memory capacitances c {block: F}."""
+    w = noise_weights(co)
+    b = band_fraction(co["Ts"])
+    p = sum(w[blk] * 2 * memory_noise(g, c[blk], gamma, temp_c) ** 2 * b for blk in BLOCKS)
+    return 10 * math.log10((FS_PEAK ** 2 / 2) / p)
+
+
+# ---- the linear model with separate I and Q coefficients ----------------------------
+
+def connections(co):
+    """(source, destination, name, value, sign) for one path p, other path q.
+
+    Signs as in baksif.synth.response: damping and backward negative, forward and input
+    positive; the j*alpha0 shift feeds I from Q with -alpha0 and Q from I with +alpha0.
+    """
+    rows = []
+    for p, q in (("I", "Q"), ("Q", "I")):
+        rows += [(f"sh_{p}", f"cint1_{p}", "k*alpha1", co["alpha_in"], +1),
+                 (f"cint1_{p}", f"cint1_{p}", "alpha1 damping", co["alpha1"], -1),
+                 (f"cint2_{p}", f"cint1_{p}", "alpha1 backward", co["alpha1"], -1),
+                 (f"cint1_{p}", f"cint2_{p}", "alpha2 forward", co["alpha2"], +1),
+                 (f"cint3_{p}", f"cint2_{p}", "alpha2 backward", co["alpha2"], -1),
+                 (f"cint2_{p}", f"cint3_{p}", "alpha3 forward", co["alpha3"], +1),
+                 (f"cint3_{p}", f"cint3_{p}", "alpha3 damping", co["alpha3"], -1),
+                 (f"cint3_{p}", f"out_{p}", "alpha_out", co["alpha_out"], +1)]
+        for n in (1, 2, 3):
+            rows.append((f"cint{n}_{q}", f"cint{n}_{p}", "alpha0 cross", co["alpha0"],
+                         -1 if p == "I" else +1))
+    return rows
+
+
+STATES = [f"cint{n}_{p}" for p in ("I", "Q") for n in (1, 2, 3)]
+
+
+def solve(co, f, u, err=None, inject=None):
+    """Output phasors (Y_I, Y_Q) at frequency f >= 0 for input phasors u = (U_I, U_Q).
+
+    Each integrator: (1/B) X = sum(sign * a * (1 + delta) * X_src) [+ input],
+    1/B = (1 - 1/z)/(1 + 1/z); the S/H adds 1/z.  err: {source: delta}, where a source is
+    a row index (that copy) or a state/S/H name (that memory: all its copies scale by
+    1 - delta, since a copy's ratio is its g_m over its memory's G).  inject: {state:
+    current} added at a destination (a copy's DC error), for the DC gains.
+    """
+    err = err or {}
+    z = np.exp(2j * math.pi * f * co["Ts"])
+    ib = (1 - 1 / z) / (1 + 1 / z)
+    idx = {s: i for i, s in enumerate(STATES)}
+    m = np.diag(np.full(6, ib, dtype=complex))
+    rhs = np.zeros(6, dtype=complex)
+    out_gain = {}
+    for r, (src, dst, _, a, sign) in enumerate(connections(co)):
+        g = sign * a * (1 + err.get(r, 0.0)) * (1 - err.get(src, 0.0))
+        if dst.startswith("out_"):
+            out_gain[dst[4:]] = (idx[src], g)
+        elif src.startswith("sh_"):
+            rhs[idx[dst]] += g * u[0 if src.endswith("I") else 1] / z
+        else:
+            m[idx[dst], idx[src]] -= g
+    for s, cur in (inject or {}).items():
+        rhs[idx[s]] += cur
+    x = np.linalg.solve(m, rhs)
+    return tuple(out_gain[p][1] * x[out_gain[p][0]] for p in ("I", "Q"))
+
+
+def tone_figures(co, f=1e6, err=None):
+    """(gain, residue, mirror): A_plus of the +f run, A_minus and A_plus of the -f run.
+
+    Real outputs y = Re{Y exp(jwt)} give z = yI + j yQ with A_plus = (Y_I + j Y_Q)/2 and
+    A_minus = (conj(Y_I) + j conj(Y_Q))/2 (as baksif.measure.complex_amplitudes reads them).
+    """
+    yi, yq = solve(co, f, (1.0, -1j), err)          # I = cos, Q = sin
+    gain = (yi + 1j * yq) / 2
+    yi, yq = solve(co, f, (1.0, 1j), err)           # I = cos, Q = -sin
+    residue = (np.conj(yi) + 1j * np.conj(yq)) / 2
+    mirror = (yi + 1j * yq) / 2
+    return gain, residue, mirror
+
+
+def error_sources(co):
+    """Every mismatch source: (key, block, kind, ratio, label)."""
+    out = []
+    for r, (src, dst, name, a, _) in enumerate(connections(co)):
+        out.append((r, src.split("_")[0], "copy", a, f"{name} {src}->{dst}"))
+    for s in ["sh_I", "sh_Q"] + STATES:
+        out.append((s, s.split("_")[0], "memory", 1.0, f"memory {s}"))
+    return out
+
+
+def mirror_sensitivities(co, f=1e6, d=1e-5):
+    """|d mirror / d delta| of each source (mirror relative to the +f gain)."""
+    g0 = abs(tone_figures(co, f)[0])
+    sens = {}
+    for key, *_ in error_sources(co):
+        _, _, mir = tone_figures(co, f, {key: d})
+        sens[key] = abs(mir) / d / g0
+    return sens
+
+
+def mirror_budget():
+    """The mirror power rows: row limit, design limit, worst-draw sigma."""
+    p_res = 10 ** (-IBR_IDEAL_DB / 10)
+    row = 10 ** (-IBR_ROW_DB / 10) - p_res
+    design = 10 ** (-(IBR_ROW_DB + IBR_MARGIN_DB) / 10) - p_res
+    return {"row_db": 10 * math.log10(row), "design_db": 10 * math.log10(design),
+            "design": design, "var_total": design / N_WORST_10 ** 2}
+
+
+def coef_mismatch_per_area(pt, mm, gain=True):
+    """a^2 (um^2) so that sigma^2 = a^2 / A_n of a class AB device (N area A_n, P 4x).
+
+    Gain error of a copy: d g_m/g_m = (d ln g_m/dV_GS) dV_T + d beta/beta per device,
+    the two devices weighted by their share of G.  For a DC current error (offset) the
+    threshold term is (g_m/I_D) dV_T instead (gain=False).
+    """
+    out = 0.0
+    for key, dev, area in (("n", "nmos", 1.0), ("p", "pmos", R_RATIO)):
+        a_vt, a_b = mm[dev]
+        s = pt[f"dlngm_per_V_{key}"] if gain else pt[f"gm_id_per_V_{key}"]
+        w = pt[f"gm_{key}"] / pt["G"]
+        out += w ** 2 * ((s * a_vt) ** 2 + a_b ** 2) / area
+    return out
+
+
+def mismatch_areas(co, pt, mm):
+    """N area (um^2) each source needs, and the memory area that implies per block."""
+    sens = mirror_sensitivities(co)
+    bud = mirror_budget()
+    srcs = error_sources(co)
+    count = {b: sum(1 for s in srcs if s[1] == b) for b in BLOCKS}
+    a2 = coef_mismatch_per_area(pt, mm, gain=True)
+    rows = []
+    for key, blk, kind, ratio, label in srcs:
+        if blk not in BLOCKS:
+            continue
+        var = MIRROR_SHARE[blk] * bud["var_total"] / count[blk]
+        sigma = math.sqrt(var) / max(sens[key], 1e-12)       # allowed sigma of delta
+        # the mirror of one source is |S| delta; a copy of ratio c has c x its memory's area
+        area = a2 / sigma ** 2
+        mem_area = area / ratio if kind == "copy" else area
+        rows.append((blk, label, sens[key], sigma, area, mem_area))
+    return rows
+
+
+# ---- (c) offset ---------------------------------------------------------------------
+
+def dc_gains(co):
+    """|DC gain| from a current injected at each destination to the I output."""
+    out = {}
+    for s in STATES:
+        yi, _ = solve(co, 0.0, (0, 0), inject={s: 1.0})
+        out[s] = abs(yi)
+    out["out_I"], out["out_Q"] = 1.0, 0.0
+    # an error current injected into cint_Q reaches the I output through alpha0 too
+    return out
+
+
+def offset_lines(co, pt, mm, mem_area):
+    """sigma of the differential I output offset, per block (A), memory N areas mem_area."""
+    per_block = {b: 0.0 for b in BLOCKS}
+    dvt = {}
+    for r, (src, dst, name, a, _) in enumerate(connections(co)):
+        blk = src.split("_")[0]
+        am = mem_area[blk]
+        ac = a * am
+        # copy against its memory: sigma of the pair difference
+        s_vt_n = mm["nmos"][0] * math.sqrt(1 / ac + 1 / am)
+        s_vt_p = mm["pmos"][0] * math.sqrt(1 / (R_RATIO * ac) + 1 / (R_RATIO * am))
+        s_b_n = mm["nmos"][1] * math.sqrt(1 / ac + 1 / am)
+        s_b_p = mm["pmos"][1] * math.sqrt(1 / (R_RATIO * ac) + 1 / (R_RATIO * am))
+        # DC current error of the copy: a (gm_n dVT_n + J dbeta_n) - a (gm_p dVT_p + J dbeta_p)
+        j = pt["J"]
+        s_i = a * math.sqrt((pt["gm_n"] * s_vt_n) ** 2 + (j * s_b_n) ** 2
+                            + (pt["gm_p"] * s_vt_p) ** 2 + (j * s_b_p) ** 2)
+        if dst.startswith("out_"):
+            g = 1.0 if dst == "out_I" else 0.0
+        else:
+            g = abs(solve(co, 0.0, (0, 0), inject={dst: 1.0})[0])
+        # two balanced halves, each copy its own draw: differential variance doubles
+        per_block[blk] += 2 * (g * s_i) ** 2
+        if blk == "cint3":
+            dvt[name + " " + src] = s_vt_n
+    return {b: math.sqrt(v) for b, v in per_block.items()}, dvt
+
+
+# ---- (d) charge injection -------------------------------------------------------------
+
+def injection_gain_error(pt, c_mem, cox_per_um2):
+    """Signal-dependent injection left as a gain error per transfer.
+
+    Balanced halves cancel the signal-independent part of the switch's channel charge;
+    the early phase opens the memory switch while the input still holds the drain, so the
+    charge moves only with the node's own swing i/G.  Half the channel charge goes to the
+    gate: dQ = (1/2) C_ch (1 + eta) dV, dI = G dQ/C, dV = i/G, so
+    eps = (1/2) (1 + eta) C_ch / C, eta = n - 1 the body-effect factor.
+    """
+    c_ch = cox_per_um2 * SWITCH_W_UM * SWITCH_L_UM
+    n_slope = 1 / (pt["gm_id_max_n"] * K_B * (TEMP_C[pt["corner"]] + 273.15) / 1.602176634e-19)
+    return 0.5 * n_slope * c_ch / c_mem, c_ch, n_slope - 1
+
+
+# ---- the report -----------------------------------------------------------------------
+
+def report():
+    co = synth.coefficients()
+    mm = kit_mismatch()
+    pts = {c: memory_point(c, g_reg(c)) for c in ("tt", "slow_cold", "fast_hot")}
+    tt, sc, fh = pts["tt"], pts["slow_cold"], pts["fast_hot"]
+    lines = []
+    say = lines.append
+    say("baksif error budget (before sizing)")
+    say(f"  coefficients (baksif.synth): k = {co['k']}, alpha1 = {co['alpha1']:.4f}, "
+        f"alpha2 = {co['alpha2']:.4f}, alpha3 = {co['alpha3']:.4f}, alpha0 = {co['alpha0']:.4f}, "
+        f"alpha_in = {co['alpha_in']:.4f}, alpha_out = {co['alpha_out']:.4f}")
+    say(f"  kit mismatch, one device: A_VT N {mm['nmos'][0]*1e3:.1f} mV um, P "
+        f"{mm['pmos'][0]*1e3:.1f} mV um; A_beta N {mm['nmos'][1]*100:.2f} % um, P "
+        f"{mm['pmos'][1]*100:.2f} % um (sg13g2_moslv_mismatch.lib)")
+    say("")
+    say("Unit memory (cells/gmem.sp: N 6/3, P 24/3 um) at G = 1/R, from tables/gmid_*.csv")
+    say("  corner     G uS   J uA  gm/ID N  gm/ID P  V_GS N  V_SG P  vdda V  gamma_eff  "
+        "C_gate pF  g_ds/G %")
+    for c, p in pts.items():
+        cg = p["cgate_per_um2n"] * W_N_UM * L_MEM_UM
+        say(f"  {c:<10} {p['G']*1e6:5.0f} {p['J']*1e6:6.2f}  {p['gm_id_per_V_n']:7.2f}  "
+            f"{p['gm_id_per_V_p']:7.2f}  {p['vgs_V_n']:.3f}   {p['vgs_V_p']:.3f}   "
+            f"{p['vdda']:.3f}   {p['gamma_eff']:.2f}       {cg*1e12:.3f}      "
+            f"{p['gds_over_g']*100:.2f}")
+    say(f"  headroom at slow_cold: vdda {sc['vdda']:.3f} V against {VDDA_MAX_SLOW} V "
+        f"({'inside' if sc['vdda'] <= VDDA_MAX_SLOW else 'OVER'})")
+
+    # (a) noise
+    w = noise_weights(co)
+    say("")
+    say(f"(a) Noise: SNR designed to {SNR_DESIGN_DB} dB at FS {FS_PEAK*1e6:.0f} uA differential "
+        f"peak, band {BAND[0]/1e6}-{BAND[1]/1e6} MHz = {band_fraction(co['Ts'])*100:.1f} % of "
+        f"fs/2; allowed {math.sqrt(noise_allowed())*1e9:.1f} nA rms in band")
+    say("  e = G sqrt((4/3) gamma k T / C); weight (1/(2 k alpha))^2 (R6); "
+        f"gamma_eff = {tt['gamma_eff']:.2f} at tt (kit PSP noise, N {tt['gamma_n']:.2f}, "
+        f"P {tt['gamma_p']:.2f})")
+    cmin = noise_c_min(co, tt["G"], tt["gamma_eff"], TEMP_C["tt"])
+    say("  block   share  weight  C_min pF (tt, G 180 uS)")
+    for blk in BLOCKS:
+        say(f"  {blk:<6}  {NOISE_SHARE[blk]*100:4.0f} %  {w[blk]:6.2f}  {cmin[blk]*1e12:6.2f}")
+    c_settle = sc["G"] * TAU_MAX
+    say(f"  settling caps C at G tau = {sc['G']*1e6:.0f} uS x {TAU_MAX*1e9:.0f} ns = "
+        f"{c_settle*1e12:.2f} pF (slow_cold)")
+    for c in ("slow_cold", "fast_hot"):
+        p = pts[c]
+        say(f"  SNR with these C at {c}: "
+            f"{snr_db(co, cmin, p['G'], p['gamma_eff'], TEMP_C[c]):.1f} dB")
+    for k_try in (co["k"], 3.0):
+        co_k = dict(co, k=k_try)
+        c_cap = {b: c_settle for b in BLOCKS}
+        say(f"  every C at the settling cap, k = {k_try}: SNR "
+            f"{snr_db(co_k, c_cap, tt['G'], tt['gamma_eff'], TEMP_C['tt']):.1f} dB at tt")
+    worst = max(cmin.values())
+    if worst > c_settle:
+        # weights go as 1/k^2: the k at which the largest C_min meets the settling cap
+        k_need = co["k"] * math.sqrt(worst / c_settle)
+        say(f"  CONFLICT: noise asks up to {worst*1e12:.2f} pF, settling allows "
+            f"{c_settle*1e12:.2f} pF; the integrators fit at k = {k_need:.2f} "
+            f"(state range permitting); the S/H (weight 1, no k) needs "
+            f"{cmin['sh']*1e12:.2f} pF whatever k is")
+    unit_c = tt["cgate_per_um2n"] * W_N_UM * L_MEM_UM
+    say(f"  the unit memory's gate gives {unit_c*1e12:.2f} pF (Cgg of the tables at its point;"
+        f" cells/gmem.sp says about 0.47 pF): too small for every block "
+        f"(needs {min(cmin.values())*1e12:.2f}-{worst*1e12:.2f} pF)"
+        if unit_c < min(cmin.values()) else
+        f"  the unit memory's gate gives {unit_c*1e12:.2f} pF")
+
+    # (b) mismatch
+    bud = mirror_budget()
+    say("")
+    say(f"(b) I/Q mismatch: ideal IBR {IBR_IDEAL_DB} dB, row {IBR_ROW_DB} dB -> mirror "
+        f"<= {bud['row_db']:.1f} dB in the worst of 10 draws; design at slow_cold with "
+        f"{IBR_MARGIN_DB} dB margin -> {bud['design_db']:.1f} dB; at {N_WORST_10} sigma "
+        f"(worst of 10): rms mirror {10*math.log10(bud['var_total']):.1f} dB")
+    say("  shares of the mirror power: " + ", ".join(
+        f"{b} {MIRROR_SHARE[b]*100:.0f} %" for b in BLOCKS) + " (cint1 half)")
+    say(f"  copy gain error per device at slow_cold: d ln gm/dV_GS N {sc['dlngm_per_V_n']:.1f}/V,"
+        f" P {sc['dlngm_per_V_p']:.1f}/V; sigma^2 = a^2/A_n, a = "
+        f"{math.sqrt(coef_mismatch_per_area(sc, mm))*100:.2f} % um")
+    say("  block  source                         |S|    sigma_delta %  copy N um^2  memory N um^2")
+    rows = mismatch_areas(co, sc, mm)
+    mem_need = {b: 0.0 for b in BLOCKS}
+    for blk, label, s, sig, area, mem_area in rows:
+        mem_need[blk] = max(mem_need[blk], mem_area)
+        if label.endswith("_I") or "_I->" in label:     # I and Q are alike: print I
+            say(f"  {blk:<6} {label:<30} {s:5.3f}  {sig*100:8.3f}      {area:9.1f}  "
+                f"{mem_area:10.1f}")
+
+    # (c) offset
+    say("")
+    lim = OFFSET_PCT / 100 * FS_PEAK
+    sig_lim = lim / N_WORST_5
+    say(f"(c) Offset: {OFFSET_PCT} % FS = {lim*1e6:.2f} uA at the output, worst of 5 draws "
+        f"at {N_WORST_5} sigma -> sigma <= {sig_lim*1e9:.0f} nA; judged at fast_hot "
+        f"(G {fh['G']*1e6:.0f} uS, J {fh['J']*1e6:.2f} uA)")
+    say("  copy error current a sqrt((gm_n s_VTn)^2 + (J s_bn)^2 + (gm_p s_VTp)^2 + (J s_bp)^2),"
+        " s = copy against its memory, times the node's DC gain, two halves")
+    say("  DC gain from a copy's error current at each node to the I output: " + ", ".join(
+        f"{s} {g:.2f}" for s, g in dc_gains(co).items() if s.endswith("_I")))
+    unit_area = {b: W_N_UM * L_MEM_UM for b in BLOCKS}
+    per, dvt = offset_lines(co, fh, mm, unit_area)
+    tot = math.sqrt(sum(v ** 2 for v in per.values()))
+    say("  unit memories (18 um^2 N): " + ", ".join(f"{b} {per[b]*1e9:.0f} nA" for b in BLOCKS)
+        + f"; total {tot*1e9:.0f} nA, worst of 5 {N_WORST_5*tot*1e6:.2f} uA "
+        f"({'meets' if tot <= sig_lim else 'MISSES'} {lim*1e6:.2f} uA)")
+    say("    cint3 sigma dV_T (N, copy against memory): "
+        + ", ".join(f"{k} {v*1e3:.2f} mV" for k, v in dvt.items() if k.endswith("_I"))
+        + f" (R7: <= {SIGMA_DVT_CINT3*1e3:.1f} mV)")
+    # cint3 memory area for sigma dV_T <= 1.5 mV on its smallest copy (R7)
+    a_min = min(a for (src, _, _, a, _) in connections(co) if src.startswith("cint3"))
+    area_r7 = (mm["nmos"][0] / SIGMA_DVT_CINT3) ** 2 * (1 + 1 / a_min)
+    say(f"  R7 on cint3: smallest copy alpha {a_min:.4f} needs memory N area >= "
+        f"{area_r7:.0f} um^2 (sigma dV_T = A_VT sqrt(1/(alpha A) + 1/A))")
+    # memory N area per block: the largest of noise C, mismatch (b) and R7
+    area = {b: max(cmin[b] / tt["cgate_per_um2n"], mem_need[b], unit_area[b]) for b in BLOCKS}
+    area["cint3"] = max(area["cint3"], area_r7)
+    per, _ = offset_lines(co, fh, mm, area)
+    # then the largest offset contributor grows until the total meets the limit
+    while math.sqrt(sum(v ** 2 for v in per.values())) > sig_lim:
+        worst_blk = max(per, key=per.get)
+        area[worst_blk] *= 1.05
+        per, _ = offset_lines(co, fh, mm, area)
+    tot = math.sqrt(sum(v ** 2 for v in per.values()))
+    say("  memories at their targets below: " + ", ".join(
+        f"{b} {per[b]*1e9:.0f} nA" for b in BLOCKS)
+        + f"; total {tot*1e9:.0f} nA, worst of 5 {N_WORST_5*tot*1e6:.2f} uA")
+
+    # (d) charge injection
+    say("")
+    cox = tt["cgg_strong_n"]
+    say("(d) Charge injection (tt): balanced halves cancel the common part, the early phase "
+        "leaves the node-swing part: eps = (1/2)(1 + eta) C_ch/C per transfer")
+    for blk in BLOCKS:
+        c_mem = tt["cgate_per_um2n"] * area[blk]
+        eps, c_ch, eta = injection_gain_error(tt, c_mem, cox)
+        say(f"  {blk:<6} switch {SWITCH_W_UM}/{SWITCH_L_UM} um C_ch {c_ch*1e15:.1f} fF, "
+            f"eta {eta:.2f}, C {c_mem*1e12:.2f} pF: eps {eps*100:.3f} % a transfer")
+    say(f"  beside it the output-conductance error 2 g_ds/G = {2*tt['gds_over_g']*100:.2f} % a "
+        f"transfer at the unit's L = 3 um and V_DS = 0.4 V (tables): the larger gain-error line")
+
+    # targets
+    say("")
+    say("Block targets (tt): J and W/L of the unit memory (gm/ID from the tables), N area "
+        "from the largest of noise, mismatch, R7 and offset; P area 4x N")
+    say("  block   J uA   G uS   gm/ID  N area um^2  C target pF  W/L N  W/L P  "
+        "L at this W/L  tau slow_cold ns")
+    wl_n = W_N_UM / L_MEM_UM
+    wl_p = W_P_UM / L_MEM_UM
+    targets = {}
+    for blk in BLOCKS:
+        c_t = tt["cgate_per_um2n"] * area[blk]
+        l_need = math.sqrt(area[blk] / wl_n)      # N area = (W/L) L^2 at the same W/L
+        targets[blk] = dict(J=tt["J"], G=tt["G"], C=c_t, area_n=area[blk], l_um=l_need,
+                            wl_n=wl_n, wl_p=wl_p)
+        say(f"  {blk:<6} {tt['J']*1e6:5.2f}  {tt['G']*1e6:5.0f}  {tt['gm_id_per_V_n']:5.1f}  "
+            f"{area[blk]:9.0f}    {c_t*1e12:7.2f}     {wl_n:4.2f}   {wl_p:4.2f}   "
+            f"{l_need:5.1f} um      {c_t/sc['G']*1e9:5.1f}")
+    say(f"  (L beyond the tables' 3 um is an estimate at the same W/L; a cap_cmim on the gate "
+        f"is the other way to the same C.)  tau limit {TAU_MAX*1e9:.0f} ns: a C above "
+        f"{c_settle*1e12:.2f} pF does not settle at slow_cold without a larger G")
+    return "\n".join(lines), targets
+
+
+def main():
+    text, _ = report()
+    print(text)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,64 @@
+baksif iq: I/Q gain mismatch of the first complex integrator alone, +1 MHz, with mismatch
+* Architecture section 5, bench `iq`.  cint1 sits between its real sources, the two S/H
+* cells fed by the mixer's Norton source, and cint2-like loads: each forward output
+* terminal drains into one diode-connected unit memory on vdda (the sampling memory that
+* cint2 puts there).  cint2's backward copies are absent, so cint1 is a damped complex
+* integrator peaking near +1 MHz.  The regulator and the clock generator are the real ones.
+* signoff runs it with mismatch, one seed a sample.  The post script (benches/iq_post.py)
+* reads the I and Q forward currents at each phase end on the last 2 us (26 samples) and
+* prints iq_mismatch_db = |20 log10(|I| / |Q|)| at +1 MHz.
+.param tclk={2/13e6} amp=10u
+Vsup vsup 0 PWL(0 0 100n {vdd})
+Rsup vsup vdd 0.5
+Vck ckx 0 PULSE(0 {vdd} 20n 1n 1n {tclk/2-1n} {tclk})
+Rck ckx clk 200
+XCLK vdd 0 clk p1 p1e p2 p2e clkgen
+XREG vdd 0 vdda greg
+Vcmx vcmx 0 0.35
+Bip vcmx iip I = 0.5*{amp}*cos(2*pi*1e6*time)
+Bin vcmx iin I = -0.5*{amp}*cos(2*pi*1e6*time)
+Bqp vcmx iqp I = 0.5*{amp}*sin(2*pi*1e6*time)
+Bqn vcmx iqn I = -0.5*{amp}*sin(2*pi*1e6*time)
+Rip iip vcmx 200k
+Rin iin vcmx 200k
+Rqp iqp vcmx 200k
+Rqn iqn vcmx 200k
+Cip iip vcmx 200f
+Cin iin vcmx 200f
+Cqp iqp vcmx 200f
+Cqn iqn vcmx 200f
+XSHI vdda 0 p1 p1e p2 p2e iip iin c1ip c1in sh
+XSHQ vdda 0 p1 p1e p2 p2e iqp iqn c1qp c1qn sh
+XC1 vdda 0 p1 p1e p2 p2e c1ip c1in c1qp c1qn fip fin fqp fqn cint1
+* the same estimated wire loads as the top cell: 20 fF a summing net, 0.2 pF a phase
+XW1 c1ip 0 cap_cmim w=3.6u l=3.6u
+XW2 c1in 0 cap_cmim w=3.6u l=3.6u
+XW3 c1qp 0 cap_cmim w=3.6u l=3.6u
+XW4 c1qn 0 cap_cmim w=3.6u l=3.6u
+XW5 p1 0 cap_cmim w=11.5u l=11.5u
+XW6 p1e 0 cap_cmim w=11.5u l=11.5u
+XW7 p2 0 cap_cmim w=11.5u l=11.5u
+XW8 p2e 0 cap_cmim w=11.5u l=11.5u
+* cint2-like loads, read through zero-volt sources
+Vfip fip lip 0
+Vfin fin lin 0
+Vfqp fqp lqp 0
+Vfqn fqn lqn 0
+XLip vdda 0 lip lip gmem
+XLin vdda 0 lin lin gmem
+XLqp vdda 0 lqp lqp gmem
+XLqn vdda 0 lqn lqn gmem
+* reltol 1e-3: the iq deck read the same I and Q amplitudes within 0.05 % as at 1e-4, in 60 % of the time
+.option method=gear reltol=1e-3
+.save v(vdda) i(Vfip) i(Vfin) i(Vfqp) i(Vfqn)
+.control
+set num_threads=1
+optran 1 1 1 0 10u 0
+tran 1n 6u 0 2n
+set wr_singlescale
+set wr_vecnames
+wrdata iq.dat v(vdda) i(Vfip) i(Vfin) i(Vfqp) i(Vfqn)
+* analysis CPU time of this run, for the table of bench times (scripts/bench_times.py)
+rusage time
+.endc
+.end

@@ -1,0 +1,46 @@
+baksif offset: the whole filter at zero input, with mismatch
+* Architecture section 5, bench `offset`.  The supply rises from zero in 100 ns; no signal
+* current flows (the mixer's Norton source is there, 200 kOhm || 200 fF, at zero).  signoff
+* runs it with mismatch, one seed a sample.  The post script (benches/offset_post.py) reads
+* the differential output currents at the two phase ends of the last clock period before
+* 7.5 us, about 4 us after the rail settles (3.6 us at slow_cold, the latest), and prints
+* offset_pct, the larger of the I and Q paths' |mean| as a share of full-scale peak (20 uA
+* differential).
+.include $ROOT/cells/baksif.sp
+.param tclk={2/13e6}
+Vsup vsup 0 PWL(0 0 100n {vdd})
+Rsup vsup vdd 0.5
+Vck ckx 0 PULSE(0 {vdd} 20n 1n 1n {tclk/2-1n} {tclk})
+Rck ckx clk 200
+Vcmx vcmx 0 0.35
+Rip iip vcmx 200k
+Rin iin vcmx 200k
+Rqp iqp vcmx 200k
+Rqn iqn vcmx 200k
+Cip iip vcmx 200f
+Cin iin vcmx 200f
+Cqp iqp vcmx 200f
+Cqn iqn vcmx 200f
+XF vdd 0 clk iip iin iqp iqn oip oin oqp oqn vdda baksif
+Voip oip lip 0
+Voin oin lin 0
+Voqp oqp lqp 0
+Voqn oqn lqn 0
+XLip vdda 0 lip lip gmem
+XLin vdda 0 lin lin gmem
+XLqp vdda 0 lqp lqp gmem
+XLqn vdda 0 lqn lqn gmem
+* reltol 1e-3: the iq deck read the same I and Q amplitudes within 0.05 % as at 1e-4, in 60 % of the time
+.option method=gear reltol=1e-3
+.save v(vdda) i(Voip) i(Voin) i(Voqp) i(Voqn)
+.control
+set num_threads=1
+optran 1 1 1 0 10u 0
+tran 1n 7.5u 0 2n
+set wr_singlescale
+set wr_vecnames
+wrdata offset.dat v(vdda) i(Voip) i(Voin) i(Voqp) i(Voqn)
+* analysis CPU time of this run, for the table of bench times (scripts/bench_times.py)
+rusage time
+.endc
+.end

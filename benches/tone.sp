@@ -1,0 +1,74 @@
+baksif tone: the whole filter from a supply ramp, +1 MHz then -1 MHz complex tone at FS/2
+* Architecture section 5, bench `tone`.  The supply rises from zero in 100 ns; the filter,
+* its regulator and its clock generator start by themselves.  A +1 MHz complex tone
+* (I = cos, Q = sin) at half full scale runs from the start; at t_sw it turns into a
+* -1 MHz tone (Q = -sin).  The post script (benches/tone_post.py, measurement code in
+* baksif/measure.py) samples the outputs at each phase end, 3 ns before the clock edge,
+* on windows of 26 samples (2 us, design review R10): the last window before t_sw and
+* the last one of the run.  It prints gain_db, thd_dbc, ibr_db, power_mw, settle_us and
+* the output common mode and rail ripple (R2, R9).
+* Start-up without the fast edge (second review, case 1): beside the filter a second greg,
+* with the core's load, sits on a supply that is steady from t = 0; its bias core is held in
+* the zero-current state by .ic and released by the transient.  settle_us is the worse of
+* the two rails' settling times, and a rail that never starts fails the run.
+.include $ROOT/cells/baksif.sp
+* t_sw and the 14 us stop time are also written in tone_post.py and in the tran line
+.param tclk={2/13e6} t_sw=8u amp=10u
+* supply: 100 ns ramp through 0.5 Ohm of source and wiring
+Vsup vsup 0 PWL(0 0 100n {vdd})
+Rsup vsup vdd 0.5
+* clock: 6.5 MHz, 50 %, 1 ns edges, through 200 Ohm; first rising edge at 20 ns
+Vck ckx 0 PULSE(0 {vdd} 20n 1n 1n {tclk/2-1n} {tclk})
+Rck ckx clk 200
+* mixer: Norton source per terminal, signal || 200 kOhm || 200 fF to the mixer's output
+* common mode (0.35 V, the input nodes' level at typical, so no DC current there)
+Vcmx vcmx 0 0.35
+Bip vcmx iip I = 0.5*{amp}*cos(2*pi*1e6*time)
+Bin vcmx iin I = -0.5*{amp}*cos(2*pi*1e6*time)
+Bqp vcmx iqp I = 0.5*{amp}*sin(2*pi*1e6*time)*(time < {t_sw} ? 1 : -1)
+Bqn vcmx iqn I = -0.5*{amp}*sin(2*pi*1e6*time)*(time < {t_sw} ? 1 : -1)
+Rip iip vcmx 200k
+Rin iin vcmx 200k
+Rqp iqp vcmx 200k
+Rqn iqn vcmx 200k
+Cip iip vcmx 200f
+Cin iin vcmx 200f
+Cqp iqp vcmx 200f
+Cqn iqn vcmx 200f
+XF vdd 0 clk iip iin iqp iqn oip oin oqp oqn vdda baksif
+* limiter: one diode-connected class AB input cell per output terminal, on vdda;
+* zero-volt sources read the output currents and the limiter's own supply current
+Voip oip lip 0
+Voin oin lin 0
+Voqp oqp lqp 0
+Voqn oqn lqn 0
+Vlim vdda vlim 0
+XLip vlim 0 lip lip gmem
+XLin vlim 0 lin lin gmem
+XLqp vlim 0 lqp lqp gmem
+XLqn vlim 0 lqn lqn gmem
+* forced start: steady supply, core held off at t = 0 (the same .ic as benches/greg_start.sp)
+Vsup2 vs2 0 {vdd}
+Rsup2 vs2 vdd2 0.5
+XG2 vdd2 0 vdda2 greg
+* its load: the filter core as 68 diode-connected gmem units (about 0.55 mA at typical)
+* the core load as 68 gmem units, written out as one P and one N device with m=68
+XL2P nl2 nl2 vdda2 vdda2 sg13_lv_pmos w=24u l=3u m=68
+XL2N nl2 nl2 0 0 sg13_lv_nmos w=6u l=3u m=68
+.ic v(xg2.xl.nb)=0 v(xg2.xl.nc)=0 v(xg2.xl.pd)={vdd} v(xg2.pg)={vdd} v(vdda2)=0
+* reltol 1e-3: the iq deck read the same I and Q amplitudes within 0.05 % as at 1e-4, in 60 % of the time
+.option method=gear reltol=1e-3
+.save v(vdda) v(vdda2) v(vdd) i(Vsup) i(Vlim) i(Voip) i(Voin) i(Voqp) i(Voqn)
+.control
+set num_threads=1
+* no transient-op fallback: the held-off operating point must be a real op
+optran 1 1 1 0 10u 0
+* time step capped at 2 ns: the phase-end samples are read on flat tops
+tran 1n 14u 0 2n
+set wr_singlescale
+set wr_vecnames
+wrdata tone.dat v(vdda) v(vdda2) i(Vsup) i(Vlim) i(Voip) i(Voin) i(Voqp) i(Voqn)
+* analysis CPU time of this run, for the table of bench times (scripts/bench_times.py)
+rusage time
+.endc
+.end

@@ -1,0 +1,85 @@
+"""Post script of the tone bench: figures from tone.dat (phase-end samples).
+
+Reads the record that benches/tone.sp wrote in $SIGNOFF_DIR and prints `name = number`
+lines.  Any defect of the record raises (baksif.measure.RecordError): no figure then.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from baksif import measure  # noqa: E402
+
+TS = measure.TS
+T_SW, T_END = 8e-6, 14e-6   # the deck's switch from +1 to -1 MHz, and its stop time
+N_WIN = 26              # 2 us windows: the 1 MHz tone and its harmonics on bins (R10)
+A_IN = 10e-6            # half full scale, differential peak
+FS = 1 / TS
+
+
+def main():
+    run = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    names = ["v(vdda)", "v(vdda2)", "i(vsup)", "i(vlim)", "i(voip)", "i(voin)", "i(voqp)", "i(voqn)"]
+    rec = measure.read_record(run / "tone.dat", names)
+    t = rec["time"]
+
+    def samples(name, t_first, n=N_WIN):
+        return measure.phase_end_samples(t, rec[name], t_first, TS, n)
+
+    # the output current is read into the limiter (zero-volt source from filter to limiter)
+    runs = []
+    for t_stop in (T_SW, T_END):
+        t0 = measure.window_start(t_stop, N_WIN)
+        i = samples("i(voip)", t0) - samples("i(voin)", t0)
+        q = samples("i(voqp)", t0) - samples("i(voqn)", t0)
+        cm = measure.common_mode(np.concatenate([samples("i(voip)", t0), samples("i(voqp)", t0)]),
+                                 np.concatenate([samples("i(voin)", t0), samples("i(voqn)", t0)]))
+        runs.append((t0, i, q, cm))
+    ibr = measure.image_rejection(runs[0][1:3], runs[1][1:3], FS, 1e6, A_IN)
+    thd = max(measure.thd_dbc(runs[0][1], FS, 1e6), measure.thd_dbc(runs[0][2], FS, 1e6))
+    spur = max(measure.spur_dbc(runs[0][1], FS, 1e6, FS / 2 - 1e6),
+               measure.spur_dbc(runs[0][2], FS, 1e6, FS / 2 - 1e6))
+
+    # rail: phase-end samples from the start to t_sw
+    n_rail = int((T_SW - measure.T_EDGE0) // TS) - 1
+    t_r = measure.window_start(T_SW, n_rail) + TS * np.arange(n_rail)
+    v_r = measure.phase_end_samples(t, rec["v(vdda)"], t_r[0], TS, n_rail)
+    ramp_settle_us = measure.settle_time(t_r, v_r, tol=0.01) * 1e6
+    # the forced start: a rail that never starts is no figure at all
+    v_f = measure.phase_end_samples(t, rec["v(vdda2)"], t_r[0], TS, n_rail)
+    if v_f[-1] < 0.5:
+        raise measure.RecordError(f"forced start: the rail never started (vdda = {v_f[-1]:.3f} V)")
+    start_settle_us = measure.settle_time(t_r, v_f, tol=0.01) * 1e6
+    settle_us = max(ramp_settle_us, start_settle_us)
+    w = (t >= runs[0][0]) & (t <= runs[0][0] + N_WIN * TS)
+    v_w = rec["v(vdda)"][w]
+    ripple_pct = (v_w.max() - v_w.min()) / v_w.mean() * 100
+
+    # power over the first window (whole clock periods), the limiter's own current excluded
+    i_sup = -rec["i(vsup)"][w]
+    i_lim = rec["i(vlim)"][w]
+    tw = t[w]
+    power_mw = vdd * (np.trapezoid(i_sup, tw) - np.trapezoid(i_lim, tw)) / (tw[-1] - tw[0]) * 1e3
+
+    print(f"gain_db = {ibr['gain_db']:.4f}")
+    print(f"ibr_db = {ibr['ibr_db']:.4f}")
+    print(f"residue_db = {ibr['residue_db']:.4f}")
+    print(f"mirror_db = {ibr['mirror_db']:.4f}")
+    print(f"thd_dbc = {thd:.4f}")
+    print(f"spur_dbc = {spur:.4f}")
+    print(f"power_mw = {power_mw:.4f}")
+    print(f"settle_us = {settle_us:.4f}")
+    print(f"ramp_settle_us = {ramp_settle_us:.4f}")
+    print(f"start_settle_us = {start_settle_us:.4f}")
+    print(f"ripple_pct = {ripple_pct:.4f}")
+    print(f"vdda_v = {v_r[-1]:.4f}")
+    print(f"ocm_pos_ua = {runs[0][3]*1e6:.4f}")
+    print(f"ocm_neg_ua = {runs[1][3]*1e6:.4f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,85 @@
+"""Checks of baksif/budget.py: its weights, shares, mirror rows and the model it reads."""
+
+import math
+
+import numpy as np
+import pytest
+
+from baksif import budget, synth
+
+CO = synth.coefficients()
+
+
+def test_noise_weights_are_one_over_two_k_alpha_squared():
+    w = budget.noise_weights(CO)
+    k = CO["k"]
+    assert w["sh"] == 1.0
+    for blk, a in (("cint1", "alpha1"), ("cint2", "alpha2"), ("cint3", "alpha3")):
+        assert w[blk] == pytest.approx((1 / (2 * k * CO[a])) ** 2, rel=1e-12)
+    # at k = 1 the review's weights: about 26 and 12.5 (R6 counted 28 and 13)
+    w1 = budget.noise_weights(dict(CO, k=1.0))
+    assert 25 < w1["cint1"] < 29 and 12 < w1["cint2"] < 13.5
+
+
+def test_shares_add_to_one():
+    assert sum(budget.NOISE_SHARE.values()) == pytest.approx(1.0, abs=1e-12)
+    assert budget.NOISE_SHARE == {"sh": 0.10, "cint1": 0.35, "cint2": 0.20, "cint3": 0.35}
+    assert sum(budget.MIRROR_SHARE.values()) == pytest.approx(1.0, abs=1e-12)
+    assert budget.MIRROR_SHARE["cint1"] == pytest.approx(0.5)
+
+
+def test_mirror_budget_rows():
+    b = budget.mirror_budget()
+    assert b["row_db"] == pytest.approx(-25.8, abs=0.05)       # 25 dB row, 32.7 dB ideal
+    assert b["design_db"] == pytest.approx(-27.7, abs=0.05)    # with 1.5 dB margin (R11)
+    # at the design limit the IBR is the row plus the margin
+    p_res = 10 ** (-32.7 / 10)
+    assert -10 * math.log10(p_res + b["design"]) == pytest.approx(26.5, abs=1e-9)
+
+
+def test_noise_c_min_meets_the_design_snr():
+    g, gamma, temp = 180e-6, 1.0, 27.0
+    c = budget.noise_c_min(CO, g, gamma, temp)
+    assert budget.snr_db(CO, c, g, gamma, temp) == pytest.approx(58.0, abs=1e-9)
+    # e = G sqrt((4/3) gamma k T / C): 1 pF at 180 uS and 300.15 K is 11.7 nA
+    assert budget.memory_noise(180e-6, 1e-12, 1.0, 27.0) == pytest.approx(
+        180e-6 * math.sqrt(4 / 3 * 1.380649e-23 * 300.15 / 1e-12), rel=1e-12)
+    # C_min goes as weight / share
+    assert c["cint1"] / c["cint2"] == pytest.approx(
+        (0.20 / 0.35) * (budget.noise_weights(CO)["cint1"] / budget.noise_weights(CO)["cint2"]))
+
+
+def test_model_matches_synthesis_response():
+    """The budget's two-path model, without mismatch, is synth.response at +-f."""
+    for f in (1e6, 0.4e6, 1.6e6, 0.0):
+        gain, residue, mirror = budget.tone_figures(CO, f)
+        assert gain == pytest.approx(synth.response(np.array([f]), CO)[0], rel=1e-9, abs=1e-12)
+        if f > 0:
+            assert residue == pytest.approx(synth.response(np.array([-f]), CO)[0], rel=1e-9)
+            assert abs(mirror) < 1e-12
+
+
+@pytest.mark.parametrize("path", ["I", "Q"])
+def test_input_copy_error_gives_the_known_mirror(path):
+    """A 6 % error on one path's input copy: mirror 20 log10(0.03) against the gain (R3)."""
+    key = next(r for r, row in enumerate(budget.connections(CO))
+               if row[0] == f"sh_{path}")
+    gain0, _, _ = budget.tone_figures(CO, 1e6)          # the filter's own 0 dB gain
+    _, _, mirror = budget.tone_figures(CO, 1e6, {key: 0.06})
+    assert 20 * math.log10(abs(mirror) / abs(gain0)) == pytest.approx(-30.5, abs=0.2)
+    assert budget.mirror_sensitivities(CO)[key] == pytest.approx(0.5, abs=1e-3)
+
+
+def test_kit_mismatch_parameters():
+    mm = budget.kit_mismatch()
+    assert mm["nmos"][0] == pytest.approx(3.9e-3) and mm["pmos"][0] == pytest.approx(2.2e-3)
+    assert mm["nmos"][1] == pytest.approx(5e-3)
+
+
+def test_report_runs_and_names_every_block():
+    text, targets = budget.report()
+    assert set(targets) == set(budget.BLOCKS)
+    for t in targets.values():
+        assert t["C"] > 0 and t["J"] > 0 and t["area_n"] >= 18
+    for head in ("(a) Noise", "(b) I/Q mismatch", "(c) Offset", "(d) Charge injection"):
+        assert head in text
