@@ -104,3 +104,21 @@ bin (-28.0 dBc both).
 5. Bench: `meas ... max` on a vector made with `let` fails.  Fix: vecmax() over a mask.
 6. Bench: a `.param vdd=1.2` in the deck came after signoff's and overrode it at every
    corner.  Fix: removed.
+
+## Offset over the limit with unit memories (open)
+
+The CI run of 2026-12-20 (commit 85ae07f, 5 mismatch draws a corner): worst 4.06 % (tt),
+3.49 % (slow_cold) and 4.55 % (fast_hot) of full scale; 9 of the 15 draws are over the 2 %
+row.  Cause: every memory and copy is the 18 um^2
+unit (NMOS); the copy-to-memory threshold mismatch on cint3 and its feeders is 2-3 mV
+(budget, part c), where the review's R7 asks for at most 1.5 mV.  Not fixed in this first
+cut: the memories grow (budget: up to 76-213 um^2 on cint3) together with the settling and
+noise sizing of the corners' issue; the row stands on signoff/pending with its figure.
+
+## Regulator area (open)
+
+The regulator's decoupling (600 pF on vdda, for 0.3 % ripple at fast_hot) and its
+integrator (94 pF) are about 0.46 mm^2 of MIM, larger than the filter core.  The ripple the
+tone bench reads with the real core as load is 0.024-0.036 % (sim tone, three corners),
+a tenth of the budget, so the decoupling can shrink once the layout gives the core's real
+switching current; the area row comes with the datasheet.
