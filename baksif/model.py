@@ -10,8 +10,10 @@ the + and - sides; an output terminal o+ carries copies of A+ and B-, o- of A- a
 The S/H samples each input on one memory pair and delivers the held pair's copies.
 
 Coefficients come from baksif.synth.connections(), so this model checks the wiring signs
-that the netlists follow.  This is the ideal model (no g_ds, settling, injection, noise);
-the measured-parameter model with mismatch and noise is still to be built (signoff/pending).
+that the netlists follow.  Besides ideal memories it knows one error, the leak of a holding
+memory (a share of its current lost each phase), with the coefficient trim that cancels it.
+The measured-parameter model (settling, injection, mismatch and noise, coefficients from
+block benches) is still to be built (signoff/pending).
 """
 
 import numpy as np
