@@ -22,23 +22,21 @@ FS = 1 / TS
 
 def main():
     run = Path(os.environ.get("SIGNOFF_DIR", "."))
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    vdd = float(os.environ["SIGNOFF_VDD"])     # the corner's supply: no default
     names = ["v(vdda)", "v(vdda2)", "i(vsup)", "i(vlim)", "i(voip)", "i(voin)", "i(voqp)", "i(voqn)"]
     rec = measure.read_record(run / "tone.dat", names)
     t = rec["time"]
 
-    def samples(name, t_first, n=N_WIN):
-        return measure.phase_end_samples(t, rec[name], t_first, TS, n)
-
     # the output current is read into the limiter (zero-volt source from filter to limiter)
+    outs = ["i(voip)", "i(voin)", "i(voqp)", "i(voqn)"]
     runs = []
     for t_stop in (T_SW, T_END):
-        t0 = measure.window_start(t_stop, N_WIN)
-        i = samples("i(voip)", t0) - samples("i(voin)", t0)
-        q = samples("i(voqp)", t0) - samples("i(voqn)", t0)
-        cm = measure.common_mode(np.concatenate([samples("i(voip)", t0), samples("i(voqp)", t0)]),
-                                 np.concatenate([samples("i(voin)", t0), samples("i(voqn)", t0)]))
-        runs.append((t0, i, q, cm))
+        s = measure.phase_end_window(rec, outs, t_stop, N_WIN)
+        i = s["i(voip)"] - s["i(voin)"]
+        q = s["i(voqp)"] - s["i(voqn)"]
+        cm = measure.common_mode(np.concatenate([s["i(voip)"], s["i(voqp)"]]),
+                                 np.concatenate([s["i(voin)"], s["i(voqn)"]]))
+        runs.append((measure.window_start(t_stop, N_WIN), i, q, cm))
     ibr = measure.image_rejection(runs[0][1:3], runs[1][1:3], FS, 1e6, A_IN)
     thd = max(measure.thd_dbc(runs[0][1], FS, 1e6), measure.thd_dbc(runs[0][2], FS, 1e6))
     spur = max(measure.spur_dbc(runs[0][1], FS, 1e6, FS / 2 - 1e6),
