@@ -3,12 +3,14 @@
 #   make test    unit tests, then `signoff run` on each configuration (what CI runs)
 #   make tables  gm/ID and inverter delay tables from ngspice sweeps (three corners)
 #   make budget  the error budget
+#   make plot    docs/tone_tt.png from the record of `make filter` (needs matplotlib)
 
 PYTHON ?= python3
+RUN ?= schematic, tone bench at tt (make filter)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all synth filter test pytest signoff pending tables budget start loop clocks iq offset clean
+.PHONY: all synth filter test pytest signoff pending tables budget plot start loop clocks iq offset clean
 
 all: synth filter
 
@@ -36,6 +38,10 @@ tables:
 
 budget:
 	$(PYTHON) -m baksif.budget
+
+plot:
+	$(PYTHON) scripts/plot_tone.py build/signoff/baksif.sim.tone/spec/tone/tt/tone.dat \
+		docs/tone_tt.png "$(RUN)"
 
 # single benches at typical, while designing
 start:

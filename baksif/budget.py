@@ -44,7 +44,7 @@ OFFSET_PCT = 2.0           # row: 2 % of FS peak = 0.4 uA at the output
 SIGMA_DVT_CINT3 = 1.5e-3   # R7: sigma of the memory-to-copy threshold difference on cint3
 
 # ---- the unit memory (cells/gmem.sp) and the regulated G ----------------------------
-L_MEM_UM = 3.0                       # gmem: L = 3 um (g_ds/G about 0.3 %)
+L_MEM_UM = 3.0                       # gmem: L = 3 um (g_ds/G 1.6 % by the tables)
 W_N_UM, W_P_UM = 6.0, 24.0           # gmem: Wp/Wn = 4
 R_RATIO = W_P_UM / W_N_UM            # P area = 4 x N area in every memory and copy
 G_TT = 180e-6                        # G = 1/R at typical

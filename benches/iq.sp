@@ -14,11 +14,12 @@ Vck ckx 0 PULSE(0 {vdd} 20n 1n 1n {tclk/2-1n} {tclk})
 Rck ckx clk 200
 XCLK vdd 0 clk p1 p1e p2 p2e clkgen
 XREG vdd 0 vdda greg
-Vcmx vcmx 0 0.35
-Bip vcmx iip I = 0.5*{amp}*cos(2*pi*1e6*time)
-Bin vcmx iin I = -0.5*{amp}*cos(2*pi*1e6*time)
-Bqp vcmx iqp I = 0.5*{amp}*sin(2*pi*1e6*time)
-Bqn vcmx iqn I = -0.5*{amp}*sin(2*pi*1e6*time)
+Vcmx vcmx 0 PWL(0 0 100n 0.35)
+* the signal currents follow the supply source too (no current into an unpowered chip)
+Bip vcmx iip I = 0.5*{amp}*cos(2*pi*1e6*time)*v(vsup)/{vdd}
+Bin vcmx iin I = -0.5*{amp}*cos(2*pi*1e6*time)*v(vsup)/{vdd}
+Bqp vcmx iqp I = 0.5*{amp}*sin(2*pi*1e6*time)*v(vsup)/{vdd}
+Bqn vcmx iqn I = -0.5*{amp}*sin(2*pi*1e6*time)*v(vsup)/{vdd}
 Rip iip vcmx 200k
 Rin iin vcmx 200k
 Rqp iqp vcmx 200k

@@ -12,7 +12,7 @@ Vsup vsup 0 PWL(0 0 100n {vdd})
 Rsup vsup vdd 0.5
 Vck ckx 0 PULSE(0 {vdd} 20n 1n 1n {tclk/2-1n} {tclk})
 Rck ckx clk 200
-Vcmx vcmx 0 0.35
+Vcmx vcmx 0 PWL(0 0 100n 0.35)
 Rip iip vcmx 200k
 Rin iin vcmx 200k
 Rqp iqp vcmx 200k

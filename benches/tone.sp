@@ -21,12 +21,14 @@ Rsup vsup vdd 0.5
 Vck ckx 0 PULSE(0 {vdd} 20n 1n 1n {tclk/2-1n} {tclk})
 Rck ckx clk 200
 * mixer: Norton source per terminal, signal || 200 kOhm || 200 fF to the mixer's output
-* common mode (0.35 V, the input nodes' level at typical, so no DC current there)
-Vcmx vcmx 0 0.35
-Bip vcmx iip I = 0.5*{amp}*cos(2*pi*1e6*time)
-Bin vcmx iin I = -0.5*{amp}*cos(2*pi*1e6*time)
-Bqp vcmx iqp I = 0.5*{amp}*sin(2*pi*1e6*time)*(time < {t_sw} ? 1 : -1)
-Bqn vcmx iqn I = -0.5*{amp}*sin(2*pi*1e6*time)*(time < {t_sw} ? 1 : -1)
+* common mode (0.35 V, the input nodes' level at typical, so no DC current there), which
+* rises with the supply: the mixer shares it
+Vcmx vcmx 0 PWL(0 0 100n 0.35)
+* the signal currents follow the supply source too (no current into an unpowered chip)
+Bip vcmx iip I = 0.5*{amp}*cos(2*pi*1e6*time)*v(vsup)/{vdd}
+Bin vcmx iin I = -0.5*{amp}*cos(2*pi*1e6*time)*v(vsup)/{vdd}
+Bqp vcmx iqp I = 0.5*{amp}*sin(2*pi*1e6*time)*(time < {t_sw} ? 1 : -1)*v(vsup)/{vdd}
+Bqn vcmx iqn I = -0.5*{amp}*sin(2*pi*1e6*time)*(time < {t_sw} ? 1 : -1)*v(vsup)/{vdd}
 Rip iip vcmx 200k
 Rin iin vcmx 200k
 Rqp iqp vcmx 200k

@@ -56,6 +56,14 @@ over corners and samples; review R8 budgets 150 CPU-minutes for all of CI):
 | loop | 3 | 0.0 (under a second each) |
 | all | 31 | 113.1 |
 
+![The tone bench at typical](docs/tone_tt.png)
+
+The tone bench at typical (`docs/tone_tt.png`, drawn by `make plot` from the record of the
+tt tone run named in its title): both rails settle (the filter's from the 100 ns supply
+ramp, the second regulator's from a held-off core on a steady supply), the +1 MHz tone
+passes at -0.44 dB, the -1 MHz tone from 8 us is rejected by 33 dB, and the output common
+mode stays put after the start.
+
 The whole `signoff run` took 17 minutes on 8 cores.  What is still open (the model and its
 benches, the offset, the layout of cint1, the planted faults, the crossing runs) is listed,
 with its reason, in `signoff/pending`.

@@ -71,6 +71,15 @@ bin (-28.0 dBc both).
   non-coherent (f*n/fs = 1.999998) and the measurement refused it.  The decks' clock
   period is now {2/13e6} and baksif/measure.py uses Ts = 1/13 MHz.
 
+- The plot of the tone record showed the rail at -0.11 V at t = 0, before the supply ramp:
+  the mixer's Norton source drove its full signal current (and its 0.35 V common mode)
+  into the unpowered chip, pushing the input nodes outside the rails and through the
+  junctions.  Fix: in tone and iq the signal currents follow the supply source and the
+  common-mode source rises with it over the same 100 ns (offset: the common mode only).
+  The rail now starts at 0 V; the tt tone reads the same gain and rejection within
+  0.001 dB, THD -55.2 against -53.7 dBc and settling 2.40 against 2.48 us
+  (`signoff sim ... tone --corner tt`, before and after).
+
 ## Regulator (greg)
 
 1. Replica mirror clipped: P4/P5 at 8u/10u carried only 19 uA, the loop lost control and
@@ -114,6 +123,16 @@ unit (NMOS); the copy-to-memory threshold mismatch on cint3 and its feeders is 2
 (budget, part c), where the review's R7 asks for at most 1.5 mV.  Not fixed in this first
 cut: the memories grow (budget: up to 76-213 um^2 on cint3) together with the settling and
 noise sizing of the corners' issue; the row stands on signoff/pending with its figure.
+
+## Memory switch against review R4 (open)
+
+The memory gate switch (NMOS 2/0.3 um) was sized at typical.  An operating-point run of it
+alone at slow_cold (mos_ss, -10 C, gate at 1.08 V, source and drain at the node) gives
+R_on = 1.5 kOhm with the node at 0.35 V, 4.2 kOhm at 0.5 V (a full-scale state above the
+quiescent 0.36 V) and 21 kOhm at 0.6 V: with about 1 pF of gate and copies that is
+1.5-4 ns, against the review's R_on*C <= tau/10 = 0.6 ns.  The half-full-scale tone at
+slow_cold still reads -0.11 dB and -48.5 dBc (CI run), but the rule is not met: the switch
+is resized with the full-scale slow_cold tone of the crossing runs (signoff/pending).
 
 ## Regulator area (open)
 
