@@ -21,5 +21,6 @@ settled at 9.38 us.
 Kept as a run of the product: ``tone`` now carries a second regulator, loaded like the
 first, on a supply steady from t = 0, with its bias core held at zero current by ``.ic``
 (the operating point is a true one: the transient-op fallback is off) and released by the
-transient.  ``settle_us`` is the worse of the two rails' settling times, and the post script
-fails the run when that rail never starts.
+transient.  ``settle_us`` is the worse of the two rails' settling times, the post script
+fails the run when that rail never starts, and the project's own row ``start_held_off`` in
+``signoff/baksif.toml`` holds ``start_settle_us`` to 10 us at every corner.

@@ -19,7 +19,7 @@ synthesis, the error budget, the measurement code and the model are Python.
 
 ## Results
 
-Every figure below comes from one run: `.ci/run` on a fresh clone of commit 85ae07f with
+Every figure below comes from one run: `.ci/run` on a fresh clone of commit 67a2319 with
 the shared lock beside it, 2026-12-20 (`signoff run signoff/baksif.toml`; the
 run's `build/signoff/baksif/spec/values.csv`, and the tone bench's post logs for the
 figures that no row judges).  All are **schematic**: transistor-level ngspice of the
@@ -29,11 +29,12 @@ netlists with estimated wire loads, no layout yet.  Nothing here comes from a mo
 |---|---|---|---|---|---|
 | Centre current gain at 1 MHz (`centre_gain`) | 0 ± 1.5 dB | -0.44 dB | -0.11 dB | -0.88 dB | met |
 | Main function on transistors, +1 against -1 MHz (`transistor_ibr_tt`, `transistor_ibr`) | >= 25 dB | 32.6 dB | 33.7 dB | 31.8 dB | met |
-| THD at 1 MHz, half full scale (`thd`) | <= -40 dBc | -53.9 dBc | -48.5 dBc | -65.7 dBc | met |
+| THD at 1 MHz, half full scale (`thd`) | <= -40 dBc | -55.2 dBc | -49.6 dBc | -65.8 dBc | met |
 | Power, regulator and clocks included (`power`) | <= 2 mW at tt | 0.715 mW | (0.485 mW) | (1.059 mW) | met |
-| Regulated rail settling from zero, worse of ramp and held-off start (`rail_settling`) | <= 10 us | 2.48 us | 3.79 us | 1.79 us | met |
+| Regulated rail settling from zero, worse of ramp and held-off start (`rail_settling`) | <= 10 us | 2.40 us | 3.63 us | 1.79 us | met |
+| Rail from a held-off bias core, steady supply (project row `start_held_off`, second review case 1) | <= 10 us | 2.25 us | 3.48 us | 1.63 us | met (figure of that run; row added after it) |
 | Regulator phase margin (`regulator_stability`) | >= 45 deg | 83.1 deg | 85.2 deg | 82.1 deg | met |
-| I/Q gain mismatch, first complex integrator, worst of 10 draws (`iq_mismatch`) | <= 0.5 dB | 0.077 dB | | | met |
+| I/Q gain mismatch, first complex integrator, worst of 10 draws (`iq_mismatch`) | <= 0.5 dB | 0.076 dB | | | met |
 | Output offset at zero input, worst of 5 draws (`offset`) | <= 2 % FS | 4.06 % | 3.49 % | 4.55 % | **missed**, pending |
 | Image-band rejection, model, worst of 10 draws (`image_rejection`) | >= 25 dB | | | | model not built, pending |
 | SNR 0.4-1.6 MHz, model (`snr`) | >= 55 dB | | | | model not built, pending |
@@ -41,7 +42,7 @@ netlists with estimated wire loads, no layout yet.  Nothing here comes from a mo
 
 Printed by the same tone runs, judged by no row: image residue at -1 MHz -33.1 / -33.8 /
 -32.6 dB and mirror -67.7 / -69.7 / -64.5 dB (no mismatch in that bench); double-sampling
-spur at 5.5 MHz -67.1 / -61.4 / -82.7 dBc; rail ripple 0.025 / 0.024 / 0.036 % peak to
+spur at 5.5 MHz -68.4 / -63.8 / -82.6 dBc; rail ripple 0.025 / 0.021 / 0.036 % peak to
 peak; vdda 0.869 / 0.931 / 0.815 V; output common mode 0.77 / 0.47 / 1.16 uA (tt /
 slow_cold / fast_hot).
 
@@ -50,21 +51,21 @@ over corners and samples; review R8 budgets 150 CPU-minutes for all of CI):
 
 | bench | runs | CPU minutes |
 |---|---|---|
-| tone | 3 | 27.0 |
-| offset | 15 | 66.1 |
+| tone | 3 | 26.6 |
+| offset | 15 | 66.2 |
 | iq | 10 | 20.0 |
 | loop | 3 | 0.0 (under a second each) |
-| all | 31 | 113.1 |
+| all | 31 | 112.8 |
 
 ![The tone bench at typical](docs/tone_tt.png)
 
 The tone bench at typical (`docs/tone_tt.png`, drawn by `make plot` from the record of the
-tt tone run named in its title): both rails settle (the filter's from the 100 ns supply
+tt tone run of that CI run): both rails settle (the filter's from the 100 ns supply
 ramp, the second regulator's from a held-off core on a steady supply), the +1 MHz tone
 passes at -0.44 dB, the -1 MHz tone from 8 us is rejected by 33 dB, and the output common
 mode stays put after the start.
 
-The whole `signoff run` took 17 minutes on 8 cores.  What is still open (the model and its
+The whole `signoff run` took 18 minutes on 8 cores (1053 s for the spec check).  What is still open (the model and its
 benches, the offset, the layout of cint1, the planted faults, the crossing runs) is listed,
 with its reason, in `signoff/pending`.
 

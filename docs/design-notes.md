@@ -116,7 +116,7 @@ bin (-28.0 dBc both).
 
 ## Offset over the limit with unit memories (open)
 
-The CI run of 2026-12-20 (commit 85ae07f, 5 mismatch draws a corner): worst 4.06 % (tt),
+The CI runs of 2026-12-20 (commits 85ae07f and 67a2319, 5 mismatch draws a corner): worst 4.06 % (tt),
 3.49 % (slow_cold) and 4.55 % (fast_hot) of full scale; 9 of the 15 draws are over the 2 %
 row.  Cause: every memory and copy is the 18 um^2
 unit (NMOS); the copy-to-memory threshold mismatch on cint3 and its feeders is 2-3 mV

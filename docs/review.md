@@ -18,4 +18,4 @@ where its result is written.
 | R9 | Ripple budget used the whole settling band | `tone` prints `settle_us` (phase-end samples) and `ripple_pct` at every corner; cap_cmim on vdda sized for 0.3 % | CI |
 | R10 | Odd-length tone windows | windows of 26 samples; `thd_dbc` sums harmonic bins 2-6 only; `tests/test_measure.py` keeps a 5.5 MHz spur out of THD and refuses odd or non-coherent windows | CI |
 | R11 | Mismatch split set at typical | the `image_rejection` row at every corner, once the model lands | **not yet** (model, next issue) |
-| C1 | The 100 ns supply ramp can start the regulator's bias core by itself | `tone` carries a second regulator on a supply steady from t = 0 with its bias core held at zero current by `.ic` and released by the transient (operating point without the transient-op fallback); `settle_us` is the worse of the two rails and the post script fails the run if that rail never starts; `benches/greg_start.sp` runs the same start alone | CI |
+| C1 | The 100 ns supply ramp can start the regulator's bias core by itself | `tone` carries a second regulator on a supply steady from t = 0 with its bias core held at zero current by `.ic` and released by the transient (operating point without the transient-op fallback); `settle_us` is the worse of the two rails and the post script fails the run if that rail never starts; the project's own row `start_held_off` in signoff/baksif.toml holds `start_settle_us` to 10 us at every corner; `benches/greg_start.sp` runs the same start alone (doc/design_review.rst) | CI |
