@@ -34,7 +34,7 @@ def main():
     t = rec["time"]
     n = int((t[-1] - measure.T_EDGE0) // measure.TS) - 1
     ts = measure.window_start(t[-1], n) + measure.TS * np.arange(n)
-    s = {k: measure.phase_end_samples(t, rec[k], ts[0], measure.TS, n) for k in names[2:]}
+    s = measure.phase_end_window(rec, names[2:], t[-1], n)
 
     fig, ax = plt.subplots(3, 1, figsize=(8, 7), sharex=True)
     ax[0].plot(t * 1e6, rec["v(vdda)"], label="vdda, supply ramped in 100 ns")
