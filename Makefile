@@ -3,7 +3,7 @@
 #   make test    unit tests, then `signoff run` on each configuration (what CI runs)
 #   make tables  gm/ID and inverter delay tables from ngspice sweeps (three corners)
 #   make budget  the error budget
-#   make plot    docs/tone_tt.png from the record of `make filter` (needs matplotlib)
+#   make plot    doc/tone_tt.png from the record of `make filter` (needs matplotlib)
 
 PYTHON ?= python3
 RUN ?= schematic, tone bench at tt (make filter)
@@ -41,7 +41,7 @@ budget:
 
 plot:
 	$(PYTHON) scripts/plot_tone.py build/signoff/baksif.sim.tone/spec/tone/tt/tone.dat \
-		docs/tone_tt.png "$(RUN)"
+		doc/tone_tt.png "$(RUN)"
 
 # single benches at typical, while designing
 start:

@@ -26,7 +26,7 @@ RIPPLE_DB = 0.5
 K_STATE = 2.5                   # state scaling, 2.3-3: largest state <= 0.75*4J at slow_cold
 # Share of its current that a holding memory loses in one phase at typical: output
 # conductance and gate-drain coupling against its node's swing (about 2 s/G).  Read from a
-# +1 MHz tone through the S/H and cint1 alone at tt (docs/design-notes.md, "Integrator
+# +1 MHz tone through the S/H and cint1 alone at tt (doc/design-notes.md, "Integrator
 # leak"); the phase model with this leak reproduces that run's gain within 0.5 dB.
 LEAK_TT = 0.09
 
@@ -75,7 +75,7 @@ def connections(co=None, leak=LEAK_TT):
 
     Wiring 'straight' joins the sender's + output to the receiver's + input and gives
     -alpha (an SI copy sinks what its memory sinks); 'swapped' gives +alpha.  Derived in
-    docs/design-notes.md ("Signs of the leapfrog"); checked by tests/test_synth.py against
+    doc/design-notes.md ("Signs of the leapfrog"); checked by tests/test_synth.py against
     a phase-by-phase simulation of the memories (baksif.model.PhaseFilter).
     """
     co = co or coefficients()

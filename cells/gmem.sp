@@ -6,7 +6,7 @@
 .subckt gmem vdda vss g d
 * L = 3 um: the longest that still settles in a phase at slow_cold; it leaves g_ds/G at
 * 1.6 % (tables/), far over the 0.3 % budget: the integrators' leak that follows is trimmed
-* in the coefficients (baksif/synth.py LEAK_TT, docs/design-notes.md).  Wp/Wn = 4 puts the
+* in the coefficients (baksif/synth.py LEAK_TT, doc/design-notes.md).  Wp/Wn = 4 puts the
 * node near 0.35 V, at the NMOS V_GS, so the NMOS switches keep about 0.4 V of overdrive.
 XMP d g vdda vdda sg13_lv_pmos w=24u l=3u
 XMN d g vss vss sg13_lv_nmos w=6u l=3u

@@ -12,7 +12,7 @@ XMAn vdda vss gan cn gmem
 XMBn vdda vss gbn cn gmem
 * memory switches open on the early phases, before the input stops (architecture, clkgen);
 * w=2u: R_on about 1 kOhm at typical against about 0.7 pF of gate and copies, inside tau
-* (at slow_cold 1.5-4 kOhm, over R4's tau/10: docs/design-notes.md)
+* (at slow_cold 1.5-4 kOhm, over R4's tau/10: doc/design-notes.md)
 XSAp gap cp p1e vss nsw w=2u
 XSBp gbp cp p2e vss nsw w=2u
 XSAn gan cn p1e vss nsw w=2u

@@ -3,7 +3,7 @@
 * L = 0.3 um: threshold lower than at minimum length and still short enough for R_on
 * (design review R4). Default W = 1 um for the current-routing switches, where R_on sits in
 * series with a current source and costs no accuracy; memory gate switches pass w=2u,
-* sized at typical: at slow_cold their R_on*C misses R4's tau/10 (docs/design-notes.md).
+* sized at typical: at slow_cold their R_on*C misses R4's tau/10 (doc/design-notes.md).
 .subckt nsw a b g vss w=1u
 XM a g b vss sg13_lv_nmos w={w} l=0.3u
 .ends nsw

@@ -15,7 +15,7 @@ XCUp vdda vss gup cup gcopy a=0.3208
 XMUn vdda vss gun un gmem
 XCUn vdda vss gun cun gcopy a=0.3208
 * gate switches, opened early; w=2u, R_on*C inside tau at typical (not yet R4's tau/10 at
-* slow_cold: docs/design-notes.md)
+* slow_cold: doc/design-notes.md)
 XSGUp gup up p1e vss nsw w=2u
 XSGUn gun un p1e vss nsw w=2u
 * input onto the sampling pair

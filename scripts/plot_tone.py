@@ -1,6 +1,6 @@
 """Plot of a tone bench record: the rails, the outputs at each phase end, the common mode.
 
-    python3 scripts/plot_tone.py RUN_DIR/tone.dat docs/tone_tt.png "CI run ..."
+    python3 scripts/plot_tone.py RUN_DIR/tone.dat doc/tone_tt.png "CI run ..."
 
 Reads the record that benches/tone.sp writes (baksif.measure.read_record, so a broken
 record fails) and draws three panels: both regulated rails (the filter's, from a 100 ns

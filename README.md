@@ -57,9 +57,9 @@ over corners and samples; review R8 budgets 150 CPU-minutes for all of CI):
 | loop | 3 | 0.0 (under a second each) |
 | all | 31 | 112.8 |
 
-![The tone bench at typical](docs/tone_tt.png)
+![The tone bench at typical](doc/tone_tt.png)
 
-The tone bench at typical (`docs/tone_tt.png`, drawn by `make plot` from the record of the
+The tone bench at typical (`doc/tone_tt.png`, drawn by `make plot` from the record of the
 tt tone run of that CI run): both rails settle (the filter's from the 100 ns supply
 ramp, the second regulator's from a held-off core on a steady supply), the +1 MHz tone
 passes at -0.44 dB, the -1 MHz tone from 8 us is rejected by 33 dB, and the output common
