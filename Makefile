@@ -4,13 +4,15 @@
 #   make tables  gm/ID and inverter delay tables from ngspice sweeps (three corners)
 #   make budget  the error budget
 #   make plot    doc/tone_tt.png from the record of `make filter` (needs matplotlib)
+#   make area    each block's area estimate from its netlist (scripts/area.py)
+#   make cmkick  the common mode after a kick, at the three corners (review R2; recorded by hand)
 
 PYTHON ?= python3
 RUN ?= schematic, tone bench at tt (make filter)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all synth filter test pytest signoff pending tables budget plot start loop clocks iq offset clean
+.PHONY: all synth filter test pytest signoff pending tables budget plot area cmkick passband start loop clocks iq offset clean
 
 all: synth filter
 
@@ -43,7 +45,16 @@ plot:
 	$(PYTHON) scripts/plot_tone.py build/signoff/baksif.sim.tone/spec/tone/tt/tone.dat \
 		doc/tone_tt.png "$(RUN)"
 
+area:
+	$(PYTHON) scripts/area.py
+
+# the output common mode after a kick from unequal states, each corner (design review R2)
+cmkick:
+	@set -e; for c in tt slow_cold fast_hot; do signoff sim signoff/baksif.toml cmkick --corner $$c; done
+
 # single benches at typical, while designing
+passband:
+	signoff sim signoff/baksif.toml passband --corner tt
 start:
 	signoff sim signoff/baksif.toml greg_start --corner tt
 loop:

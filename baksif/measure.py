@@ -312,3 +312,85 @@ def phase_end_window(rec, names, t_stop, n):
     """{name: the last n phase-end samples before t_stop} of a record from read_record."""
     t0 = window_start(t_stop, n)
     return {name: phase_end_samples(rec["time"], rec[name], t0, TS, n) for name in names}
+
+
+# ---- worst of the paths, and windows that must have stopped moving ----
+# The rows judge the worse of the I and Q paths; the choice lives here, where the tests
+# hold it with unequal pairs in both orders (design review R18).
+
+def worst_offset_pct(diff_i, diff_q, full_scale=20e-6):
+    """The larger of the I and Q paths' offsets, % of FS peak (the row judges the worse)."""
+    return max(offset_pct(diff_i, full_scale), offset_pct(diff_q, full_scale))
+
+
+def worst_thd_dbc(i_samp, q_samp, fs, f0):
+    """The higher (worse) of the I and Q paths' THD, dBc."""
+    return max(thd_dbc(i_samp, fs, f0), thd_dbc(q_samp, fs, f0))
+
+
+def worst_spur_dbc(i_samp, q_samp, fs, f0, f):
+    """The higher of the I and Q paths' spur at f, dBc."""
+    return max(spur_dbc(i_samp, fs, f0, f), spur_dbc(q_samp, fs, f0, f))
+
+
+def _db20(a):
+    return 20 * math.log10(a) if a > 0 else -math.inf
+
+
+def tone_still_moving(prev, last, fs, f0, amp_tol_db=0.05, thd_tol_db=1.0,
+                      thd_floor_dbc=-60.0):
+    """How much a tone window moved against the window before it; raises if too much.
+
+    prev and last are (i, q) windows of equal length.  The complex tone's amplitude at f0
+    (f0 may be negative) must agree within amp_tol_db, and the worse path's THD within
+    thd_tol_db unless both windows read below thd_floor_dbc (a transient decaying under
+    the floor no longer decides a row).  A window that still moves reads the start-up
+    transient, not the circuit (design review R22): RecordError.
+    Returns {"amp_move_db": ..., "thd_move_db": ...} (last minus prev).
+    """
+    a_prev = abs(complex_amplitudes(prev[0], prev[1], fs, abs(f0))[0 if f0 > 0 else 1])
+    a_last = abs(complex_amplitudes(last[0], last[1], fs, abs(f0))[0 if f0 > 0 else 1])
+    amp_move = _db20(a_last) - _db20(a_prev)
+    if not abs(amp_move) <= amp_tol_db:
+        raise RecordError(f"the tone at {f0:g} Hz moved {amp_move:+.3f} dB against the window "
+                          f"before (limit {amp_tol_db} dB): not settled")
+    out = {"amp_move_db": amp_move}
+    if thd_tol_db is not None:
+        thd_prev = worst_thd_dbc(prev[0], prev[1], fs, abs(f0))
+        thd_last = worst_thd_dbc(last[0], last[1], fs, abs(f0))
+        thd_move = thd_last - thd_prev
+        if max(thd_prev, thd_last) > thd_floor_dbc and not abs(thd_move) <= thd_tol_db:
+            raise RecordError(f"THD moved from {thd_prev:.2f} to {thd_last:.2f} dBc against "
+                              f"the window before (limit {thd_tol_db} dB above "
+                              f"{thd_floor_dbc} dBc): not settled")
+        out["thd_move_db"] = thd_move
+    return out
+
+
+def offset_still_moving(prev_diff, last_diff, tol_pct, full_scale=20e-6):
+    """Signed offsets of two whole-period windows must agree within tol_pct of FS.
+
+    Returns the move (last minus prev, % of FS); raises RecordError past tol_pct: an
+    offset read that still drifts is no figure (design review R19).
+    """
+    for d in (prev_diff, last_diff):
+        offset_pct(d, full_scale)          # whole periods, finite: or RecordError
+    move = (np.mean(last_diff) - np.mean(prev_diff)) / full_scale * 100.0
+    if not abs(move) <= tol_pct:
+        raise RecordError(f"the offset moved {move:+.4f} % of FS between the two reads "
+                          f"(limit {tol_pct} %): not settled")
+    return float(move)
+
+
+def tone_gains_db(i_samp, q_samp, fs, freqs, a_in):
+    """Gain (dB) of the complex output at each signed frequency against an input tone of
+    amplitude a_in there (multi-tone: every tone coherent with the window)."""
+    if not a_in > 0:
+        raise RecordError(f"input amplitude {a_in} must be positive")
+    out = {}
+    for f in freqs:
+        if f == 0:
+            raise RecordError("a tone at DC has no sign")
+        a_plus, a_minus = complex_amplitudes(i_samp, q_samp, fs, abs(f))
+        out[f] = _db20(abs(a_plus if f > 0 else a_minus) / a_in)
+    return out

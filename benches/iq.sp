@@ -7,6 +7,16 @@ baksif iq: I/Q gain mismatch of the first complex integrator alone, +1 MHz, with
 * signoff runs it with mismatch, one seed a sample.  The post script (benches/iq_post.py)
 * reads the I and Q forward currents at each phase end on the last 2 us (26 samples) and
 * prints iq_mismatch_db = |20 log10(|I| / |Q|)| at +1 MHz.
+* The cells around cint1 are included here, so that the deck also runs under
+* signoff/cint1.toml, where cint1 alone is listed (and, once drawn, is its extraction);
+* under signoff/baksif.toml the listed cells come first and these copies are ignored.
+.include $ROOT/cells/clkgen.sp
+.include $ROOT/cells/greg.sp
+.include $ROOT/cells/sh.sp
+.include $ROOT/cells/gmem.sp
+.include $ROOT/cells/gcopy.sp
+.include $ROOT/cells/nsw.sp
+.include $ROOT/cells/cmc.sp
 .param tclk={2/13e6} amp=10u
 Vsup vsup 0 PWL(0 0 100n {vdd})
 Rsup vsup vdd 0.5

@@ -3,9 +3,10 @@ baksif offset: the whole filter at zero input, with mismatch
 * current flows (the mixer's Norton source is there, 200 kOhm || 200 fF, at zero).  signoff
 * runs it with mismatch, one seed a sample.  The post script (benches/offset_post.py) reads
 * the differential output currents at the two phase ends of the last clock period before
-* 7.5 us, about 4 us after the rail settles (3.6 us at slow_cold, the latest), and prints
+* 6 us, about 2.4 us after the rail settles (3.6 us at slow_cold, the latest), and prints
 * offset_pct, the larger of the I and Q paths' |mean| as a share of full-scale peak (20 uA
-* differential).
+* differential).  It refuses the read unless the period 1 us earlier agrees within 0.1 %
+* of FS (design review R19: the read of the first circuit had settled by 5.5 us).
 .include $ROOT/cells/baksif.sp
 .param tclk={2/13e6}
 Vsup vsup 0 PWL(0 0 100n {vdd})
@@ -36,7 +37,7 @@ XLqn vdda 0 lqn lqn gmem
 .control
 set num_threads=1
 optran 1 1 1 0 10u 0
-tran 1n 7.5u 0 2n
+tran 1n 6u 0 2n
 set wr_singlescale
 set wr_vecnames
 wrdata offset.dat v(vdda) i(Voip) i(Voin) i(Voqp) i(Voqn)

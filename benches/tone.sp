@@ -5,15 +5,19 @@ baksif tone: the whole filter from a supply ramp, +1 MHz then -1 MHz complex ton
 * -1 MHz tone (Q = -sin).  The post script (benches/tone_post.py, measurement code in
 * baksif/measure.py) samples the outputs at each phase end, 3 ns before the clock edge,
 * on windows of 26 samples (2 us, design review R10): the last window before t_sw and
-* the last one of the run.  It prints gain_db, thd_dbc, ibr_db, power_mw, settle_us and
-* the output common mode and rail ripple (R2, R9).
+* the last one of the run, each checked against the window before it (R22: a window whose
+* tone or THD still moves is refused, and the +1 MHz window must end at least 6 us after
+* the rail settles).  The -1 MHz window ends 8 us after the switch: at 6 us the
+* switching transient of the first circuit still moved the -33 dB residue by 0.77 dB
+* between windows (signoff sim tone, tt, 2026-12-20).  It prints gain_db, thd_dbc, ibr_db, power_mw, settle_us and the
+* output common mode and rail ripple (R2, R9).
 * Start-up without the fast edge (second review, case 1): beside the filter a second greg,
 * with the core's load, sits on a supply that is steady from t = 0; its bias core is held in
 * the zero-current state by .ic and released by the transient.  settle_us is the worse of
 * the two rails' settling times, and a rail that never starts fails the run.
 .include $ROOT/cells/baksif.sp
-* t_sw and the 14 us stop time are also written in tone_post.py and in the tran line
-.param tclk={2/13e6} t_sw=8u amp=10u
+* t_sw and the 20 us stop time are also written in tone_post.py and in the tran line
+.param tclk={2/13e6} t_sw=12u amp=10u
 * supply: 100 ns ramp through 0.5 Ohm of source and wiring
 Vsup vsup 0 PWL(0 0 100n {vdd})
 Rsup vsup vdd 0.5
@@ -66,7 +70,7 @@ set num_threads=1
 * no transient-op fallback: the held-off operating point must be a real op
 optran 1 1 1 0 10u 0
 * time step capped at 2 ns: the phase-end samples are read on flat tops
-tran 1n 14u 0 2n
+tran 1n 20u 0 2n
 set wr_singlescale
 set wr_vecnames
 wrdata tone.dat v(vdda) v(vdda2) i(Vsup) i(Vlim) i(Voip) i(Voin) i(Voqp) i(Voqn)

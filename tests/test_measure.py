@@ -239,14 +239,18 @@ def test_settle_time_of_known_exponential():
     t = np.arange(0, 20e-6, dt)
     v = 0.9 * (1 - np.exp(-t / tau))
     ts = settle_time(t, v, tol=0.01)
-    assert ts == pytest.approx(tau * math.log(100), abs=dt)
+    # the first sample inside the band for good: the crossing rounded up to the grid,
+    # held to a tenth of a sample (a one-sample shift fails; review R18)
+    expect = math.ceil(tau * math.log(100) / dt) * dt
+    assert ts == pytest.approx(expect, abs=dt / 10)
 
 
 def test_settle_time_of_falling_exponential_to_negative_value():
     tau, dt = 0.5e-6, 5e-9
     t = np.arange(0, 10e-6, dt)
     v = -0.4 + 0.8 * np.exp(-t / tau)
-    assert settle_time(t, v, tol=0.01) == pytest.approx(tau * math.log(0.8 / 0.004), abs=dt)
+    expect = math.ceil(tau * math.log(0.8 / 0.004) / dt) * dt
+    assert settle_time(t, v, tol=0.01) == pytest.approx(expect, abs=dt / 10)
 
 
 def test_settle_time_never_settles_or_too_short():

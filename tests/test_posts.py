@@ -1,0 +1,192 @@
+"""Each bench's post script run on a synthetic record with known figures (review R18).
+
+The records are written here, in ngspice's wrdata form, into a temporary folder: outputs
+held for a whole phase at a value known in advance (as the SI memories hold them), rails
+that rise as known exponentials.  The scripts run as signoff runs them (SIGNOFF_DIR,
+SIGNOFF_VDD) and every figure they print is held to its known value.
+"""
+
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from baksif import measure, synth
+
+ROOT = Path(__file__).resolve().parent.parent
+TS = measure.TS
+W = 2 * math.pi * 1e6
+
+
+def write_record(path, cols):
+    names = list(cols)
+    data = np.column_stack([cols[n] for n in names])
+    with open(path, "w") as fh:
+        fh.write(" " + "".join(f"{n:<16}" for n in names) + "\n")
+        for row in data:
+            fh.write("".join(f" {v:.8e} " for v in row) + "\n")
+
+
+def held(t, f):
+    """f evaluated at the start of each phase and held through it (0 before the first edge)."""
+    k = np.floor((t - measure.T_EDGE0 - 1e-9) / TS)
+    t_k = measure.T_EDGE0 + k * TS
+    return np.where(k >= 0, f(t_k), 0.0)
+
+
+def run_post(script, folder, vdd=1.2):
+    env = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(vdd))
+    r = subprocess.run([sys.executable, str(ROOT / "benches" / script)], env=env, cwd=ROOT,
+                       capture_output=True, text=True)
+    figs = {}
+    for line in r.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        figs[name.strip()] = float(value)
+    return r.returncode, figs, r.stderr
+
+
+def rail(t, t0, tau, v=0.87):
+    return np.where(t > t0, v * (1 - np.exp(-(t - t0) / tau)), 0.0)
+
+
+# ---- tone ---------------------------------------------------------------------------
+T_SW, T_END = 12e-6, 20e-6
+A = 10e-6
+GAIN, RES, MIR, H2 = 10 ** (-0.5 / 20), 10 ** (-33 / 20), 10 ** (-45 / 20), 10 ** (-52 / 20)
+
+
+def tone_record(folder, tau1=0.4e-6, tau2=0.6e-6, grow=0.0):
+    t = np.arange(0, T_END + 2e-9, 2e-9)
+
+    def i_out(tk):
+        pos = GAIN * A * np.cos(W * tk) * (1 + grow * tk / T_SW) + H2 * A * np.cos(2 * W * tk)
+        neg = A * (RES + MIR) * np.cos(W * tk)
+        return np.where(tk < T_SW, pos, neg)
+
+    def q_out(tk):
+        pos = GAIN * A * np.sin(W * tk) * (1 + grow * tk / T_SW)
+        neg = A * (-RES + MIR) * np.sin(W * tk)
+        return np.where(tk < T_SW, pos, neg)
+
+    i, q = held(t, i_out), held(t, q_out)
+    cm = 0.5e-6
+    write_record(folder / "tone.dat", {
+        "time": t, "v(vdda)": rail(t, 0.1e-6, tau1), "v(vdda2)": rail(t, 0.0, tau2),
+        "i(vsup)": np.full(t.size, -0.6e-3), "i(vlim)": np.full(t.size, 0.05e-3),
+        "i(voip)": cm + i / 2, "i(voin)": cm - i / 2, "i(voqp)": cm + q / 2,
+        "i(voqn)": cm - q / 2})
+
+
+def test_tone_post_reads_known_figures(tmp_path):
+    tone_record(tmp_path)
+    rc, f, err = run_post("tone_post.py", tmp_path)
+    assert rc == 0, err
+    assert f["gain_db"] == pytest.approx(-0.5, abs=0.01)
+    assert f["residue_db"] == pytest.approx(-33.0, abs=0.01)
+    assert f["mirror_db"] == pytest.approx(-45.0, abs=0.01)
+    ibr = 10 * math.log10(GAIN ** 2 / (RES ** 2 + MIR ** 2))
+    assert f["ibr_db"] == pytest.approx(ibr, abs=0.01)
+    assert f["thd_dbc"] == pytest.approx(-52.0 + 0.5, abs=0.01)     # H2 against GAIN*A
+    assert f["power_mw"] == pytest.approx(1.2 * 0.55, rel=1e-3)
+    # rails: 1 % of final after tau*ln(100) from their starts, read on phase-end samples
+    assert f["ramp_settle_us"] == pytest.approx(0.1 + 0.4 * math.log(100), abs=TS * 1e6)
+    assert f["start_settle_us"] == pytest.approx(0.6 * math.log(100), abs=TS * 1e6)
+    assert f["settle_us"] == pytest.approx(max(f["ramp_settle_us"], f["start_settle_us"]))
+    assert f["ocm_pos_ua"] == pytest.approx(0.5, abs=1e-6)
+    assert f["ripple_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_tone_post_refuses_a_tone_still_growing(tmp_path):
+    tone_record(tmp_path, grow=0.05)          # 5 % over 12 us: 0.07 dB between windows
+    rc, f, err = run_post("tone_post.py", tmp_path)
+    assert rc != 0 and "gain_db" not in f and "not settled" in err
+
+
+def test_tone_post_refuses_a_window_too_soon_after_the_rail(tmp_path):
+    tone_record(tmp_path, tau2=1.2e-6)        # second rail settles at 5.5 us: 6.5 us left
+    rc, f, err = run_post("tone_post.py", tmp_path)
+    assert rc == 0, err
+    tone_record(tmp_path, tau2=1.4e-6)        # settles at 6.45 us: under 6 us before 12 us
+    rc, f, err = run_post("tone_post.py", tmp_path)
+    assert rc != 0 and "after the rail settled" in err
+
+
+# ---- offset -------------------------------------------------------------------------
+
+def offset_record(folder, d_i, d_q, drift=0.0):
+    t = np.arange(0, 6e-6 + 2e-9, 2e-9)
+    alt = held(t, lambda tk: 0.05e-6 * (-1.0) ** np.round((tk - measure.T_EDGE0) / TS))
+    di = d_i + alt + drift * t / 6e-6
+    dq = d_q - alt
+    write_record(folder / "offset.dat", {
+        "time": t, "v(vdda)": np.full(t.size, 0.87), "i(voip)": 1e-6 + di / 2,
+        "i(voin)": 1e-6 - di / 2, "i(voqp)": 1e-6 + dq / 2, "i(voqn)": 1e-6 - dq / 2})
+
+
+@pytest.mark.parametrize("d_i, d_q, worst", [(0.3e-6, -0.5e-6, 2.5), (-0.5e-6, 0.3e-6, 2.5)])
+def test_offset_post_reads_the_worse_path(tmp_path, d_i, d_q, worst):
+    offset_record(tmp_path, d_i, d_q)
+    rc, f, err = run_post("offset_post.py", tmp_path)
+    assert rc == 0, err
+    assert f["offset_pct"] == pytest.approx(worst, abs=1e-4)
+    assert f["offset_i_pct"] == pytest.approx(abs(d_i) / 20e-6 * 100, abs=1e-4)
+    assert f["offset_q_pct"] == pytest.approx(abs(d_q) / 20e-6 * 100, abs=1e-4)
+
+
+def test_offset_post_refuses_a_drifting_read(tmp_path):
+    offset_record(tmp_path, 0.3e-6, 0.1e-6, drift=0.3e-6)     # 50 nA a us: 0.25 % of FS
+    rc, f, err = run_post("offset_post.py", tmp_path)
+    assert rc != 0 and "offset_pct" not in f and "not settled" in err
+
+
+# ---- iq -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("a_i, a_q", [(1.0e-6, 0.9e-6), (0.9e-6, 1.0e-6)])
+def test_iq_post_reads_a_known_mismatch(tmp_path, a_i, a_q):
+    t = np.arange(0, 6e-6 + 2e-9, 2e-9)
+    i = held(t, lambda tk: a_i * np.cos(W * tk))
+    q = held(t, lambda tk: a_q * np.sin(W * tk))
+    write_record(tmp_path / "iq.dat", {
+        "time": t, "v(vdda)": np.full(t.size, 0.87), "i(vfip)": i / 2, "i(vfin)": -i / 2,
+        "i(vfqp)": q / 2, "i(vfqn)": -q / 2})
+    rc, f, err = run_post("iq_post.py", tmp_path)
+    assert rc == 0, err
+    assert f["iq_mismatch_db"] == pytest.approx(20 * math.log10(1 / 0.9), abs=1e-3)
+    assert f["i_amp_ua"] == pytest.approx(a_i * 1e6, rel=1e-4)
+
+
+# ---- passband -----------------------------------------------------------------------
+
+def test_passband_post_reads_a_known_edge_error(tmp_path):
+    freqs = (0.4e6, 1.0e6, 1.6e6, -0.4e6, -1.0e6, -1.6e6)
+    ideal = np.abs(synth.response(np.array(freqs)))
+    # the transistors as the ideal, 0.3 dB low overall, 1.6 MHz another 0.2 dB low
+    g = ideal * 10 ** (-0.3 / 20)
+    g[2] *= 10 ** (-0.2 / 20)
+    t = np.arange(0, 18e-6 + 2e-9, 2e-9)
+
+    def z_out(tk):
+        return sum(1.5e-6 * gk * np.exp(1j * (2 * math.pi * f * tk + 0.7 * j))
+                   for j, (f, gk) in enumerate(zip(freqs, g)))
+
+    i = held(t, lambda tk: z_out(tk).real)
+    q = held(t, lambda tk: z_out(tk).imag)
+    write_record(tmp_path / "passband.dat", {
+        "time": t, "v(vdda)": np.full(t.size, 0.87), "i(voip)": i / 2, "i(voin)": -i / 2,
+        "i(voqp)": q / 2, "i(voqn)": -q / 2})
+    rc, f, err = run_post("passband_post.py", tmp_path)
+    assert rc == 0, err
+    assert f["edge_err_db"] == pytest.approx(0.2, abs=1e-3)
+    assert f["gain_p1_0_db"] == pytest.approx(20 * math.log10(ideal[1]) - 0.3, abs=1e-3)
+    assert f["gain_m1_0_db"] == pytest.approx(20 * math.log10(ideal[4]) - 0.3, abs=1e-3)
+
+
+@pytest.mark.parametrize("script", ["tone_post.py", "offset_post.py", "iq_post.py",
+                                    "passband_post.py"])
+def test_post_without_its_record_fails(tmp_path, script):
+    rc, f, err = run_post(script, tmp_path)
+    assert rc != 0 and not f
