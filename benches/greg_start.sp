@@ -5,10 +5,11 @@
 *    the PMOS mirror gate pd at vdd), the pass gate at vdd and vdda at 0. The transient
 *    releases them; the start-up circuit must bring up the core and then the rail.
 *  2 (ramp_settle_us): a normal start, vdd ramped 0 -> {vdd} in 100 ns.
-* Load (each copy): the filter core as 68 diode-connected gmem units (about 0.55 mA at
-* typical) plus the core's switching: an rppd (14 kOhm) switched onto vdda by an NMOS at
-* 13 MHz, 50 % (a square wave of about 0 / 60 uA, i.e. +/-30 uA about its mean), driven by
-* an outside-world clock with 0.2 ns edges. It draws nothing while vdda is still at zero.
+* Load (each copy): benches/coreload.inc at n = 2, a core of twice today's current (about
+* 1.1 mA at typical), switched by its own clkgen like the core: its current steps at every
+* phase edge and dips in each non-overlap gap.  The clkgen runs from that copy's vdd and takes
+* the outside-world 6.5 MHz clock (1 ns edges) through 200 Ohm.  The load draws nothing while
+* vdda is still at zero.
 * Supplies have 0.5 Ohm source resistance.
 * Settling is read on phase-end samples: vdda is sampled every 76.92 ns (Ts, the end of each
 * clock phase, 1 ns before the load switches), the final value is the mean of the last 13
@@ -16,34 +17,32 @@
 * within 1 % of it. A rail that never starts (final value below 0.5 V) prints 1000 us.
 * bias_start_us: copy 1's core NMOS gate (nb) reaches 90 % of its final value.
 * ripple_pct: peak-to-peak of the continuous vdda of copy 2 over its last 2 us, in % of vdda.
+* load_ma: mean current of copy 2's load over its last 2 us.
+.include ../benches/coreload.inc
 
-* --- outside-world 13 MHz clock for the switched loads (edges 1 ns after each phase end) ---
-Vck ck0 0 pulse(0 {vdd} 1n 0.2n 0.2n 38.26n 76.923n)
-Rck ck0 ck 100
+* --- outside-world bench clock: 6.5 MHz, 50 %, 1 ns edges, through 200 Ohm to each clkgen ---
+Vck ck0 0 pulse(0 {vdd} 1n 1n 1n 75.923n 153.846n)
+Rck1 ck0 ck1 200
+Rck2 ck0 ck2 200
 
 * --- copy 1: steady supply, core held off by .ic ---
 Vsup1 vs1 0 {vdd}
 Rsup1 vs1 vdd1 0.5
 Xg1 vdd1 0 vdda1 greg
-* the core load as 68 gmem units, written out as one P and one N device with m=68
-Xload1P nl1 nl1 vdda1 vdda1 sg13_lv_pmos w=24u l=3u m=68
-Xload1N nl1 nl1 0 0 sg13_lv_nmos w=6u l=3u m=68
-XRsw1 vdda1 nsw1 0 rppd w=1u l=55u
-XMsw1 nsw1 ck 0 0 sg13_lv_nmos w=2u l=0.13u
+Xc1 vdd1 0 ck1 p11 p1e1 p21 p2e1 clkgen
+Xl1 vdda1 0 p11 p21 coreload n=2
 .ic v(xg1.xl.nb)=0 v(xg1.xl.nc)=0 v(xg1.xl.pd)={vdd} v(xg1.pg)={vdd} v(vdda1)=0
 
 * --- copy 2: 100 ns supply ramp ---
 Vsup2 vs2 0 pwl(0 0 100n {vdd})
 Rsup2 vs2 vdd2 0.5
 Xg2 vdd2 0 vdda2 greg
-* the core load as 68 gmem units, written out as one P and one N device with m=68
-Xload2P nl2 nl2 vdda2 vdda2 sg13_lv_pmos w=24u l=3u m=68
-Xload2N nl2 nl2 0 0 sg13_lv_nmos w=6u l=3u m=68
-XRsw2 vdda2 nsw2 0 rppd w=1u l=55u
-XMsw2 nsw2 ck 0 0 sg13_lv_nmos w=2u l=0.13u
-
+Xc2 vdd2 0 ck2 p12 p1e2 p22 p2e2 clkgen
+Xl2 vdda2l 0 p12 p22 coreload n=2
+* an ammeter in the load's supply (0 V source in series: a wire, not an ideal element)
+Vil2 vdda2 vdda2l 0
 .option method=gear reltol=1e-4
-.save v(vdda1) v(vdda2) v(vdd1) v(vdd2) v(xg1.xl.nb)
+.save v(vdda1) v(vdda2) v(vdd1) v(vdd2) v(xg1.xl.nb) i(vil2)
 
 .control
 set num_threads=1
@@ -59,6 +58,9 @@ meas tran vpp2 pp v(vdda2) from=13u to=15u
 meas tran vav2 avg v(vdda2) from=13u to=15u
 let ripple_pct = 100*vpp2/vav2
 set ripple_s = "$&ripple_pct"
+meas tran il2 avg i(vil2) from=13u to=15u
+let load_ma = il2*1000
+set load_s = "$&load_ma"
 * bias start of copy 1: the core's NMOS gate reaches 90 % of its final value
 meas tran nbf find v(xg1.xl.nb) at=15u
 let nb90 = 0.9*nbf
@@ -108,6 +110,7 @@ echo "start_settle_us = $&start_settle_us"
 echo "ramp_settle_us = $&ramp_settle_us"
 echo "ripple_pct = $ripple_s"
 echo "bias_start_us = $bias_s"
+echo "load_ma = $load_s"
 * analysis CPU time of this run, for the table of bench times (scripts/bench_times.py)
 rusage time
 .endc

@@ -3,14 +3,18 @@
 * Vi (series voltage) and Ii (shunt current) inject there; DC 0, so the loop stays closed
 * at DC and the operating point is greg's own. Middlebrook:
 *   Tv = -v(ng)/v(pg) (voltage run), Ti = -i_ng/i_pg (current run), T = (Tv*Ti-1)/(Tv+Ti+2).
-* Load: the filter core as 68 diode-connected gmem units on vdda (about 0.55 mA at typical).
+* Load: benches/coreload.inc at n = 2 (a core of twice today's current, about 1.1 mA at
+* typical; the worst case for the pass device's headroom), held in phase 1 (p1 at vdd, p2 at
+* vss) for the operating point.  At n = 1 the phase margin reads a few degrees lower (80 against
+* 91 deg at ss/-10 C/1.08 V, rppd bcs, scratch run); both are far above 45.
 * The operating point must be a real op: ngspice's transient-op fallback is switched off
 * (optran step 0), so a failed op stops the run; the op is then asserted:
 *   error current near 0: replica current J within 2 % of the core current I (the pump's two
 *     inputs; 1.0-1.3 % over the corners from the mirrors' finite output resistance);
 *   vdda inside 0.75 .. 1.0 V (the settled values of greg_start are 0.81-0.93 V);
 *   integrator node between 0.45 V and vdd - 0.15 V (its linear range, not at a rail);
-*   pass device saturated: |Vds| > |Vdsat| from its own operating point.
+*   pass device saturated: |Vds| > |Vdsat| from its own operating point (printed as
+*   pass_sat_mv = |Vds| - |Vdsat| in mV, which the crossings configuration holds as a row).
 * A failed assertion prints why and exits with code 1, which voids the run: no pm_deg.
 .param av=1 ai=0
 
@@ -19,10 +23,9 @@ Vsup vsup 0 {vdd}
 Rsup vsup vdd 0.5
 
 Xg vdd 0 vdda ng pg gregl
-* filter core load: 68 diode-connected memory cells
-* the core load as 68 gmem units, written out as one P and one N device with m=68
-XloadP nl nl vdda vdda sg13_lv_pmos w=24u l=3u m=68
-XloadN nl nl 0 0 sg13_lv_nmos w=6u l=3u m=68
+* filter core load, phase 1 held
+Xload vdda 0 vdd 0 coreload n=2
+.include ../benches/coreload.inc
 
 * injection: pg = ng + Vi ; Ii drives current into pg
 Vi pg ng dc 0 ac {av}
@@ -52,6 +55,10 @@ let vds_pass = abs(@n.xg.xmpass.nsg13_lv_pmos[vds])
 let vdss_pass = abs(@n.xg.xmpass.nsg13_lv_pmos[vdss])
 let i_pass = abs(@n.xg.xmpass.nsg13_lv_pmos[ids])
 let i_own = abs(i(vsup)) - i_pass
+let sat_mv = 1000*(vds_pass - vdss_pass)
+set sat_s = "$&sat_mv"
+let ipass_ma = 1000*i_pass
+set ipass_s = "$&ipass_ma"
 echo "op: vdd = $&vdd_v vdda = $&vdda_v v(ng) = $&vng"
 echo "op: J = $&j I = $&icore |J/I-1| = $&jerr G_replica = $&g_rep"
 echo "op: pass |Vds| = $&vds_pass |Vdsat| = $&vdss_pass Ipass = $&i_pass own current = $&i_own"
@@ -113,6 +120,8 @@ echo "pm_deg = $&pm"
 echo "vdda_v = $vdda_s"
 echo "own_ua = $own_s"
 echo "jerr_pct = $jerr_s"
+echo "pass_sat_mv = $sat_s"
+echo "ipass_ma = $ipass_s"
 * analysis CPU time of this run, for the table of bench times (scripts/bench_times.py)
 rusage time
 .endc

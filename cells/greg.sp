@@ -11,6 +11,10 @@
 * Principle after A. Worapishet, "Design of switched-current (SI) complex filter for
 * Bluetooth for short range radio link", final research report (2004), section 3.3.4.
 * Own current about 51 uA at typical, replica included (pass-device load current excluded).
+* Area estimate (devices only, no routing): Ci 94 pF of cap_cmim 0.0625 mm^2; CDD 200 pF of
+* NMOS gate 0.016 mm^2; pass device 480 fingers of 10u/0.5u about 0.0045 mm^2 with its
+* diffusions; the rest (bias core, mirrors, rppd) about 0.002 mm^2: about 0.085 mm^2 in all
+* (was about 0.47 mm^2 with 600 pF of MIM decoupling).  Ci is the next to shrink (review R20).
 .subckt greg vdd vss vdda
 * the loop closed at the pass gate (gregl brings the gate out for the loop-gain bench)
 Xl vdd vss vdda pg pg gregl
@@ -48,10 +52,12 @@ Xrep vdda vss nrep nrep gmem
 XN3 n3d nrep vss vss sg13_lv_nmos w=6u l=3u m=2
 * MC3: cascode matching MC1, holds n3d at V(nb), the replica's V_DS when J = I
 XMC3 p4d nc n3d vss sg13_lv_nmos w=6u l=1u m=2
-* P4: mirror diode for 2J (16 uA), W/L = 8 leaves V_SG about 0.55 V and room for 3x on start
-XP4 p4d p4d vdd vdd sg13_lv_pmos w=32u l=4u
+* P4: mirror diode for 2J (16 uA), W/L = 8 leaves V_SG about 0.55 V and room for 3x on start;
+* four 8 um fingers: as one 32 um finger (outside the model's 0.15-10 um finger range) its V_T
+* read high, V_SG rose to 0.68 V at ss/-10 C/1.08 V and put MC3 in triode (|J/I-1| 2.1 %)
+XP4 p4d p4d vdd vdd sg13_lv_pmos w=32u l=4u ng=4
 * P5: equal copy sourcing 2J into ng; L = 4u for output resistance (integrator DC gain > 150)
-XP5 ng p4d vdd vdd sg13_lv_pmos w=32u l=4u
+XP5 ng p4d vdd vdd sg13_lv_pmos w=32u l=4u ng=4
 * --- core copy: 2I sunk from the integrator node ---
 * N6: two M1 copies (m = 2) sinking 2I, the pump's reference side
 XN6 n6d nb vss vss sg13_lv_nmos w=6u l=3u m=2
@@ -72,9 +78,17 @@ XMA3 ng na nax vss sg13_lv_nmos w=2u l=1u
 * MA4: 4I current limit: 32 uA more slews the 94 pF at about 0.5 V/us together with the pump
 XMA4 nax nb vss vss sg13_lv_nmos w=6u l=3u m=4
 * --- pass device ---
-* MPASS: 0.42-0.75 mA; W = 800u keeps |V_DSsat| (0.12 V) under the 0.15 V left at slow_cold
-XMPASS vdda pg vdd vdd sg13_lv_pmos w=800u l=0.5u ng=80
+* MPASS: 0.4-1.5 mA (today's core to twice it); 0.11 V is all that is left across it at
+* ss/-10 C/1.08 V with rppd at bcs (vdda 0.968 V), where |V_DSsat| has a weak-inversion floor
+* near 4 kT/q (0.09-0.1 V).  W = 800u read 0.126 V there (review R16); W = 4.8 mm in 10 um
+* fingers reads 0.099 V at 0.54 mA and 0.105 V at 1.07 mA (crossings ss_cold_lo_bcs).
+* Gate area 2400 um^2 (about 33 pF, mostly in parallel with the integrator's Ci).
+XMPASS vdda pg vdd vdd sg13_lv_pmos w=4800u l=0.5u ng=480
 * --- vdda decoupling ---
-* CDD: 600 pF, 0.27 % p-p ripple at fast_hot (cap bcs) against +/-30 uA steps at 13 MHz
-XCDD vdda vss cap_cmim w=50u l=50u m=160
+* CDD: NMOS gate capacitance, gate on vdda (0.8-0.97 V, strong inversion), source, drain and
+* body on vss: 12.5 fF/um^2 (operating point, ff/70 C/0.8 V) against 1.5 for cap_cmim, gate
+* leakage about 0.2 nA/um^2 there.  400 x 10u/4u = 16000 um^2, about 200 pF (was 600 pF of
+* MIM, 0.27 % p-p against a +/-30 uA square load; the first core read 0.021-0.036 % on it).
+* Channel resistance about 0.5 Ohm in all, 0.1 ns with the 200 pF.
+XCDD vss vdda vss vss sg13_lv_nmos w=10u l=4u m=400
 .ends gregl
