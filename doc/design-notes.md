@@ -141,3 +141,25 @@ integrator (94 pF) are about 0.46 mm^2 of MIM, larger than the filter core.  The
 tone bench reads with the real core as load is 0.024-0.036 % (sim tone, three corners),
 a tenth of the budget, so the decoupling can shrink once the layout gives the core's real
 switching current; the area row comes with the datasheet.
+
+## Tone windows read the switching transient (review R22)
+
+With the +1 MHz window moved to 10-12 us (6 us and more after the rail settles) and each
+window checked against the one before, the tt tone (`signoff sim signoff/baksif.toml tone
+--corner tt`, 2026-12-20, first circuit) passed the +1 MHz checks but refused the -1 MHz
+window at 16-18 us: the -33 dB residue moved 0.77 dB against the 14-16 us window.  Cause:
+the step from +1 to -1 MHz at 12 us excites the filter at full signal level, and its
+slowest poles (about 0.8 us) leave a transient of the order of the residue 4-6 us later.
+Fix: the run stops at 20 us, so the -1 MHz window ends 8 us after the switch.
+
+## Offset bench from an operating point (tried, not taken; review R19)
+
+To shorten the offset bench, the supply and the mixer's common mode were made steady from
+t = 0 and the run started from a true operating point (no transient-op fallback), reading
+at 3 us with a check read at 2 us.  Two mismatch draws at tt (`signoff sim` with a
+scratch configuration, first circuit): both refused, the offset moving 0.19 % of FS
+between the reads, and still 10-15 nA away from the ramped bench's settled values at 3 us
+(the ramped bench read the same draw within 6 nA between 5 and 6 us).  The clocks start
+only after the operating point, and the regulator and the integrators settle from there
+as from the ramp, so little time is saved.  Kept: the ramped bench, stopped at 6 us
+instead of 7.5 us, with the read at 6 us checked against the one at 5 us (0.1 % of FS).
