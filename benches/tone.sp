@@ -9,12 +9,13 @@ baksif tone: the whole filter from a supply ramp, +1 MHz then -1 MHz complex ton
 * tone or THD still moves is refused, and the +1 MHz window must end at least 6 us after
 * the rail settles).  The -1 MHz window ends 8 us after the switch: at 6 us the
 * switching transient of the first circuit still moved the -33 dB residue by 0.77 dB
-* between windows (signoff sim tone, tt, 2026-12-20).  It prints gain_db, thd_dbc, ibr_db, power_mw, settle_us and the
-* output common mode and rail ripple (R2, R9).
+* between windows (signoff sim tone, tt, 2026-12-20).  It prints gain_db, thd_dbc,
+* ibr_db, power_mw, settle_us and the output common mode and rail ripple (R2, R9).
 * Start-up without the fast edge (second review, case 1): beside the filter a second greg,
-* with the core's load, sits on a supply that is steady from t = 0; its bias core is held in
-* the zero-current state by .ic and released by the transient.  settle_us is the worse of
-* the two rails' settling times, and a rail that never starts fails the run.
+* with a switched load like the core's, sits on a supply that is steady from t = 0; its
+* bias core is held in the zero-current state by .ic and released by the transient.
+* settle_us is the worse of the two rails' settling times, and a rail that never starts
+* fails the run.
 .include $ROOT/cells/baksif.sp
 * t_sw and the 20 us stop time are also written in tone_post.py and in the tran line
 .param tclk={2/13e6} t_sw=12u amp=10u
@@ -57,10 +58,13 @@ XLqn vlim 0 lqn lqn gmem
 Vsup2 vs2 0 {vdd}
 Rsup2 vs2 vdd2 0.5
 XG2 vdd2 0 vdda2 greg
-* its load: the filter core as 68 diode-connected gmem units (about 0.55 mA at typical)
-* the core load as 68 gmem units, written out as one P and one N device with m=68
-XL2P nl2 nl2 vdda2 vdda2 sg13_lv_pmos w=24u l=3u m=68
-XL2N nl2 nl2 0 0 sg13_lv_nmos w=6u l=3u m=68
+* its load switches like the core's (review R17): benches/coreload.inc at n = 2 (about
+* 1.1 mA at typical), clocked by its own clock generator on the same steady supply, fed the
+* bench clock through its own 200 Ohm
+.include $ROOT/benches/coreload.inc
+Rck2 ckx clk2 200
+XCK2 vdd2 0 clk2 p12 p1e2 p22 p2e2 clkgen
+XL2 vdda2 0 p12 p22 coreload n=2
 .ic v(xg2.xl.nb)=0 v(xg2.xl.nc)=0 v(xg2.xl.pd)={vdd} v(xg2.pg)={vdd} v(vdda2)=0
 * reltol 1e-3: the iq deck read the same I and Q amplitudes within 0.05 % as at 1e-4, in 60 % of the time
 .option method=gear reltol=1e-3
