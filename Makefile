@@ -10,7 +10,7 @@ RUN ?= schematic, tone bench at tt (make filter)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all synth filter test pytest signoff pending tables budget plot start loop clocks iq offset clean
+.PHONY: all synth filter test pytest signoff pending tables budget plot start loop clocks iq offset layout clean
 
 all: synth filter
 
@@ -54,6 +54,10 @@ iq:
 	signoff sim signoff/baksif.toml iq --corner tt
 offset:
 	signoff sim signoff/baksif.toml offset --corner tt
+
+# cint1's layout from the kit's PCells; a rebuild is byte-identical
+layout:
+	$(PYTHON) layout/cint1.py
 
 clean:
 	rm -rf build .pytest_cache

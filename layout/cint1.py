@@ -1,0 +1,581 @@
+"""cint1 layout: the first complex integrator, I and Q cores with their cross-coupled copies.
+
+Writes build/gds/cint1.gds (`make layout`).  The devices are the kit's PCells (KLayout,
+library SG13_dev), one finger per instance, copied into plain cells; gdstk places them,
+draws the wiring and writes the GDS with a fixed timestamp, so a rebuild is byte-identical.
+
+Scheme (architecture, section 6 "Layout"):
+- The I half lies left of the axis x = 0; the Q half is its mirror image, each I net renamed
+  to its Q twin (net_q).  The cascode bias (cbias, one for both cores) sits above, centred
+  on the axis.
+- A row holds one device kind.  A cascoded unit is a column: the memory or copy finger at
+  the bottom, its cascode finger above it.  Each memory shares three rows with the copies
+  that hang on its gate, in a two-dimensional common centroid: counts split a-b-a over the
+  rows, each row symmetric about the common centre line (odd devices' middle fingers in
+  reverse order in the third row), one dummy column at each end.
+- Above each row a channel of horizontal Metal2 lanes takes sources, drains and cascode
+  gates; below it a channel takes the gates; under that a tap strip (ptap1, or ntap1 in the
+  row's NWell) carries the supply rail.  A Metal1 strap runs from each terminal to its lane.
+- A net that leaves its channel has a vertical Metal3 spine: nets between blocks between the
+  rows and the axis, a device's own cascode node outside the rows.  The shared nets
+  (supplies, clocks, cascode gates) and the summing nodes have a spine on each side, bridged
+  on Metal2 above the cores, so no lane crosses the axis and the cross-coupling of I and Q
+  is drawn alike.
+"""
+import datetime
+import os
+import sys
+
+import gdstk
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+OUT = os.path.join(ROOT, "build", "gds", "cint1.gds")
+KIT = os.path.join(ROOT, "build", "gds", "cint1_kit.gds")   # PCell variants, intermediate
+
+N, P = "n", "p"
+
+# ---------------------------------------------------------------------------------------
+# The table (cells/gmem.sp gmemc, gcopy.sp, cmc.sp, nsw.sp, icore.sp, cbias.sp, cint1.sp)
+# ---------------------------------------------------------------------------------------
+# unit finger (W, L) um of each part of a cascoded unit: every memory, copy and cmc cell
+UNIT = {"N": (0.8, 6.4), "NC": (1.0, 1.0), "P": (1.1, 2.2), "PC": (1.1, 1.0)}
+MEMORY = 32                       # units in a memory (gmemc)
+DAMP, CROSS, FORWARD = 3, 8, 7    # units in the damping, cross and forward copies (cint1.sp)
+CMC = 8                           # units in each of the four cmc inverters
+W_GATE_SW, W_IN_SW, L_SW = 4.0, 1.0, 0.3     # nsw: memory gate switches, input switches
+# cbias (one, shared by both cores): name, kind, W, L, fingers, d, g, s
+BIAS = [("RN", N, 0.8, 6.4, 4, "br", "br", "vss"), ("N2", N, 0.8, 6.4, 4, "bp", "br", "vss"),
+        ("N1", N, 0.5, 2.75, 1, "bn", "bn", "vss"),
+        ("RP", P, 1.1, 2.2, 4, "br", "br", "vdda"), ("P1", P, 1.1, 2.2, 4, "bn", "br", "vdda"),
+        ("P2", P, 1.5, 4.0, 1, "bp", "bp", "vdda")]
+
+PORTS = ["vdda", "vss", "p1", "p1e", "p2", "p2e", "inip", "inin", "inqp", "inqn",
+         "fwip", "fwin", "fwqp", "fwqn"]
+SHARED = ["vss", "vdda", "p1", "p1e", "p2", "p2e", "bn", "bp"]    # one net for both cores
+# The summing nodes take copies from both cores: a spine on either side, bridged.
+SUMMING = ["inip", "inin", "inqp", "inqn"]
+BOTH = SHARED + SUMMING
+# I net -> Q net.  Mirror image plus this renaming is the Q core: the I core's cross copies
+# drive inqn/inqp, their mirror images (Q gates) drive inip/inin (-alpha0 from Q into I,
+# +alpha0 from I into Q, cells/cint1.sp).
+QNAME = {"inip": "inqp", "inin": "inqn", "inqn": "inip", "inqp": "inin",
+         "fwip": "fwqp", "fwin": "fwqn",
+         "giap": "gqap", "gian": "gqan", "gibp": "gqbp", "gibn": "gqbn",
+         "icp": "qcp", "icn": "qcn"}
+
+
+def net_q(n):
+    if n in SHARED:
+        return n
+    if n in QNAME:
+        return QNAME[n]
+    return "q" + n[1:]        # a device's own node: i... -> q...
+
+
+# ---------------------------------------------------------------------------------------
+# Devices of the I half.  A stacked device is nf cascoded units: bottom finger (s, g, x)
+# and cascode finger (x, tg, d); a plain device is nf fingers (s, g, d).
+# ---------------------------------------------------------------------------------------
+DEVICES = {}
+
+
+def stacked(name, nf, gate, out):
+    """One cascoded SI device (gmemc or gcopy): an N stack and a P stack."""
+    DEVICES[name + "N"] = dict(kind=N, stack=("N", "NC"), nf=nf, s="vss", g=gate,
+                               x=f"i{name}_xn", tg="bn", d=out)
+    DEVICES[name + "P"] = dict(kind=P, stack=("P", "PC"), nf=nf, s="vdda", g=gate,
+                               x=f"i{name}_xp", tg="bp", d=out)
+
+
+def plain(name, kind, w, l, nf, d, g, s):
+    DEVICES[name] = dict(kind=kind, w=w, l=l, nf=nf, d=d, g=g, s=s)
+
+
+GROUPS = []       # (memory, its copies): one common-centroid block each
+for gate, node, damp, cross, fw in [("giap", "icp", "inip", "inqn", "fwip"),
+                                    ("gibn", "icn", "inip", "inqn", "fwip"),
+                                    ("gian", "icn", "inin", "inqp", "fwin"),
+                                    ("gibp", "icp", "inin", "inqp", "fwin")]:
+    t = gate[2:]
+    stacked("M" + t, MEMORY, gate, node)          # icore memory
+    stacked("D" + t, DAMP, gate, damp)            # damping, straight (o+ into in+)
+    stacked("X" + t, CROSS, gate, cross)          # cross, into Q
+    stacked("F" + t, FORWARD, gate, fw)           # forward, to cint2
+    GROUPS.append(["M" + t, "D" + t, "X" + t, "F" + t])
+# cmc: four inverters of CMC units, diode and cross connected
+for i, (g, d) in enumerate([("icp", "icp"), ("icn", "icp"), ("icn", "icn"), ("icp", "icn")]):
+    stacked(f"C{i + 1}", CMC, g, d)
+# switches
+plain("SAp", N, W_GATE_SW, L_SW, 1, "giap", "p1e", "icp")
+plain("SBp", N, W_GATE_SW, L_SW, 1, "gibp", "p2e", "icp")
+plain("SAn", N, W_GATE_SW, L_SW, 1, "gian", "p1e", "icn")
+plain("SBn", N, W_GATE_SW, L_SW, 1, "gibn", "p2e", "icn")
+plain("K1", N, W_IN_SW, L_SW, 1, "inip", "p1", "icp")
+plain("K2", N, W_IN_SW, L_SW, 1, "inin", "p1", "icn")
+plain("K3", N, W_IN_SW, L_SW, 1, "inip", "p2", "icn")
+plain("K4", N, W_IN_SW, L_SW, 1, "inin", "p2", "icp")
+
+
+def split3(n):
+    """Counts a-b-a over three rows: every device's centroid on the middle row."""
+    a = round(n / 3)
+    return [a, n - 2 * a, a]
+
+
+# Rows of the I half, bottom to top: (kind, [(device, fingers in this row)], order, flip)
+ROWS = [(N, [("SAp", 1), ("K1", 1), ("K4", 1), ("SBp", 1), ("SBn", 1), ("K3", 1), ("K2", 1),
+             ("SAn", 1)], "as", False)]
+ROWS += [(N, [(f"C{i}N", CMC // 2) for i in (1, 2, 3, 4)], "cc", k == 1) for k in (0, 1)]
+for kind in (N, P):
+    for grp in GROUPS:
+        for r in range(3):
+            ROWS.append((kind, [(d + kind.upper(), split3(DEVICES[d + kind.upper()]["nf"])[r])
+                                for d in grp], "cc", r == 2))
+ROWS += [(P, [(f"C{i}P", CMC // 2) for i in (1, 2, 3, 4)], "cc", k == 1) for k in (0, 1)]
+# the bias rows, centred on the axis (one cbias for both cores)
+for name, kind, w, l, nf, d, g, s in BIAS:
+    plain("B" + name, kind, w, l, nf, d, g, s)
+CENTRE_ROWS = [(N, [("BRN", 4), ("BN2", 4), ("BN1", 1)], "cc", False),
+               (P, [("BRP", 4), ("BP1", 4), ("BP2", 1)], "cc", False)]
+
+# ---------------------------------------------------------------------------------------
+# Layers (IHP SG13G2 layer map) and the rules they are drawn to (um)
+# ---------------------------------------------------------------------------------------
+L_ACTIV, L_GATPOLY, L_CONT, L_M1, L_VIA1, L_M2, L_VIA2, L_M3 = 1, 5, 6, 8, 19, 10, 29, 30
+L_NWELL, L_PSD = 31, 14
+LABEL = 25                      # text purpose of the port labels
+GRID = 0.005
+FGAP = 0.62                     # Activ to Activ between columns (Act.b 0.21; pads clear)
+TGAP = 0.70                     # unit finger to its cascode (poly ends 0.34 apart, Gat.b)
+LANE = 0.60                     # Metal2 lane pitch (0.30 wide, 0.30 apart: M2.a, M2.b)
+WLANE = 0.30
+SPINE = 0.70                    # Metal3 spine pitch (0.30 wide)
+PAD = 0.31                      # Metal1 under each Via1 (V1.c1); Metal2/3 round each Via2
+VIA = 0.19                      # Via1, Via2 (V1.a, Vn.a)
+TAPW = 1.0                      # tap strip height (ntap1 1 um wide for NBL.a)
+TAPGAP = 1.0                    # tap strip to the row's ends
+RAIL = 0.40                     # Metal2 rail on a tap strip
+
+
+def snap(v):
+    return round(v / GRID) * GRID
+
+
+# ---------------------------------------------------------------------------------------
+# Kit cells: one plain copy of each PCell variant, with the geometry the wiring needs
+# ---------------------------------------------------------------------------------------
+def kit_cells(variants, taps):
+    """variants: {(kind, w, l)}; taps: {(tap kind, length)}.  Writes KIT, returns geometry."""
+    tech = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
+    sys.path += [os.path.join(tech, "python"),
+                 os.path.join(tech, "python", "pycell4klayout-api", "source", "python")]
+    import klayout.db as db
+    import sg13g2_pycell_lib  # noqa: F401  registers library SG13_dev
+
+    ly = db.Layout()
+    ly.dbu = 0.001
+    ly.technology_name = "sg13g2"
+    keep, geo = [], {}
+
+    def make(name, pcell, params):
+        c = ly.create_cell(pcell, "SG13_dev", params)
+        if c is None:
+            raise SystemExit(f"PCell {pcell} {params} not made (SG13_dev not registered?)")
+        s = ly.cell(ly.convert_cell_to_static(c.cell_index()))
+        s.name = name
+        keep.append(s.cell_index())
+        return s
+
+    def boxes(cell, layer):
+        li = ly.find_layer(layer, 0)
+        out = []
+        if li is None:
+            return out
+        it = cell.begin_shapes_rec(li)
+        while not it.at_end():
+            b = it.shape().bbox().transformed(it.trans())
+            out.append((b.left * ly.dbu, b.bottom * ly.dbu, b.right * ly.dbu, b.top * ly.dbu))
+            it.next()
+        return out
+
+    for kind, w, l in sorted(variants):
+        name = f"{kind}mos_w{w:g}_l{l:g}".replace(".", "p")
+        s = make(name, f"{kind}mos", {"w": f"{w:g}u", "l": f"{l:g}u", "ng": "1"})
+        act = max(boxes(s, L_ACTIV), key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
+        strips = sorted(b for b in boxes(s, L_M1) if b[3] - b[1] > 0.2)
+        poly = boxes(s, L_GATPOLY)[0]
+        geo[(kind, w, l)] = dict(name=name, x1=act[2], top=act[3],
+                                 sx=[round((b[0] + b[2]) / 2, 3) for b in (strips[0], strips[-1])],
+                                 g0=poly[0], g1=poly[2])
+    for kind, length in sorted(taps):
+        name = f"{kind}tap_{length:g}".replace(".", "p")
+        make(name, f"{kind}tap1", {"w": f"{length:g}u", "l": f"{TAPW:g}u"})
+        geo[(kind, length)] = dict(name=name)
+    opts = db.SaveLayoutOptions()
+    opts.write_context_info = False
+    opts.clear_cells()
+    for ci in keep:
+        opts.add_this_cell(ci)
+    os.makedirs(os.path.dirname(KIT), exist_ok=True)
+    ly.write(KIT, opts)
+    return geo
+
+
+# ---------------------------------------------------------------------------------------
+# Columns: a plain finger, or a unit finger with its cascode above.  A column is drawn at
+# x = 0, y = 0 (the bottom finger's Activ); it returns its kit references, its own
+# rectangles, and its straps (x, net, "up"/"down", y where the strap leaves).
+# ---------------------------------------------------------------------------------------
+def gate_contact(rects, gc, pw, y_edge, up):
+    """Poly from the gate's end to a contact, with a Metal1 pad (Cnt.d, Cnt.e)."""
+    s = 1 if up else -1
+    rects.append((L_GATPOLY, gc - pw / 2, y_edge + s * 0.17, gc + pw / 2, y_edge + s * 0.62))
+    rects.append((L_CONT, gc - 0.08, y_edge + s * 0.38, gc + 0.08, y_edge + s * 0.54))
+    rects.append((L_M1, gc - PAD / 2, y_edge + s * 0.305, gc + PAD / 2, y_edge + s * 0.615))
+    return y_edge + s * 0.46
+
+
+def column(spec, nets, geo):
+    refs, rects, straps = [], [], []
+    if "stack" in spec:
+        b = geo[(spec["kind"],) + UNIT[spec["stack"][0]]]
+        t = geo[(spec["kind"],) + UNIT[spec["stack"][1]]]
+    else:
+        b, t = geo[(spec["kind"], spec["w"], spec["l"])], None
+    width = b["x1"] if t is None else max(b["x1"], t["x1"])
+    refs.append((b["name"], 0.0, 0.0))
+    gc = (b["g0"] + b["g1"]) / 2
+    yg = gate_contact(rects, gc, max(b["g1"] - b["g0"], 0.30), 0.0, False)
+    straps.append((gc, nets["g"], "down", yg))
+    straps.append((b["sx"][0], nets["s"], "up", b["top"] - 0.1))
+    if t is None:
+        straps.append((b["sx"][1], nets["d"], "up", b["top"] - 0.1))
+        return dict(width=width, refs=refs, rects=rects, straps=straps, top=b["top"] + 0.2,
+                    atop=b["top"])
+    # the cascode, centred over the unit finger; both of the unit's straps pass beside it
+    cx = snap((width - t["x1"]) / 2)
+    ty = snap(b["top"] + TGAP)
+    if cx < 0.6:
+        raise SystemExit("cascode finger too wide for the unit finger's straps")
+    refs.append((t["name"], cx, ty))
+    straps.append((b["sx"][1], nets["x"], "up", b["top"] - 0.1))          # unit drain
+    straps.append((cx + t["sx"][1], nets["x"], "up", ty + t["top"] - 0.1))  # cascode source
+    straps.append((cx + t["sx"][0], nets["d"], "up", ty + t["top"] - 0.1))  # cascode drain
+    tg = cx + (t["g0"] + t["g1"]) / 2
+    yt = gate_contact(rects, tg, max(t["g1"] - t["g0"], 0.30), ty + t["top"], True)
+    straps.append((tg, nets["tg"], "up", yt))
+    return dict(width=width, refs=refs, rects=rects, straps=straps, top=yt + 0.2,
+                atop=ty + t["top"])
+
+
+def cc_order(counts, flip):
+    """One-dimensional common centroid: half of each device's fingers left of the centre,
+    spread evenly, mirrored on the right; odd devices' middle fingers in the centre, largest
+    innermost, in reverse order when flip (so that the first and third rows cancel)."""
+    half = {n: c // 2 for n, c in counts if c // 2}
+    left, used = [], {k: 0 for k in half}
+    names = [n for n, _ in counts]
+    for _ in range(sum(half.values())):
+        k = min((n for n in half if used[n] < half[n]),
+                key=lambda n: ((used[n] + 0.5) / half[n], names.index(n)))
+        used[k] += 1
+        left.append(k)
+    odd = [n for n, c in sorted(counts, key=lambda nc: -nc[1]) if c % 2]
+    centre = []
+    for i, n in enumerate(odd):
+        centre = centre + [n] if i % 2 else [n] + centre
+    if flip:
+        centre.reverse()
+    return left + centre + left[::-1]
+
+
+def make_row(kind, counts, order, flip, geo):
+    seq = cc_order(counts, flip) if order == "cc" else [n for n, c in counts for _ in range(c)]
+    rail = "vss" if kind == N else "vdda"
+    first = DEVICES[counts[0][0]]
+    dummy = dict(first, s=rail, g=rail, d=rail, x=rail, tg=rail)
+    cols = [("dummy", dummy)] + [(n, DEVICES[n]) for n in seq] + [("dummy", dummy)]
+    out, x = [], 0.0
+    for name, spec in cols:
+        c = column(spec, spec, geo)
+        c["x"] = x
+        c["dev"] = name
+        out.append(c)
+        x = snap(x + c["width"] + FGAP)
+    return dict(kind=kind, rail=rail, cols=out, width=snap(x - FGAP),
+                top=max(c["top"] for c in out), atop=max(c["atop"] for c in out))
+
+
+# ---------------------------------------------------------------------------------------
+# Drawing helpers
+# ---------------------------------------------------------------------------------------
+def rect(cell, layer, x0, y0, x1, y1):
+    cell.add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))),
+                             (snap(max(x0, x1)), snap(max(y0, y1))), layer=layer, datatype=0))
+
+
+def via(cell, vlayer, lo, hi, x, y):
+    h = VIA / 2
+    rect(cell, vlayer, x - h, y - h, x + h, y + h)
+    p = PAD / 2
+    for layer in (lo, hi):
+        if layer is not None:
+            rect(cell, layer, x - p, y - p, x + p, y + p)
+
+
+def pack(segs):
+    """Lanes of a channel: segments (net, x0, x1, spine xs) in mirror pairs; a pair shares a
+    lane where it can.  Returns {segment: lane}, lane count."""
+    lanes, placed = [], {}
+
+    def free(lane, s):
+        return all(s[0] == o[0] or s[2] + 0.6 < o[1] or o[2] + 0.6 < s[1] for o in lane)
+
+    for pair in segs:
+        for li, lane in enumerate(lanes):
+            if all(free(lane, s) for s in pair) and all(free([a], b) for a in pair for b in pair):
+                lane.extend(pair)
+                placed.update({s: li for s in pair})
+                break
+        else:
+            for s in pair:
+                for li, lane in enumerate(lanes):
+                    if free(lane, s):
+                        lane.append(s)
+                        placed[s] = li
+                        break
+                else:
+                    lanes.append([s])
+                    placed[s] = len(lanes) - 1
+    return placed, len(lanes)
+
+
+# ---------------------------------------------------------------------------------------
+def build():
+    variants = set()
+    for d in DEVICES.values():
+        if "stack" in d:
+            variants |= {(d["kind"],) + UNIT[u] for u in d["stack"]}
+        else:
+            variants.add((d["kind"], d["w"], d["l"]))
+    geo = kit_cells(variants, set())
+    rows = [make_row(*r, geo) for r in ROWS]
+    crows = [make_row(*r, geo) for r in CENTRE_ROWS]
+    tapkind = {N: "p", P: "n"}
+    taps = {(tapkind[r["kind"]], snap(r["width"] - 2 * TAPGAP)) for r in rows + crows}
+    geo.update(kit_cells(variants, taps))
+
+    # --- which nets need spines, and where --------------------------------------------
+    uses = {}
+    for ri, r in enumerate(rows):
+        for c in r["cols"]:
+            for x, n, d, y in c["straps"]:
+                uses.setdefault(n, set()).add((ri, d))
+        uses.setdefault(r["rail"], set()).add((ri, "down"))
+    local = sorted(n for n in uses if n not in BOTH and n not in PORTS
+                   and not n.startswith("g") and n not in ("icp", "icn"))
+    central = [n for n in SUMMING + SHARED + ["fwip", "fwin", "icp", "icn"]
+               + sorted(n for n in uses if n.startswith("g")) if n in uses or n in BOTH]
+    spine_x = {}
+    for i, n in enumerate(central):
+        x = -(1.0 + SPINE * i)
+        spine_x[("I", n)] = x
+        spine_x[("Q", net_q(n))] = -x
+    wmax = max(r["width"] for r in rows)
+    xright = -(1.0 + SPINE * len(central) + 1.5)           # right edge of the I rows
+    xc = xright - wmax / 2                                   # centre line of the I rows
+    for r in rows:
+        r["x0"] = snap(xc - r["width"] / 2)
+    # a device's own nodes: spines left of the rows, reusing a place where rows differ
+    span = {n: (min(ri for ri, _ in uses[n]), max(ri for ri, _ in uses[n])) for n in local}
+    slots = []
+    for n in sorted(local, key=lambda n: (span[n], n)):
+        for k, taken in enumerate(slots):
+            if all(span[n][0] > span[m][1] or span[m][0] > span[n][1] for m in taken):
+                taken.append(n)
+                break
+        else:
+            slots.append([n])
+    xleft = xc - wmax / 2
+    for k, taken in enumerate(slots):
+        for n in taken:
+            spine_x[("I", n)] = xleft - 1.5 - SPINE * k
+            spine_x[("Q", net_q(n))] = -spine_x[("I", n)]
+
+    def spine_of(half, n):
+        return spine_x.get((half, n))
+
+    # --- lanes of each channel (I and Q together, mirror pairs) -----------------------
+    chans = {}
+    for ri, r in enumerate(rows):
+        for ch in ("up", "down"):
+            per = {}
+            for c in r["cols"]:
+                for x, n, d, y in c["straps"]:
+                    if d == ch and not (ch == "down" and n == r["rail"]):
+                        per.setdefault(n, []).append(r["x0"] + c["x"] + x)
+            segs = []
+            for n, xs in per.items():
+                pair = []
+                for half, m, xx in (("I", n, xs), ("Q", net_q(n), [-v for v in xs])):
+                    sx = spine_of(half, m)
+                    ext = xx + ([sx] if sx is not None else [])
+                    pair.append((m, snap(min(ext)), snap(max(ext)),
+                                 (snap(sx),) if sx is not None else ()))
+                segs.append(tuple(pair))
+            chans[(ri, ch)] = pack(segs)
+    cchans = {}
+    for ri, r in enumerate(crows):
+        r["x0"] = snap(-r["width"] / 2)
+        for ch in ("up", "down"):
+            per = {}
+            for c in r["cols"]:
+                for x, n, d, y in c["straps"]:
+                    if d == ch and not (ch == "down" and n == r["rail"]):
+                        per.setdefault(n, []).append(r["x0"] + c["x"] + x)
+            segs = []
+            for n, xs in per.items():
+                # a net of the bias alone gets its spine on the axis
+                sx = tuple(snap(v) for v in (spine_of("I", n), spine_of("Q", n)) if v is not None)
+                ext = xs + list(sx or (0.0,))
+                segs.append(((n, snap(min(ext)), snap(max(ext)), sx or (0.0,)),))
+            cchans[(ri, ch)] = pack(segs)
+
+    # --- heights ---------------------------------------------------------------------
+    def stack_rows(rowlist, chanmap, y):
+        for ri, r in enumerate(rowlist):
+            r["ytap"] = y + TAPW / 2
+            y += TAPW + 0.8
+            nl = chanmap[(ri, "down")][1]
+            r["ydown"] = [y + LANE * k for k in range(nl)]
+            y += LANE * nl + 0.9                       # gate contacts reach 0.62 below
+            r["y"] = y
+            y += r["top"] + 0.6
+            nl = chanmap[(ri, "up")][1]
+            r["yup"] = [y + LANE * k for k in range(nl)]
+            y += LANE * nl + 0.6
+        return y
+
+    y = stack_rows(rows, chans, 0.0)
+    y_bridge = y + 0.5
+    y = y_bridge + LANE * len(BOTH) + 1.0
+    y = stack_rows(crows, cchans, y)
+
+    # --- draw ------------------------------------------------------------------------
+    lib = gdstk.Library("cint1_lib", unit=1e-6, precision=1e-9)
+    kit = gdstk.read_gds(KIT)
+    kcell = {c.name: c for c in kit.cells}
+    for c in kit.cells:
+        lib.add(c)
+    top = gdstk.Cell("cint1")
+    lib.add(top)
+    spans = {}
+
+    def spine_touch(x, net, yy):
+        s = spans.setdefault((snap(x), net), [net, yy, yy])
+        s[1], s[2] = min(s[1], yy), max(s[2], yy)
+
+    def draw_row(r, chan, half, mirror, rail_spines):
+        sgn = -1 if mirror else 1
+
+        def X(v):
+            return -v if mirror else v
+
+        placed_dn, _ = chan["down"]
+        placed_up, _ = chan["up"]
+        ytop_act = r["y"] + r["atop"]
+        xa, xb = sorted((X(r["x0"]), X(r["x0"] + r["width"])))
+        if r["kind"] == P:
+            rect(top, L_NWELL, xa - 0.4, r["ytap"] - TAPW / 2 - 0.4, xb + 0.4, ytop_act + 0.4)
+            rect(top, L_PSD, xa - 0.2, r["y"] - 0.3, xb + 0.2, ytop_act + 0.18)
+        rail_xs = []
+        for c in r["cols"]:
+            cx = r["x0"] + c["x"]
+            for name, dx, dy in c["refs"]:
+                w = [g for g in geo.values() if g["name"] == name][0]["x1"]
+                x = cx + dx if not mirror else -(cx + dx + w)
+                top.add(gdstk.Reference(kcell[name], (snap(x), snap(r["y"] + dy))))
+            for layer, x0, y0, x1, y1 in c["rects"]:
+                rect(top, layer, X(cx + x0), r["y"] + y0, X(cx + x1), r["y"] + y1)
+            for x, n, d, y0 in c["straps"]:
+                n = net_q(n) if half == "Q" else n
+                xs = X(cx + x)
+                if d == "down" and n == r["rail"]:
+                    yl = r["ytap"]
+                    rail_xs.append(xs)
+                else:
+                    placed = placed_dn if d == "down" else placed_up
+                    lanes = r["ydown"] if d == "down" else r["yup"]
+                    key = [s for s in placed if s[0] == n and s[1] <= snap(xs) <= s[2]]
+                    yl = lanes[placed[key[0]]]
+                hw = 0.1 if d == "down" else 0.08
+                rect(top, L_M1, xs - hw, r["y"] + y0, xs + hw, yl)
+                via(top, L_VIA1, L_M1, L_M2, xs, yl)
+        # tap strip and its rail (Metal2, a Via1 every 4 um clear of the dummies' gate vias)
+        tl = snap(r["width"] - 2 * TAPGAP)
+        tx = X(r["x0"] + TAPGAP) if not mirror else X(r["x0"] + TAPGAP + tl)
+        tapname = geo[(tapkind[r["kind"]], tl)]["name"]
+        top.add(gdstk.Reference(kcell[tapname], (snap(tx), snap(r["ytap"] - TAPW / 2))))
+        ends = [xa, xb] + list(rail_spines)
+        rect(top, L_M2, min(ends) - PAD / 2, r["ytap"] - RAIL / 2, max(ends) + PAD / 2,
+             r["ytap"] + RAIL / 2)
+        nv = max(2, int(tl / 4))
+        for k in range(nv):
+            vx = tx + 0.5 + k * (tl - 1.0) / (nv - 1)
+            if all(abs(vx - q) > 0.6 for q in rail_xs):
+                via(top, L_VIA1, L_M1, None, vx, r["ytap"])
+        for sx in rail_spines:
+            via(top, L_VIA2, None, L_M3, sx, r["ytap"])
+            spine_touch(sx, r["rail"], r["ytap"])
+
+    def draw_lanes(r, chan):
+        for ch, lanes in (("down", r["ydown"]), ("up", r["yup"])):
+            placed, _ = chan[ch]
+            for s, k in placed.items():
+                yl = lanes[k]
+                rect(top, L_M2, s[1] - PAD / 2, yl - WLANE / 2, s[2] + PAD / 2, yl + WLANE / 2)
+                for sx in s[3]:
+                    via(top, L_VIA2, None, L_M3, sx, yl)
+                    spine_touch(sx, s[0], yl)
+
+    for ri, r in enumerate(rows):
+        chan = {"down": chans[(ri, "down")], "up": chans[(ri, "up")]}
+        draw_row(r, chan, "I", False, [spine_x[("I", r["rail"])]])
+        draw_row(r, chan, "Q", True, [spine_x[("Q", r["rail"])]])
+        draw_lanes(r, chan)
+    for ri, r in enumerate(crows):
+        chan = {"down": cchans[(ri, "down")], "up": cchans[(ri, "up")]}
+        draw_row(r, chan, "I", False, [spine_x[("I", r["rail"])], spine_x[("Q", r["rail"])]])
+        draw_lanes(r, chan)
+    # bridges: the shared nets and the summing nodes, on Metal2 above the cores
+    for k, n in enumerate(BOTH):
+        yb = y_bridge + LANE * k
+        xl, xr = spine_x[("I", n)], spine_x[("Q", n)]
+        rect(top, L_M2, xl - PAD / 2, yb - WLANE / 2, xr + PAD / 2, yb + WLANE / 2)
+        for x in (xl, xr):
+            via(top, L_VIA2, None, L_M3, x, yb)
+            spine_touch(x, n, yb)
+    for (x, _), (n, y0, y1) in spans.items():
+        rect(top, L_M3, x - 0.15, y0 - PAD / 2, x + 0.15, y1 + PAD / 2)
+    for (x, n), (_, y0, y1) in spans.items():       # spines that share a place lie apart
+        for (x2, m), (_, v0, v1) in spans.items():
+            if x == x2 and n != m and not (y1 + 0.6 < v0 or v1 + 0.6 < y0):
+                raise SystemExit(f"two nets on one spine: {n} {m}")
+    # port labels on the spines (Metal3, label purpose)
+    labelled = set()
+    for (x, _), (n, y0, y1) in sorted(spans.items()):
+        if n in PORTS and n not in labelled:
+            top.add(gdstk.Label(n, (x, snap((y0 + y1) / 2)), layer=L_M3, texttype=LABEL))
+            labelled.add(n)
+    missing = [p for p in PORTS if p not in labelled]
+    if missing:
+        raise SystemExit(f"ports without a spine to label: {missing}")
+    lib.write_gds(OUT, timestamp=datetime.datetime(2026, 1, 1))
+    (x0, y0), (x1, y1) = top.bounding_box()
+    ndev = sum(d["nf"] * (2 if "stack" in d else 1) for d in DEVICES.values())
+    print(f"wrote {os.path.relpath(OUT, ROOT)}: {x1 - x0:.2f} x {y1 - y0:.2f} um = "
+          f"{(x1 - x0) * (y1 - y0):.0f} um^2; I half and bias: {ndev} fingers")
+
+
+if __name__ == "__main__":
+    build()
