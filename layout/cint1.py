@@ -122,21 +122,23 @@ def split3(n):
     return [a, n - 2 * a, a]
 
 
-# Rows of the I half, bottom to top: (kind, [(device, fingers in this row)], order, flip)
-ROWS = [(N, [("SAp", 1), ("K1", 1), ("K4", 1), ("SBp", 1), ("SBn", 1), ("K3", 1), ("K2", 1),
-             ("SAn", 1)], "as", False)]
-ROWS += [(N, [(f"C{i}N", CMC // 2) for i in (1, 2, 3, 4)], "cc", k == 1) for k in (0, 1)]
+# Rows of the I half, bottom to top: (block, kind, [(device, fingers in this row)], order,
+# flip).  The rows of one block share a centre line (common centroid in two dimensions).
+ROWS = [("sw", N, [("SAp", 1), ("K1", 1), ("K4", 1), ("SBp", 1), ("SBn", 1), ("K3", 1),
+                   ("K2", 1), ("SAn", 1)], "as", False)]
+ROWS += [("cmcN", N, [(f"C{i}N", CMC // 2) for i in (1, 2, 3, 4)], "cc", k == 1) for k in (0, 1)]
 for kind in (N, P):
     for grp in GROUPS:
         for r in range(3):
-            ROWS.append((kind, [(d + kind.upper(), split3(DEVICES[d + kind.upper()]["nf"])[r])
-                                for d in grp], "cc", r == 2))
-ROWS += [(P, [(f"C{i}P", CMC // 2) for i in (1, 2, 3, 4)], "cc", k == 1) for k in (0, 1)]
+            ROWS.append((grp[0] + kind, kind,
+                         [(d + kind.upper(), split3(DEVICES[d + kind.upper()]["nf"])[r])
+                          for d in grp], "cc", r == 2))
+ROWS += [("cmcP", P, [(f"C{i}P", CMC // 2) for i in (1, 2, 3, 4)], "cc", k == 1) for k in (0, 1)]
 # the bias rows, centred on the axis (one cbias for both cores)
 for name, kind, w, l, nf, d, g, s in BIAS:
     plain("B" + name, kind, w, l, nf, d, g, s)
-CENTRE_ROWS = [(N, [("BRN", 4), ("BN2", 4), ("BN1", 1)], "cc", False),
-               (P, [("BRP", 4), ("BP1", 4), ("BP2", 1)], "cc", False)]
+CENTRE_ROWS = [("bias", N, [("BRN", 4), ("BN2", 4), ("BN1", 1)], "cc", False),
+               ("bias", P, [("BRP", 4), ("BP1", 4), ("BP2", 1)], "cc", False)]
 
 # ---------------------------------------------------------------------------------------
 # Layers (IHP SG13G2 layer map) and the rules they are drawn to (um)
@@ -359,8 +361,8 @@ def build():
         else:
             variants.add((d["kind"], d["w"], d["l"]))
     geo = kit_cells(variants, set())
-    rows = [make_row(*r, geo) for r in ROWS]
-    crows = [make_row(*r, geo) for r in CENTRE_ROWS]
+    rows = [dict(make_row(*r[1:], geo), block=r[0]) for r in ROWS]
+    crows = [dict(make_row(*r[1:], geo), block=r[0]) for r in CENTRE_ROWS]
     tapkind = {N: "p", P: "n"}
     taps = {(tapkind[r["kind"]], snap(r["width"] - 2 * TAPGAP)) for r in rows + crows}
     geo.update(kit_cells(variants, taps))
@@ -381,26 +383,22 @@ def build():
         x = -(1.0 + SPINE * i)
         spine_x[("I", n)] = x
         spine_x[("Q", net_q(n))] = -x
-    wmax = max(r["width"] for r in rows)
+    # rows close to the spines, each block's rows on one centre line
     xright = -(1.0 + SPINE * len(central) + 1.5)           # right edge of the I rows
-    xc = xright - wmax / 2                                   # centre line of the I rows
+    wblock = {}
     for r in rows:
-        r["x0"] = snap(xc - r["width"] / 2)
-    # a device's own nodes: spines left of the rows, reusing a place where rows differ
-    span = {n: (min(ri for ri, _ in uses[n]), max(ri for ri, _ in uses[n])) for n in local}
-    slots = []
-    for n in sorted(local, key=lambda n: (span[n], n)):
-        for k, taken in enumerate(slots):
-            if all(span[n][0] > span[m][1] or span[m][0] > span[n][1] for m in taken):
-                taken.append(n)
-                break
-        else:
-            slots.append([n])
-    xleft = xc - wmax / 2
-    for k, taken in enumerate(slots):
-        for n in taken:
-            spine_x[("I", n)] = xleft - 1.5 - SPINE * k
+        wblock[r["block"]] = max(wblock.get(r["block"], 0.0), r["width"])
+    for r in rows:
+        r["x0"] = snap(xright - wblock[r["block"]] / 2 - r["width"] / 2)
+    # a device's own nodes: spines just left of its block
+    for b in wblock:
+        mine = [n for n in local if all(rows[ri]["block"] == b for ri, _ in uses[n])]
+        xl = min(r["x0"] for r in rows if r["block"] == b) - 1.5
+        for k, n in enumerate(sorted(mine)):
+            spine_x[("I", n)] = snap(xl - SPINE * k)
             spine_x[("Q", net_q(n))] = -spine_x[("I", n)]
+    if any(("I", n) not in spine_x for n in local):
+        raise SystemExit("a device's own node spans two blocks")
 
     def spine_of(half, n):
         return spine_x.get((half, n))
@@ -555,6 +553,12 @@ def build():
         for x in (xl, xr):
             via(top, L_VIA2, None, L_M3, x, yb)
             spine_touch(x, n, yb)
+    # the summing nodes' eight spines all run the same length, so that each node carries
+    # the same metal whichever rows feed it
+    ylow = min(v[1] for (x, n), v in spans.items() if n in SUMMING)
+    for (x, n), v in spans.items():
+        if n in SUMMING:
+            v[1] = ylow
     for (x, _), (n, y0, y1) in spans.items():
         rect(top, L_M3, x - 0.15, y0 - PAD / 2, x + 0.15, y1 + PAD / 2)
     for (x, n), (_, y0, y1) in spans.items():       # spines that share a place lie apart

@@ -38,6 +38,8 @@ def main(gds, png, caption):
             node.dither_pattern = 0
         it.next()
     view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
     view.max_hier()
     view.zoom_fit()
     (bx0, by0), (bx1, by1) = top.bounding_box()
