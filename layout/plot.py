@@ -43,7 +43,7 @@ def main(gds, png, caption):
     view.max_hier()
     view.zoom_fit()
     (bx0, by0), (bx1, by1) = top.bounding_box()
-    h = 1400
+    h = 900
     w = int(h * (bx1 - bx0) / (by1 - by0)) + 40
     view.save_image(png, w, h)
     os.remove(tmp)
