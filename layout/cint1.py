@@ -43,6 +43,7 @@ MEMORY = 32                       # units in a memory (gmemc)
 DAMP, CROSS, FORWARD = 3, 8, 7    # units in the damping, cross and forward copies (cint1.sp)
 CMC = 8                           # units in each of the four cmc inverters
 W_GATE_SW, W_IN_SW, L_SW = 4.0, 1.0, 0.3     # nsw: memory gate switches, input switches
+W_INJ = 2.4                       # nsw: the gate switches' charge-injection dummies
 # cbias (one, shared by both cores): name, kind, W, L, fingers, d, g, s
 BIAS = [("RN", N, 0.8, 6.4, 4, "br", "br", "vss"), ("N2", N, 0.8, 6.4, 4, "bp", "br", "vss"),
         ("N1", N, 0.5, 2.75, 1, "bn", "bn", "vss"),
@@ -110,6 +111,11 @@ plain("SAp", N, W_GATE_SW, L_SW, 1, "giap", "p1e", "icp")
 plain("SBp", N, W_GATE_SW, L_SW, 1, "gibp", "p2e", "icp")
 plain("SAn", N, W_GATE_SW, L_SW, 1, "gian", "p1e", "icn")
 plain("SBn", N, W_GATE_SW, L_SW, 1, "gibn", "p2e", "icn")
+# injection dummies (icore): drain and source on the memory gate, on the other early phase
+plain("DAp", N, W_INJ, L_SW, 1, "giap", "p2e", "giap")
+plain("DBp", N, W_INJ, L_SW, 1, "gibp", "p1e", "gibp")
+plain("DAn", N, W_INJ, L_SW, 1, "gian", "p2e", "gian")
+plain("DBn", N, W_INJ, L_SW, 1, "gibn", "p1e", "gibn")
 plain("K1", N, W_IN_SW, L_SW, 1, "inip", "p1", "icp")
 plain("K2", N, W_IN_SW, L_SW, 1, "inin", "p1", "icn")
 plain("K3", N, W_IN_SW, L_SW, 1, "inip", "p2", "icn")
@@ -124,8 +130,9 @@ def split3(n):
 
 # Rows of the I half, bottom to top: (block, kind, [(device, fingers in this row)], order,
 # flip).  The rows of one block share a centre line (common centroid in two dimensions).
-ROWS = [("sw", N, [("SAp", 1), ("K1", 1), ("K4", 1), ("SBp", 1), ("SBn", 1), ("K3", 1),
-                   ("K2", 1), ("SAn", 1)], "as", False)]
+ROWS = [("sw", N, [("SAp", 1), ("DAp", 1), ("K1", 1), ("K4", 1), ("DBp", 1), ("SBp", 1),
+                   ("SBn", 1), ("DBn", 1), ("K3", 1), ("K2", 1), ("DAn", 1), ("SAn", 1)],
+         "as", False)]
 ROWS += [("cmcN", N, [(f"C{i}N", CMC // 2) for i in (1, 2, 3, 4)], "cc", k == 1) for k in (0, 1)]
 for kind in (N, P):
     for grp in GROUPS:
