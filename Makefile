@@ -14,7 +14,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all synth filter test pytest signoff pending tables budget plot area cmkick passband start loop clocks iq offset layout clean
 
-all: synth filter
+all: synth layout filter
 
 synth:
 	$(PYTHON) -m baksif.synth
@@ -32,7 +32,7 @@ pending:
 	@echo "== signoff/pending: what is not met or not built yet =="
 	@cat signoff/pending
 
-signoff:
+signoff: layout
 	@set -e; for c in $(SIGNOFF_CONFIGS); do echo "== signoff run $$c =="; signoff run $$c; done
 
 tables:

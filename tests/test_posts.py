@@ -185,8 +185,23 @@ def test_passband_post_reads_a_known_edge_error(tmp_path):
     assert f["gain_m1_0_db"] == pytest.approx(20 * math.log10(ideal[4]) - 0.3, abs=1e-3)
 
 
+def test_tone_fs_post_reads_known_figures(tmp_path):
+    t = np.arange(0, 12e-6 + 2e-9, 2e-9)
+    a = 20e-6 * 10 ** (-0.8 / 20)
+    h3 = a * 10 ** (-47 / 20)
+    i = held(t, lambda tk: a * np.cos(W * tk))
+    q = held(t, lambda tk: a * np.sin(W * tk) + h3 * np.sin(3 * W * tk))
+    write_record(tmp_path / "tone_fs.dat", {
+        "time": t, "v(vdda)": np.full(t.size, 0.87), "i(voip)": i / 2, "i(voin)": -i / 2,
+        "i(voqp)": q / 2, "i(voqn)": -q / 2})
+    rc, f, err = run_post("tone_fs_post.py", tmp_path)
+    assert rc == 0, err
+    assert f["gain_db"] == pytest.approx(-0.8, abs=1e-3)
+    assert f["thd_dbc"] == pytest.approx(-47.0, abs=1e-3)       # the Q path, the worse
+
+
 @pytest.mark.parametrize("script", ["tone_post.py", "offset_post.py", "iq_post.py",
-                                    "passband_post.py"])
+                                    "passband_post.py", "tone_fs_post.py", "cmkick_post.py"])
 def test_post_without_its_record_fails(tmp_path, script):
     rc, f, err = run_post(script, tmp_path)
     assert rc != 0 and not f
