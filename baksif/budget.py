@@ -52,7 +52,7 @@ RPPD = {"tt": 260.0, "slow_cold": 286.0, "fast_hot": 234.0}     # ohm/sq, typ/wc
 TEMP_C = {"tt": 27.0, "slow_cold": -10.0, "fast_hot": 70.0}
 TAU_MAX = 10e-9            # settling: >= 7 tau in the 70 ns usable phase at slow_cold
 VDDA_MAX_SLOW = 0.98       # headroom: 1.08 V less 0.1 V across the pass device
-SWITCH_W_UM, SWITCH_L_UM = 2.0, 0.3   # memory gate switch (cells/icore.sp, nsw)
+SWITCH_W_UM, SWITCH_L_UM = 4.0, 0.3   # memory gate switch (cells/icore.sp, nsw)
 
 
 def g_reg(corner):
@@ -202,26 +202,121 @@ def snr_db(co, c, g, gamma, temp_c):
     return 10 * math.log10((FS_PEAK ** 2 / 2) / p)
 
 
+# ---- (a') noise of the circuit as built: memories, copies, cmc, switches and source ------
+# Every figure is an estimate from the memories' small-signal noise (devices are silent in
+# transient, and ngspice has no periodic noise analysis), with these noise bandwidths:
+#   memory      e^2 = G^2 (4/3) gamma k T / C_node per sample, C_node = the gate's C with its
+#               copies' gates; two balanced halves: 2 e^2 per state and phase
+#   held        the holding memory's channel noise 4 k T gamma G flows into its node while the
+#               other memory samples it through G/(4 C): k T gamma G^2 / C, two halves
+#   copy        a copy of r units/32 drains 4 k T gamma r G into its destination node, which
+#               samples it through G/(4 C_node): k T gamma r G^2 / C per copy, 4 per connection
+#   cmc         16 units (G/2) of cmc devices on each node, sampled likewise, both nodes
+#   switch      the gate switch's 4 k T R_on in the memory's loop: e^2 (3/(4 gamma)) R_on G
+#   source      the mixer's 200 kOhm per terminal, 2 x 4kT/R differential, sampled by the S/H
+#               node through G_sh/(4 C_sh); it rides with the signal (weight 1)
+# Noise at the I output in the band (mean of |H|^2 over 0.4-1.6 MHz of each state's noise
+# transfer, times the band's share of fs/2) against FS^2/2.
+R_SOURCE = 200e3
+# memory gate switch (nsw 4/0.3 um) R_on at the quiescent node, hand op runs: tt, slow_cold,
+# fast_hot (at the full-scale peak, node +70 mV: 596 / 1416 / 459 Ohm)
+R_ON_NEW = {"tt": 487.0, "slow_cold": 885.0, "fast_hot": 410.0}
+BLOCK_STATES = {"cint1": "cint1", "cint2": "cint2", "cint3": "cint3"}
+
+
+def _band_mean(fun, n=13):
+    f = np.linspace(BAND[0], BAND[1], n)
+    return float(np.mean([fun(x) for x in f]))
+
+
+def gate_units(co=None):
+    """Units on each memory's gate besides the memory's own 32 (baksif.synth counts)."""
+    c = synth.COUNTS
+    return {"sh": c["k*alpha1"],
+            "cint1": c["alpha1 (damping)"] + c["alpha0 (cross)"] + c["alpha2 (forward)"],
+            "cint2": c["alpha0 (cross)"] + c["alpha3 (forward)"] + c["alpha1 (backward)"],
+            "cint3": c["alpha3 (damping)"] + c["alpha0 (cross)"] + c["alpha2 (backward)"]
+            + c["alpha_out"]}
+
+
+def snr_circuit(corner, co=None, parts=False):
+    """SNR (dB) of the circuit as built at a corner, and each source's share if parts."""
+    co = co or synth.coefficients()
+    pt = new_point(corner)
+    gamma = memory_point(corner, g_reg(corner))["gamma_eff"]
+    kt = K_B * (TEMP_C[corner] + 273.15)
+    m = synth.M_MEM
+    g_u, c_u = pt["G"] / m, pt["C"] / m                   # a unit's G and gate C
+    values = synth.built_values()
+    rows = connections(co, values)
+    b = band_fraction(co["Ts"])
+    gu = gate_units(co)
+    # node G and C of each block's memory (the S/H: memory and copy sample together)
+    g_node = {blk: pt["G"] for blk in ("cint1", "cint2", "cint3")}
+    c_node = {blk: c_u * (m + gu[blk]) for blk in ("cint1", "cint2", "cint3")}
+    g_node["sh"] = g_u * (synth.M_SH + gu["sh"])
+    c_node["sh"] = c_u * (synth.M_SH + gu["sh"])
+
+    def h_state(st):
+        return _band_mean(lambda f: abs(solve(co, f, (0, 0), inject={st: 1.0},
+                                              values=values)[0]) ** 2)
+    h_sig = _band_mean(lambda f: abs(solve(co, f, (1.0, -1j), values=values)[0]) ** 2)
+    p = {}
+    for blk in ("cint1", "cint2", "cint3"):
+        w = sum(h_state(f"{blk}_{q}") for q in ("I", "Q"))
+        g, c = g_node[blk], c_node[blk]
+        e2 = g ** 2 * (4 / 3) * gamma * kt / c
+        p[f"{blk} memories"] = 2 * e2 * w * b
+        p[f"{blk} held"] = 2 * kt * gamma * g * g / c * w * b
+        p[f"{blk} switches"] = 2 * e2 * (3 / (4 * gamma)) * R_ON_NEW[corner] * g * w * b
+        p[f"{blk} cmc"] = 2 * kt * gamma * (g / 2) * g / c * w * b
+        r_in = sum(a for src, dst, name, a, _ in rows
+                   if dst == f"{blk}_I" and not src.startswith("sh"))
+        if blk == "cint1":
+            r_in += synth.COUNTS["k*alpha1"] / m       # the S/H copy, in cint1 memory units
+        p[f"{blk} copies in"] = 4 * kt * gamma * r_in * pt["G"] * g / c * w * b
+    # S/H: its memory pair's noise rides with the signal (weight |H_sig|^2)
+    g, c = g_node["sh"], c_node["sh"]
+    e2 = g ** 2 * (4 / 3) * gamma * kt / c
+    p["sh memories"] = 2 * e2 * h_sig * b
+    # (the S/H's held pair is parked off the input node: no held term)
+    p["sh switches"] = 2 * e2 * (3 / (4 * gamma)) * R_ON_NEW[corner] * g * h_sig * b
+    p["sh cmc"] = 2 * kt * gamma * (g_u * 16) * g / c * h_sig * b
+    p["source"] = 2 * (4 * kt / R_SOURCE) * g / (4 * c) * h_sig * b
+    # output copies straight to the limiter (taken through the same bandwidth, estimate)
+    p["output copies"] = 4 * kt * gamma * (synth.COUNTS["alpha_out"] / m) * pt["G"] \
+        * pt["G"] / c_node["cint3"] * b
+    total = sum(p.values())
+    snr = 10 * math.log10((FS_PEAK ** 2 / 2) * h_sig / total)
+    if parts:
+        return snr, {k: v / total for k, v in p.items()}
+    return snr
+
+
 # ---- the linear model with separate I and Q coefficients ----------------------------
 
-def connections(co):
+def connections(co, values=None):
     """(source, destination, name, value, sign) for one path p, other path q.
 
     Signs as in baksif.synth.response: damping and backward negative, forward and input
     positive; the j*alpha0 shift feeds I from Q with -alpha0 and Q from I with +alpha0.
+    values: coefficients by connection name (baksif.synth); default the exact coefficients
+    with the circuit's per-integrator state scaling (synth.scaled_values), which give the
+    same response as the single-k table.
     """
+    v = values or synth.scaled_values(co)
     rows = []
     for p, q in (("I", "Q"), ("Q", "I")):
-        rows += [(f"sh_{p}", f"cint1_{p}", "k*alpha1", co["alpha_in"], +1),
-                 (f"cint1_{p}", f"cint1_{p}", "alpha1 damping", co["alpha1"], -1),
-                 (f"cint2_{p}", f"cint1_{p}", "alpha1 backward", co["alpha1"], -1),
-                 (f"cint1_{p}", f"cint2_{p}", "alpha2 forward", co["alpha2"], +1),
-                 (f"cint3_{p}", f"cint2_{p}", "alpha2 backward", co["alpha2"], -1),
-                 (f"cint2_{p}", f"cint3_{p}", "alpha3 forward", co["alpha3"], +1),
-                 (f"cint3_{p}", f"cint3_{p}", "alpha3 damping", co["alpha3"], -1),
-                 (f"cint3_{p}", f"out_{p}", "alpha_out", co["alpha_out"], +1)]
+        rows += [(f"sh_{p}", f"cint1_{p}", "k*alpha1", v["k*alpha1"], +1),
+                 (f"cint1_{p}", f"cint1_{p}", "alpha1 damping", v["alpha1 (damping)"], -1),
+                 (f"cint2_{p}", f"cint1_{p}", "alpha1 backward", v["alpha1 (backward)"], -1),
+                 (f"cint1_{p}", f"cint2_{p}", "alpha2 forward", v["alpha2 (forward)"], +1),
+                 (f"cint3_{p}", f"cint2_{p}", "alpha2 backward", v["alpha2 (backward)"], -1),
+                 (f"cint2_{p}", f"cint3_{p}", "alpha3 forward", v["alpha3 (forward)"], +1),
+                 (f"cint3_{p}", f"cint3_{p}", "alpha3 damping", v["alpha3 (damping)"], -1),
+                 (f"cint3_{p}", f"out_{p}", "alpha_out", v["alpha_out"], +1)]
         for n in (1, 2, 3):
-            rows.append((f"cint{n}_{q}", f"cint{n}_{p}", "alpha0 cross", co["alpha0"],
+            rows.append((f"cint{n}_{q}", f"cint{n}_{p}", "alpha0 cross", v["alpha0 (cross)"],
                          -1 if p == "I" else +1))
     return rows
 
@@ -229,7 +324,7 @@ def connections(co):
 STATES = [f"cint{n}_{p}" for p in ("I", "Q") for n in (1, 2, 3)]
 
 
-def solve(co, f, u, err=None, inject=None):
+def solve(co, f, u, err=None, inject=None, values=None, leak=0.0):
     """Output phasors (Y_I, Y_Q) at frequency f >= 0 for input phasors u = (U_I, U_Q).
 
     Each integrator: (1/B) X = sum(sign * a * (1 + delta) * X_src) [+ input],
@@ -242,10 +337,11 @@ def solve(co, f, u, err=None, inject=None):
     z = np.exp(2j * math.pi * f * co["Ts"])
     ib = (1 - 1 / z) / (1 + 1 / z)
     idx = {s: i for i, s in enumerate(STATES)}
-    m = np.diag(np.full(6, ib, dtype=complex))
+    # leak: share of its current a holding memory loses a phase; about leak/2 of damping
+    m = np.diag(np.full(6, ib + leak / 2, dtype=complex))
     rhs = np.zeros(6, dtype=complex)
     out_gain = {}
-    for r, (src, dst, _, a, sign) in enumerate(connections(co)):
+    for r, (src, dst, _, a, sign) in enumerate(connections(co, values)):
         g = sign * a * (1 + err.get(r, 0.0)) * (1 - err.get(src, 0.0))
         if dst.startswith("out_"):
             out_gain[dst[4:]] = (idx[src], g)
@@ -352,31 +448,166 @@ def dc_gains(co):
 
 
 def offset_lines(co, pt, mm, mem_area):
-    """sigma of the differential I output offset, per block (A), memory N areas mem_area."""
-    per_block = {b: 0.0 for b in BLOCKS}
-    dvt = {}
-    for r, (src, dst, name, a, _) in enumerate(connections(co)):
+    """sigma of the differential I output offset per block (A), memories of N area mem_area,
+    P area R_RATIO times it, copies of a times their memory's area: offset_sigma() on the
+    first circuit's geometry (kept for the sizing loop of the report)."""
+    design = dict(FIRST_CIRCUIT, mem_n=mem_area, mem_p={b: R_RATIO * v for b, v in mem_area.items()})
+    res = offset_sigma(co, design, pt, mm)
+    dvt = {f"{name} {src}": mm["nmos"][0] * math.sqrt(1 / (design["area"](name, a) * mem_area["cint3"])
+                                                    + 1 / mem_area["cint3"])
+           for src, _, name, a, _ in connections(co, design["values"](co)) if src.startswith("cint3")}
+    return res["per_block"], dvt
+
+
+# The two circuits the offset lines describe.  A copy's own threshold and current-factor
+# error, against its memory, is an error current at its destination; there are FOUR copies
+# per connection and path (o+ = copies of A+ and B-, o- = copies of A- and B+, each its own
+# instance and draw), so the differential error has 4 sigma_copy^2.  The S/H's output
+# alternates between its two pairs (each pair's copy half the time): 4 (sigma/2)^2.
+# A memory's own error moves all its copies together: a state offset, which the
+# integrators' DC loop gain absorbs; it is a separate line (memory), through the state's
+# DC sensitivity.  Constant currents on the core nodes (cmc) cancel by double sampling.
+FIRST_CIRCUIT = dict(
+    name="first circuit (gmem N 6/3, P 24/3 um, single k = 2.5, leak trims)",
+    # coefficients as drawn (the damping 0.0522 and cint2's 0.045 trim copies are error
+    # sources; the leak they cancel leaves the DC gains of the untrimmed filter)
+    values=lambda co: synth.single_k_values(co),
+    area=lambda name, a: {"alpha1 damping": 0.0522, "alpha3 damping": 0.0522,
+                          "k*alpha1": 0.3208}.get(name, a),
+    extra=[("cint2", "cint2", "leak trim", 0.045)],
+    mem_n={b: W_N_UM * L_MEM_UM for b in BLOCKS},
+    mem_p={b: W_P_UM * L_MEM_UM for b in BLOCKS},
+)
+
+
+def _unit_area(kind):
+    w, l = synth.UNIT[kind]
+    return w * l
+
+
+NEW_CIRCUIT = dict(
+    name="cascoded unit cell (gmemc: 32 units of N 0.5/4, P 1.5/3 um; counts of synth)",
+    values=lambda co: synth.built_values(),
+    area=lambda name, a: {"k*alpha1": synth.COUNTS["k*alpha1"] / synth.M_SH}.get(name, a),
+    extra=[],
+    mem_n={b: (synth.M_SH if b == "sh" else synth.M_MEM) * _unit_area("N") for b in BLOCKS},
+    mem_p={b: (synth.M_SH if b == "sh" else synth.M_MEM) * _unit_area("P") for b in BLOCKS},
+)
+
+# The new memory's operating point (not in the tables, whose L stops at 3 um): hand ngspice
+# op runs of one gmemc, diode-connected, beside greg with its cbias, at each corner.
+OP_NEW = {
+    "tt": dict(J=18.91e-6, gm_n=198e-6, gm_p=206e-6, C=1.779e-12, vdda=0.871, node=0.375,
+               xn=0.195, xp=0.640, gout_g=0.00112),
+    "slow_cold": dict(J=13.65e-6, gm_n=178e-6, gm_p=182e-6, C=1.694e-12, vdda=0.932,
+                      node=0.402, xn=0.156, xp=0.740, gout_g=0.00105),
+    "fast_hot": dict(J=27.04e-6, gm_n=219e-6, gm_p=236e-6, C=1.883e-12, vdda=0.824,
+                     node=0.361, xn=0.250, xp=0.568, gout_g=0.00287),
+}
+# gamma of the pair (kit PSP noise in moderate inversion, the tables' value near this
+# current density at L = 3 um; the longer N is taken at the same value): an estimate
+GAMMA_NEW = 0.8
+
+
+def new_point(corner):
+    p = dict(OP_NEW[corner])
+    p["G"] = p["gm_n"] + p["gm_p"]
+    p["corner"] = corner
+    return p
+
+
+def state_offset_gain(co, values, src, leak=0.0):
+    """|DC gain| to the I output of a unit offset of state src (all its copies move)."""
+    inj = {}
+    out = 0.0
+    for s_, d_, _, a, sign in connections(co, values):
+        if s_ != src:
+            continue
+        if d_.startswith("out_"):
+            out += sign * a if d_ == "out_I" else 0.0
+        else:
+            inj[d_] = inj.get(d_, 0.0) + sign * a
+    yi, _ = solve(co, 0.0, (0, 0), inject=inj, values=values, leak=leak)
+    # the state's own output copy adds directly
+    return abs(yi + out)
+
+
+def offset_sigma(co, design, pt, mm):
+    """Per-path sigma of the differential I output offset (A), by source.
+
+    Copy error current (one instance, against nothing: its memory's part is the memory line)
+    r sqrt((gm_n A_VTn)^2/(r A_n) + (gm_p A_VTp)^2/(r A_p) + J^2 (A_bn^2/(r A_n) + A_bp^2/(r A_p)))
+    with r its area over its memory's; a memory's own error, the same with r = 1, moves its
+    state.  Returns {'copies': {(block, name): sigma}, 'memory': {block: sigma},
+    'per_block': {block: sigma}, 'total': sigma}.
+    """
+    values = design["values"](co)
+    # the leak left in the DC loops: none for the first circuit (its trims cancel the
+    # leak's damping at typical), 2 g_out/G a phase for the cascoded cells
+    leak = 2 * pt.get("gout_g", 0.0)
+    rows = connections(co, values)
+    rows_err = [(s_, d_, n_, design["area"](n_, a)) for s_, d_, n_, a, _ in rows]
+    rows_err += [(f"{s_}_{p}", f"{d_}_{p}", n_, a) for s_, d_, n_, a in design["extra"]
+                 for p in ("I", "Q")]
+    gm_n, gm_p, j = pt["gm_n"], pt["gm_p"], pt["J"]
+    (avn, abn), (avp, abp) = mm["nmos"], mm["pmos"]
+
+    def s_i(r, blk):
+        an, ap = r * design["mem_n"][blk] , r * design["mem_p"][blk]
+        return r * math.sqrt((gm_n * avn) ** 2 / an + (gm_p * avp) ** 2 / ap
+                             + j ** 2 * (abn ** 2 / an + abp ** 2 / ap))
+
+    copies, per_block = {}, {b: 0.0 for b in BLOCKS}
+    for src, dst, name, r in rows_err:
         blk = src.split("_")[0]
-        am = mem_area[blk]
-        ac = a * am
-        # copy against its memory: sigma of the pair difference
-        s_vt_n = mm["nmos"][0] * math.sqrt(1 / ac + 1 / am)
-        s_vt_p = mm["pmos"][0] * math.sqrt(1 / (R_RATIO * ac) + 1 / (R_RATIO * am))
-        s_b_n = mm["nmos"][1] * math.sqrt(1 / ac + 1 / am)
-        s_b_p = mm["pmos"][1] * math.sqrt(1 / (R_RATIO * ac) + 1 / (R_RATIO * am))
-        # DC current error of the copy: a (gm_n dVT_n + J dbeta_n) - a (gm_p dVT_p + J dbeta_p)
-        j = pt["J"]
-        s_i = a * math.sqrt((pt["gm_n"] * s_vt_n) ** 2 + (j * s_b_n) ** 2
-                            + (pt["gm_p"] * s_vt_p) ** 2 + (j * s_b_p) ** 2)
         if dst.startswith("out_"):
             g = 1.0 if dst == "out_I" else 0.0
         else:
-            g = abs(solve(co, 0.0, (0, 0), inject={dst: 1.0})[0])
-        # two balanced halves, each copy its own draw: differential variance doubles
-        per_block[blk] += 2 * (g * s_i) ** 2
-        if blk == "cint3":
-            dvt[name + " " + src] = s_vt_n
-    return {b: math.sqrt(v) for b, v in per_block.items()}, dvt
+            g = abs(solve(co, 0.0, (0, 0), inject={dst: 1.0}, values=values, leak=leak)[0])
+        n_inst = 4.0 if blk != "sh" else 1.0           # 4 draws; the S/H's 4 at half duty
+        var = n_inst * (g * s_i(r, blk)) ** 2
+        key = (blk, name)
+        copies[key] = copies.get(key, 0.0) + var
+        per_block[blk] += var
+    memory = {b: 0.0 for b in BLOCKS}
+    for st in ["sh_I", "sh_Q"] + STATES:
+        blk = st.split("_")[0]
+        if blk == "sh":
+            # the S/H memory and its copy sample together: its error is the copy's line
+            continue
+        g = state_offset_gain(co, values, st, leak)
+        # four memories a path; each is a quarter of the differential state
+        var = 4 * (g * s_i(1.0, blk) / 2) ** 2
+        memory[blk] += var
+        per_block[blk] += var
+    total = math.sqrt(sum(per_block.values()))
+    return {"copies": {k: math.sqrt(v) for k, v in copies.items()},
+            "memory": {k: math.sqrt(v) for k, v in memory.items()},
+            "per_block": {k: math.sqrt(v) for k, v in per_block.items()}, "total": total}
+
+
+def worst_of(n, sigma, q=0.5):
+    """Quantile q of the largest |x| of n Gaussian draws of sigma (q = 0.5: the median)."""
+    from scipy.stats import norm
+    return sigma * norm.ppf(0.5 + 0.5 * q ** (1.0 / n))
+
+
+# The first circuit's offset in CI (worst of 5 draws of the larger of I and Q, % of FS):
+# design review R12.  offset_check() holds the budget to it.
+CI_FIRST_OFFSET_PCT = {"tt": 4.06, "slow_cold": 3.49, "fast_hot": 4.55}
+
+
+def offset_check(co=None, mm=None):
+    """Budget against CI for the first circuit: {corner: (predicted median worst, CI)} in %."""
+    co = co or synth.coefficients()
+    mm = mm or kit_mismatch()
+    out = {}
+    for c, ci in CI_FIRST_OFFSET_PCT.items():
+        pt = memory_point(c, g_reg(c))
+        sig = offset_sigma(co, FIRST_CIRCUIT, pt, mm)["total"]
+        # worst of 5 draws of max(|I|, |Q|): the largest of 10 nearly independent values
+        out[c] = (100 * worst_of(10, sig) / FS_PEAK, ci, sig)
+    return out
 
 
 # ---- (d) charge injection -------------------------------------------------------------
@@ -485,44 +716,62 @@ def report():
             say(f"  {blk:<6} {label:<30} {s:5.3f}  {sig*100:8.3f}      {area:9.1f}  "
                 f"{mem_area:10.1f}")
 
+    # (a') noise of the circuit as built
+    say("")
+    say("(a') Noise of the circuit as built (32-unit cascoded memories, counts of baksif.synth; "
+        "an estimate from small-signal noise, see the comment above snr_circuit)")
+    for c in ("tt", "slow_cold", "fast_hot"):
+        snr_all, parts = snr_circuit(c, co, parts=True)
+        mem = sum(v for k, v in parts.items() if k.endswith("memories"))
+        say(f"  {c:<10} SNR all sources {snr_all:.1f} dB; sampled memories alone "
+            f"{snr_all - 10 * math.log10(mem):.1f} dB; largest: " + ", ".join(
+                f"{k} {100 * v:.0f} %" for k, v in sorted(parts.items(), key=lambda x: -x[1])[:5]))
+    say(f"  row {55.0} dB, design target {SNR_DESIGN_DB} dB: at a class AB range that fixes k, "
+        "SNR goes as the gate capacitance at a given tau, so as the core's current")
+
     # (c) offset
     say("")
     lim = OFFSET_PCT / 100 * FS_PEAK
     sig_lim = lim / N_WORST_5
-    say(f"(c) Offset: {OFFSET_PCT} % FS = {lim*1e6:.2f} uA at the output, worst of 5 draws "
-        f"at {N_WORST_5} sigma -> sigma <= {sig_lim*1e9:.0f} nA; judged at fast_hot "
-        f"(G {fh['G']*1e6:.0f} uS, J {fh['J']*1e6:.2f} uA)")
-    say("  copy error current a sqrt((gm_n s_VTn)^2 + (J s_bn)^2 + (gm_p s_VTp)^2 + (J s_bp)^2),"
-        " s = copy against its memory, times the node's DC gain, two halves")
-    say("  DC gain from a copy's error current at each node to the I output: " + ", ".join(
-        f"{s} {g:.2f}" for s, g in dc_gains(co).items() if s.endswith("_I")))
-    unit_area = {b: W_N_UM * L_MEM_UM for b in BLOCKS}
-    per, dvt = offset_lines(co, fh, mm, unit_area)
-    tot = math.sqrt(sum(v ** 2 for v in per.values()))
-    say("  unit memories (18 um^2 N): " + ", ".join(f"{b} {per[b]*1e9:.0f} nA" for b in BLOCKS)
-        + f"; total {tot*1e9:.0f} nA, worst of 5 {N_WORST_5*tot*1e6:.2f} uA "
-        f"({'meets' if tot <= sig_lim else 'MISSES'} {lim*1e6:.2f} uA)")
-    say("    cint3 sigma dV_T (N, copy against memory): "
-        + ", ".join(f"{k} {v*1e3:.2f} mV" for k, v in dvt.items() if k.endswith("_I"))
-        + f" (R7: <= {SIGMA_DVT_CINT3*1e3:.1f} mV)")
-    # cint3 memory area for sigma dV_T <= 1.5 mV on its smallest copy (R7)
-    a_min = min(a for (src, _, _, a, _) in connections(co) if src.startswith("cint3"))
+    say(f"(c) Offset: {OFFSET_PCT} % FS = {lim*1e6:.2f} uA at the output in every draw; CI's "
+        "figure is the worst of 5 draws of the larger of I and Q, about the largest of 10 "
+        "values: its median is 1.83 sigma")
+    say("  copy error current r sqrt((gm_n A_VTn)^2/(r A_n) + (gm_p A_VTp)^2/(r A_p) + J^2 "
+        "(A_bn^2/(r A_n) + A_bp^2/(r A_p))), r = copy/memory area, through its destination's "
+        "DC gain; four copies (four draws) per connection and path; a memory's own error is a "
+        "state offset that the DC loops absorb (line 'memory')")
+    say("  first circuit against CI (design review R12): predicted median worst / CI")
+    for c, (pred, ci, sig) in offset_check(co, mm).items():
+        say(f"    {c:<10} sigma {sig*1e9:4.0f} nA: {pred:.2f} % / {ci:.2f} % ({pred/ci:.2f})")
+    fh_first = offset_sigma(co, FIRST_CIRCUIT, memory_point("fast_hot", g_reg("fast_hot")), mm)
+    tot2 = fh_first["total"] ** 2
+    say("    fast_hot shares: " + ", ".join(
+        f"{b_} {n_} {100 * v ** 2 / tot2:.0f} %" for (b_, n_), v in
+        sorted(fh_first["copies"].items(), key=lambda x: -x[1])[:5]))
+    k1, k2, k3 = synth.state_scaling(co)
+    say(f"  circuit as built (k1 {k1:.2f}, k2 {k2:.2f}, k3 {k3:.2f}; unit N "
+        f"{synth.UNIT['N'][0]}/{synth.UNIT['N'][1]}, P {synth.UNIT['P'][0]}/{synth.UNIT['P'][1]} um):")
+    from scipy.stats import norm
+    for c in ("tt", "slow_cold", "fast_hot"):
+        r = offset_sigma(co, NEW_CIRCUIT, new_point(c), mm)
+        p_ok = (2 * norm.cdf(lim / r["total"]) - 1) ** 10
+        say(f"    {c:<10} sigma {r['total']*1e9:4.0f} nA a path; median worst of 5 draws "
+            f"{100 * worst_of(10, r['total']) / FS_PEAK:.2f} %; odds that all 5 draws meet "
+            f"{OFFSET_PCT} %: {100 * p_ok:.0f} %")
+    r = offset_sigma(co, NEW_CIRCUIT, new_point("fast_hot"), mm)
+    tot2 = r["total"] ** 2
+    say("    fast_hot shares: " + ", ".join(
+        f"{b_} {n_} {100 * v ** 2 / tot2:.0f} %" for (b_, n_), v in
+        sorted(r["copies"].items(), key=lambda x: -x[1])[:6])
+        + "; memories " + ", ".join(f"{b_} {v*1e9:.1f} nA" for b_, v in r["memory"].items()))
+    # the first circuit's sizing method, kept for parts (d) and the targets: N area per block
+    # from the largest of noise C, mismatch (b) and R7
+    unit_area = {b_: W_N_UM * L_MEM_UM for b_ in BLOCKS}
+    a_min = min(a_ for (src, _, _, a_, _) in connections(co, synth.single_k_values(co))
+                if src.startswith("cint3"))
     area_r7 = (mm["nmos"][0] / SIGMA_DVT_CINT3) ** 2 * (1 + 1 / a_min)
-    say(f"  R7 on cint3: smallest copy alpha {a_min:.4f} needs memory N area >= "
-        f"{area_r7:.0f} um^2 (sigma dV_T = A_VT sqrt(1/(alpha A) + 1/A))")
-    # memory N area per block: the largest of noise C, mismatch (b) and R7
-    area = {b: max(cmin[b] / tt["cgate_per_um2n"], mem_need[b], unit_area[b]) for b in BLOCKS}
+    area = {b_: max(cmin[b_] / tt["cgate_per_um2n"], mem_need[b_], unit_area[b_]) for b_ in BLOCKS}
     area["cint3"] = max(area["cint3"], area_r7)
-    per, _ = offset_lines(co, fh, mm, area)
-    # then the largest offset contributor grows until the total meets the limit
-    while math.sqrt(sum(v ** 2 for v in per.values())) > sig_lim:
-        worst_blk = max(per, key=per.get)
-        area[worst_blk] *= 1.05
-        per, _ = offset_lines(co, fh, mm, area)
-    tot = math.sqrt(sum(v ** 2 for v in per.values()))
-    say("  memories at their targets below: " + ", ".join(
-        f"{b} {per[b]*1e9:.0f} nA" for b in BLOCKS)
-        + f"; total {tot*1e9:.0f} nA, worst of 5 {N_WORST_5*tot*1e6:.2f} uA")
 
     # (d) charge injection
     say("")

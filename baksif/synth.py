@@ -23,12 +23,40 @@ FS_CLOCK = 6.5e6                # bench clock (Hz)
 TS = 1.0 / (2 * FS_CLOCK)       # double sampling: one sample a phase, 76.92 ns
 F_LOW, F_HIGH = 0.4e6, 1.6e6    # band edges (Hz)
 RIPPLE_DB = 0.5
-K_STATE = 2.5                   # state scaling, 2.3-3: largest state <= 0.75*4J at slow_cold
-# Share of its current that a holding memory loses in one phase at typical: output
-# conductance and gate-drain coupling against its node's swing (about 2 s/G).  Read from a
-# +1 MHz tone through the S/H and cint1 alone at tt (doc/design-notes.md, "Integrator
-# leak"); the phase model with this leak reproduces that run's gain within 0.5 dB.
-LEAK_TT = 0.09
+K_STATE = 2.5                   # single-k scaling of the ideal response (any k gives the same)
+# The circuit as built: one unit cell (cells/gcopy.sp), a memory of M_MEM units, every
+# coefficient a count of units.  alpha0 and the damping alpha1 = alpha3 are ratios of a copy
+# to its own memory and cannot be scaled: 8/32 = 0.2500 (-0.8 %) and 3/32 = 0.0938 (-3.5 %;
+# the cascoded memories' leak, 2 g_out/G = 0.2-0.6 % a phase, adds 0.001-0.003 of damping).
+# Per-integrator state scaling k1, k2, k3 moves the forward and backward counts (their
+# products stay alpha1*alpha2 = alpha2*alpha3) and the input and output: the counts below
+# fix k1/k2 and k2/k3, and alpha_out's count fixes k3.  No typical-only trim (design review
+# R14): the leak is cut at its cause by the cascodes.
+M_MEM = 32
+M_SH = 16                       # the S/H memory (units); its copy is COUNTS["k*alpha1"]
+UNIT = {  # one unit finger of each kind (cells/gcopy.sp): W, L in um
+    "N": (0.8, 6.4), "NC": (1.0, 1.0), "P": (1.1, 2.2), "PC": (1.1, 1.0)}
+COUNTS = {
+    "alpha0 (cross)": 8,            # 0.2521 * 32 = 8.07
+    "alpha1 (damping)": 3,          # 0.0972 * 32 = 3.11
+    "alpha3 (damping)": 3,
+    "alpha1 (backward)": 2,         # alpha1 k1/k2 * 32 = 2 -> k1/k2 = 0.643
+    "alpha2 (forward)": 7,          # alpha2 k2/k1 * 32 = 7.04
+    "alpha2 (backward)": 2,         # alpha2 k2/k3 * 32 = 2 -> k2/k3 = 0.442
+    "alpha3 (forward)": 7,          # alpha3 k3/k2 * 32 = 7.04
+    "alpha_out": 4,                 # alpha_out(k=1)/k3 * 32 = 4 sets k3 = 16.01
+    "k*alpha1": 13,                 # S/H copy beside a 16-unit memory: 13/(16 + 13) = 0.4483
+}
+# The scaling is chosen for offset and noise (baksif/budget.py parts a' and c): errors and
+# noise entering cint2 and cint3 reach the output divided by k2 and k3, cint1's noise by k1.
+# k1/k2 = 0.643 and k2/k3 = 0.442 are the count pairs (2, 7) and (2, 7); alpha_out = 4/32
+# then puts k3 at 16.0, k2 at 7.08, k1 at 4.55.  Largest memory current at full scale,
+# slow_cold (J = 13.7 uA): cint1 17, cint2 34, cint3 43 uA (band-edge peaks of the states),
+# against the architecture's 0.75*4J = 41 uA: cint3 is 5 % over at full scale; the THD row
+# is at half scale.  The S/H memory is 16 units (its noise and current scale with it):
+# 13/29 = 0.4483 is 1.4 % over k1 alpha1 (centre gain +0.12 dB).
+# What hangs on each memory's gate (units): cint1 3 + 8 + 7, cint2 8 + 7 + 2,
+# cint3 3 + 8 + 2 + 4, S/H 13 on 16.
 
 
 def chebyshev_g(n=3, ripple_db=RIPPLE_DB):
@@ -65,7 +93,7 @@ def coefficients(k=K_STATE):
     return co
 
 
-def connections(co=None, leak=LEAK_TT):
+def connections(co=None, leak=0.0, scaled=True):
     """One row per connection: (from, to, coefficient name, value, wiring).
 
     A leak L of the integrators' memories acts as extra damping of about L/2 on every
@@ -73,33 +101,106 @@ def connections(co=None, leak=LEAK_TT):
     gets a swapped self-copy of L/2 (negative damping) that cancels it.  leak=0 gives the
     untrimmed coefficients of the prototype.
 
+    scaled=True gives the coefficients with the per-integrator state scaling of the circuit
+    (state_scaling(): k1, k2, k3), exact; scaled=False the single-k table.
+
     Wiring 'straight' joins the sender's + output to the receiver's + input and gives
     -alpha (an SI copy sinks what its memory sinks); 'swapped' gives +alpha.  Derived in
     doc/design-notes.md ("Signs of the leapfrog"); checked by tests/test_synth.py against
     a phase-by-phase simulation of the memories (baksif.model.PhaseFilter).
     """
     co = co or coefficients()
+    v = scaled_values(co) if scaled else single_k_values(co)
     rows = []
     for p, q in (("I", "Q"), ("Q", "I")):
         rows += [
-            (f"SH_{p}", f"CINT1_{p}", "k*alpha1", co["alpha_in"], "straight"),
-            (f"CINT1_{p}", f"CINT1_{p}", "alpha1 (damping)", co["alpha1"] - leak / 2,
+            (f"SH_{p}", f"CINT1_{p}", "k*alpha1", v["k*alpha1"], "straight"),
+            (f"CINT1_{p}", f"CINT1_{p}", "alpha1 (damping)", v["alpha1 (damping)"] - leak / 2,
              "straight"),
-            (f"CINT2_{p}", f"CINT1_{p}", "alpha1 (backward)", co["alpha1"], "straight"),
-            (f"CINT1_{p}", f"CINT2_{p}", "alpha2 (forward)", co["alpha2"], "swapped"),
-            (f"CINT3_{p}", f"CINT2_{p}", "alpha2 (backward)", co["alpha2"], "straight"),
-            (f"CINT2_{p}", f"CINT3_{p}", "alpha3 (forward)", co["alpha3"], "swapped"),
-            (f"CINT3_{p}", f"CINT3_{p}", "alpha3 (damping)", co["alpha3"] - leak / 2,
+            (f"CINT2_{p}", f"CINT1_{p}", "alpha1 (backward)", v["alpha1 (backward)"], "straight"),
+            (f"CINT1_{p}", f"CINT2_{p}", "alpha2 (forward)", v["alpha2 (forward)"], "swapped"),
+            (f"CINT3_{p}", f"CINT2_{p}", "alpha2 (backward)", v["alpha2 (backward)"], "straight"),
+            (f"CINT2_{p}", f"CINT3_{p}", "alpha3 (forward)", v["alpha3 (forward)"], "swapped"),
+            (f"CINT3_{p}", f"CINT3_{p}", "alpha3 (damping)", v["alpha3 (damping)"] - leak / 2,
              "straight"),
-            (f"CINT3_{p}", f"out_{p}", "alpha_out", co["alpha_out"], "straight"),
+            (f"CINT3_{p}", f"out_{p}", "alpha_out", v["alpha_out"], "straight"),
         ]
         if leak:
             rows.append((f"CINT2_{p}", f"CINT2_{p}", "leak trim", leak / 2, "swapped"))
         for n in (1, 2, 3):
             # jw0 shift: Q feeds I with -alpha0, I feeds Q with +alpha0
             wiring = "straight" if p == "Q" else "swapped"
-            rows.append((f"CINT{n}_{p}", f"CINT{n}_{q}", "alpha0 (cross)", co["alpha0"], wiring))
+            rows.append((f"CINT{n}_{p}", f"CINT{n}_{q}", "alpha0 (cross)", v["alpha0 (cross)"],
+                         wiring))
     return rows
+
+
+def state_scaling(co=None):
+    """(k1, k2, k3) that the counts imply: k1/k2 from cint2's backward count, k2/k3 from
+    cint3's backward count, k3 from alpha_out's count (0 dB at +1 MHz)."""
+    co = co or coefficients()
+    m = M_MEM
+    k1_k2 = COUNTS["alpha1 (backward)"] / (m * co["alpha1"])
+    k2_k3 = COUNTS["alpha2 (backward)"] / (m * co["alpha2"])
+    a_out1 = co["alpha_out"] * co["k"]           # alpha_out of the unscaled (k = 1) filter
+    k3 = a_out1 * m / COUNTS["alpha_out"]
+    k2 = k2_k3 * k3
+    return k2 * k1_k2, k2, k3
+
+
+def single_k_values(co):
+    """The single-k coefficients of the architecture's table, by connection name."""
+    return {"k*alpha1": co["alpha_in"], "alpha1 (damping)": co["alpha1"],
+            "alpha3 (damping)": co["alpha3"], "alpha1 (backward)": co["alpha1"],
+            "alpha2 (forward)": co["alpha2"], "alpha2 (backward)": co["alpha2"],
+            "alpha3 (forward)": co["alpha3"], "alpha_out": co["alpha_out"],
+            "alpha0 (cross)": co["alpha0"]}
+
+
+def scaled_values(co=None, ks=None):
+    """Exact coefficients with per-integrator state scaling (X_i grows by k_i)."""
+    co = co or coefficients()
+    k1, k2, k3 = ks or state_scaling(co)
+    a1, a2, a3 = co["alpha1"], co["alpha2"], co["alpha3"]
+    return {"k*alpha1": k1 * a1, "alpha1 (damping)": a1, "alpha3 (damping)": a3,
+            "alpha1 (backward)": a1 * k1 / k2, "alpha2 (forward)": a2 * k2 / k1,
+            "alpha2 (backward)": a2 * k2 / k3, "alpha3 (forward)": a3 * k3 / k2,
+            "alpha_out": co["alpha_out"] * co["k"] / k3, "alpha0 (cross)": co["alpha0"]}
+
+
+def built_values():
+    """The coefficients as built: count / M_MEM; the S/H copy samples beside its memory,
+    so it carries n/(M_SH + n) of the input."""
+    v = {name: n / M_MEM for name, n in COUNTS.items()}
+    n = COUNTS["k*alpha1"]
+    v["k*alpha1"] = n / (M_SH + n)
+    return v
+
+
+def response_values(f, v):
+    """Complex response out/in with the coefficients v (by connection name), scaled states."""
+    f = np.atleast_1d(np.asarray(f, dtype=float))
+    z = np.exp(2j * np.pi * f * TS)
+    inv_b = (1 - 1 / z) / (1 + 1 / z)
+    a0 = v["alpha0 (cross)"]
+    out = np.empty(f.shape, dtype=complex)
+    for i, ib in enumerate(inv_b):
+        m = np.array([
+            [ib + v["alpha1 (damping)"] - 1j * a0, v["alpha1 (backward)"], 0],
+            [-v["alpha2 (forward)"], ib - 1j * a0, v["alpha2 (backward)"]],
+            [0, -v["alpha3 (forward)"], ib + v["alpha3 (damping)"] - 1j * a0],
+        ])
+        x = np.linalg.solve(m, np.array([v["k*alpha1"] / z[i], 0, 0]))
+        out[i] = v["alpha_out"] * x[2]
+    return out
+
+
+def count_rows(co=None):
+    """(connection, count, built value, exact scaled value, error %) for the table."""
+    co = co or coefficients()
+    exact, built = scaled_values(co), built_values()
+    return [(name, n, built[name], exact[name], 100 * (built[name] / exact[name] - 1))
+            for name, n in COUNTS.items()]
 
 
 def loop_products(co=None):
@@ -161,10 +262,18 @@ def main():
           f"({co['w_p0']/2/np.pi/1e6:.4f} MHz)")
     print(f"  state scaling k = {co['k']}, alpha_in = k*alpha1 = {co['alpha_in']:.4f}, "
           f"alpha_out = {co['alpha_out']:.4f} (0 dB at +1 MHz)")
-    print(f"  integrator leak at typical {LEAK_TT} a phase: damping trimmed by {LEAK_TT/2:.3f}")
+    k1, k2, k3 = state_scaling(co)
+    print(f"  as built: per-integrator state scaling k1 = {k1:.3f}, k2 = {k2:.3f}, k3 = {k3:.3f};"
+          f" no leak trim")
     print(f"{'from':>10} {'to':>10}  {'coefficient':<18} {'value':>7}  wiring   units")
     for src, dst, name, val, wiring in connections(co):
-        print(f"{src:>10} {dst:>10}  {name:<18} {val:7.4f}  {wiring:<8} copy W / unit memory W")
+        print(f"{src:>10} {dst:>10}  {name:<18} {val:7.4f}  {wiring:<8} copy / memory current")
+    print(f"  finger counts (memory = {M_MEM} units; unit N {UNIT['N'][0]}/{UNIT['N'][1]}, "
+          f"NC {UNIT['NC'][0]}/{UNIT['NC'][1]}, P {UNIT['P'][0]}/{UNIT['P'][1]}, "
+          f"PC {UNIT['PC'][0]}/{UNIT['PC'][1]} um)")
+    print(f"  {'connection':<18} {'units':>5} {'built':>7} {'exact':>7} {'error %':>8}")
+    for name, n, b, e, err in count_rows(co):
+        print(f"  {name:<18} {n:5d} {b:7.4f} {e:7.4f} {err:8.2f}")
     p12, p23 = loop_products(co)
     print(f"  loop products alpha1*alpha2 = {p12:.4f}, alpha2*alpha3 = {p23:.4f}")
     assert abs(p12 - 0.0137) < 0.0002 and abs(p23 - 0.0137) < 0.0002, "loop products (R1)"
@@ -173,6 +282,10 @@ def main():
     print("  ideal: +1 MHz {:.2f} dB, -1 MHz {:.2f} dB, 0.4 MHz {:.2f} dB, 1.6 MHz {:.2f} dB, "
           "DC {:.2f} dB".format(*h))
     print(f"  ideal image-band rejection {h[0]-h[1]:.1f} dB")
+    hb = 20 * np.log10(np.abs(response_values(f, built_values())))
+    print("  with the counts as built: +1 MHz {:.2f} dB, -1 MHz {:.2f} dB, 0.4 MHz {:.2f} dB, "
+          "1.6 MHz {:.2f} dB, DC {:.2f} dB".format(*hb))
+    print(f"  as-built image-band rejection {hb[0]-hb[1]:.1f} dB")
 
 
 if __name__ == "__main__":

@@ -5,34 +5,38 @@
 * are the forward copies (alpha2) for cint2.  Coefficients: baksif/synth.py table.
 * An output terminal o+ is a copy of A+ plus a copy of B-, o- of A- and B+ (see icore).
 .subckt cint1 vdda vss p1 p1e p2 p2e inip inin inqp inqn fwip fwin fwqp fwqn
-XCI vdda vss p1 p1e p2 p2e inip inin giap gian gibp gibn icore
-XCQ vdda vss p1 p1e p2 p2e inqp inqn gqap gqan gqbp gqbn icore
-* damping, straight (o+ into in+): the prototype's source resistor, alpha1 = 0.0972 less
-* half the integrator leak (0.045 at typical, baksif/synth.py LEAK_TT): 0.0522
-XDIp1 vdda vss giap inip gcopy a=0.0522
-XDIp2 vdda vss gibn inip gcopy a=0.0522
-XDIn1 vdda vss gian inin gcopy a=0.0522
-XDIn2 vdda vss gibp inin gcopy a=0.0522
-XDQp1 vdda vss gqap inqp gcopy a=0.0522
-XDQp2 vdda vss gqbn inqp gcopy a=0.0522
-XDQn1 vdda vss gqan inqn gcopy a=0.0522
-XDQn2 vdda vss gqbp inqn gcopy a=0.0522
-* cross, alpha0 = 0.2521: Q into I straight (-alpha0), I into Q swapped (+alpha0)
-XXQIp1 vdda vss gqap inip gcopy a=0.2521
-XXQIp2 vdda vss gqbn inip gcopy a=0.2521
-XXQIn1 vdda vss gqan inin gcopy a=0.2521
-XXQIn2 vdda vss gqbp inin gcopy a=0.2521
-XXIQn1 vdda vss giap inqn gcopy a=0.2521
-XXIQn2 vdda vss gibn inqn gcopy a=0.2521
-XXIQp1 vdda vss gian inqp gcopy a=0.2521
-XXIQp2 vdda vss gibp inqp gcopy a=0.2521
-* forward to cint2, alpha2 = 0.1414 (the top wires them swapped into cint2)
-XFIp1 vdda vss giap fwip gcopy a=0.1414
-XFIp2 vdda vss gibn fwip gcopy a=0.1414
-XFIn1 vdda vss gian fwin gcopy a=0.1414
-XFIn2 vdda vss gibp fwin gcopy a=0.1414
-XFQp1 vdda vss gqap fwqp gcopy a=0.1414
-XFQp2 vdda vss gqbn fwqp gcopy a=0.1414
-XFQn1 vdda vss gqan fwqn gcopy a=0.1414
-XFQn2 vdda vss gqbp fwqn gcopy a=0.1414
+* cascode biases for this block's cells
+XB vdda vss bn bp cbias
+XCI vdda vss p1 p1e p2 p2e inip inin giap gian gibp gibn bn bp icore
+XCQ vdda vss p1 p1e p2 p2e inqp inqn gqap gqan gqbp gqbn bn bp icore
+* damping, straight (o+ into in+): the prototype's source resistor, alpha1 = 0.0972:
+* 3 units of 32 = 0.0938 (nearest count; the cascoded memories' leak adds 0.001-0.003)
+XDIp1 vdda vss giap inip bn bp gcopy n=3
+XDIp2 vdda vss gibn inip bn bp gcopy n=3
+XDIn1 vdda vss gian inin bn bp gcopy n=3
+XDIn2 vdda vss gibp inin bn bp gcopy n=3
+XDQp1 vdda vss gqap inqp bn bp gcopy n=3
+XDQp2 vdda vss gqbn inqp bn bp gcopy n=3
+XDQn1 vdda vss gqan inqn bn bp gcopy n=3
+XDQn2 vdda vss gqbp inqn bn bp gcopy n=3
+* cross, alpha0 = 0.2521: 8 units of 32 = 0.2500; Q into I straight (-alpha0), I into Q
+* swapped (+alpha0)
+XXQIp1 vdda vss gqap inip bn bp gcopy n=8
+XXQIp2 vdda vss gqbn inip bn bp gcopy n=8
+XXQIn1 vdda vss gqan inin bn bp gcopy n=8
+XXQIn2 vdda vss gqbp inin bn bp gcopy n=8
+XXIQn1 vdda vss giap inqn bn bp gcopy n=8
+XXIQn2 vdda vss gibn inqn bn bp gcopy n=8
+XXIQp1 vdda vss gian inqp bn bp gcopy n=8
+XXIQp2 vdda vss gibp inqp bn bp gcopy n=8
+* forward to cint2, alpha2 k2/k1 = 0.2201: 7 units of 32 = 0.2188 (the top wires them
+* swapped into cint2)
+XFIp1 vdda vss giap fwip bn bp gcopy n=7
+XFIp2 vdda vss gibn fwip bn bp gcopy n=7
+XFIn1 vdda vss gian fwin bn bp gcopy n=7
+XFIn2 vdda vss gibp fwin bn bp gcopy n=7
+XFQp1 vdda vss gqap fwqp bn bp gcopy n=7
+XFQp2 vdda vss gqbn fwqp bn bp gcopy n=7
+XFQn1 vdda vss gqan fwqn bn bp gcopy n=7
+XFQn2 vdda vss gqbp fwqn bn bp gcopy n=7
 .ends cint1

@@ -1,45 +1,39 @@
 * cint2: second complex bilinear integrator (the prototype's inductor), no damping.
 * Inputs ini/inq sum cint1's forward copies (alpha2) and cint3's backward copies (alpha2).
 * Outputs: fwi/fwq forward copies alpha3 for cint3, bki/bkq backward copies alpha1 for
-* cint1 (each current carries its destination's coefficient, design review R1).
+* cint1 (each current carries its destination's coefficient, design review R1), each scaled
+* by the per-integrator state scaling (baksif/synth.py: k1 = 4.55, k2 = 7.08, k3 = 16.0).
+* No leak trim: the cascoded memories leave g_out/G at 0.11-0.29 % (cells/gcopy.sp).
 .subckt cint2 vdda vss p1 p1e p2 p2e inip inin inqp inqn fwip fwin fwqp fwqn bkip bkin bkqp bkqn
-XCI vdda vss p1 p1e p2 p2e inip inin giap gian gibp gibn icore
-XCQ vdda vss p1 p1e p2 p2e inqp inqn gqap gqan gqbp gqbn icore
-* leak trim, 0.045 = half the integrator leak at typical (baksif/synth.py LEAK_TT),
-* swapped (o+ into in-): a negative damping that cancels the leak's damping
-XTIn1 vdda vss giap inin gcopy a=0.045
-XTIn2 vdda vss gibn inin gcopy a=0.045
-XTIp1 vdda vss gian inip gcopy a=0.045
-XTIp2 vdda vss gibp inip gcopy a=0.045
-XTQn1 vdda vss gqap inqn gcopy a=0.045
-XTQn2 vdda vss gqbn inqn gcopy a=0.045
-XTQp1 vdda vss gqan inqp gcopy a=0.045
-XTQp2 vdda vss gqbp inqp gcopy a=0.045
-* cross, alpha0 = 0.2521: Q into I straight, I into Q swapped
-XXQIp1 vdda vss gqap inip gcopy a=0.2521
-XXQIp2 vdda vss gqbn inip gcopy a=0.2521
-XXQIn1 vdda vss gqan inin gcopy a=0.2521
-XXQIn2 vdda vss gqbp inin gcopy a=0.2521
-XXIQn1 vdda vss giap inqn gcopy a=0.2521
-XXIQn2 vdda vss gibn inqn gcopy a=0.2521
-XXIQp1 vdda vss gian inqp gcopy a=0.2521
-XXIQp2 vdda vss gibp inqp gcopy a=0.2521
-* forward to cint3, alpha3 = 0.0972 (wired swapped at the top)
-XFIp1 vdda vss giap fwip gcopy a=0.0972
-XFIp2 vdda vss gibn fwip gcopy a=0.0972
-XFIn1 vdda vss gian fwin gcopy a=0.0972
-XFIn2 vdda vss gibp fwin gcopy a=0.0972
-XFQp1 vdda vss gqap fwqp gcopy a=0.0972
-XFQp2 vdda vss gqbn fwqp gcopy a=0.0972
-XFQn1 vdda vss gqan fwqn gcopy a=0.0972
-XFQn2 vdda vss gqbp fwqn gcopy a=0.0972
-* backward to cint1, alpha1 = 0.0972 (wired straight at the top)
-XBIp1 vdda vss giap bkip gcopy a=0.0972
-XBIp2 vdda vss gibn bkip gcopy a=0.0972
-XBIn1 vdda vss gian bkin gcopy a=0.0972
-XBIn2 vdda vss gibp bkin gcopy a=0.0972
-XBQp1 vdda vss gqap bkqp gcopy a=0.0972
-XBQp2 vdda vss gqbn bkqp gcopy a=0.0972
-XBQn1 vdda vss gqan bkqn gcopy a=0.0972
-XBQn2 vdda vss gqbp bkqn gcopy a=0.0972
+* cascode biases for this block's cells
+XB vdda vss bn bp cbias
+XCI vdda vss p1 p1e p2 p2e inip inin giap gian gibp gibn bn bp icore
+XCQ vdda vss p1 p1e p2 p2e inqp inqn gqap gqan gqbp gqbn bn bp icore
+* cross, alpha0 = 0.2521: 8 units of 32 = 0.2500; Q into I straight, I into Q swapped
+XXQIp1 vdda vss gqap inip bn bp gcopy n=8
+XXQIp2 vdda vss gqbn inip bn bp gcopy n=8
+XXQIn1 vdda vss gqan inin bn bp gcopy n=8
+XXQIn2 vdda vss gqbp inin bn bp gcopy n=8
+XXIQn1 vdda vss giap inqn bn bp gcopy n=8
+XXIQn2 vdda vss gibn inqn bn bp gcopy n=8
+XXIQp1 vdda vss gian inqp bn bp gcopy n=8
+XXIQp2 vdda vss gibp inqp bn bp gcopy n=8
+* forward to cint3, alpha3 k3/k2 = 0.2198: 7 units of 32 = 0.2188 (wired swapped at the top)
+XFIp1 vdda vss giap fwip bn bp gcopy n=7
+XFIp2 vdda vss gibn fwip bn bp gcopy n=7
+XFIn1 vdda vss gian fwin bn bp gcopy n=7
+XFIn2 vdda vss gibp fwin bn bp gcopy n=7
+XFQp1 vdda vss gqap fwqp bn bp gcopy n=7
+XFQp2 vdda vss gqbn fwqp bn bp gcopy n=7
+XFQn1 vdda vss gqan fwqn bn bp gcopy n=7
+XFQn2 vdda vss gqbp fwqn bn bp gcopy n=7
+* backward to cint1, alpha1 k1/k2 = 0.0625: 2 units of 32 (wired straight at the top)
+XBIp1 vdda vss giap bkip bn bp gcopy n=2
+XBIp2 vdda vss gibn bkip bn bp gcopy n=2
+XBIn1 vdda vss gian bkin bn bp gcopy n=2
+XBIn2 vdda vss gibp bkin bn bp gcopy n=2
+XBQp1 vdda vss gqap bkqp bn bp gcopy n=2
+XBQp2 vdda vss gqbn bkqp bn bp gcopy n=2
+XBQn1 vdda vss gqan bkqn bn bp gcopy n=2
+XBQn2 vdda vss gqbp bkqn bn bp gcopy n=2
 .ends cint2

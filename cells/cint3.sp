@@ -1,44 +1,47 @@
 * cint3: third complex bilinear integrator (the prototype's load capacitor) with damping
 * alpha3 (the load resistor), backward copies alpha2 for cint2 and the output copies
-* alpha_out = 0.8006, which set 0 dB at +1 MHz with state scaling k = 2.5 (baksif/synth.py).
+* alpha_out, 4 units of 32 = 0.125, which sets 0 dB at +1 MHz with cint3's states scaled
+* by k3 = 16.0 (baksif/synth.py).
 .subckt cint3 vdda vss p1 p1e p2 p2e inip inin inqp inqn bkip bkin bkqp bkqn oip oin oqp oqn
-XCI vdda vss p1 p1e p2 p2e inip inin giap gian gibp gibn icore
-XCQ vdda vss p1 p1e p2 p2e inqp inqn gqap gqan gqbp gqbn icore
-* damping, straight: the load resistor, alpha3 = 0.0972 less half the integrator leak
-* (0.045 at typical, baksif/synth.py LEAK_TT): 0.0522
-XDIp1 vdda vss giap inip gcopy a=0.0522
-XDIp2 vdda vss gibn inip gcopy a=0.0522
-XDIn1 vdda vss gian inin gcopy a=0.0522
-XDIn2 vdda vss gibp inin gcopy a=0.0522
-XDQp1 vdda vss gqap inqp gcopy a=0.0522
-XDQp2 vdda vss gqbn inqp gcopy a=0.0522
-XDQn1 vdda vss gqan inqn gcopy a=0.0522
-XDQn2 vdda vss gqbp inqn gcopy a=0.0522
-* cross, alpha0 = 0.2521: Q into I straight, I into Q swapped
-XXQIp1 vdda vss gqap inip gcopy a=0.2521
-XXQIp2 vdda vss gqbn inip gcopy a=0.2521
-XXQIn1 vdda vss gqan inin gcopy a=0.2521
-XXQIn2 vdda vss gqbp inin gcopy a=0.2521
-XXIQn1 vdda vss giap inqn gcopy a=0.2521
-XXIQn2 vdda vss gibn inqn gcopy a=0.2521
-XXIQp1 vdda vss gian inqp gcopy a=0.2521
-XXIQp2 vdda vss gibp inqp gcopy a=0.2521
-* backward to cint2, alpha2 = 0.1414 (wired straight at the top)
-XBIp1 vdda vss giap bkip gcopy a=0.1414
-XBIp2 vdda vss gibn bkip gcopy a=0.1414
-XBIn1 vdda vss gian bkin gcopy a=0.1414
-XBIn2 vdda vss gibp bkin gcopy a=0.1414
-XBQp1 vdda vss gqap bkqp gcopy a=0.1414
-XBQp2 vdda vss gqbn bkqp gcopy a=0.1414
-XBQn1 vdda vss gqan bkqn gcopy a=0.1414
-XBQn2 vdda vss gqbp bkqn gcopy a=0.1414
-* output to the limiter, alpha_out = 0.8006, straight
-XOIp1 vdda vss giap oip gcopy a=0.8006
-XOIp2 vdda vss gibn oip gcopy a=0.8006
-XOIn1 vdda vss gian oin gcopy a=0.8006
-XOIn2 vdda vss gibp oin gcopy a=0.8006
-XOQp1 vdda vss gqap oqp gcopy a=0.8006
-XOQp2 vdda vss gqbn oqp gcopy a=0.8006
-XOQn1 vdda vss gqan oqn gcopy a=0.8006
-XOQn2 vdda vss gqbp oqn gcopy a=0.8006
+* cascode biases for this block's cells
+XB vdda vss bn bp cbias
+XCI vdda vss p1 p1e p2 p2e inip inin giap gian gibp gibn bn bp icore
+XCQ vdda vss p1 p1e p2 p2e inqp inqn gqap gqan gqbp gqbn bn bp icore
+* damping, straight: the load resistor, alpha3 = 0.0972: 3 units of 32 = 0.0938 (nearest
+* count; the cascoded memories' leak adds 0.001-0.003)
+XDIp1 vdda vss giap inip bn bp gcopy n=3
+XDIp2 vdda vss gibn inip bn bp gcopy n=3
+XDIn1 vdda vss gian inin bn bp gcopy n=3
+XDIn2 vdda vss gibp inin bn bp gcopy n=3
+XDQp1 vdda vss gqap inqp bn bp gcopy n=3
+XDQp2 vdda vss gqbn inqp bn bp gcopy n=3
+XDQn1 vdda vss gqan inqn bn bp gcopy n=3
+XDQn2 vdda vss gqbp inqn bn bp gcopy n=3
+* cross, alpha0 = 0.2521: 8 units of 32 = 0.2500; Q into I straight, I into Q swapped
+XXQIp1 vdda vss gqap inip bn bp gcopy n=8
+XXQIp2 vdda vss gqbn inip bn bp gcopy n=8
+XXQIn1 vdda vss gqan inin bn bp gcopy n=8
+XXQIn2 vdda vss gqbp inin bn bp gcopy n=8
+XXIQn1 vdda vss giap inqn bn bp gcopy n=8
+XXIQn2 vdda vss gibn inqn bn bp gcopy n=8
+XXIQp1 vdda vss gian inqp bn bp gcopy n=8
+XXIQp2 vdda vss gibp inqp bn bp gcopy n=8
+* backward to cint2, alpha2 k2/k3 = 0.0625: 2 units of 32 (wired straight at the top)
+XBIp1 vdda vss giap bkip bn bp gcopy n=2
+XBIp2 vdda vss gibn bkip bn bp gcopy n=2
+XBIn1 vdda vss gian bkin bn bp gcopy n=2
+XBIn2 vdda vss gibp bkin bn bp gcopy n=2
+XBQp1 vdda vss gqap bkqp bn bp gcopy n=2
+XBQp2 vdda vss gqbn bkqp bn bp gcopy n=2
+XBQn1 vdda vss gqan bkqn bn bp gcopy n=2
+XBQn2 vdda vss gqbp bkqn bn bp gcopy n=2
+* output to the limiter, alpha_out = 0.125: 4 units of 32, straight
+XOIp1 vdda vss giap oip bn bp gcopy n=4
+XOIp2 vdda vss gibn oip bn bp gcopy n=4
+XOIn1 vdda vss gian oin bn bp gcopy n=4
+XOIn2 vdda vss gibp oin bn bp gcopy n=4
+XOQp1 vdda vss gqap oqp bn bp gcopy n=4
+XOQp2 vdda vss gqbn oqp bn bp gcopy n=4
+XOQn1 vdda vss gqan oqn bn bp gcopy n=4
+XOQn2 vdda vss gqbp oqn bn bp gcopy n=4
 .ends cint3

@@ -1,13 +1,23 @@
-* gmem: unit Nauta-Seevinck class AB memory transconductor (PMOS/NMOS inverter on vdda)
-* Sampling: d tied to g through the memory switch; holding: g floats on its own gate
-* capacitance (0.47 pF seen at the diode-connected node by .ac at typical, 0.66 pF of Cgg in
-* tables/) and the cell sinks the sampled current from d.
-* G = gm_n + gm_p = 180 uS at J = 8 uA (vdda 0.865 V, typical), set by greg through vdda.
+* gmem: unit Nauta-Seevinck class AB transconductor (PMOS/NMOS inverter on vdda), not
+* cascoded.  It is greg's replica (G = gm_n + gm_p = 1/R sets vdda) and the benches' limiter
+* input cell; the filter's memories are gmemc below, which track it at twice its W/L.
+* G = 180 uS at J = 8 uA (vdda 0.87 V, typical).
 .subckt gmem vdda vss g d
-* L = 3 um: the longest that still settles in a phase at slow_cold; it leaves g_ds/G at
-* 1.6 % (tables/), far over the 0.3 % budget: the integrators' leak that follows is trimmed
-* in the coefficients (baksif/synth.py LEAK_TT, doc/design-notes.md).  Wp/Wn = 4 puts the
-* node near 0.35 V, at the NMOS V_GS, so the NMOS switches keep about 0.4 V of overdrive.
+* L = 3 um, Wp/Wn = 4: the node sits near 0.35-0.4 V, the NMOS V_GS
 XMP d g vdda vdda sg13_lv_pmos w=24u l=3u
 XMN d g vss vss sg13_lv_nmos w=6u l=3u
 .ends gmem
+
+* gmemc: the filter's SI memory, 32 units of gcopy (cascoded N and P), holding on its own
+* gate capacitance (no explicit capacitor).  Sampling: g tied to d through the memory switch;
+* holding: g floats and the cell sinks the sampled current from d.
+* Operating point (hand op runs of this cell beside greg, diode-connected, cascodes from
+* cbias): tt J 18.9 uA, G 404 uS, gate C 1.78 pF; slow_cold 13.7 uA, 360 uS, 1.69 pF;
+* fast_hot 27.0 uA, 455 uS, 1.88 pF.  Its copies' gates add n/32 of that C each.
+.subckt gmemc vdda vss g d bn bp
+* 32 unit fingers of cells/gcopy.sp: every coefficient is a count out of 32 (baksif/synth.py M_MEM)
+XMN xn g vss vss sg13_lv_nmos w=25.6u l=6.4u ng=32
+XNC d bn xn vss sg13_lv_nmos w=32u l=1u ng=32
+XMP xp g vdda vdda sg13_lv_pmos w=35.2u l=2.2u ng=32
+XPC d bp xp vdda sg13_lv_pmos w=35.2u l=1u ng=32
+.ends gmemc

@@ -1,9 +1,9 @@
-* nsw: NMOS switch for SI signal nodes (about 0.35-0.45 V above vss), gate driven to vdd.
+* nsw: NMOS switch for SI signal nodes (about 0.36-0.47 V above vss), gate driven to vdd.
 * A PMOS switch never turns on at these nodes (architecture, switch drive); NMOS only.
 * L = 0.3 um: threshold lower than at minimum length and still short enough for R_on
 * (design review R4). Default W = 1 um for the current-routing switches, where R_on sits in
-* series with a current source and costs no accuracy; memory gate switches pass w=2u,
-* sized at typical: at slow_cold their R_on*C misses R4's tau/10 (doc/design-notes.md).
+* series with a cascoded current source and costs no accuracy; memory gate switches pass
+* w=4u, sized at slow_cold on benches/memstep.sp (a full-scale step, node at its highest).
 .subckt nsw a b g vss w=1u
 XM a g b vss sg13_lv_nmos w={w} l=0.3u
 .ends nsw

@@ -3,21 +3,26 @@
 * pair L samples on phi2 and delivers on phi1, so the input always sees one sampling pair
 * and the output always carries one held sample: out = -k*alpha1 * in(n-1), a pure delay,
 * which keeps the filter's response the bilinear prototype's (baksif/synth.py).
-* Each memory is a unit gmem plus an output copy of ratio 0.3208 that samples WITH it (its
-* drain on the memory's node during sampling) and moves to the output while holding:
-* the copy then carries 0.3208/1.3208 = 0.2429 = k*alpha1 of the sampled current.
-* While holding, the rest of the pair (the gmem parts) is parked by shorting its two nodes:
+* Each memory is 16 units of the cascoded unit (gcopy n=16, the S/H's own memory size) plus
+* an output copy of 13 units that samples WITH it (its drain on the memory's node during
+* sampling) and moves to the output while holding: the copy then carries 13/29 = 0.4483 of
+* the sampled current, k1*alpha1 = 0.4424 to the nearest count (baksif/synth.py, k1 = 4.55).
+* 16 units, not 32: the S/H's sampled noise rides with the signal, and at a given tau a
+* smaller G samples less noise current (baksif/budget.py part a').
+* While holding, the rest of the pair (the memory parts) is parked by shorting its two nodes:
 * the differential held currents cancel there and the common mode goes into cmc.
 .subckt sh vdda vss p1 p1e p2 p2e inp inn outp outn
+* cascode biases for this block's cells
+XB vdda vss bn bp cbias
 * ---- pair U: samples on phi1 (gates on p1e), delivers on phi2
-XMUp vdda vss gup up gmem
-XCUp vdda vss gup cup gcopy a=0.3208
-XMUn vdda vss gun un gmem
-XCUn vdda vss gun cun gcopy a=0.3208
-* gate switches, opened early; w=2u, R_on*C inside tau at typical (not yet R4's tau/10 at
-* slow_cold: doc/design-notes.md)
-XSGUp gup up p1e vss nsw w=2u
-XSGUn gun un p1e vss nsw w=2u
+XMUp vdda vss gup up bn bp gcopy n=16
+XCUp vdda vss gup cup bn bp gcopy n=13
+XMUn vdda vss gun un bn bp gcopy n=16
+XCUn vdda vss gun cun bn bp gcopy n=13
+* gate switches, opened early; w=4u as in icore (benches/memstep.sp); here the gate holds
+* 29 units (memory and copy), less than the integrators' 49-50
+XSGUp gup up p1e vss nsw w=4u
+XSGUn gun un p1e vss nsw w=4u
 * input onto the sampling pair
 XSIUp inp up p1 vss nsw
 XSIUn inn un p1 vss nsw
@@ -26,16 +31,16 @@ XSCUp1 cup up p1 vss nsw
 XSCUn1 cun un p1 vss nsw
 XSCUp2 cup outp p2 vss nsw
 XSCUn2 cun outn p2 vss nsw
-* park the held gmem parts: short the pair's nodes while holding
+* park the held memory parts: short the pair's nodes while holding
 XSPU up un p2 vss nsw w=2u
-XCMU vdda vss up un cmc
+XCMU vdda vss up un bn bp cmc
 * ---- pair L: samples on phi2 (gates on p2e), delivers on phi1
-XMLp vdda vss glp lp gmem
-XCLp vdda vss glp clp gcopy a=0.3208
-XMLn vdda vss gln ln gmem
-XCLn vdda vss gln cln gcopy a=0.3208
-XSGLp glp lp p2e vss nsw w=2u
-XSGLn gln ln p2e vss nsw w=2u
+XMLp vdda vss glp lp bn bp gcopy n=16
+XCLp vdda vss glp clp bn bp gcopy n=13
+XMLn vdda vss gln ln bn bp gcopy n=16
+XCLn vdda vss gln cln bn bp gcopy n=13
+XSGLp glp lp p2e vss nsw w=4u
+XSGLn gln ln p2e vss nsw w=4u
 XSILp inp lp p2 vss nsw
 XSILn inn ln p2 vss nsw
 XSCLp1 clp lp p2 vss nsw
@@ -43,5 +48,5 @@ XSCLn1 cln ln p2 vss nsw
 XSCLp2 clp outp p1 vss nsw
 XSCLn2 cln outn p1 vss nsw
 XSPL lp ln p1 vss nsw w=2u
-XCML vdda vss lp ln cmc
+XCML vdda vss lp ln bn bp cmc
 .ends sh

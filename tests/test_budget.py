@@ -83,3 +83,63 @@ def test_report_runs_and_names_every_block():
         assert t["C"] > 0 and t["J"] > 0 and t["area_n"] >= 18
     for head in ("(a) Noise", "(b) I/Q mismatch", "(c) Offset", "(d) Charge injection"):
         assert head in text
+
+
+# ---- offset lines (design review R12) ------------------------------------------------
+
+
+
+def test_offset_counts_four_copies_per_connection():
+    # one copy's sigma through the output: the output copies of the I path reach out_I with
+    # gain 1, four instances (A+, B- on o+; A-, B+ on o-): sigma = 2 * one copy's
+    mm = budget.kit_mismatch()
+    pt = budget.memory_point("fast_hot", budget.g_reg("fast_hot"))
+    r = budget.offset_sigma(CO, budget.FIRST_CIRCUIT, pt, mm)
+    a = CO["alpha_out"]                          # 0.8006, the single-k table at k = 2.5
+    an, ap = a * 18.0, a * 72.0
+    one = a * math.sqrt((pt["gm_n"] * mm["nmos"][0]) ** 2 / an + (pt["gm_p"] * mm["pmos"][0]) ** 2 / ap
+                        + pt["J"] ** 2 * (mm["nmos"][1] ** 2 / an + mm["pmos"][1] ** 2 / ap))
+    assert r["copies"][("cint3", "alpha_out")] == pytest.approx(2 * one, rel=1e-6)
+
+
+def test_memory_error_is_absorbed_at_dc():
+    # a state offset moves all copies of a memory: the integrators' DC gain absorbs it
+    # (exactly with no leak, almost with the cascoded cells' leak), unlike a copy's error
+    vals = synth.built_values()
+    for st in budget.STATES:
+        assert budget.state_offset_gain(CO, vals, st) < 1e-9
+        assert budget.state_offset_gain(CO, vals, st, leak=0.006) < 0.01
+    g_copy = abs(budget.solve(CO, 0.0, (0, 0), inject={"cint3_I": 1.0}, values=vals)[0])
+    assert g_copy > 0.1
+
+
+def test_offset_budget_predicts_the_first_circuits_ci_draws():
+    # design review R12: 4.06 / 3.49 / 4.55 % (tt / slow_cold / fast_hot, worst of 5 draws);
+    # the budget's median worst of the 10 path values within 25 % (it reads 14-24 % high)
+    for c, (pred, ci, _) in budget.offset_check().items():
+        assert 0.8 < pred / ci < 1.25, c
+    # and the shares at fast_hot are the review's: cint3's cross copies lead (40 %)
+    pt = budget.memory_point("fast_hot", budget.g_reg("fast_hot"))
+    r = budget.offset_sigma(CO, budget.FIRST_CIRCUIT, pt, budget.kit_mismatch())
+    top = max(r["copies"], key=r["copies"].get)
+    assert top == ("cint3", "alpha0 cross")
+    assert 0.35 < r["copies"][top] ** 2 / r["total"] ** 2 < 0.45
+
+
+def test_worst_of_draws():
+    # median of the largest |x| of 10 unit Gaussians: 1.83; of 1: 0.674
+    assert budget.worst_of(10, 1.0) == pytest.approx(1.834, abs=0.005)
+    assert budget.worst_of(1, 1.0) == pytest.approx(0.6745, abs=1e-3)
+    assert budget.worst_of(10, 2.0) == pytest.approx(2 * budget.worst_of(10, 1.0))
+
+
+# ---- noise of the circuit as built ----------------------------------------------------
+
+def test_snr_circuit_counts_more_than_the_memories():
+    snr, parts = budget.snr_circuit("tt", CO, parts=True)
+    assert sum(parts.values()) == pytest.approx(1.0)
+    mem = sum(v for k, v in parts.items() if k.endswith("memories"))
+    assert 0.2 < mem < 0.8                      # copies, held cells, cmc, switches count too
+    assert parts["source"] < 0.01               # 200 kOhm Norton source: small
+    # colder is quieter at these G and C: slow_cold above fast_hot
+    assert budget.snr_circuit("slow_cold", CO) > budget.snr_circuit("fast_hot", CO)
