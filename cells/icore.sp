@@ -13,14 +13,26 @@ XMBp vdda vss gbp cp bn bp gmemc
 XMAn vdda vss gan cn bn bp gmemc
 XMBn vdda vss gbn cn bn bp gmemc
 * memory switches open on the early phases, before the input stops (architecture, clkgen);
-* w=4u (design review R4): benches/memstep.sp, slow_cold, a 20 uA step with the node at its
-* highest and 24 units of copies on the gate, settles to 45-51 uV of gate (15-17 nA, 0.08 %)
-* in 70 ns for w = 2, 4 and 8 um alike; at half a phase 4u leaves 0.75 mV against 1.09 mV
-* for 2u.  The tail left at 70 ns is the cell's own, not the switch's.
+* w=4u (design review R4): benches/memstep.sp by hand at slow_cold, a 20 uA step (node up
+* 59 mV) with 18 units of copies on the gate, leaves 19 / 25 / 27 uV of gate (7-10 nA, under
+* 0.05 %) at 70 ns for w = 2 / 4 / 8 um alike, and 0.81 / 0.50 / 0.37 mV at half a phase.
+* R_on at slow_cold is 0.9-1.4 kOhm (quiescent node to full-scale peak): R_on*C 2.5-4 ns,
+* over R4's tau/10 rule of thumb, but the step settles; 4u is taken for the margin at mid-phase
+* without the injection of 8u.
 XSAp gap cp p1e vss nsw w=4u
 XSBp gbp cp p2e vss nsw w=4u
 XSAn gan cn p1e vss nsw w=4u
 XSBn gbn cn p2e vss nsw w=4u
+* dummies, 2.4/0.3 um shorted on each gate, on while that memory holds (the other early
+* phase): they take back the channel charge its switch leaves.  Same bench, opening at zero
+* input and at the 20 uA step: the signal-dependent part, G x (difference) / 20 uA, is 0.77 %
+* a transfer at slow_cold without dummies; with 2.4u dummies 0.00 / 0.17 / 0.30 % at
+* slow_cold / tt / fast_hot (2u: 0.13 / 0.33 / 0.47 %).  The constant part (up to 0.3 mV of
+* gate) is common to the balanced halves.
+XDAp gap gap p2e vss nsw w=2.4u
+XDBp gbp gbp p1e vss nsw w=2.4u
+XDAn gan gan p2e vss nsw w=2.4u
+XDBn gbn gbn p1e vss nsw w=2.4u
 * commutating input switches: in series with current sources, so default size
 XK1 inp cp p1 vss nsw
 XK2 inn cn p1 vss nsw

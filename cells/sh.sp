@@ -23,6 +23,9 @@ XCUn vdda vss gun cun bn bp gcopy n=13
 * 29 units (memory and copy), less than the integrators' 49-50
 XSGUp gup up p1e vss nsw w=4u
 XSGUn gun un p1e vss nsw w=4u
+* dummies on the gates while holding (as in icore): take back the switches' channel charge
+XDGUp gup gup p2e vss nsw w=2.4u
+XDGUn gun gun p2e vss nsw w=2.4u
 * input onto the sampling pair
 XSIUp inp up p1 vss nsw
 XSIUn inn un p1 vss nsw
@@ -41,6 +44,8 @@ XMLn vdda vss gln ln bn bp gcopy n=16
 XCLn vdda vss gln cln bn bp gcopy n=13
 XSGLp glp lp p2e vss nsw w=4u
 XSGLn gln ln p2e vss nsw w=4u
+XDGLp glp glp p1e vss nsw w=2.4u
+XDGLn gln gln p1e vss nsw w=2.4u
 XSILp inp lp p2 vss nsw
 XSILn inn ln p2 vss nsw
 XSCLp1 clp lp p2 vss nsw
