@@ -5,22 +5,38 @@
 * accumulates with alternating sign in A and B, and an output taken as copies of A+ and B-
 * (o+) and of A- and B+ (o-) is alpha(1 + 1/z) times the running sum: a bilinear integrator.
 * The memory gates are ports (ga+, ga-, gb+, gb-) so that the cint cells hang their copies on them.
-.subckt icore vdda vss p1 p1e p2 p2e inp inn gap gan gbp gbn
-XMAp vdda vss gap cp gmem
-XMBp vdda vss gbp cp gmem
-XMAn vdda vss gan cn gmem
-XMBn vdda vss gbn cn gmem
+* bn, bp: cascode gate biases from the leaf's cbias.
+.subckt icore vdda vss p1 p1e p2 p2e inp inn gap gan gbp gbn bn bp
+* memories: 32 units each (gmemc), every copy a count of the same unit (baksif/synth.py)
+XMAp vdda vss gap cp bn bp gmemc
+XMBp vdda vss gbp cp bn bp gmemc
+XMAn vdda vss gan cn bn bp gmemc
+XMBn vdda vss gbn cn bn bp gmemc
 * memory switches open on the early phases, before the input stops (architecture, clkgen);
-* w=2u: R_on about 1 kOhm at typical against about 0.7 pF of gate and copies, inside tau
-* (at slow_cold 1.5-4 kOhm, over R4's tau/10: doc/design-notes.md)
-XSAp gap cp p1e vss nsw w=2u
-XSBp gbp cp p2e vss nsw w=2u
-XSAn gan cn p1e vss nsw w=2u
-XSBn gbn cn p2e vss nsw w=2u
+* w=4u (design review R4): benches/memstep.sp by hand at slow_cold, a 20 uA step (node up
+* 59 mV) with 18 units of copies on the gate, leaves 19 / 25 / 27 uV of gate (7-10 nA, under
+* 0.05 %) at 70 ns for w = 2 / 4 / 8 um alike, and 0.81 / 0.50 / 0.37 mV at half a phase.
+* R_on at slow_cold is 0.9-1.4 kOhm (quiescent node to full-scale peak): R_on*C 2.5-4 ns,
+* over R4's tau/10 rule of thumb, but the step settles; 4u is taken for the margin at mid-phase
+* without the injection of 8u.
+XSAp gap cp p1e vss nsw w=4u
+XSBp gbp cp p2e vss nsw w=4u
+XSAn gan cn p1e vss nsw w=4u
+XSBn gbn cn p2e vss nsw w=4u
+* dummies, 2.4/0.3 um shorted on each gate, on while that memory holds (the other early
+* phase): they take back the channel charge its switch leaves.  Same bench, opening at zero
+* input and at the 20 uA step: the signal-dependent part, G x (difference) / 20 uA, is 0.77 %
+* a transfer at slow_cold without dummies; with 2.4u dummies 0.00 / 0.17 / 0.30 % at
+* slow_cold / tt / fast_hot (2u: 0.13 / 0.33 / 0.47 %).  The constant part (up to 0.3 mV of
+* gate) is common to the balanced halves.
+XDAp gap gap p2e vss nsw w=2.4u
+XDBp gbp gbp p1e vss nsw w=2.4u
+XDAn gan gan p2e vss nsw w=2.4u
+XDBn gbn gbn p1e vss nsw w=2.4u
 * commutating input switches: in series with current sources, so default size
 XK1 inp cp p1 vss nsw
 XK2 inn cn p1 vss nsw
 XK3 inp cn p2 vss nsw
 XK4 inn cp p2 vss nsw
-XCM vdda vss cp cn cmc
+XCM vdda vss cp cn bn bp cmc
 .ends icore
