@@ -4,6 +4,7 @@
 #   make tables  gm/ID and inverter delay tables from ngspice sweeps (three corners)
 #   make budget  the error budget
 #   make plot    doc/tone_tt.png from the record of `make filter` (needs matplotlib)
+#   make layout    build/gds/cint1.gds from layout/cint1.py; make extracted: its netlist
 #   make area    each block's area estimate from its netlist (scripts/area.py)
 #   make cmkick  the common mode after a kick, at the three corners (review R2; recorded by hand)
 
@@ -12,9 +13,9 @@ RUN ?= schematic, tone bench at tt (make filter)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all synth filter test pytest signoff pending tables budget plot area cmkick passband start loop clocks iq offset layout clean
+.PHONY: all synth filter test pytest signoff pending tables budget plot area cmkick passband start loop clocks iq offset layout extracted clean
 
-all: synth layout filter
+all: synth extracted filter
 
 synth:
 	$(PYTHON) -m baksif.synth
@@ -32,7 +33,7 @@ pending:
 	@echo "== signoff/pending: what is not met or not built yet =="
 	@cat signoff/pending
 
-signoff: layout
+signoff: extracted
 	@set -e; for c in $(SIGNOFF_CONFIGS); do echo "== signoff run $$c =="; signoff run $$c; done
 
 tables:
@@ -69,6 +70,11 @@ offset:
 # cint1's layout from the kit's PCells; a rebuild is byte-identical
 layout:
 	$(PYTHON) layout/cint1.py
+
+# cint1 extracted by signoff (Magic), its parallel fingers merged into one device each
+extracted: layout
+	signoff extract signoff/cint1.toml cint1
+	$(PYTHON) scripts/reduce_extracted.py build/extracted/cint1.spice build/extracted/cint1_reduced.spice
 
 clean:
 	rm -rf build .pytest_cache

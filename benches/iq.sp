@@ -17,6 +17,7 @@ baksif iq: I/Q gain mismatch of the first complex integrator alone, +1 MHz, with
 .include $ROOT/cells/gcopy.sp
 .include $ROOT/cells/nsw.sp
 .include $ROOT/cells/cmc.sp
+.include $ROOT/cells/cbias.sp
 .param tclk={2/13e6} amp=10u
 Vsup vsup 0 PWL(0 0 100n {vdd})
 Rsup vsup vdd 0.5
@@ -41,11 +42,8 @@ Cqn iqn vcmx 200f
 XSHI vdda 0 p1 p1e p2 p2e iip iin c1ip c1in sh
 XSHQ vdda 0 p1 p1e p2 p2e iqp iqn c1qp c1qn sh
 XC1 vdda 0 p1 p1e p2 p2e c1ip c1in c1qp c1qn fip fin fqp fqn cint1
-* the same estimated wire loads as the top cell: 20 fF a summing net, 0.2 pF a phase
-XW1 c1ip 0 cap_cmim w=3.6u l=3.6u
-XW2 c1in 0 cap_cmim w=3.6u l=3.6u
-XW3 c1qp 0 cap_cmim w=3.6u l=3.6u
-XW4 c1qn 0 cap_cmim w=3.6u l=3.6u
+* the same estimated clock wire loads as the top cell, 0.2 pF a phase (cint1 is drawn: its
+* summing nodes carry their extracted wiring and no estimate)
 XW5 p1 0 cap_cmim w=11.5u l=11.5u
 XW6 p1e 0 cap_cmim w=11.5u l=11.5u
 XW7 p2 0 cap_cmim w=11.5u l=11.5u

@@ -14,13 +14,11 @@ XC1 vdda vss p1 p1e p2 p2e c1ip c1in c1qp c1qn c2in c2ip c2qn c2qp cint1
 XC2 vdda vss p1 p1e p2 p2e c2ip c2in c2qp c2qn c3in c3ip c3qn c3qp c1ip c1in c1qp c1qn cint2
 * cint3: backward alpha2 STRAIGHT into cint2; output alpha_out straight to the pins
 XC3 vdda vss p1 p1e p2 p2e c3ip c3in c3qp c3qn c2ip c2in c2qp c2qn oip oin oqp oqn cint3
-* estimated wire loads (schematic, before layout): about 20 fF for each summing net that
+* estimated wire loads of the blocks not yet drawn: about 20 fF for each summing net that
 * runs between blocks (a few hundred um of metal 2-3), 0.2 pF on each clock phase that
 * reaches every switch of the core.  Kit MIM capacitors; 3.6 um square is about 20 fF.
-XW1 c1ip vss cap_cmim w=3.6u l=3.6u
-XW2 c1in vss cap_cmim w=3.6u l=3.6u
-XW3 c1qp vss cap_cmim w=3.6u l=3.6u
-XW4 c1qn vss cap_cmim w=3.6u l=3.6u
+* cint1 is drawn: its summing nodes c1* carry their extracted wiring (about 0.39 pF each)
+* and have no estimate here.
 XW5 c2ip vss cap_cmim w=3.6u l=3.6u
 XW6 c2in vss cap_cmim w=3.6u l=3.6u
 XW7 c2qp vss cap_cmim w=3.6u l=3.6u
