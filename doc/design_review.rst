@@ -1,12 +1,204 @@
-Second review of the plan
-=========================
+Design review table
+===================
 
-Cases found by reading the plan and the specification, each checked here by the shortest
-simulation that would show it.  The project's full review table, with the first review's
-findings, is docs/review.md.
+The project's record of its design reviews: the review of the architecture before any
+circuit (R1 to R11), the second review of the plan (case C1), and the review of the first
+whole circuit (R12 to R22).  For each finding: the failing case, its severity, the fix,
+and the test or run that covers it.  "CI" means the check runs in every ``.ci/run``
+(``make test``); a recorded run names where its result is written.  Severity: *high*
+breaks a row of the specification or voids a sign-off figure; *medium* leaves a row
+without margin or a check that cannot fail; *low* costs time, area or clarity.
 
-Case 1: the supply ramp starts the regulator's bias core by itself
-------------------------------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 8 26 26 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+     - State
+   * - R1
+     - Backward coefficients on the wrong paths: loop products 0.0200 and 0.0094 instead
+       of 0.0137; centre gain -0.6 dB, ideal rejection 32.0 dB.
+     - high
+     - Each current entering an integrator carries that integrator's coefficient;
+       ``baksif/synth.py`` prints one row a connection and asserts the loop products.
+     - ``tests/test_synth.py``: loop products, destination coefficients on the backward
+       rows, the ideal response (0.0 dB at +1 MHz, -0.5 dB at the edges, 32.7 dB), the
+       R1 slip itself read by the phase model.
+     - CI
+   * - R2
+     - Common mode uncontrolled: the +alpha0 common-mode loop and the z = -1 pole of the
+       double-sampling pairs grow a 10 nA residue to 10 uA in about 1 us.
+     - high
+     - Common-mode control (``cells/cmc.sp``, cascoded unit cells) on every balanced
+       memory pair.
+     - ``tone`` prints the output common mode at every corner (CI); ``benches/cmkick.sp``
+       (``make cmkick``): a common-mode kick that leaves I and Q in unequal states, run
+       at each corner, recorded in doc/design-notes.md.
+     - CI; recorded run
+   * - R3
+     - Image rejection blind to I/Q mismatch: the mirror that I/Q error puts on +1 MHz
+       was not counted.
+     - high
+     - ``ibr_db`` counts residue and mirror; the model keeps I and Q apart.
+     - ``tests/test_measure.py``: a 6 % I-only and Q-only gain error read as a -30.5 dB
+       mirror in both orders.  The model test is the model issue's (signoff/pending).
+     - CI; model part pending
+   * - R4
+     - Memory switch near cut-off at slow_cold full-scale peaks.
+     - high
+     - Gate switches sized on a full-scale single-cell step at slow_cold
+       (``benches/memstep.sp``), with injection dummies.
+     - Project rows ``fs_gain_slow_cold`` and ``fs_thd_slow_cold``: the whole filter at
+       full scale at slow_cold (``benches/tone_fs.sp``).
+     - CI
+   * - R5
+     - Regulator loop bench with no operating point: the phase margin read at a false one.
+     - high
+     - Loop closed at DC with Middlebrook injection; operating point asserted; transient-op
+       fallback off.
+     - ``benches/loop.sp`` at every corner and every crossing (CI); the recorded run with
+       the loop unbalanced (doc/design-notes.md, regulator).
+     - CI; recorded run
+   * - R6
+     - SNR budget left out the 1/alpha noise gain.
+     - high
+     - Noise weights through each state's transfer; shares by block.
+     - ``baksif/budget.py`` and ``tests/test_budget.py``; the comparison with the model's
+       SNR comes with the model (signoff/pending).
+     - CI; model part pending
+   * - R7
+     - Offset budget missed copy mismatch.
+     - high
+     - A copy-mismatch line per connection in the budget.
+     - The ``offset`` row, 5 draws at every corner (CI); the budget's per-connection lines.
+     - CI
+   * - R8
+     - CI time over budget.
+     - medium
+     - Each bench's CPU time measured; shorter benches; faults on short benches.
+     - README's table of bench CPU times from the CI run (``scripts/bench_times.py``).
+     - CI run, README
+   * - R9
+     - Ripple budget used the whole settling band.
+     - medium
+     - Ripple at most 0.3 % p-p; settling read on phase-end samples.
+     - ``tone`` prints ``settle_us`` and ``ripple_pct`` at every corner.
+     - CI
+   * - R10
+     - Odd-length tone windows put double-sampling spurs into harmonic bins.
+     - medium
+     - Windows of 26 n samples; THD on harmonic bins 2 to 6 only.
+     - ``tests/test_measure.py``: a 5.5 MHz spur stays out of THD; odd windows refused.
+     - CI
+   * - R11
+     - Mismatch split set at typical; slow_cold has the largest copy error.
+     - medium
+     - Split designed at slow_cold with 1.5 dB of margin.
+     - The model's ``image_rejection`` row at every corner (signoff/pending).
+     - pending (model)
+   * - C1
+     - The supply ramp's fast edge can start the regulator's bias core by itself.
+     - medium
+     - A second regulator in ``tone`` on a steady supply, its core held off by ``.ic``.
+     - Project row ``start_held_off`` (CI); the held-off regulator now drives a switched
+       load like the core's (``benches/coreload.inc``, R17).
+     - CI
+   * - R12
+     - Offset 4.06 / 3.49 / 4.55 % of FS against 2 %: copies' threshold error against
+       their memories; growing the memories alone cannot fix it.
+     - high
+     - Budget corrected (four copies a connection, the memory term apart) and calibrated
+       on the first circuit's CI draws; cascoded memories of 32 unit fingers, N-heavy
+       split, per-integrator state scaling (k3 = 16), a 16-unit S/H memory.
+     - The ``offset`` row, 5 draws at every corner (CI); each sizing attempt and its
+       figures in doc/design-notes.md.
+     - see README
+   * - R13
+     - SNR under 55 dB with the first capacitances.
+     - high
+     - Budget's SNR line extended to the copies, cmc, switches and source; state scaling.
+     - ``python3 -m baksif.budget`` prints the SNR at each corner; its figures are in
+       doc/design-notes.md.  The model's ``snr`` row comes with the model.
+     - open: budget under 58 dB (signoff/pending)
+   * - R14
+     - Integrator leak (g_ds/G 1.6 %) trimmed at typical only.
+     - high
+     - Memories, copies and cmc cells cascoded (N and P, ``cells/gcopy.sp``, bias from
+       ``cells/cbias.sp``); no trim left.
+     - ``tests/test_synth.py``: no trim in the table and the image residue's move over the
+       corners' leak under 0.3 dB; ``passband_edges`` and the tone rows at every corner.
+     - CI
+   * - R15
+     - Passband low on transistors (1.6 MHz at -1.36 dB): narrow copies off their ratio;
+       nothing ties typed ratios to the synthesis.
+     - high
+     - One unit finger for every memory, copy and cmc cell, each ratio a finger count.
+     - ``tests/test_ratios.py`` reads every ratioed device in cells/ against
+       ``baksif/synth.py``; project bench ``passband`` and row ``passband_edges`` (band
+       edges within 0.5 dB of the ideal, centre removed, tt).
+     - CI
+   * - R16
+     - Regulator pass device out of saturation at ss, -10 C, 1.08 V with rppd and MIM at
+       bcs.
+     - high
+     - Pass device 4.8 mm in 10 um fingers; replica mirror in fingers.
+     - ``signoff/crossings.toml``: eleven crossing corners, rows on the regulator's loop
+       (phase margin, pass saturation, error current), the clock generator and cint1 with
+       its S/H (iq bench); run in CI.
+     - CI
+   * - R17
+     - Clock generator and start-up judged by no row; the held-off regulator drove a
+       static load.
+     - medium
+     - Rows on the gaps, early leads and no overlap; switched core load.
+     - Project rows ``clkgen_gap12``, ``clkgen_gap21``, ``clkgen_early1``,
+       ``clkgen_early2``, ``clkgen_no_overlap`` at every corner; planted fault
+       ``tests/faults/clkgen_short_delay.patch`` (caught by ``clkgen_gap21``).
+     - CI
+   * - R18
+     - Measurement paths without tests: max turned into min passed every test; sampling
+       after the edge passed.
+     - medium
+     - Worst-of choices in ``baksif/measure.py``; tolerance a tenth of a sample.
+     - ``tests/test_paths.py`` (unequal pairs in both orders, a stepped record),
+       ``tests/test_posts.py`` (each post script on a synthetic record with known
+       figures), ``tests/test_measure.py`` (settling to a tenth of a sample).
+     - CI
+   * - R19
+     - CI time near its budget; the offset read had settled by 5.5 us.
+     - medium
+     - Offset bench stopped at 6 us with a read 1 us earlier that must agree within 0.1 %
+       of FS; cint1's extraction with parallel fingers merged.
+     - README's table of bench CPU times from the CI run.
+     - see README
+   * - R20
+     - Area dominated by the regulator's 600 pF of MIM decoupling.
+     - low
+     - Decoupling sized on a switched core load: 200 pF of NMOS gate capacitance.
+     - ``make area`` (``scripts/area.py``) prints each block's estimate; cint1's drawn area
+       comes from signoff (``cint1.area_um2``); both in the README.
+     - recorded
+   * - R21
+     - Documents drift: two folders, split review table, stale comments.
+     - low
+     - One folder doc/; this table; comments brought back to the runs.
+     - This table; doc/design-notes.md.
+     - done
+   * - R22
+     - THD read the start-up transient (the window ended 4.4 us after the rail settled).
+     - high
+     - Tone windows end at least 6 us after the measured rail settling; each window
+       refused if its tone or THD moved against the window before.
+     - ``benches/tone_post.py`` with ``measure.tone_still_moving``; ``tests/test_posts.py``
+       refuses a growing tone and a window too soon after the rail.
+     - CI
+
+Second review of the plan, case 1 (C1)
+--------------------------------------
 
 Held for the plan.  The constant-gm core of ``greg`` has a stable zero-current state; the
 only planned start was the ``tone`` bench's 100 ns supply ramp, whose fast edge can pull the
@@ -18,9 +210,10 @@ the project with the start-up kick device MS3 removed): the ramped regulator set
 steady supply with its core held at zero current only began at 7.1 us, on leakage, and
 settled at 9.38 us.
 
-Kept as a run of the product: ``tone`` now carries a second regulator, loaded like the
-first, on a supply steady from t = 0, with its bias core held at zero current by ``.ic``
-(the operating point is a true one: the transient-op fallback is off) and released by the
-transient.  ``settle_us`` is the worse of the two rails' settling times, the post script
-fails the run when that rail never starts, and the project's own row ``start_held_off`` in
-``signoff/baksif.toml`` holds ``start_settle_us`` to 10 us at every corner.
+Kept as a run of the product: ``tone`` carries a second regulator on a supply steady from
+t = 0, with its bias core held at zero current by ``.ic`` (the operating point is a true
+one: the transient-op fallback is off) and released by the transient, now driving the
+switched core load.  ``settle_us`` is the worse of the two rails' settling times, the post
+script fails the run when that rail never starts, and the project's own row
+``start_held_off`` in ``signoff/baksif.toml`` holds ``start_settle_us`` to 10 us at every
+corner.

@@ -157,6 +157,10 @@ def test_iq_post_reads_a_known_mismatch(tmp_path, a_i, a_q):
     assert rc == 0, err
     assert f["iq_mismatch_db"] == pytest.approx(20 * math.log10(1 / 0.9), abs=1e-3)
     assert f["i_amp_ua"] == pytest.approx(a_i * 1e6, rel=1e-4)
+    sys.path.insert(0, str(ROOT / "benches"))
+    import iq_post
+    ideal = iq_post.ideal_forward_ua() * 1e-6
+    assert f["gain_err_db"] == pytest.approx(20 * math.log10(0.95e-6 / ideal), abs=1e-3)
 
 
 # ---- passband -----------------------------------------------------------------------
