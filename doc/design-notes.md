@@ -50,8 +50,8 @@ cint2 gets a swapped self-copy of 0.045 (negative damping).  In the phase model 
 the gain to -0.05 dB and the ideal image rejection to 32.0 dB (from 27.4 dB untrimmed).
 The trim is one number at typical (`LEAK_TT` in baksif/synth.py); the leak moves with
 g_ds/G and the gate charge over the corners, so centre gain and image rejection at
-slow_cold and fast_hot stay open (signoff/pending) until the leak itself is cut (cascoded or
-grounded-gate memories, next issue).
+slow_cold and fast_hot stayed open until the leak itself was cut: see "Integrator leak cut
+at its cause" below.
 
 ## Bench run time
 
@@ -97,6 +97,27 @@ bin (-28.0 dBc both).
 7. Bench: echoing vectors after `ac` or `linearize` raised an error that voided the run
    (the current plot had changed).  Fix: values kept in shell variables first.
 8. Bench: the loop bench needs the pass gate brought out; `gregl` is listed as a cell.
+9. Pass device in triode at ss, -10 C, 1.08 V with rppd and MIM at bcs (review R16):
+   |Vds| 0.112 V against |Vdsat| 0.126 V at W = 800 um; with twice the core current 0.150 V,
+   and 1.6 mm still read 0.125 V.  Cause: only 0.11 V is left across the pass device there
+   (vdda 0.968 V), and a PMOS's |Vdsat| has a weak-inversion floor near 4 kT/q, about
+   0.1 V, so width alone runs out.  Fix: W = 4.8 mm in 10 um fingers at L = 0.5 um: 8.4 mV
+   of margin there at 1.02 mA and 5.8 mV at ss, 70 C, 1.08 V; phase margin 98-103 deg at
+   every crossing (`signoff sim signoff/crossings.toml loop`, each crossing).  A real
+   margin needs a lower vdda from the memory cell (open).
+10. Error current 2.1 % once the pass device was widened (ss, -10 C, bcs).  Cause: the
+   J-sense mirror P4/P5 was one 32 um finger, outside the model's 0.15-10 um finger range;
+   its V_SG read 0.68 V and left MC3 in triode.  Fix: four 8 um fingers: 0.8-1.8 % over
+   all corners and crossings.
+11. Decoupling too large (review R20): 600 pF of MIM was sized on a +/-30 uA square load,
+   while the first core's own ripple was 0.021-0.036 %.  Fix: a switched core load
+   (benches/coreload.inc) and 200 pF of NMOS gate capacitance (12.5 fF/um^2 against 1.5
+   for MIM).  Ripple with a load of twice the first core is 0.115 / 0.151 / 0.196 % p-p at
+   slow_cold / tt / fast_hot (`signoff sim ... greg_start`).  The integrator's 94 pF of
+   MIM stays (an NMOS capacitor there would tie it to vss instead of vdd).
+12. Bench: a first coreload with unequal phase banks (a standing A/B step of one unit)
+   read 0.149 % on 600 pF at n = 2, tt, about three times the first core per mA.  Fix:
+   equal banks, so the current dips only in the gaps and at the banks' recharge.
 
 ## Clock generator (clkgen)
 
@@ -113,34 +134,9 @@ bin (-28.0 dBc both).
 5. Bench: `meas ... max` on a vector made with `let` fails.  Fix: vecmax() over a mask.
 6. Bench: a `.param vdd=1.2` in the deck came after signoff's and overrode it at every
    corner.  Fix: removed.
-
-## Offset over the limit with unit memories (open)
-
-The CI runs of 2026-12-20 (commits 85ae07f and 67a2319, 5 mismatch draws a corner): worst 4.06 % (tt),
-3.49 % (slow_cold) and 4.55 % (fast_hot) of full scale; 9 of the 15 draws are over the 2 %
-row.  Cause: every memory and copy is the 18 um^2
-unit (NMOS); the copy-to-memory threshold mismatch on cint3 and its feeders is 2-3 mV
-(budget, part c), where the review's R7 asks for at most 1.5 mV.  Not fixed in this first
-cut: the memories grow (budget: up to 76-213 um^2 on cint3) together with the settling and
-noise sizing of the corners' issue; the row stands on signoff/pending with its figure.
-
-## Memory switch against review R4 (open)
-
-The memory gate switch (NMOS 2/0.3 um) was sized at typical.  An operating-point run of it
-alone at slow_cold (mos_ss, -10 C, gate at 1.08 V, source and drain at the node) gives
-R_on = 1.5 kOhm with the node at 0.35 V, 4.2 kOhm at 0.5 V (a full-scale state above the
-quiescent 0.36 V) and 21 kOhm at 0.6 V: with about 1 pF of gate and copies that is
-1.5-4 ns, against the review's R_on*C <= tau/10 = 0.6 ns.  The half-full-scale tone at
-slow_cold still reads -0.11 dB and -48.5 dBc (CI run), but the rule is not met: the switch
-is resized with the full-scale slow_cold tone of the crossing runs (signoff/pending).
-
-## Regulator area (open)
-
-The regulator's decoupling (600 pF on vdda, for 0.3 % ripple at fast_hot) and its
-integrator (94 pF) are about 0.46 mm^2 of MIM, larger than the filter core.  The ripple the
-tone bench reads with the real core as load is 0.024-0.036 % (sim tone, three corners),
-a tenth of the budget, so the decoupling can shrink once the layout gives the core's real
-switching current; the area row comes with the datasheet.
+7. Crossings: no failure.  The tightest gap is 1.65 ns at ff, -10 C, 1.32 V (the
+   long-channel delay elements are cold-fast), the largest 3.34 ns at ss, 70 C, 1.08 V;
+   both kept as rows in signoff/crossings.toml.
 
 ## Tone windows read the switching transient (review R22)
 
@@ -163,3 +159,131 @@ between the reads, and still 10-15 nA away from the ramped bench's settled value
 only after the operating point, and the regulator and the integrators settle from there
 as from the ramp, so little time is saved.  Kept: the ramped bench, stopped at 6 us
 instead of 7.5 us, with the read at 6 us checked against the one at 5 us (0.1 % of FS).
+
+## Layout of cint1
+
+1. LU.a on tall PMOS rows: the first trial, on the first circuit's 24 um PMOS fingers, had
+   a tap strip only below each row, so the top of the active was more than 20 um from an
+   NWell tie.  Fix: a second tap strip above any row taller than about 16 um.
+2. V1.b and M2.d/M2.b at the tap rail: the tap strip's vias sat 0.15 um from the dummies'
+   gate vias, and the rail stopped short of the first dummy's gate.  Fix: tap vias keep
+   0.6 um clear of dummy gate straps, and the rail spans the whole row.
+3. Summing nodes unequal between I and Q: with one spine per summing node the cross lanes
+   crossed the axis, and inip and inqp differed by 10-16 % in wiring.  The cross-coupling
+   is a quarter-turn renaming (inip to inqp to inin to inqn), so no single spine per net can
+   be mirrored.  Fix: each summing node has a spine on both sides, joined above the cores,
+   all eight of one length: the I/Q difference fell to 0.1 %.
+4. Memory-node wiring: the first cascoded drawing put 0.92 pF on cp/cn and 0.61 pF on the
+   summing nodes, with lanes 0.3 um apart.  Fix: lanes 0.6 um apart, spines 0.7 um apart,
+   each block beside the spines: 0.52 and 0.39 pF, at 20 % more area (142,000 to 171,095
+   um^2).  What remains comes mostly from the L = 6.4 um unit's 7.7 um column pitch.
+5. Two centroids slightly off: with counts 3 and 7 the middle row always holds an odd
+   number of both, so an exact common centroid is impossible; the damping copies sit
+   1.28 um (N) and 0.58 um (P) off centre, the forward copies 0.55 and 0.25 um.
+6. The extracted netlist ran too slowly: Magic extracts each drawn finger as its own
+   transistor, 2,130 of them where the schematic has about 100 multi-finger devices, and
+   one nominal iq run took about 16 CPU-minutes against 2.6 on the schematic.  Fix:
+   scripts/reduce_extracted.py merges the fingers in parallel (same nets, model and
+   geometry) into one device with m = count, keeping every wiring capacitance; signoff
+   takes it as the project's extraction (`extracted`), checks it against the schematic and
+   Magic's capacitance (pex passes), and the iq run takes 2.8 CPU-minutes.
+
+## Offset: the copies' error, counted right (review R12)
+
+First circuit (CI, worst of 5 draws): 4.06 / 3.49 / 4.55 % of FS at tt / slow_cold /
+fast_hot against 2 %.  Cause: each copy's threshold error against its memory, through its
+destination's DC gain (cint3's cross copies 41 % at fast_hot, cint2's forward copies 16 %).
+The budget counted two copies per connection where each path has four (o+ = copies of A+
+and B-, o- = copies of A- and B+, each its own instance and draw), and mixed the memory's
+own error (a state offset that the integrators' DC loops absorb) with the copies'.  Fix in
+the budget (baksif/budget.py part c): four draws per connection, the memory as a separate
+line; it predicts the first circuit's CI figures 1.17 / 1.24 / 1.14 times high (median
+worst of the 10 path values) with the review's shares, so slow_cold sits just outside
+the 20 % aimed at.
+Attempts (budget sigma a path at fast_hot unless said):
+1. Cascoded unit N 0.5/4, P 1.5/3 um, memory 32 units (G 390 uS at tt), k = 5.8 / 2.6 /
+   5.8: 411 nA (3.8 % median worst); not simulated.  Cause: k2 small, so cint2's node
+   errors reach the output large; and G doubled raises every copy's error as sqrt(G).
+2. Count pairs (2, 7) and (2, 7), alpha_out = 6/32 (k = 3.0 / 4.7 / 10.7): 278 nA; the
+   N-heavy split of the same gate capacitance (N area over P area = A_VTn/A_VTp = 1.8,
+   unit N 0.8/6.4, P 1.1/2.2 um): 216 nA.  Not simulated.
+3. alpha_out = 4/32 (k = 4.55 / 7.08 / 16.0, cint3 at its class AB range) and a 16-unit
+   S/H memory with a 13-unit copy: budget 140 / 125 / 157 nA at tt / slow_cold /
+   fast_hot.  Simulated (`signoff sim ... offset --samples 5`, schematic, worktree of the
+   cell redesign): tt without the switch dummies 0.75 / 0.38 / 0.84 / 0.59 / 0.58 %;
+   slow_cold with dummies 0.85 / 1.75 / 1.02 / 0.86 / 0.23 %; fast_hot with dummies
+   0.99 / 2.11 / 1.31 / 1.26 / 0.15 % (seed 2 over 2 %); fast_hot without dummies 0.85 /
+   0.44 / 0.96 / 0.65 / 0.60 %.  The draws, not the corner, decide the worst: adding the
+   dummies changes which device each seed's draw lands on; the dummies' own charge
+   mismatch is estimated at 15-30 nA at the output.  The dummies stay (they cut the
+   signal-dependent injection, below), and the CI run is the record.
+Open: at about 150 nA a path the 15 locked draws pass with odds near 90 % and no margin;
+margin needs a structural cancellation of the copies' error (for example copies chopped
+at fs/4 on cint2 and cint3), an architecture change that needs its own review and a cell
+bench first.  Not built in this issue.
+
+## Integrator leak cut at its cause: cascoded memories, no typical trim (review R14)
+
+First circuit: g_ds/G 1.6-1.7 % (NMOS at L = 3 um, V_DS = V_GS) trimmed in the damping at
+tt only (LEAK_TT = 0.09).  Fix: every memory, copy and cmc cell cascoded, N and P
+(cells/gcopy.sp), biases made per leaf block by cells/cbias.sp from the kit's devices on
+vdda.  First bias try (NMOS cascode finger 0.5/1 um, bias diode 0.5/8 um): the NMOS drain
+at 0.11 V, the memory NMOS in triode (g_ds/G of that device 18 %).  Cause: a long bias
+diode at a fixed current does not follow the node, which falls 60 mV from slow_cold to
+fast_hot.  Fix: a wide, short cascode finger (1/1 um, small V_GS) and a 0.5/2.75 um bias
+diode: hand operating-point runs beside greg give g_out/G 0.11 / 0.11 / 0.29 % (tt /
+slow_cold / fast_hot), the memory NMOS's drain at 0.20 / 0.16 / 0.25 V under a node at
+0.375 / 0.402 / 0.361 V.  LEAK_TT and every trim copy are gone; across the three corners'
+leak the phase model moves the image residue by 0.23 dB with the counts as built
+(tests/test_synth.py).
+
+## Ratios as finger counts (review R15)
+
+First circuit: copies were scaled widths (0.58 um NMOS next to a 6 um memory; a 24 um
+single-finger PMOS outside the model's finger range), off their ratio by the narrow-channel
+effect.  Fix: one unit (N 0.8/6.4, NC 1/1, P 1.1/2.2, PC 1.1/1 um); a memory is 32 units,
+each copy n units written as one instance with w = n x finger, ng = n.  alpha0 = 8/32
+(-0.8 %) and the damping 3/32 (-3.5 %, the nearest count) are fixed; the state scaling
+moves the rest to exact counts (2, 7, 2, 7, 4 and the S/H's 13 on 16).  As built (phase
+model, baksif/synth.py): +1 MHz +0.39 dB, image rejection 32.9 dB, band edges within
+0.14 dB of the ideal shape with the centre removed.  tests/test_ratios.py reads every
+ratioed instance in cells/ and holds it to the table.
+
+## Memory gate switch and its injection (review R4)
+
+R_on of the 4/0.3 um gate switch at slow_cold is 0.9-1.4 kOhm (quiescent node to
+full-scale peak), R_on*C 2.5-4 ns, over the review's tau/10 rule of thumb.  The rule is a
+proxy for settling: benches/memstep.sp (by hand, slow_cold, 20 uA step, 18 copy units on
+the gate) leaves 19 / 25 / 27 uV of gate at 70 ns for w = 2 / 4 / 8 um, so settling does not
+bind; at half a phase 0.81 / 0.50 / 0.37 mV.  The same bench opening the switch at zero
+input and at 20 uA: the signal-dependent charge is 0.77 % of the signal a transfer for 4u
+without dummies, as large as the leak the cascodes removed.  Fix: a 2.4/0.3 um dummy on
+each memory gate, on while that memory holds: 0.00 / 0.17 / 0.30 % at slow_cold / tt /
+fast_hot (a 2u dummy left 0.13 / 0.33 / 0.47 %).  Centre gain at tt moved from +0.11 to
+-0.39 dB (the injection had acted as a negative leak).  The whole filter at full scale at
+slow_cold is the project's rows fs_gain_slow_cold and fs_thd_slow_cold.
+
+## SNR below the row in the budget (review R13, open)
+
+R13's 54.2 / 55.5 / 52.8 dB counted only the sampled memories, through (1/(2 k alpha))^2 of
+one path.  Counted with both paths' states through the filter, the held memory's channel
+noise, the copies into each node, cmc, the gate switches and the 200 kOhm source
+(baksif/budget.py part a'), the circuit as built reads 50.2 / 51.5 / 48.7 dB (tt /
+slow_cold / fast_hot; the sampled memories alone 54.8 / 56.2 / 53.3 dB), below the 55 dB
+row and the 58 dB design target.  Cause: with k set by the class AB range, SNR goes as the
+gate capacitance at a given tau, so as the core's current; cint1 (k1 = 4.55) takes 57 %.
+Not fixed: +5 dB needs about three times the gate capacitance and current (over the 2 mW
+row).  A 64-unit memory of half-width fingers (count pairs (7, 8) and (4, 14), k1 = 8)
+gains 1.8 dB in the budget; not built.  The snr row itself is judged on the model, which
+is not built yet (signoff/pending).
+
+## Area (review R20)
+
+The regulator's decoupling is now 200 pF of NMOS gate capacitance (regulator about
+0.085 mm^2 of devices, from 0.47 mm^2); its integrator keeps 94 pF of MIM.  The drawn cint1
+is 171,095 um^2 (signoff, cint1.area_um2), about eight times scripts/area.py's device
+estimate for it: the common-centroid rows of 32-unit memories at L = 6.4 um, with a lane
+channel above and below each row, are sparse.  With cint2, cint3 and the two S/H cells
+drawn alike the filter would come to about 0.8 mm^2, over the 0.3 mm^2 aimed at (the
+README's area table).  Not fixed here: a denser drawing (shared diffusion, fewer lanes)
+and a shorter unit are the levers, and the unit's L is set by offset and noise.
