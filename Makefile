@@ -73,7 +73,7 @@ layout:
 
 # cint1 extracted by signoff (Magic), its parallel fingers merged into one device each
 extracted: layout
-	signoff extract signoff/cint1.toml cint1
+	signoff extract layout/extract.toml cint1
 	$(PYTHON) scripts/reduce_extracted.py build/extracted/cint1.spice build/extracted/cint1_reduced.spice
 
 clean:
