@@ -287,3 +287,17 @@ channel above and below each row, are sparse.  With cint2, cint3 and the two S/H
 drawn alike the filter would come to about 0.8 mm^2, over the 0.3 mm^2 aimed at (the
 README's area table).  Not fixed here: a denser drawing (shared diffusion, fewer lanes)
 and a shorter unit are the levers, and the unit's L is set by offset and noise.
+
+## Full scale at slow_cold compresses (review R4's run, open)
+
+The whole filter at full scale (20 uA) at slow_cold, 1.08 V, with the cascoded cells and
+the extracted cint1 (`signoff sim signoff/baksif.toml tone_fs --corner slow_cold`,
+2026-12-20): gain -1.63 dB and THD -39.2 dBc, steady between the 8-10 and 10-12 us windows
+(0.0001 dB, 0.004 dB), against -0.56 dB and -53.4 dBc at half scale at the same corner.
+The rows fs_gain_slow_cold and fs_thd_slow_cold miss.  Suspected cause, not yet separated:
+the states' class AB range.  With the state scaling chosen for offset (k3 = 16.0),
+cint3's largest state at full scale is about 43 uA against 0.75*4J = 41 uA at slow_cold
+(J = 13.7 uA), so the memories there leave class AB and compress.  The gate switches are
+not the suspect: the cell step at slow_cold settles to 25 uV of gate in 70 ns.  Routes: a
+lower k3 (alpha_out 5/32) against the offset it costs, or a larger J at slow_cold.
+Attempt 1 of 3; the rows stand on signoff/pending.
