@@ -6,7 +6,7 @@ Reads the record that benches/tone.sp writes (baksif.measure.read_record, so a b
 record fails) and draws three panels: both regulated rails (the filter's, from a 100 ns
 supply ramp, and the second regulator's, started from a held-off core on a steady supply),
 the differential I and Q output currents sampled at each phase end (the +1 MHz tone, then
-the -1 MHz tone from 8 us), and the output common-mode current.  The PNG names the run in
+the -1 MHz tone from 12 us), and the output common-mode current.  The PNG names the run in
 its title.  Needs matplotlib (not a dependency of the benches or the tests).
 """
 
@@ -22,7 +22,7 @@ import numpy as np  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from baksif import measure  # noqa: E402
 
-T_SW = 8e-6
+T_SW = 12e-6          # the tone deck's switch from +1 to -1 MHz
 
 
 def main():
