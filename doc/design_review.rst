@@ -36,8 +36,9 @@ without margin or a check that cannot fail; *low* costs time, area or clarity.
      - Common-mode control (``cells/cmc.sp``, cascoded unit cells) on every balanced
        memory pair.
      - ``tone`` prints the output common mode at every corner (CI); ``benches/cmkick.sp``
-       (``make cmkick``): a common-mode kick that leaves I and Q in unequal states, run
-       at each corner, recorded in doc/design-notes.md.
+       (``make cmkick``): a 5 uA common-mode kick into the I inputs and out of the Q
+       inputs, run at each corner: the output common mode moved at most 9.6 nA and did
+       not grow (doc/design-notes.md, which also says what the run does not show).
      - CI; recorded run
    * - R3
      - Image rejection blind to I/Q mismatch: the mirror that I/Q error puts on +1 MHz
@@ -54,7 +55,7 @@ without margin or a check that cannot fail; *low* costs time, area or clarity.
        (``benches/memstep.sp``), with injection dummies.
      - Project rows ``fs_gain_slow_cold`` and ``fs_thd_slow_cold``: the whole filter at
        full scale at slow_cold (``benches/tone_fs.sp``).
-     - CI
+     - CI; both missed (-1.63 dB, -39.2 dBc: compression at full scale), pending
    * - R5
      - Regulator loop bench with no operating point: the phase margin read at a false one.
      - high
@@ -116,7 +117,7 @@ without margin or a check that cannot fail; *low* costs time, area or clarity.
        split, per-integrator state scaling (k3 = 16), a 16-unit S/H memory.
      - The ``offset`` row, 5 draws at every corner (CI); each sizing attempt and its
        figures in doc/design-notes.md.
-     - see README
+     - CI: met at all 15 draws, worst 1.73 % (fast_hot), little margin
    * - R13
      - SNR under 55 dB with the first capacitances.
      - high
@@ -174,14 +175,14 @@ without margin or a check that cannot fail; *low* costs time, area or clarity.
      - Offset bench stopped at 6 us with a read 1 us earlier that must agree within 0.1 %
        of FS; cint1's extraction with parallel fingers merged.
      - README's table of bench CPU times from the CI run.
-     - see README
+     - CI time over the budget (pending ``ci_time``)
    * - R20
      - Area dominated by the regulator's 600 pF of MIM decoupling.
      - low
      - Decoupling sized on a switched core load: 200 pF of NMOS gate capacitance.
      - ``make area`` (``scripts/area.py``) prints each block's estimate; cint1's drawn area
        comes from signoff (``cint1.area_um2``); both in the README.
-     - recorded
+     - recorded; over the 0.3 mm^2 aim (pending ``area``)
    * - R21
      - Documents drift: two folders, split review table, stale comments.
      - low

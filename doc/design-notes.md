@@ -301,3 +301,23 @@ cint3's largest state at full scale is about 43 uA against 0.75*4J = 41 uA at sl
 not the suspect: the cell step at slow_cold settles to 25 uV of gate in 70 ns.  Routes: a
 lower k3 (alpha_out 5/32) against the offset it costs, or a larger J at slow_cold.
 Attempt 1 of 3; the rows stand on signoff/pending.
+
+## Common mode from unequal states (review R2, recorded run)
+
+`signoff sim signoff/baksif.toml cmkick --corner tt,slow_cold,fast_hot` (2026-12-20,
+extracted cint1): 5 uA of common-mode current into each I input terminal and out of each Q
+terminal for 200 ns at 4 us.  The output common mode of either path moved at most 9.6 /
+9.5 / 9.2 nA from its value before the kick (tt / slow_cold / fast_hot) and never left the
+50 nA band, so cm_back_us reads 0.  No growth at any corner.  What this run does not show:
+the kick is largely absorbed by the S/H's common-mode control before it reaches the
+integrators, and the states inside were not read; a kick placed on the integrators' own
+nodes was not run.
+
+## A tone run timed out in CI (bench mechanics)
+
+The second clean-clone CI run voided the tt tone: "ngspice had not finished after 40
+minutes", signoff's wall-clock limit for the bench (`minutes`).  The tone run takes about
+29 CPU-minutes (20 us of the whole filter with the extracted cint1 and the held-off
+regulator's clocked load), and that run shared the 8 cores with three hand runs of the
+cmkick bench and the other configurations' checks.  Fix: the limits now leave room for a
+loaded machine (tone 90, passband and tone_fs 60, offset 45 minutes); CI runs alone.
