@@ -21,15 +21,15 @@ filter; synthesis, the error budget, the measurement code and the model are Pyth
 
 ## Results
 
-Every figure below comes from one run: `.ci/run` on a fresh clone of commit 28dc98f with
-the shared lock beside it and HOME unset, 2026-12-20 (`signoff run signoff/baksif.toml`,
-its `build/signoff/baksif/spec/values.csv`, and the benches' post logs for the figures
-that no row judges).  The commit after it changed only the pending list (its offset row,
-under which nothing failed) and this README; the clean-clone run of that commit is the
-one named in the issue's closing note.  **Extracted** means the whole filter with cint1's
-extracted netlist (its layout's devices and wiring capacitance) and the other blocks as
-schematics with estimated wire loads; **schematic** means no block extracted.  Nothing
-here comes from a model yet.
+Every figure below comes from one run: `.ci/run` on a fresh clone of commit 89aea4c with
+the shared lock beside it and HOME unset, 2026-12-21 (`make test`: SIGNOFF OPEN for
+`signoff/baksif.toml`, every failing item on the pending list; SIGNOFF PASS for
+`signoff/cint1.toml` and `signoff/crossings.toml`), read from each configuration's
+`build/signoff/NAME/spec/values.csv` and the benches' post logs for the figures that no row
+judges.  An earlier clean-clone run of commit 28dc98f gave the same values.csv, figure for
+figure.  **Extracted** means the whole filter with cint1's extracted netlist (its layout's
+devices and wiring capacitance) and the other blocks as schematics with estimated wire
+loads; **schematic** means no block extracted.  Nothing here comes from a model yet.
 
 | Row (specification) | Limit | tt | slow_cold | fast_hot | Source | State |
 |---|---|---|---|---|---|---|
@@ -45,11 +45,10 @@ here comes from a model yet.
 | SNR 0.4-1.6 MHz, model (`snr`) | >= 55 dB | | | | model not built | pending; the budget says 50.2 / 51.5 / 48.7 dB |
 | Model against transistors (`model_agreement`), ideal response (`ideal_response`) | 0.5 dB, 0.1 dB | | | | not built | pending |
 
-The drawn cint1 alone (`signoff run signoff/cint1.toml`, in the same clone after that
-run): DRC zero errors, LVS matched, extraction passed; `iq_mismatch` on the extracted cint1
-worst of 10 draws 0.041 dB (limit 0.5 dB, **extracted**); the planted layout fault (a
-missing Via1 on one copy's drain strap) caught by LVS; SIGNOFF PASS for that
-configuration.  Its ten iq draws took 50.5 CPU-minutes.
+The drawn cint1 alone (`signoff run signoff/cint1.toml`, same run): DRC zero errors, LVS
+matched, extraction passed; `iq_mismatch` on the extracted cint1 worst of 10 draws
+0.041 dB (limit 0.5 dB, **extracted**); the planted layout fault (a missing Via1 on one
+copy's drain strap) caught by LVS; SIGNOFF PASS for that configuration.
 
 The project's own rows, in the same run:
 
@@ -75,11 +74,12 @@ temperature and passives beyond the three locked ones) hold the regulator's loop
 margin 98-103 deg, pass device saturated with 5.8 mV to spare at the worst, error current
 0.8-1.8 %), the clock generator (gaps 1.65-3.34 ns) and the S/H with the extracted cint1
 (gain against the counts' ideal -0.41 to -1.24 dB at the eleven, -0.66 / -1.24 / -1.22 dB
-at the three kept in CI).  `signoff run signoff/crossings.toml` in the same clone after that
-run: SIGNOFF PASS, 9 rows (regulator and clocks schematic, cint1 extracted); the iq figures
-at the other eight crossings come from one `signoff sim` run of 2026-12-20.
+at the three kept in CI).  `signoff run signoff/crossings.toml` in the same run: SIGNOFF
+PASS, 9 rows (regulator and clocks schematic, cint1 extracted); the iq figures at the other
+eight crossings come from one `signoff sim` run of 2026-12-20.
 
-The tone bench at typical, from the record of that CI run (`doc/tone_tt.png`, drawn by
+The tone bench at typical, from the record of the clean-clone run of commit 28dc98f (the
+same figures; `doc/tone_tt.png`, drawn by
 `python3 scripts/plot_tone.py`; needs matplotlib): both rails settle (the filter's from the
 100 ns supply ramp, the second regulator's from a held-off core on a steady supply, driving
 a switched load like the core's), the +1 MHz tone passes at -0.36 dB, the -1 MHz tone from
@@ -109,26 +109,29 @@ to about 0.8 mm^2, over the 0.3 mm^2 aimed at (signoff/pending, `area`).
 
 ### CPU time
 
-Bench CPU time in that run (`python3 scripts/bench_times.py`, ngspice analysis time summed
-over corners and samples; review R19 budgets 150 CPU-minutes for all of CI):
+Bench CPU time in that run (`python3 scripts/bench_times.py build/signoff/NAME`, ngspice
+analysis time summed over corners and samples; review R19 budgets 150 CPU-minutes for all
+of CI):
 
-| bench | runs | CPU minutes |
-|---|---|---|
-| tone | 3 | 87.0 |
-| offset | 15 | 91.4 |
-| iq | 10 | 30.9 |
-| passband | 1 | 19.2 |
-| tone_fs | 1 | 11.5 |
-| clkgen_check | 3 | 3.1 |
-| loop | 3 | 0.0 (under a second each) |
-| all of `signoff/baksif.toml` | 36 | 243.1 |
+| configuration | bench | runs | CPU minutes |
+|---|---|---|---|
+| baksif | tone | 3 | 81.0 |
+| baksif | offset | 15 | 82.4 |
+| baksif | iq | 10 | 32.5 |
+| baksif | passband | 1 | 17.8 |
+| baksif | tone_fs | 1 | 11.0 |
+| baksif | clkgen_check | 3 | 3.1 |
+| baksif | loop | 3 | 0.0 (under a second each) |
+| cint1 | iq (extracted cint1) | 10 | 32.4 |
+| crossings | clkgen_check | 11 | 10.7 |
+| crossings | iq | 3 | 7.6 |
+| crossings | loop | 11 | 0.0 |
+| all | | 71 | 278.5 |
 
-`signoff run signoff/baksif.toml` took 46 minutes on 8 cores (248 CPU-minutes by
-`time`); `signoff/cint1.toml` (ten extracted iq draws) took 50.5 and
-`signoff/crossings.toml` (clkgen_check 13.0, iq 10.1, loop 0.0) 23.1 CPU-minutes of
-analysis: about 317 CPU-minutes in all, over the 150 CPU-minutes and 30 minutes aimed at
-(signoff/pending, `ci_time`).  What is
-still open is listed, with its reason, in `signoff/pending`.
+The whole `.ci/run` took 54 minutes on 8 cores (285 CPU-minutes by `time`, the faults'
+reruns and the layout checks included), over the 150 CPU-minutes and 30 minutes aimed at
+(signoff/pending, `ci_time`).  What is still open is listed, with its reason, in
+`signoff/pending`.
 
 ## Use
 
