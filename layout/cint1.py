@@ -410,15 +410,20 @@ def build():
     def spine_of(half, n):
         return spine_x.get((half, n))
 
+    def straps_by_net(r, ch):
+        """x of every strap of row r that goes to channel ch, by net (the rail excluded)."""
+        per = {}
+        for c in r["cols"]:
+            for x, n, d, y in c["straps"]:
+                if d == ch and not (ch == "down" and n == r["rail"]):
+                    per.setdefault(n, []).append(r["x0"] + c["x"] + x)
+        return per
+
     # --- lanes of each channel (I and Q together, mirror pairs) -----------------------
     chans = {}
     for ri, r in enumerate(rows):
         for ch in ("up", "down"):
-            per = {}
-            for c in r["cols"]:
-                for x, n, d, y in c["straps"]:
-                    if d == ch and not (ch == "down" and n == r["rail"]):
-                        per.setdefault(n, []).append(r["x0"] + c["x"] + x)
+            per = straps_by_net(r, ch)
             segs = []
             for n, xs in per.items():
                 pair = []
@@ -433,11 +438,7 @@ def build():
     for ri, r in enumerate(crows):
         r["x0"] = snap(-r["width"] / 2)
         for ch in ("up", "down"):
-            per = {}
-            for c in r["cols"]:
-                for x, n, d, y in c["straps"]:
-                    if d == ch and not (ch == "down" and n == r["rail"]):
-                        per.setdefault(n, []).append(r["x0"] + c["x"] + x)
+            per = straps_by_net(r, ch)
             segs = []
             for n, xs in per.items():
                 # a net of the bias alone gets its spine on the axis
