@@ -1,20 +1,40 @@
-"""Phase-by-phase model of the filter's memories, wired as the netlists are.
+"""The model of baksif: the filter's dynamics, once, with the errors the blocks measure.
 
-Every SI memory is a state: the current it sinks.  On its sampling phase a memory takes
-whatever its node receives, less what the other memory of the same node (holding) sinks;
-on its holding phase it keeps that value.  A copy of width ratio a sinks a times its
-memory's current from the node it drains.  Integrator cores are double-sampling and
-bilinear (Worapishet, final research report, 2004, section 2.3): memories A (sample on
-phi1) and B (sample on phi2) share one node per side; the inputs are commutated onto
-the + and - sides; an output terminal o+ carries copies of A+ and B-, o- of A- and B+.
-The S/H samples each input on one memory pair and delivers the held pair's copies.
+The filter is two real sampled-data paths, I and Q, one sample a phase (Ts = 76.92 ns,
+double sampling of the 6.5 MHz clock).  Each path has the S/H and three bilinear
+integrators (Worapishet, final research report, 2004, sections 2.3 and 3.3).  A state is
+named after the current that an integrator's reference output copy sinks: cint1's forward
+output, cint2's forward output, cint3's output to the limiter.  For path p (q the other
+path, sigma_I = -1, sigma_Q = +1: the j*alpha0 shift feeds I from Q with -alpha0):
 
-Coefficients come from baksif.synth.connections(), so this model checks the wiring signs
-that the netlists follow.  Besides ideal memories it knows one error, the leak of a holding
-memory (a share of its current lost each phase), with the coefficient trim that cancels it.
-The measured-parameter model (settling, injection, mismatch and noise, coefficients from
-block benches) is still to be built (signoff/pending).
+    S/H        y_sh[m]   = sh_p u_p[m-1]                       (one sample late)
+    node cur.  N1 = -y_sh - rb2_p Y2p                          (wiring: straight = -1,
+               N2 = +Y1p - rb3_p Y3p                            swapped = +1, as the top
+               N3 = +Y2p                                        netlist joins the blocks)
+    integ. n   Y_n[m] = rho_n Y_n[m-1] + g_n (N_n[m] + N_n[m-1] + e_n[m] + e_n[m-1])
+                        - d_n (Y_n[m] + Y_n[m-1])
+                        + sigma_p c_n (Y_nq[m] + Y_nq[m-1]) + o_n
+    output     y_p = Y3p
+
+rho_n is the hold factor (1 - leak), g_n what a node current gives the reference output
+(the copy ratio times the node's transfer: settling and charge injection), d_n the damping
+copy and c_n the cross copy as the reference output sees them, rb the backward copy over
+the reference copy, o_n a constant (offset) and e_n the sampled noise of the node's
+memories in node current.  The ideal filter has rho = 1, g = the reference copy's
+coefficient, d = the damping coefficient, c = alpha0, rb = backward over reference, o = 0:
+then (1 - 1/z) Y = (1 + 1/z)(...) is the bilinear leapfrog of baksif.synth.
+
+The transistor-level parameters come from block benches (benches/model_bench.py fits each
+block's phase-end samples to these equations, per path, at the corner and draw signoff
+gives); the noise from .noise of each held memory, integrated over the memory's own
+bandwidth and taken as white over the Nyquist band (an estimate: ngspice has no periodic
+noise analysis).
+
+Below the linear model sits PhaseFilter, the memories simulated one phase at a time with
+the netlists' wiring table (baksif.synth.connections): it checks the wiring signs.
 """
+
+from dataclasses import dataclass, field, replace
 
 import numpy as np
 
@@ -22,18 +42,279 @@ from baksif import synth
 
 PATHS = ("I", "Q")
 CORES = ("CINT1", "CINT2", "CINT3")
+SIGMA = {"I": -1.0, "Q": +1.0}
+TS = synth.TS
+FS_PEAK = 20e-6                  # full scale, differential peak current at input and output
+BAND = (0.4e6, 1.6e6)            # the passband and the SNR band
 
+
+@dataclass
+class Path:
+    """One real path's parameters (see the module's equations)."""
+    sh: float
+    rho: tuple
+    g: tuple
+    d: tuple
+    c: tuple
+    rb2: float
+    rb3: float
+    o: tuple = (0.0, 0.0, 0.0)
+    o_sh: float = 0.0
+    # noise, variance per sample of each node's e_n (A^2), and of the S/H input (A^2)
+    noise: tuple = (0.0, 0.0, 0.0)
+    noise_sh: float = 0.0
+
+
+@dataclass
+class Params:
+    I: Path
+    Q: Path
+    source: str = "ideal"
+    notes: dict = field(default_factory=dict)
+
+    def path(self, p):
+        return self.I if p == "I" else self.Q
+
+
+def ideal_path(v):
+    """A path from coefficient values by connection name (baksif.synth tables)."""
+    return Path(sh=v["k*alpha1"], rho=(1.0, 1.0, 1.0),
+                g=(v["alpha2 (forward)"], v["alpha3 (forward)"], v["alpha_out"]),
+                d=(v["alpha1 (damping)"], 0.0, v["alpha3 (damping)"]),
+                c=(v["alpha0 (cross)"],) * 3,
+                rb2=v["alpha1 (backward)"] / v["alpha3 (forward)"],
+                rb3=v["alpha2 (backward)"] / v["alpha_out"])
+
+
+def ideal(values=None):
+    """The ideal filter: exact coefficients (state-scaled), or the given values."""
+    v = values or synth.scaled_values()
+    return Params(I=ideal_path(v), Q=ideal_path(v), source="ideal")
+
+
+def built():
+    """The counts as built (baksif.synth.built_values), no other error."""
+    v = synth.built_values()
+    return Params(I=ideal_path(v), Q=ideal_path(v), source="counts as built")
+
+
+class Model:
+    """The two paths as one linear system of six states [Y1I Y2I Y3I Y1Q Y2Q Y3Q]."""
+
+    def __init__(self, params):
+        self.p = params
+        n = 6
+        # (1 - R/z) Y = (1 + 1/z) (A Y + B u/z + G e) + o, with
+        self.R = np.zeros(n)
+        self.A = np.zeros((n, n))
+        self.B = np.zeros((n, 2))
+        self.G = np.zeros((n, n))      # node noise e (node current) into each state
+        self.o = np.zeros(n)
+        for k, p in enumerate(PATHS):
+            q = 1 - k
+            pp = params.path(p)
+            i1, i2, i3 = 3 * k, 3 * k + 1, 3 * k + 2
+            j1, j2, j3 = 3 * q, 3 * q + 1, 3 * q + 2
+            g1, g2, g3 = pp.g
+            self.R[[i1, i2, i3]] = pp.rho
+            # node currents through each node's g
+            self.A[i1, i2] -= g1 * pp.rb2
+            self.A[i2, i1] += g2
+            self.A[i2, i3] -= g2 * pp.rb3
+            self.A[i3, i2] += g3
+            self.B[i1, k] = -g1 * pp.sh
+            # damping and cross copies, as the reference output sees them
+            for i, j, dn, cn in ((i1, j1, pp.d[0], pp.c[0]), (i2, j2, pp.d[1], pp.c[1]),
+                                 (i3, j3, pp.d[2], pp.c[2])):
+                self.A[i, i] -= dn
+                self.A[i, j] += SIGMA[p] * cn
+            self.G[i1, i1], self.G[i2, i2], self.G[i3, i3] = g1, g2, g3
+            self.o[[i1, i2, i3]] = pp.o
+        self.sh_noise = np.array([params.I.noise_sh, params.Q.noise_sh])
+        self.node_noise = np.array(list(params.I.noise) + list(params.Q.noise))
+        # the S/H's constant output current enters cint1's node like its signal
+        self.b_osh = np.zeros(6)
+        self.b_osh[0] = -params.I.g[0] * params.I.o_sh
+        self.b_osh[3] = -params.Q.g[0] * params.Q.o_sh
+
+    # ---- frequency domain ----
+    def _m_inv(self, z):
+        return np.linalg.inv(np.diag(1 - self.R / z) - (1 + 1 / z) * self.A)
+
+    def h(self, f):
+        """2x2 transfer (outputs Y3I, Y3Q from inputs uI, uQ) at frequency f (Hz, signed)."""
+        z = np.exp(2j * np.pi * f * TS)
+        x = self._m_inv(z) @ ((1 + 1 / z) / z * self.B)
+        return x[[2, 5], :]
+
+    def complex_response(self, f):
+        """Gain at +f for the complex input I = cos, Q = sin at +f (f may be negative)."""
+        f = np.atleast_1d(np.asarray(f, dtype=float))
+        out = np.empty(f.shape, dtype=complex)
+        for i, fi in enumerate(f):
+            out[i] = np.array([1, 1j]) @ self.h(fi) @ np.array([1, -1j]) / 2
+        return out
+
+    def tone(self, f=1e6):
+        """(gain, residue, mirror): the +f output of a +f tone; the -f output (residue) and
+        the +f output (mirror, from I/Q mismatch) of a -f tone (I = cos, Q = -sin)."""
+        hp, hm = self.h(f), self.h(-f)
+        e = np.array([1, 1j])
+        gain = e @ hp @ np.array([1, -1j]) / 2
+        residue = e @ hm @ np.array([1, -1j]) / 2
+        mirror = e @ hp @ np.array([1, 1j]) / 2
+        return gain, residue, mirror
+
+    def ibr_db(self, f=1e6):
+        """Image-band rejection counting residue and mirror (architecture, section 2)."""
+        gain, residue, mirror = self.tone(f)
+        return 10 * np.log10(abs(gain) ** 2 / (abs(residue) ** 2 + abs(mirror) ** 2))
+
+    def gain_db(self, f=1e6):
+        return 20 * np.log10(abs(self.tone(f)[0]))
+
+    # ---- noise ----
+    def noise_transfer(self, f):
+        """Complex output (Y3I + j Y3Q) per unit white source: the six node noises, then the
+        two S/H input noises."""
+        z = np.exp(2j * np.pi * f * TS)
+        m = self._m_inv(z)
+        e = np.array([1, 1j])
+        node = e @ (m @ ((1 + 1 / z) * self.G))[[2, 5], :]
+        sh = e @ (m @ ((1 + 1 / z) / z * self.B))[[2, 5], :]
+        return node, sh
+
+    def noise_power(self, band=BAND, n=241):
+        """In-band noise power of the complex output (A^2): each source white over the
+        Nyquist band (variance v per sample: two-sided density v Ts), integrated over
+        +band."""
+        f = np.linspace(band[0], band[1], n)
+        dens = np.zeros(n)
+        for i, fi in enumerate(f):
+            node, sh = self.noise_transfer(fi)
+            dens[i] = (np.abs(node) ** 2 @ self.node_noise + np.abs(sh) ** 2 @ self.sh_noise) * TS
+        return float(np.trapezoid(dens, f)) if hasattr(np, "trapezoid") else float(np.trapz(dens, f))
+
+    def snr_db(self, f=1e6, amp=FS_PEAK, band=BAND):
+        """Full-scale complex tone (I = amp cos, Q = amp sin) against the in-band noise."""
+        p_sig = (amp * abs(self.tone(f)[0])) ** 2
+        return 10 * np.log10(p_sig / self.noise_power(band))
+
+    # ---- DC ----
+    def dc_output(self):
+        """Output (Y3I, Y3Q) at zero input from the constant terms o and o_sh."""
+        m = np.diag(1 - self.R) - 2 * self.A
+        y = np.linalg.solve(m, self.o + 2 * self.b_osh)
+        return y[2], y[5]
+
+    # ---- time domain ----
+    def run(self, u_i, u_q, rng=None):
+        """Outputs (Y3I, Y3Q) for input samples u (one a phase); with rng, the noise too."""
+        n = len(u_i)
+        u = np.vstack([u_i, u_q]).T
+        lhs = np.linalg.inv(np.eye(6) - self.A)
+        y = np.zeros(6)
+        u_prev = np.zeros(2)
+        u_prev2 = np.zeros(2)
+        e_prev = np.zeros(6)
+        s_prev = np.zeros(2)
+        out = np.zeros((n, 2))
+        for m in range(n):
+            e = rng.standard_normal(6) * np.sqrt(self.node_noise) if rng is not None else 0 * e_prev
+            s = rng.standard_normal(2) * np.sqrt(self.sh_noise) if rng is not None else 0 * s_prev
+            uin = u_prev + s_prev          # the S/H delivers last phase's sample
+            uin2 = u_prev2
+            rhs = (self.R * y + self.A @ y + self.B @ (uin + uin2) + self.G @ (e + e_prev)
+                   + self.o + 2 * self.b_osh)
+            y = lhs @ rhs
+            out[m] = y[2], y[5]
+            u_prev2 = uin
+            u_prev, s_prev, e_prev = u[m], s, e
+        return out[:, 0], out[:, 1]
+
+
+def mc_params(params, sigma, rng):
+    """One Monte Carlo draw: each path's g, d, c, rb and sh scaled by (1 + sigma x N(0,1)),
+    every parameter its own draw (sigma: {name: relative sigma}), o drawn with sigma['o_*']
+    in A."""
+    def draw(pth):
+        def s(name, x):
+            return x * (1 + sigma.get(name, 0.0) * rng.standard_normal())
+        return replace(pth,
+                       sh=s("sh", pth.sh),
+                       g=tuple(s("g", x) for x in pth.g),
+                       d=tuple(s("d", x) for x in pth.d),
+                       c=tuple(s("c", x) for x in pth.c),
+                       rb2=s("rb", pth.rb2), rb3=s("rb", pth.rb3),
+                       o=tuple(x + sigma.get("o", 0.0) * rng.standard_normal() for x in pth.o))
+    return Params(I=draw(params.I), Q=draw(params.Q), source=params.source + " (draw)")
+
+
+# ---- fitting the block benches' phase-end samples to the equations ----------------------
+
+def fit_integrator(u, y, y_other, sigma):
+    """Least-squares fit of one integrator's path from its bench record.
+
+    u: node current samples (differential, into the node) the bench drove; y: the reference
+    output's samples (differential sink current); y_other: the other path's reference
+    output.  A damping copy and a leak are one loss to the samples:
+    (1 - rho/z) Y = (1 + 1/z)(g N - d Y + ...) is (1 - rho'/z) Y = (1 + 1/z)(g' N + ...)
+    with rho' = (rho - d)/(1 + d), g' = g/(1 + d), c' = c/(1 + d), so the fit returns that
+    form (d = 0).  equivalent_damping() turns rho' back into a damping coefficient for the
+    tables.  The two phases are fitted apart (a sample ending phase 1 and one ending phase 2 are
+    made by different memories of the double-sampling pair) and their parameters averaged:
+    the model keeps one set a path, and the parity difference goes to the report
+    (parity_spread: the largest |difference| of rho, g, c between the phases).
+    Returns (rho', g', c', o, rms residual / rms y, parity_spread).
+    """
+    u, y, yo = (np.asarray(x, dtype=float) for x in (u, y, y_other))
+    a = np.column_stack([y[:-1], u[1:] + u[:-1], sigma * (yo[1:] + yo[:-1]),
+                         np.ones(len(y) - 1)])
+    sols, res2 = [], 0.0
+    for par in (0, 1):
+        m = np.arange(len(a)) % 2 == par
+        sol, *_ = np.linalg.lstsq(a[m], y[1:][m], rcond=None)
+        sols.append(sol)
+        res2 += float(np.sum((y[1:][m] - a[m] @ sol) ** 2))
+    sol = (sols[0] + sols[1]) / 2
+    spread = float(np.max(np.abs(sols[0][:3] - sols[1][:3])))
+    rho, g, c, o = (float(x) for x in sol)
+    return rho, g, c, o, float(np.sqrt(res2 / (len(y) - 1)) / np.std(y)), spread
+
+
+def equivalent_damping(rho, g, c):
+    """(d, g, c) with no leak that give the same integrator as (rho, g, c) with d = 0."""
+    d = (1 - rho) / (1 + rho)
+    return d, g * (1 + d), c * (1 + d)
+
+
+def fit_ratio(y_ref, y):
+    """y = r y_ref + o by least squares: a second output copy against the reference."""
+    a = np.column_stack([y_ref, np.ones(len(y_ref))])
+    (r, o), *_ = np.linalg.lstsq(a, y, rcond=None)
+    res = y - a @ np.array([r, o])
+    return float(r), float(o), float(np.std(res) / np.std(y))
+
+
+def fit_sh(u, y):
+    """y[m] = sh u[m-1] + o: the S/H's held output against its input one phase earlier."""
+    return fit_ratio(np.asarray(u)[:-1], np.asarray(y)[1:])
+
+
+# ---- the memory-level phase model (wiring check) -----------------------------------------
 
 class PhaseFilter:
-    def __init__(self, co=None, gains=None, leak=0.0, rows=None):
-        # leak=0 with the untrimmed table is the ideal filter; leak=synth.LEAK_TT with the
-        # table trimmed for it is the circuit as drawn at typical
-        """gains: optional {(dst, path): factor} multiplying every coefficient into dst.
+    """Every SI memory is a state: the current it sinks.  On its sampling phase a memory
+    takes whatever its node receives, less what the other memory of the same node (holding)
+    sinks; on its holding phase it keeps that value.  A copy of width ratio a sinks a times
+    its memory's current from the node it drains.  Memories A (sample on phi1) and B (sample
+    on phi2) share one node per side; the inputs are commutated onto the + and - sides; an
+    output terminal o+ carries copies of A+ and B-, o- of A- and B+.  The S/H samples each
+    input on one memory pair and delivers the held pair's copies.  Coefficients come from
+    baksif.synth.connections(), so this checks the wiring signs that the netlists follow;
+    leak is the share of its current a holding memory loses in one phase."""
 
-        leak: share of its current that a holding memory loses in one phase (output
-        conductance and gate-drain coupling against the node's swing).
-        rows: connection rows to use instead of synth.connections().
-        """
+    def __init__(self, co=None, gains=None, leak=0.0, rows=None):
         self.co = co or synth.coefficients()
         self.leak = leak
         self.rows = rows if rows is not None else synth.connections(self.co, leak=leak)
@@ -117,7 +398,7 @@ def tone_response(f, n_settle=520, n_win=52, gains=None, **kw):
     res = []
     for sign in (+1, -1):
         oi, oq = PhaseFilter(gains=gains, **kw).run(np.cos(2 * np.pi * f * t),
-                                               sign * np.sin(2 * np.pi * f * t))
+                                                    sign * np.sin(2 * np.pi * f * t))
         z = (oi + 1j * oq)[n_settle:]
         tt = t[n_settle:]
         res.append((np.mean(z * np.exp(-2j * np.pi * f * tt)),
@@ -126,6 +407,7 @@ def tone_response(f, n_settle=520, n_win=52, gains=None, **kw):
 
 
 if __name__ == "__main__":
-    a_plus, a_res, a_mir = tone_response(1e6)
-    print(f"phase model: +1 MHz gain {20*np.log10(abs(a_plus)):.2f} dB, "
-          f"-1 MHz residue {20*np.log10(abs(a_res)):.2f} dB")
+    for prm in (ideal(), built()):
+        m = Model(prm)
+        print(f"{prm.source}: +1 MHz {m.gain_db():.3f} dB, image-band rejection "
+              f"{m.ibr_db():.2f} dB")

@@ -1,0 +1,171 @@
+baksif model noise: each block's sampling memory, .noise and .ac with the clocks held
+* Deck of the model bench (benches/model_bench.py writes the run deck from this file).  The
+* same blocks, sources and loads as benches/model_blocks.sp, on a steady supply with the
+* bench clock held high: the clock generator holds phase 1, so each block's phase-1 memory
+* is diode-connected through its gate switch and the other holds its gate.  .noise gives
+* the differential gate noise of each sampling memory pair integrated over $FSTART to
+* $FSTOP Hz (its own bandwidth is tens of MHz): the variance its switches freeze; the same
+* analysis gives the gain from a current into the p terminal to that gate voltage, so that
+* the bench can refer the noise to the node as a current.  An estimate
+* from small-signal noise: ngspice has no periodic noise analysis.
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+Vsup vdd 0 {vdd}
+Vck ckx 0 {vdd}
+Rck ckx clk 200
+XCLK vdd 0 clk p1 p1e p2 p2e clkgen
+XREG vdd 0 vdda greg
+XW1 p1 0 cap_cmim w=11.5u l=11.5u
+XW2 p1e 0 cap_cmim w=11.5u l=11.5u
+XW3 p2 0 cap_cmim w=11.5u l=11.5u
+XW4 p2e 0 cap_cmim w=11.5u l=11.5u
+* the Norton sources' common mode (the input nodes' level at typical)
+Vcmx vcmx 0 0.35
+* the blocks; node names: s = S/H, a = cint1, b = cint2, c = cint3; i/q path, p/n side
+XSHI vdda 0 p1 p1e p2 p2e sip sin soip soin sh
+XSHQ vdda 0 p1 p1e p2 p2e sqp sqn soqp soqn sh
+XC1 vdda 0 p1 p1e p2 p2e aip ain aqp aqn afip afin afqp afqn cint1
+XC2 vdda 0 p1 p1e p2 p2e bip bin bqp bqn bfip bfin bfqp bfqn bbip bbin bbqp bbqn cint2
+XC3 vdda 0 p1 p1e p2 p2e cip cin cqp cqn cbip cbin cbqp cbqn coip coin coqp coqn cint3
+* the top cell's estimated wire loads on cint2's and cint3's nodes and the outputs (cint1
+* is drawn: its nodes carry their extracted wiring)
+XWb1 bip 0 cap_cmim w=3.6u l=3.6u
+XWb2 bin 0 cap_cmim w=3.6u l=3.6u
+XWb3 bqp 0 cap_cmim w=3.6u l=3.6u
+XWb4 bqn 0 cap_cmim w=3.6u l=3.6u
+XWc1 cip 0 cap_cmim w=3.6u l=3.6u
+XWc2 cin 0 cap_cmim w=3.6u l=3.6u
+XWc3 cqp 0 cap_cmim w=3.6u l=3.6u
+XWc4 cqn 0 cap_cmim w=3.6u l=3.6u
+XWo1 coip 0 cap_cmim w=3.6u l=3.6u
+XWo2 coin 0 cap_cmim w=3.6u l=3.6u
+XWo3 coqp 0 cap_cmim w=3.6u l=3.6u
+XWo4 coqn 0 cap_cmim w=3.6u l=3.6u
+* Norton source impedances, every input terminal
+Rsip sip vcmx 200k
+Rsin sin vcmx 200k
+Rsqp sqp vcmx 200k
+Rsqn sqn vcmx 200k
+Raip aip vcmx 200k
+Rain ain vcmx 200k
+Raqp aqp vcmx 200k
+Raqn aqn vcmx 200k
+Rbip bip vcmx 200k
+Rbin bin vcmx 200k
+Rbqp bqp vcmx 200k
+Rbqn bqn vcmx 200k
+Rcip cip vcmx 200k
+Rcin cin vcmx 200k
+Rcqp cqp vcmx 200k
+Rcqn cqn vcmx 200k
+Csip sip vcmx 200f
+Csin sin vcmx 200f
+Csqp sqp vcmx 200f
+Csqn sqn vcmx 200f
+Caip aip vcmx 200f
+Cain ain vcmx 200f
+Caqp aqp vcmx 200f
+Caqn aqn vcmx 200f
+Cbip bip vcmx 200f
+Cbin bin vcmx 200f
+Cbqp bqp vcmx 200f
+Cbqn bqn vcmx 200f
+Ccip cip vcmx 200f
+Ccin cin vcmx 200f
+Ccqp cqp vcmx 200f
+Ccqn cqn vcmx 200f
+* the staircase currents (I sources from vcmx into each input terminal)
+* loads: one diode-connected unit memory per output terminal, read through 0 V sources
+VLsoip soip lsoip 0
+VLsoin soin lsoin 0
+VLsoqp soqp lsoqp 0
+VLsoqn soqn lsoqn 0
+VLafip afip lafip 0
+VLafin afin lafin 0
+VLafqp afqp lafqp 0
+VLafqn afqn lafqn 0
+VLbfip bfip lbfip 0
+VLbfin bfin lbfin 0
+VLbfqp bfqp lbfqp 0
+VLbfqn bfqn lbfqn 0
+VLbbip bbip lbbip 0
+VLbbin bbin lbbin 0
+VLbbqp bbqp lbbqp 0
+VLbbqn bbqn lbbqn 0
+VLcbip cbip lcbip 0
+VLcbin cbin lcbin 0
+VLcbqp cbqp lcbqp 0
+VLcbqn cbqn lcbqn 0
+VLcoip coip lcoip 0
+VLcoin coin lcoin 0
+VLcoqp coqp lcoqp 0
+VLcoqn coqn lcoqn 0
+XLsoip vdda 0 lsoip lsoip gmem
+XLsoin vdda 0 lsoin lsoin gmem
+XLsoqp vdda 0 lsoqp lsoqp gmem
+XLsoqn vdda 0 lsoqn lsoqn gmem
+XLafip vdda 0 lafip lafip gmem
+XLafin vdda 0 lafin lafin gmem
+XLafqp vdda 0 lafqp lafqp gmem
+XLafqn vdda 0 lafqn lafqn gmem
+XLbfip vdda 0 lbfip lbfip gmem
+XLbfin vdda 0 lbfin lbfin gmem
+XLbfqp vdda 0 lbfqp lbfqp gmem
+XLbfqn vdda 0 lbfqn lbfqn gmem
+XLbbip vdda 0 lbbip lbbip gmem
+XLbbin vdda 0 lbbin lbbin gmem
+XLbbqp vdda 0 lbbqp lbbqp gmem
+XLbbqn vdda 0 lbbqn lbbqn gmem
+XLcbip vdda 0 lcbip lcbip gmem
+XLcbin vdda 0 lcbin lcbin gmem
+XLcbqp vdda 0 lcbqp lcbqp gmem
+XLcbqn vdda 0 lcbqn lcbqn gmem
+XLcoip vdda 0 lcoip lcoip gmem
+XLcoin vdda 0 lcoin lcoin gmem
+XLcoqp vdda 0 lcoqp lcoqp gmem
+XLcoqn vdda 0 lcoqn lcoqn gmem
+* the noise analyses' input sources (no DC): 1 A AC into each block's p terminal
+Isip vcmx sip DC 0 AC 1
+Isin vcmx sin DC 0
+Isqp vcmx sqp DC 0
+Isqn vcmx sqn DC 0
+Iaip vcmx aip DC 0 AC 1
+Iain vcmx ain DC 0
+Iaqp vcmx aqp DC 0
+Iaqn vcmx aqn DC 0
+Ibip vcmx bip DC 0 AC 1
+Ibin vcmx bin DC 0
+Ibqp vcmx bqp DC 0
+Ibqn vcmx bqn DC 0
+Icip vcmx cip DC 0 AC 1
+Icin vcmx cin DC 0
+Icqp vcmx cqp DC 0
+Icqn vcmx cqn DC 0
+.control
+set num_threads=1
+* each analysis: the differential gate noise of the phase-1 memory pair (A+ against A-),
+* integrated; then, from its spectrum plot, the gain from the p terminal's current to that
+* differential gate voltage at the lowest frequency (the node's impedance per side)
+noise v(xshi.gup, xshi.gun) Isip dec 10 $FSTART $FSTOP
+echo "sh_vn = $&onoise_total"
+setplot previous
+let sh_z = onoise_spectrum[0]/inoise_spectrum[0]
+echo "sh_z = $&sh_z"
+noise v(xc1.giap, xc1.gian) Iaip dec 10 $FSTART $FSTOP
+echo "cint1_vn = $&onoise_total"
+setplot previous
+let cint1_z = onoise_spectrum[0]/inoise_spectrum[0]
+echo "cint1_z = $&cint1_z"
+noise v(xc2.giap, xc2.gian) Ibip dec 10 $FSTART $FSTOP
+echo "cint2_vn = $&onoise_total"
+setplot previous
+let cint2_z = onoise_spectrum[0]/inoise_spectrum[0]
+echo "cint2_z = $&cint2_z"
+noise v(xc3.giap, xc3.gian) Icip dec 10 $FSTART $FSTOP
+echo "cint3_vn = $&onoise_total"
+setplot previous
+let cint3_z = onoise_spectrum[0]/inoise_spectrum[0]
+echo "cint3_z = $&cint3_z"
+rusage time
+.endc
+.end

@@ -1,0 +1,144 @@
+"""The model (baksif/model.py): its equations against the synthesis, its image rejection
+against a known I/Q error (design review R3), the fits that read the block benches, and
+the model bench's refusals."""
+
+import math
+
+import numpy as np
+import pytest
+
+from baksif import model, synth
+
+
+def db(x):
+    return 20 * np.log10(np.abs(x))
+
+
+def test_ideal_model_is_the_synthesis_response():
+    f = np.array([1e6, -1e6, 0.4e6, 1.6e6, 0.0, 2.5e6])
+    h_model = model.Model(model.ideal()).complex_response(f)
+    assert np.allclose(np.abs(h_model), np.abs(synth.response(f)), rtol=1e-9)
+    # the counts as built too
+    h_built = model.Model(model.built()).complex_response(f)
+    assert np.allclose(np.abs(h_built), np.abs(synth.response_values(f, synth.built_values())),
+                       rtol=1e-9)
+
+
+def test_ideal_figures():
+    m = model.Model(model.ideal())
+    assert m.gain_db() == pytest.approx(0.0, abs=1e-6)
+    assert m.ibr_db() == pytest.approx(32.67, abs=0.02)      # residue only: no mismatch
+    gain, residue, mirror = m.tone()
+    assert abs(mirror) < 1e-12
+
+
+def test_time_domain_run_matches_the_transfer():
+    m = model.Model(model.built())
+    n = 700
+    t = np.arange(n) * model.TS
+    for sign in (+1, -1):
+        yi, yq = m.run(np.cos(2 * np.pi * 1e6 * t), sign * np.sin(2 * np.pi * 1e6 * t))
+        z, tt = (yi + 1j * yq)[-52:], t[-52:]
+        a = np.mean(z * np.exp(-2j * np.pi * sign * 1e6 * tt))
+        assert abs(a) == pytest.approx(abs(m.complex_response(sign * 1e6)[0]), rel=2e-3)
+
+
+@pytest.mark.parametrize("path", ["I", "Q"])
+def test_one_path_gain_error_gives_the_predicted_mirror(path):
+    """R3: a gain error eps on one path's S/H alone leaves a mirror of eps/(2 + eps) of the
+    signal (6 % -> -30.7 dB), which only two real paths can hold; in both orders."""
+    eps = 0.06
+    prm = model.built()
+    pth = prm.path(path)
+    pth.sh *= 1 + eps
+    m = model.Model(prm)
+    gain, residue, mirror = m.tone()
+    expect = 20 * math.log10(eps / (2 + eps))
+    assert db(mirror) - db(gain) == pytest.approx(expect, abs=0.2)
+    # and the rejection falls as residue and mirror add
+    p_res, p_mir = abs(residue) ** 2, abs(mirror) ** 2
+    assert m.ibr_db() == pytest.approx(10 * math.log10(abs(gain) ** 2 / (p_res + p_mir)),
+                                       abs=1e-9)
+    assert m.ibr_db() < model.Model(model.built()).ibr_db() - 1.5
+
+
+def test_a_cross_copy_error_on_one_path_costs_rejection():
+    base = model.Model(model.built()).ibr_db()
+    prm = model.built()
+    prm.I.c = (prm.I.c[0] * 1.02,) + prm.I.c[1:]
+    m = model.Model(prm)
+    gain, _, mirror = m.tone()
+    # a 2 % error of cint1's I cross copy: a mirror of -45.7 dB, rejection 0.19 dB lower
+    assert -47 < db(mirror) - db(gain) < -44
+    assert m.ibr_db() < base - 0.1
+
+
+def test_fit_reads_back_known_parameters():
+    """The block fits on a synthetic record with known parameters (both paths, unequal)."""
+    rng = np.random.default_rng(list(b"fit test"))
+    n = 40
+    u = {p: rng.uniform(-1, 1, n) * 2e-6 for p in "IQ"}
+    true = {"I": (0.83, 0.20, 0.23, 1e-9), "Q": (0.81, 0.19, 0.22, -2e-9)}
+    y = {"I": np.zeros(n), "Q": np.zeros(n)}
+    for m in range(1, n):
+        # solve both paths together: each depends on the other's present sample
+        a = np.eye(2)
+        rhs = np.zeros(2)
+        for k, p in enumerate("IQ"):
+            rho, g, c, o = true[p]
+            s = model.SIGMA[p]
+            a[k, 1 - k] = -s * c
+            rhs[k] = (rho * y[p][m - 1] + g * (u[p][m] + u[p][m - 1])
+                      + s * c * y["QI"[k]][m - 1] + o)
+        y["I"][m], y["Q"][m] = np.linalg.solve(a, rhs)
+    for p in "IQ":
+        q = "Q" if p == "I" else "I"
+        rho, g, c, o, res, spread = model.fit_integrator(u[p], y[p], y[q], model.SIGMA[p])
+        assert spread < 1e-6
+        assert (rho, g, c) == pytest.approx(true[p][:3], rel=1e-6)
+        assert o == pytest.approx(true[p][3], abs=1e-12)
+        assert res < 1e-6
+    # the S/H: one sample late
+    sh, o_sh, res = model.fit_sh(u["I"], np.concatenate([[0.0], 0.44 * u["I"][:-1] + 3e-9]))
+    assert sh == pytest.approx(0.44, rel=1e-9)
+    assert o_sh == pytest.approx(3e-9, abs=1e-15)
+
+
+def test_equivalent_damping_round_trip():
+    d, g, c = 0.0938, 0.2188, 0.25
+    rho = (1 - d) / (1 + d)
+    d2, g2, c2 = model.equivalent_damping(rho, g / (1 + d), c / (1 + d))
+    assert (d2, g2, c2) == pytest.approx((d, g, c), rel=1e-12)
+
+
+def test_noise_power_follows_its_sources():
+    prm = model.built()
+    for p in "IQ":
+        prm.path(p).noise = (1e-16, 1e-16, 1e-16)
+        prm.path(p).noise_sh = 1e-16
+    m = model.Model(prm)
+    p1 = m.noise_power()
+    for p in "IQ":
+        prm.path(p).noise = (4e-16, 4e-16, 4e-16)
+        prm.path(p).noise_sh = 4e-16
+    assert model.Model(prm).noise_power() == pytest.approx(4 * p1, rel=1e-9)
+    assert model.Model(prm).snr_db() == pytest.approx(m.snr_db() - 10 * math.log10(4), abs=1e-9)
+
+
+def test_noise_of_the_sh_rides_with_the_signal():
+    """White noise at the S/H input of both paths, variance v a sample: the in-band output
+    noise is v Ts times the integral of |H|^2 over the band, as the signal's own transfer."""
+    prm = model.built()
+    v = 1e-16
+    prm.I.noise_sh = prm.Q.noise_sh = v
+    m = model.Model(prm)
+    f = np.linspace(*model.BAND, 2001)
+    h = model.Model(model.built())
+    # one path's real white noise into the complex output: |H_p(f)|^2 per path
+    dens = []
+    for fi in f:
+        hm = h.h(fi)
+        e = np.array([1, 1j])
+        dens.append(sum(abs(e @ hm[:, k]) ** 2 for k in range(2)) * v * model.TS)
+    assert m.noise_power() == pytest.approx(np.trapezoid(dens, f) if hasattr(np, "trapezoid")
+                                            else np.trapz(dens, f), rel=1e-3)
