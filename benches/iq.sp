@@ -63,7 +63,10 @@ XLqn vdda 0 lqn lqn gmem
 .control
 set num_threads=1
 optran 1 1 1 0 10u 0
-tran 1n 6u 0 2n
+* time step capped at 4 ns (2 ns before): the phase-end samples sit on flat tops; at tt,
+* two fixed draws, iq_mismatch_db moved under 0.001 dB and the run took 16 % fewer time
+* points (signoff sim iq, tt, --samples 2, 2026-12-21)
+tran 1n 6u 0 4n
 set wr_singlescale
 set wr_vecnames
 wrdata iq.dat v(vdda) i(Vfip) i(Vfin) i(Vfqp) i(Vfqn)

@@ -37,7 +37,10 @@ XLqn vdda 0 lqn lqn gmem
 .control
 set num_threads=1
 optran 1 1 1 0 10u 0
-tran 1n 6u 0 2n
+* time step capped at 4 ns (2 ns before): the phase-end samples sit on flat tops, read by
+* linear interpolation; at tt, two fixed draws, both offsets moved under 0.001 % of FS and
+* the run took 17 % fewer time points (signoff sim offset, tt, --samples 2, 2026-12-21)
+tran 1n 6u 0 4n
 set wr_singlescale
 set wr_vecnames
 wrdata offset.dat v(vdda) i(Voip) i(Voin) i(Voqp) i(Voqn)
