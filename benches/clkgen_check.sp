@@ -45,7 +45,10 @@ XW4 p2e 0 cap_cmim w=11.5e-6 l=11.5e-6
 
 .control
 set num_threads=1
-tran 10p 1240n 0 20p
+* time step capped at 50 ps (20 ps before): the edges are stepped finer by the truncation
+* error; gaps, leads and edges moved at most 3 ps at tt and fast_hot, in half the CPU
+* (signoff sim clkgen_check, tt and fast_hot, 2026-12-21)
+tran 10p 1240n 0 50p
 let tp = 153.846e-9
 meas tran vdd_v find v(vdd) at=600n
 let vh = vdd_v/2

@@ -73,8 +73,12 @@ XL2 vdda2 0 p12 p22 coreload n=2
 set num_threads=1
 * no transient-op fallback: the held-off operating point must be a real op
 optran 1 1 1 0 10u 0
-* time step capped at 2 ns: the phase-end samples are read on flat tops
-tran 1n 20u 0 2n
+* time step capped at 4 ns (2 ns before): the phase-end samples sit on flat tops, read by
+* linear interpolation.  Against the 2 ns run at tt: gain 0.0005 dB, ibr 0.001 dB, THD
+* 0.1 dB, settling 0 us apart, 14 % fewer time points, 7 % less CPU (72 % of the steps are
+* cut by the switching edges, not by the cap); slow_cold and fast_hot read the last CI
+* figures within 0.05 dB and 0.01 us (signoff sim tone, three corners, 2026-12-21)
+tran 1n 20u 0 4n
 set wr_singlescale
 set wr_vecnames
 wrdata tone.dat v(vdda) v(vdda2) i(Vsup) i(Vlim) i(Voip) i(Voin) i(Voqp) i(Voqn)
