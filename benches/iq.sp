@@ -58,7 +58,11 @@ XLin vdda 0 lin lin gmem
 XLqp vdda 0 lqp lqp gmem
 XLqn vdda 0 lqn lqn gmem
 * reltol 1e-3: the iq deck read the same I and Q amplitudes within 0.05 % as at 1e-4, in 60 % of the time
-.option method=gear reltol=1e-3
+* trtol 20 (7 by default) with the 4 ns cap: the switching edges, which set most time
+* points, are stepped less finely; at tt, two fixed draws, iq_mismatch_db moved under
+* 0.001 dB and gain_err_db 0.007 dB, in 29 % less CPU than with trtol 7 and a 2 ns cap
+* (signoff sim iq, tt, --samples 2, 2026-12-21); not run at other corners with this option
+.option method=gear reltol=1e-3 trtol=20
 .save v(vdda) i(Vfip) i(Vfin) i(Vfqp) i(Vfqn)
 .control
 set num_threads=1
