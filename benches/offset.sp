@@ -35,7 +35,8 @@ XLqn vdda 0 lqn lqn gmem
 * trtol 20 (7 by default) with the 4 ns cap: the switching edges, which set most time
 * points, are stepped less finely; at tt, two fixed draws, both offsets moved under
 * 0.001 % of FS, in 38 % less CPU than with trtol 7 and a 2 ns cap (signoff sim offset,
-* tt, --samples 2, 2026-12-21); not run at other corners with this option
+* tt, --samples 2, 2026-12-21); at fast_hot draw 2 read 1.7300 % against 1.7312 % (draw 1
+* not compared); slow_cold not run with this option
 .option method=gear reltol=1e-3 trtol=20
 .save v(vdda) i(Voip) i(Voin) i(Voqp) i(Voqn)
 .control
