@@ -53,7 +53,12 @@ COUNTS = {
 # then puts k3 at 16.0, k2 at 7.08, k1 at 4.55.  Largest memory current at full scale,
 # slow_cold (J = 13.7 uA): cint1 17, cint2 34, cint3 43 uA (band-edge peaks of the states),
 # against the architecture's 0.75*4J = 41 uA: cint3 is 5 % over at full scale; the THD row
-# is at half scale.  The S/H memory is 16 units (its noise and current scale with it):
+# is at half scale.  The full-scale compression at slow_cold (review R4's run) was not the
+# class AB range itself but what the large states do to the cells around them: a held
+# memory sinking 20-40 uA beside a low node had its NMOS out of saturation under cbias's
+# cascode bias (the gain loss; cells/cbias.sp cbiast in sh, cint2, cint3), and current
+# flowing into a high node through 1 um commutating switches clipped at the peaks (cells/
+# icore.sp wk, cells/sh.sp).  The counts and k1, k2, k3 stay.  The S/H memory is 16 units (its noise and current scale with it):
 # 13/29 = 0.4483 is 1.4 % over k1 alpha1 (centre gain +0.12 dB).
 # What hangs on each memory's gate (units): cint1 3 + 8 + 7, cint2 8 + 7 + 2,
 # cint3 3 + 8 + 2 + 4, S/H 13 on 16.

@@ -18,3 +18,38 @@ XN1 bn bn vss vss sg13_lv_nmos w=0.5u l=2.75u
 XN2 bp r vss vss sg13_lv_nmos w=3.2u l=6.4u ng=4
 XP2 bp bp vdda vdda sg13_lv_pmos w=1.5u l=4u
 .ends cbias
+
+* cbiast: cascode gate biases for the blocks whose memories carry the largest states (sh,
+* cint2, cint3), made to hold the held currents at full scale at slow_cold (review R4's run).
+* Cause it mends (hand static runs of one 32-unit memory and a 32-unit held copy beside
+* cbias at vdda 0.932 / 0.871 / 0.824 V; scratch decks): a held memory that sinks a large
+* current X while its node sits at the gate of the sampling memory that sources about X
+* (node 0.27 V at X = 40 uA, slow_cold) has its NMOS at V_DS = xn = 0.11 V, out of
+* saturation, and the cascode loses its gain: cbias (bn 0.521 V) loses -1.3 / -2.5 / -4.2 %
+* of X = 20 / 30 / 40 uA at slow_cold, which compresses the whole filter at full scale.  The
+* PMOS side likewise at bp 0.223 V (+0.9 % at X = -40 uA).  Swept with fixed gates at
+* slow_cold, bn near 0.64-0.68 V and bp near 0.10 V leave under 0.35 % up to 30 uA; at
+* fast_hot a bn over 0.52 V costs small-signal leak (the node sits at 0.36 V), so bn must
+* follow the NMOS threshold, not the memory's current.
+* Same reference and copies as cbias; bn from a stack of a 1/1 um diode over a wide 16/1 um
+* diode in weak inversion (its V_GS follows V_TH, not J): bn 0.683 / 0.570 / 0.467 V at
+* slow_cold / tt / fast_hot (op runs at greg's vdda).  bp from a 1.5/8 um PMOS diode: 0.114 /
+* 0.079 / 0.065 V.  Same current as cbias.  Held error (static runs, X = -40 / -20 / +20 /
+* +40 uA): slow_cold +0.33 / +0.17 / -0.22 / -0.64 %
+* (cbias +0.89 / +0.20 / -1.31 / -4.17 %); tt +0.51 / +0.20 / -0.35 / -2.06 % (cbias +0.75 /
+* +0.20 / -0.92 / -2.91 %); fast_hot +1.89 / +0.52 / -1.70 / -4.08 % (cbias +1.66 / +0.62 /
+* -1.56 / -5.40 %).  cint1 keeps cbias (it is drawn).  Four times the current (a stiffer
+* bias against the kicks of full-scale steps on bn and bp) was tried and moved neither row
+* of the full-scale run (tone_fs, slow_cold: -0.90 dB, -39.86 dBc): not kept.
+.subckt cbiast vdda vss bn bp
+XRN r r vss vss sg13_lv_nmos w=3.2u l=6.4u ng=4
+XRP r r vdda vdda sg13_lv_pmos w=4.4u l=2.2u ng=4
+* bn: PMOS copy of the reference into the stack XN1 over XN1b
+XP1 bn r vdda vdda sg13_lv_pmos w=4.4u l=2.2u ng=4
+XN1 bn bn m vss sg13_lv_nmos w=1u l=1u
+* XN1b: wide and short, weak inversion: its V_GS is about V_TH, so bn follows the threshold
+XN1b m m vss vss sg13_lv_nmos w=16u l=1u
+* bp: NMOS copy of the reference out of a long PMOS diode (1.5/8 um): bp near 0.1 V
+XN2 bp r vss vss sg13_lv_nmos w=3.2u l=6.4u ng=4
+XP2 bp bp vdda vdda sg13_lv_pmos w=1.5u l=8u
+.ends cbiast

@@ -5,10 +5,13 @@
 * by the per-integrator state scaling (baksif/synth.py: k1 = 4.55, k2 = 7.08, k3 = 16.0).
 * No leak trim: the cascoded memories leave g_out/G at 0.11-0.29 % (cells/gcopy.sp).
 .subckt cint2 vdda vss p1 p1e p2 p2e inip inin inqp inqn fwip fwin fwqp fwqn bkip bkin bkqp bkqn
-* cascode biases for this block's cells
-XB vdda vss bn bp cbias
-XCI vdda vss p1 p1e p2 p2e inip inin giap gian gibp gibn bn bp icore
-XCQ vdda vss p1 p1e p2 p2e inqp inqn gqap gqan gqbp gqbn bn bp icore
+* cascode biases for this block's cells: cbiast (cells/cbias.sp), whose bn follows the
+* NMOS threshold, so a held memory keeps its current at full scale
+* (its states reach 34 uA at full scale, slow_cold)
+XB vdda vss bn bp cbiast
+* commutating switches 8u wide: the node rises to 0.5-0.56 V at full scale (cells/icore.sp)
+XCI vdda vss p1 p1e p2 p2e inip inin giap gian gibp gibn bn bp icore wk=8u
+XCQ vdda vss p1 p1e p2 p2e inqp inqn gqap gqan gqbp gqbn bn bp icore wk=8u
 * cross, alpha0 = 0.2521: 8 units of 32 = 0.2500; Q into I straight, I into Q swapped
 XXQIp1 vdda vss gqap inip bn bp gcopy n=8
 XXQIp2 vdda vss gqbn inip bn bp gcopy n=8

@@ -3,10 +3,13 @@
 * alpha_out, 4 units of 32 = 0.125, which sets 0 dB at +1 MHz with cint3's states scaled
 * by k3 = 16.0 (baksif/synth.py).
 .subckt cint3 vdda vss p1 p1e p2 p2e inip inin inqp inqn bkip bkin bkqp bkqn oip oin oqp oqn
-* cascode biases for this block's cells
-XB vdda vss bn bp cbias
-XCI vdda vss p1 p1e p2 p2e inip inin giap gian gibp gibn bn bp icore
-XCQ vdda vss p1 p1e p2 p2e inqp inqn gqap gqan gqbp gqbn bn bp icore
+* cascode biases for this block's cells: cbiast (cells/cbias.sp), whose bn follows the
+* NMOS threshold, so a held memory keeps its current at full scale
+* (its states reach 43 uA at full scale, slow_cold)
+XB vdda vss bn bp cbiast
+* commutating switches 8u wide: the node rises to 0.5-0.56 V at full scale (cells/icore.sp)
+XCI vdda vss p1 p1e p2 p2e inip inin giap gian gibp gibn bn bp icore wk=8u
+XCQ vdda vss p1 p1e p2 p2e inqp inqn gqap gqan gqbp gqbn bn bp icore wk=8u
 * damping, straight: the load resistor, alpha3 = 0.0972: 3 units of 32 = 0.0938 (nearest
 * count; the cascoded memories' leak adds 0.001-0.003)
 XDIp1 vdda vss giap inip bn bp gcopy n=3

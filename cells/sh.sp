@@ -12,8 +12,10 @@
 * While holding, the rest of the pair (the memory parts) is parked by shorting its two nodes:
 * the differential held currents cancel there and the common mode goes into cmc.
 .subckt sh vdda vss p1 p1e p2 p2e inp inn outp outn
-* cascode biases for this block's cells
-XB vdda vss bn bp cbias
+* cascode biases for this block's cells: cbiast (cells/cbias.sp), whose bn follows the
+* NMOS threshold, so a held memory keeps its current at full scale
+* (its held copies drive cint1's node)
+XB vdda vss bn bp cbiast
 * ---- pair U: samples on phi1 (gates on p1e), delivers on phi2
 XMUp vdda vss gup up bn bp gcopy n=16
 XCUp vdda vss gup cup bn bp gcopy n=13
@@ -26,14 +28,17 @@ XSGUn gun un p1e vss nsw w=4u
 * dummies on the gates while holding (as in icore): take back the switches' channel charge
 XDGUp gup gup p2e vss nsw w=2.4u
 XDGUn gun gun p2e vss nsw w=2.4u
-* input onto the sampling pair
-XSIUp inp up p1 vss nsw
-XSIUn inn un p1 vss nsw
-* copy drain: on the memory node while sampling, on the output while holding
+* input onto the sampling pair, 8u: the mixer's current flows INTO the node, so the switch's
+* source is the node; at slow_cold a 1u switch drops 94 mV at 10 uA into a 0.45 V node and
+* the Norton source's 200 kOhm then takes a share of the peaks (cells/icore.sp)
+XSIUp inp up p1 vss nsw w=8u
+XSIUn inn un p1 vss nsw w=8u
+* copy drain: on the memory node while sampling, on the output while holding (4u on the
+* output: the held copy sources into cint1's node at its peaks)
 XSCUp1 cup up p1 vss nsw
 XSCUn1 cun un p1 vss nsw
-XSCUp2 cup outp p2 vss nsw
-XSCUn2 cun outn p2 vss nsw
+XSCUp2 cup outp p2 vss nsw w=4u
+XSCUn2 cun outn p2 vss nsw w=4u
 * park the held memory parts: short the pair's nodes while holding
 XSPU up un p2 vss nsw w=2u
 XCMU vdda vss up un bn bp cmc
@@ -46,12 +51,12 @@ XSGLp glp lp p2e vss nsw w=4u
 XSGLn gln ln p2e vss nsw w=4u
 XDGLp glp glp p1e vss nsw w=2.4u
 XDGLn gln gln p1e vss nsw w=2.4u
-XSILp inp lp p2 vss nsw
-XSILn inn ln p2 vss nsw
+XSILp inp lp p2 vss nsw w=8u
+XSILn inn ln p2 vss nsw w=8u
 XSCLp1 clp lp p2 vss nsw
 XSCLn1 cln ln p2 vss nsw
-XSCLp2 clp outp p1 vss nsw
-XSCLn2 cln outn p1 vss nsw
+XSCLp2 clp outp p1 vss nsw w=4u
+XSCLn2 cln outn p1 vss nsw w=4u
 XSPL lp ln p1 vss nsw w=2u
 XCML vdda vss lp ln bn bp cmc
 .ends sh
