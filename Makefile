@@ -7,13 +7,16 @@
 #   make layout    build/gds/cint1.gds from layout/cint1.py; make extracted: its netlist
 #   make area    each block's area estimate from its netlist (scripts/area.py)
 #   make cmkick  the common mode after a kick, at the three corners (review R2; recorded by hand)
+#   make model   the model bench at typical, nominal (block decks, fits, ibr and snr)
+#   make mc      long record: 1000-draw Monte Carlo of the model at each corner (after make test)
+#   make spectra long record: 4096-sample spectra of the model at each corner (after make test)
 
 PYTHON ?= python3
 RUN ?= schematic, tone bench at tt (make filter)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all synth filter test pytest signoff pending tables budget plot area cmkick passband start loop clocks iq offset layout extracted clean
+.PHONY: all synth filter test pytest signoff pending tables budget plot area cmkick passband start loop clocks iq offset layout extracted model mc spectra clean
 
 all: synth extracted filter
 
@@ -52,6 +55,17 @@ area:
 # the output common mode after a kick from unequal states, each corner (design review R2)
 cmkick:
 	@set -e; for c in tt slow_cold fast_hot; do signoff sim signoff/baksif.toml cmkick --corner $$c; done
+
+# the model bench at typical, nominal draw (prints ibr_db, snr_db and the fitted parameters)
+model: extracted
+	signoff sim signoff/baksif.toml model --corner tt --samples 0
+
+# long records on the model, from the model bench's runs that `make test` leaves
+# (build/signoff/baksif/spec/model); results in build/mc/mc.txt and build/spectra/spectra.txt
+mc:
+	$(PYTHON) scripts/model_mc.py
+spectra:
+	$(PYTHON) scripts/model_spectra.py
 
 # single benches at typical, while designing
 passband:

@@ -63,6 +63,10 @@ class Path:
     # noise, variance per sample of each node's e_n (A^2), and of the S/H input (A^2)
     noise: tuple = (0.0, 0.0, 0.0)
     noise_sh: float = 0.0
+    # the two phases' half-difference of each integrator's (rho, g, c): phase-1 samples take
+    # mean + par, phase-2 samples mean - par (time-domain runs only; the transfer functions
+    # use the mean)
+    par: tuple = ((0.0, 0.0, 0.0), (0.0, 0.0, 0.0), (0.0, 0.0, 0.0))
 
 
 @dataclass
@@ -184,16 +188,22 @@ class Model:
         sh = e @ (m @ ((1 + 1 / z) / z * self.B))[[2, 5], :]
         return node, sh
 
-    def noise_power(self, band=BAND, n=241):
+    def noise_power(self, band=BAND, n=241, parts=False):
         """In-band noise power of the complex output (A^2): each source white over the
         Nyquist band (variance v per sample: two-sided density v Ts), integrated over
-        +band."""
+        +band.  parts=True: the power of each source group {sh, cint1, cint2, cint3}."""
         f = np.linspace(band[0], band[1], n)
-        dens = np.zeros(n)
+        dens = np.zeros((n, 4))
         for i, fi in enumerate(f):
             node, sh = self.noise_transfer(fi)
-            dens[i] = (np.abs(node) ** 2 @ self.node_noise + np.abs(sh) ** 2 @ self.sh_noise) * TS
-        return float(np.trapezoid(dens, f)) if hasattr(np, "trapezoid") else float(np.trapz(dens, f))
+            pn = np.abs(node) ** 2 * self.node_noise * TS
+            dens[i] = (np.sum(np.abs(sh) ** 2 * self.sh_noise) * TS,
+                       pn[0] + pn[3], pn[1] + pn[4], pn[2] + pn[5])
+        integ = np.trapezoid if hasattr(np, "trapezoid") else np.trapz
+        p = [float(integ(dens[:, k], f)) for k in range(4)]
+        if parts:
+            return dict(zip(("sh", "cint1", "cint2", "cint3"), p))
+        return sum(p)
 
     def snr_db(self, f=1e6, amp=FS_PEAK, band=BAND):
         """Full-scale complex tone (I = amp cos, Q = amp sin) against the in-band noise."""
@@ -208,11 +218,25 @@ class Model:
         return y[2], y[5]
 
     # ---- time domain ----
+    def phase_models(self):
+        """(phase-1 model, phase-2 model): each integrator's rho, g, c at mean +/- par."""
+        def shifted(sign):
+            def path(pth):
+                return replace(pth, **{k: tuple(getattr(pth, k)[n] + sign * pth.par[n][j]
+                                                for n in range(3))
+                                       for j, k in enumerate(("rho", "g", "c"))})
+            return Params(I=path(self.p.I), Q=path(self.p.Q), source=self.p.source)
+        if not any(x for pth in (self.p.I, self.p.Q) for t in pth.par for x in t):
+            return self, self
+        return Model(shifted(+1)), Model(shifted(-1))
+
     def run(self, u_i, u_q, rng=None):
-        """Outputs (Y3I, Y3Q) for input samples u (one a phase); with rng, the noise too."""
+        """Outputs (Y3I, Y3Q) for input samples u (one a phase); with rng, the noise too.
+        Phase-end samples alternate between the two phases' parameters (par)."""
         n = len(u_i)
         u = np.vstack([u_i, u_q]).T
-        lhs = np.linalg.inv(np.eye(6) - self.A)
+        models = self.phase_models()
+        lhs = [np.linalg.inv(np.eye(6) - mm.A) for mm in models]
         y = np.zeros(6)
         u_prev = np.zeros(2)
         u_prev2 = np.zeros(2)
@@ -224,9 +248,10 @@ class Model:
             s = rng.standard_normal(2) * np.sqrt(self.sh_noise) if rng is not None else 0 * s_prev
             uin = u_prev + s_prev          # the S/H delivers last phase's sample
             uin2 = u_prev2
-            rhs = (self.R * y + self.A @ y + self.B @ (uin + uin2) + self.G @ (e + e_prev)
-                   + self.o + 2 * self.b_osh)
-            y = lhs @ rhs
+            mm = models[m % 2]
+            rhs = (mm.R * y + mm.A @ y + mm.B @ (uin + uin2) + mm.G @ (e + e_prev)
+                   + mm.o + 2 * mm.b_osh)
+            y = lhs[m % 2] @ rhs
             out[m] = y[2], y[5]
             u_prev2 = uin
             u_prev, s_prev, e_prev = u[m], s, e
@@ -263,9 +288,10 @@ def fit_integrator(u, y, y_other, sigma):
     form (d = 0).  equivalent_damping() turns rho' back into a damping coefficient for the
     tables.  The two phases are fitted apart (a sample ending phase 1 and one ending phase 2 are
     made by different memories of the double-sampling pair) and their parameters averaged:
-    the model keeps one set a path, and the parity difference goes to the report
-    (parity_spread: the largest |difference| of rho, g, c between the phases).
-    Returns (rho', g', c', o, rms residual / rms y, parity_spread).
+    the transfer functions use the mean, and the time-domain runs alternate between the
+    phases' sets (Path.par), which gives the double-sampling spurs at fs/2 - f.
+    Returns (rho', g', c', o, rms residual / rms y, half the phases' difference of
+    (rho', g', c')).
     """
     u, y, yo = (np.asarray(x, dtype=float) for x in (u, y, y_other))
     a = np.column_stack([y[:-1], u[1:] + u[:-1], sigma * (yo[1:] + yo[:-1]),
@@ -277,9 +303,10 @@ def fit_integrator(u, y, y_other, sigma):
         sols.append(sol)
         res2 += float(np.sum((y[1:][m] - a[m] @ sol) ** 2))
     sol = (sols[0] + sols[1]) / 2
-    spread = float(np.max(np.abs(sols[0][:3] - sols[1][:3])))
+    half = (sols[0][:3] - sols[1][:3]) / 2
     rho, g, c, o = (float(x) for x in sol)
-    return rho, g, c, o, float(np.sqrt(res2 / (len(y) - 1)) / np.std(y)), spread
+    return (rho, g, c, o, float(np.sqrt(res2 / (len(y) - 1)) / np.std(y)),
+            tuple(float(x) for x in half))
 
 
 def equivalent_damping(rho, g, c):

@@ -36,9 +36,11 @@ from baksif import measure, model, synth  # noqa: E402
 # must hold within RAIL_DRIFT_MAX (read off the record).  Amplitudes keep every memory well
 # inside its class AB range.
 STAIR_SEQUENCE = "model bench staircases"     # the seed's name: its bytes seed the sequence
-N_FIT = 28
-N_WARM = 8
-RAIL_DRIFT_MAX = 0.002    # peak-to-peak rail over the fit window, share of its mean
+N_FIT = 22
+N_WARM = 10
+RAIL_DRIFT_MAX = 0.002    # peak-to-peak rail over the fit window, share of its mean (the rail
+                          # jumps 0.45 % as the clocks start from the operating point and
+                          # settles in about 0.7 us at tt: N_WARM phases come first)
 AMP = {"s": 8e-6, "a": 3e-6, "b": 2e-6, "c": 3e-6}   # differential peak of each block's input
 BLOCKS = {"s": "sh", "a": "cint1", "b": "cint2", "c": "cint3"}
 FIT_RESIDUAL_MAX = 0.02        # rms residual of a fit over rms output: a poor fit fails the run
@@ -171,10 +173,13 @@ def fit_blocks(u, y):
         paths[P] = model.Path(
             sh=sh, o_sh=o_sh, rho=(f1[0], f2[0], f3[0]), g=(f1[1], f2[1], f3[1]),
             d=(0.0, 0.0, 0.0), c=(f1[2], f2[2], f3[2]), rb2=rb2, rb3=rb3,
-            o=(f1[3] - f1[1] * 2 * o_b2, f2[3] - f2[1] * 2 * o_b3, f3[3]))
+            o=(f1[3] - f1[1] * 2 * o_b2, f2[3] - f2[1] * 2 * o_b3, f3[3]),
+            par=(f1[5], f2[5], f3[5]))
         resid.update({f"sh_{P}": r_sh, f"cint1_{P}": f1[4], f"cint2_{P}": f2[4],
                       f"cint3_{P}": f3[4], f"cint2_bk_{P}": r_b2, f"cint3_bk_{P}": r_b3})
-        spread.update({f"cint1_{P}": f1[5], f"cint2_{P}": f2[5], f"cint3_{P}": f3[5]})
+        spread.update({f"cint1_{P}": 2 * max(map(abs, f1[5])),
+                       f"cint2_{P}": 2 * max(map(abs, f2[5])),
+                       f"cint3_{P}": 2 * max(map(abs, f3[5]))})
     return paths, resid, spread
 
 
@@ -271,6 +276,10 @@ def main():
         print("# snr_db is an estimate from .noise of the held memory cells (no periodic "
               "noise analysis in ngspice), full-scale tone against the noise in 0.4-1.6 MHz")
         print(f"snr_db = {m.snr_db():.4f}")
+        parts = m.noise_power(parts=True)
+        tot = sum(parts.values())
+        print("# in-band noise by block: " + ", ".join(f"{k} {100 * v / tot:.0f} %"
+                                                      for k, v in parts.items()))
 
 
 def params_record(prm, corner, draw):

@@ -135,14 +135,16 @@ XLcoip vdda 0 lcoip lcoip gmem
 XLcoin vdda 0 lcoin lcoin gmem
 XLcoqp vdda 0 lcoqp lcoqp gmem
 XLcoqn vdda 0 lcoqn lcoqn gmem
-.option method=gear reltol=1e-3
+* trtol 20 and a 4 ns cap on the step: the offset and iq decks (two draws) and the tone deck
+* read the same figures with them at tt in 27-38 % less CPU (signoff sim, 2026-12-21)
+.option method=gear reltol=1e-3 trtol=20
 .save v(vdda) i(VLsoip) i(VLsoin) i(VLsoqp) i(VLsoqn) i(VLafip) i(VLafin) i(VLafqp) i(VLafqn)
 + i(VLbfip) i(VLbfin) i(VLbfqp) i(VLbfqn) i(VLbbip) i(VLbbin) i(VLbbqp) i(VLbbqn)
 + i(VLcbip) i(VLcbin) i(VLcbqp) i(VLcbqn) i(VLcoip) i(VLcoin) i(VLcoqp) i(VLcoqn)
 .control
 set num_threads=1
 * the stop time is written in by model_bench.py from the staircases' length
-tran 1n $TSTOP 0 2n
+tran 1n $TSTOP 0 4n
 set wr_singlescale
 set wr_vecnames
 wrdata blocks.dat v(vdda) i(VLsoip) i(VLsoin) i(VLsoqp) i(VLsoqn) i(VLafip) i(VLafin) i(VLafqp) i(VLafqn) i(VLbfip) i(VLbfin) i(VLbfqp) i(VLbfqn) i(VLbbip) i(VLbbin) i(VLbbqp) i(VLbbqn) i(VLcbip) i(VLcbin) i(VLcbqp) i(VLcbqn) i(VLcoip) i(VLcoin) i(VLcoqp) i(VLcoqn)

@@ -93,8 +93,8 @@ def test_fit_reads_back_known_parameters():
         y["I"][m], y["Q"][m] = np.linalg.solve(a, rhs)
     for p in "IQ":
         q = "Q" if p == "I" else "I"
-        rho, g, c, o, res, spread = model.fit_integrator(u[p], y[p], y[q], model.SIGMA[p])
-        assert spread < 1e-6
+        rho, g, c, o, res, half = model.fit_integrator(u[p], y[p], y[q], model.SIGMA[p])
+        assert max(map(abs, half)) < 1e-6
         assert (rho, g, c) == pytest.approx(true[p][:3], rel=1e-6)
         assert o == pytest.approx(true[p][3], abs=1e-12)
         assert res < 1e-6
@@ -142,3 +142,23 @@ def test_noise_of_the_sh_rides_with_the_signal():
         dens.append(sum(abs(e @ hm[:, k]) ** 2 for k in range(2)) * v * model.TS)
     assert m.noise_power() == pytest.approx(np.trapezoid(dens, f) if hasattr(np, "trapezoid")
                                             else np.trapz(dens, f), rel=1e-3)
+
+
+def test_phase_difference_makes_the_double_sampling_spur():
+    """A path whose two phases differ (par) leaves a spur at fs/2 - f in a time-domain run;
+    the mean transfer stays; without par there is none."""
+    n = 1040
+    t = np.arange(n) * model.TS
+    u_i, u_q = np.cos(2 * np.pi * 1e6 * t), np.sin(2 * np.pi * 1e6 * t)
+    fs = 1 / model.TS
+    for par, expect in ((0.0, False), (0.002, True)):
+        prm = model.built()
+        for p in "IQ":
+            # cint3's output transfer, 0.125, differing by +/- par between the phases
+            prm.path(p).par = ((0.0, 0.0, 0.0), (0.0, 0.0, 0.0), (0.0, par, 0.0))
+        yi, yq = model.Model(prm).run(u_i, u_q)
+        z = (yi + 1j * yq)[-520:]
+        tt = t[-520:]
+        a_sig = abs(np.mean(z * np.exp(-2j * np.pi * 1e6 * tt)))
+        a_spur = abs(np.mean(z * np.exp(-2j * np.pi * (1e6 - fs / 2) * tt)))
+        assert (a_spur / a_sig > 1e-3) == expect

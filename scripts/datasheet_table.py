@@ -1,0 +1,84 @@
+"""The datasheet's table of rows, from the values signoff leaves after a run.
+
+    python3 scripts/datasheet_table.py [BUILD_SIGNOFF_FOLDER] > table.md
+
+Reads build/signoff/baksif/spec/values.csv (and cint1's), one line per row and corner,
+and prints a markdown table: each specification row with its limit (from the limits
+files), its figure at tt, slow_cold and fast_hot (the worst over draws where the row has
+draws), and its source: model (the model bench, parameters from block decks with the
+extracted cint1), extracted (the whole filter with cint1's extraction) or schematic.
+It fails when a values file is missing or a row of the limits files has no figure: a
+row not measured is printed as such, never skipped.
+"""
+
+import csv
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNERS = ("tt", "slow_cold", "fast_hot")
+MODEL_BENCHES = ("model", "agree", "ideal")
+
+
+def limits(path):
+    rows = {}
+    data = tomllib.loads(path.read_text())
+    for r in data.get("spec", []):
+        rows[r["name"]] = r
+    return rows
+
+
+def values(path):
+    if not path.is_file():
+        raise SystemExit(f"datasheet_table: {path} is missing (run make test first)")
+    out = {}
+    with open(path) as fh:
+        for r in csv.DictReader(fh):
+            out.setdefault(r["row"], {})[r["where"]] = (float(r["value"]), r["unit"], r["netlist"])
+    return out
+
+
+def limit_text(r):
+    lo, hi = r.get("min"), r.get("max")
+    unit = r.get("unit", "")
+    if lo is not None and hi is not None:
+        return f"{lo} to {hi} {unit}"
+    return f">= {lo} {unit}" if lo is not None else f"<= {hi} {unit}"
+
+
+def source(r, netlist):
+    bench = r["figure"].split(".")[0]
+    if bench in MODEL_BENCHES:
+        return "model" if bench != "agree" else "model and extracted"
+    return netlist
+
+
+def table(build):
+    lines = ["| Row | Limit | tt | slow_cold | fast_hot | Source |", "|---|---|---|---|---|---|"]
+    for conf in ("baksif", "cint1"):
+        lim = {}
+        for f in (ROOT / "signoff").glob(f"{conf}*.toml"):
+            lim.update(limits(f))
+        val = values(build / conf / "spec" / "values.csv")
+        for name, r in lim.items():
+            v = val.get(name)
+            cells, src = [], ""
+            for c in CORNERS:
+                hit = None if v is None else next(
+                    (x for w, x in v.items() if w == c or w.startswith(c + " ") or w.startswith(c + "_")), None)
+                if hit is None:
+                    cells.append("")
+                else:
+                    cells.append(f"{hit[0]:.4g} {hit[1]}")
+                    src = source(r, hit[2])
+            if v is None:
+                cells = ["not measured"] + [""] * 2
+            tag = " (stretch)" if r.get("stretch") else ""
+            lines.append(f"| `{name}`{tag} ({conf}) | {limit_text(r)} | " + " | ".join(cells)
+                         + f" | {src} |")
+    return "\n".join(lines)
+
+
+if __name__ == "__main__":
+    print(table(Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build" / "signoff"))

@@ -321,3 +321,92 @@ minutes", signoff's wall-clock limit for the bench (`minutes`).  The tone run ta
 regulator's clocked load), and that run shared the 8 cores with three hand runs of the
 cmkick bench and the other configurations' checks.  Fix: the limits now leave room for a
 loaded machine (tone 90, passband and tone_fs 60, offset 45 minutes); CI runs alone.
+
+## The model's block decks (benches/model_bench.py)
+
+The model (baksif/model.py) takes its parameters from one deck of the four blocks, each
+alone between Norton sources that step once a phase and diode-connected loads, fitted per
+path and per block to the model's equations.  Failures met while building it, each at tt
+with `signoff sim signoff/baksif.toml model` or a hand run of its deck:
+
+1. Damping and leak are one loss to the samples.  The first fit had rho, g, d and c free:
+   the least-squares answer was rho = d = -1 (the fit explaining y[m] by itself).  The
+   integrator (1 - rho/z) Y = (1 + 1/z)(g N - d Y + c Yq) has one pole, so only
+   rho' = (rho - d)/(1 + d), g' = g/(1 + d) and c' = c/(1 + d) can be read; the model
+   carries that form (d = 0), and `model.equivalent_damping` turns it back into a damping
+   coefficient for tables.
+2. The bench's source leaked the node.  With the mixer's 200 kOhm || 200 fF on every
+   integrator input, cint2 (no damping) read rho' = 0.9826, a loss of 1.7 % a phase, and
+   the model's centre gain was -0.97 dB against -0.36 dB on the whole filter.  The source
+   takes 5 uS of a node's 400 uS, 1.25 % a phase, a leak the filter's nodes (fed by
+   cascoded copies) do not have.  Fix: the integrators' sources are 10 MOhm || 50 fF, a
+   copy's output; cint2 then reads 0.9944 (0.56 % a phase: the cascoded memories' own
+   leak), and the model's centre gain -0.26 dB.
+3. The rail start costs more than the fit.  From a 100 ns supply ramp the deck spent
+   2.4 us (tt) to 3.2 us (slow_cold) on the rail before its fit window: 457 s at tt.  It
+   now starts from the operating point with a steady supply (the standard op fails on the
+   held gates, and ngspice's transient-op fallback finds it in about a minute).  The
+   rail jumps 0.45 % as the clocks start and settles in about 0.7 us: with 6 warm-up
+   phases the fit window saw 0.24 % of drift and the bench refused it (limit 0.2 %); 10
+   phases are kept.
+4. The extracted cint1's two phases differ.  Its single fit left 2.5 % of the output
+   unexplained (the schematic cint1, cint2 and cint3: 0.04-0.05 %).  Fitted apart, the
+   samples ending phase 1 and phase 2 read rho' 0.845 and 0.799 (schematic: 0.0002
+   apart).  The extraction shows why: the A- memory's gate couples 22.2 fF to its own
+   node in both cores, where every other gate has 0.4-3.2 fF.  The fit now takes the two
+   phases apart and the model keeps their mean (the transfer functions) and their
+   half-difference (Path.par, time-domain runs: the double-sampling spur); the layout's
+   coupling itself is a layout finding (see "Layout of cint1").
+5. The noise deck: ngspice's `onoise_total` is the integrated noise in V rms, not V^2
+   (checked on an RC: 64.4 uV for 1 pF).  Each .noise analysis redoes the operating
+   point (about a minute with the held gates), so the deck has four analyses, one per
+   block, each giving both the integrated gate noise and, from its spectrum plot, the
+   gain from a node current to that gate; the noise runs at the nominal point only (no
+   mismatch draw moves it), where snr is judged.
+
+First figures (`signoff sim signoff/baksif.toml model --corner tt --samples 0`, main
+worktree, 2026-12-21, extracted cint1): centre gain -0.274 dB (the tone bench's transistors:
+-0.36 dB), image-band rejection 32.47 dB (transistors 32.5 dB), band edges 0.43 dB from
+the ideal with the centre removed (the passband bench's transistors: 0.46 dB, review R15),
+SNR 50.86 dB (the budget's part a' at tt: 50.2 dB, review R6), in-band noise from cint1
+58 %, cint2 24 %, the S/H 12 %, cint3 6 % (the budget: cint1 57 %).
+
+## SNR (review R13): attempt 2, on the model
+
+The model at tt (run above) puts the SNR at 50.86 dB against 55.  Scaling its measured
+noise sources (each block's sampled noise goes as 1/C at a fixed tau, cint1's as 1/k1^2
+through the state scaling): cint1's state doubled (k1 x 2, cint1's state at full scale
+34 uA against 0.75*4J = 41 uA at slow_cold) 53.3 dB; every C doubled 53.9 dB; every C
+tripled 55.6 dB; k1 doubled with the S/H's, cint1's and cint2's C doubled 55.9 dB; no
+cint1 noise at all 54.6 dB.  So 55 dB needs both the state scaling and about twice the
+gate capacitance and current in three blocks (the core's current up by about half: near
+the 2 mW row), and a new drawing of cint1 (its counts move).  Not built; the row stays
+missed with its best figure (signoff/pending).
+
+## CI over its time budget (review R19): time steps
+
+Where the tone deck's time goes (tt, 20 us, 29,370 time points, counted from the run's
+record): 28 % of the steps sit at the 2 ns cap and cover 83 % of the simulated time, but
+72 % are cut short by the switching edges, almost all within 8 ns after a clock edge
+(about 81 a phase, 11,138 of them between 10 and 100 ps).  Steps at the cap are cheap (few
+Newton iterations on the flat tops), so raising the cap alone saves far less CPU than
+points.  Attempts, each against the deck as it was (`signoff sim`, 2026-12-21, on a
+machine shared with other runs, so CPU times are noisy; comparisons on fixed draws use
+`--samples 2`, since signoff refuses `--samples 1`):
+
+- A: cap 2 ns -> 4 ns.  tone at tt 2069 -> 1915 s (gain -0.3620 -> -0.3615 dB, ibr
+  32.473 -> 32.472 dB, THD -61.79 -> -61.69 dBc, settling unchanged), and at slow_cold and
+  fast_hot within 0.01 dB, 0.05 dB and 0.01 us of the last CI; offset and iq at tt 10-17 %
+  less CPU.  Kept for tone.
+- B: cap 4 ns and trtol 20 (ngspice's default 7).  offset at tt 948 -> 583 s (the two
+  draws 0.2260 / 1.5203 -> 0.2266 / 1.5195 % of FS), at fast_hot one draw 567 -> 359 s
+  (1.7312 -> 1.7300 %); iq at tt 442 -> 315 s (0.0261 / 0.0410 -> 0.0256 / 0.0405 dB).
+  Kept for offset and iq (not run at slow_cold; iq not run at the other corners).  On tone
+  it held at tt (2069 -> 1508 s, gain 0.007 dB apart) but was not run at the other
+  corners, so tone keeps A.  The model bench's block deck and the agree bench's tone use B.
+- C: clkgen_check's cap 20 ps -> 50 ps: 96 -> 50 s at tt, 89 -> 48 s at fast_hot, gaps and
+  edges within 3 ps.  Kept.
+
+Projected from the last CI's bench times and these ratios: about 214 CPU-minutes for the
+benches that CI ran before the model, still over 150; the model, agree and ideal benches
+add to it (README, CPU time).
