@@ -21,6 +21,9 @@ Scheme (architecture, section 6 "Layout"):
   (supplies, clocks, cascode gates) and the summing nodes have a spine on each side, bridged
   on Metal2 above the cores, so no lane crosses the axis and the cross-coupling of I and Q
   is drawn alike.
+- A memory gate holds its sample against every wire beside it, so each gate's spine lies
+  between two vss shield spines, and in the switch row's channel each gate's lane between
+  two vss shield lanes: the four gates of a core see their nodes, and one another, alike.
 """
 import datetime
 import os
@@ -164,6 +167,12 @@ VIA = 0.19                      # Via1, Via2 (V1.a, Vn.a)
 TAPW = 1.0                      # tap strip height (ntap1 1 um wide for NBL.a)
 TAPGAP = 1.0                    # tap strip to the row's ends
 RAIL = 0.40                     # Metal2 rail on a tap strip
+SHIELD = "shield"               # a vss spine or lane beside a memory gate's (no net of its own)
+# The switch row's upper channel, from the devices up: the nodes first, so that every gate
+# strap crosses both node lanes alike; each gate lane between two vss shields (a greedy
+# packing had put giap, gibp and gibn each beside a node lane for 14-27 um, gian beside none)
+SW_UP = ["icp", "icn", SHIELD, "giap", SHIELD, "gian", SHIELD, "gibp", SHIELD, "gibn", SHIELD,
+         "inip", "inin"]
 
 
 def snap(v):
@@ -359,6 +368,23 @@ def pack(segs):
     return placed, len(lanes)
 
 
+def fixed_lanes(segs, order, row):
+    """Lanes of a channel in a given order of I nets (their Q twins share each lane); a
+    SHIELD lane is vss along the whole row, the first of them taking the row's own vss
+    segment.  The shield lanes are listed in row["shields"]."""
+    placed, row["shields"] = {}, []
+    nets = {pair[0][0]: pair for pair in segs}
+    if set(nets) - set(order) - {"vss"}:
+        raise SystemExit(f"nets without a lane: {sorted(set(nets) - set(order) - {'vss'})}")
+    for k, n in enumerate(order):
+        if n == SHIELD:
+            row["shields"].append(k)
+            n = "vss" if "vss" in nets and k == order.index(SHIELD) else None
+        for seg in nets.get(n, ()):
+            placed[seg] = k
+    return placed, len(order)
+
+
 # ---------------------------------------------------------------------------------------
 def build():
     variants = set()
@@ -384,10 +410,19 @@ def build():
     local = sorted(n for n in uses if n not in BOTH and n not in PORTS
                    and not n.startswith("g") and n not in ("icp", "icn"))
     central = [n for n in SUMMING + SHARED + ["fwip", "fwin", "icp", "icn"]
-               + sorted(n for n in uses if n.startswith("g")) if n in uses or n in BOTH]
-    spine_x = {}
+               if n in uses or n in BOTH]
+    # The memory gates' spines run beside the nodes' for some 300 um: side by side they
+    # coupled 22 fF (1 % of a memory's gate) from icn onto gian alone, and 15-18 fF between
+    # an A and a B gate.  Each gate spine lies between two vss shields instead, so that no
+    # gate spine sees a node's spine or another gate's, and all four see their nodes alike.
+    gates = sorted(n for n in uses if n.startswith("g"))
+    central += [SHIELD] + [m for g in gates for m in (g, SHIELD)]
+    spine_x, shield_x = {}, []
     for i, n in enumerate(central):
         x = -(1.0 + SPINE * i)
+        if n == SHIELD:
+            shield_x.append(x)
+            continue
         spine_x[("I", n)] = x
         spine_x[("Q", net_q(n))] = -x
     # rows close to the spines, each block's rows on one centre line
@@ -433,7 +468,10 @@ def build():
                     pair.append((m, snap(min(ext)), snap(max(ext)),
                                  (snap(sx),) if sx is not None else ()))
                 segs.append(tuple(pair))
-            chans[(ri, ch)] = pack(segs)
+            if r["block"] == "sw" and ch == "up":
+                chans[(ri, ch)] = fixed_lanes(segs, SW_UP, r)
+            else:
+                chans[(ri, ch)] = pack(segs)
     cchans = {}
     for ri, r in enumerate(crows):
         r["x0"] = snap(-r["width"] / 2)
@@ -543,6 +581,15 @@ def build():
                 for sx in s[3]:
                     via(top, L_VIA2, None, L_M3, sx, yl)
                     spine_touch(sx, s[0], yl)
+            if ch == "up":
+                for k in r.get("shields", []):          # vss from the row's end to its spine
+                    yl = lanes[k]
+                    for sgn in (1, -1):
+                        sx = sgn * spine_x[("I", "vss")]
+                        rect(top, L_M2, sgn * r["x0"], yl - WLANE / 2, sx + sgn * PAD / 2,
+                             yl + WLANE / 2)
+                        via(top, L_VIA2, None, L_M3, sx, yl)
+                        spine_touch(sx, "vss", yl)
 
     for ri, r in enumerate(rows):
         chan = {"down": chans[(ri, "down")], "up": chans[(ri, "up")]}
@@ -561,6 +608,21 @@ def build():
         for x in (xl, xr):
             via(top, L_VIA2, None, L_M3, x, yb)
             spine_touch(x, n, yb)
+    # the gate shields: vss spines as long as the longest gate spine, each tied by a Via2
+    # to every N row's vss rail it crosses (the rails run out to the vss spine under them)
+    gate_spans = [v for (x, n), v in spans.items() if n.startswith("g")]
+    ys0, ys1 = min(v[1] for v in gate_spans), max(v[2] for v in gate_spans)
+    nrails = [r for r in rows if r["kind"] == N]
+    for half in (1, -1):
+        for x in shield_x:
+            xs = half * x
+            for r in nrails:
+                if abs(xs) <= abs(spine_x[("I", "vss")]) or r["x0"] + r["width"] >= x:
+                    raise SystemExit("a gate shield outside the vss rails")
+                via(top, L_VIA2, None, L_M3, xs, r["ytap"])
+                spine_touch(xs, "vss", r["ytap"])
+            spine_touch(xs, "vss", ys0)
+            spine_touch(xs, "vss", ys1)
     # the summing nodes' eight spines all run the same length, so that each node carries
     # the same metal whichever rows feed it
     ylow = min(v[1] for (x, n), v in spans.items() if n in SUMMING)
@@ -576,7 +638,7 @@ def build():
     # port labels on the spines (Metal3, label purpose)
     labelled = set()
     for (x, _), (n, y0, y1) in sorted(spans.items()):
-        if n in PORTS and n not in labelled:
+        if n in PORTS and n not in labelled and -abs(x) not in shield_x:   # not on a shield
             top.add(gdstk.Label(n, (x, snap((y0 + y1) / 2)), layer=L_M3, texttype=LABEL))
             labelled.add(n)
     missing = [p for p in PORTS if p not in labelled]
