@@ -21,9 +21,13 @@ Scheme (architecture, section 6 "Layout"):
   (supplies, clocks, cascode gates) and the summing nodes have a spine on each side, bridged
   on Metal2 above the cores, so no lane crosses the axis and the cross-coupling of I and Q
   is drawn alike.
-- A memory gate holds its sample against every wire beside it, so each gate's spine lies
-  between two vss shield spines, and in the switch row's channel each gate's lane between
-  two vss shield lanes: the four gates of a core see their nodes, and one another, alike.
+- A memory gate holds its sample against every wire beside it, and a clock kicks every wire
+  beside it on each edge.  So each gate's spine lies between two vss shield spines, and in
+  the switch row's channel each gate's lane between two vss shield lanes: the four gates of
+  a core see their nodes, and one another, alike.  The four clock spines lie together
+  between two shields, in mirror order (p1e p1 p2 p2e), and their bridges between the
+  supplies, so that no clock edge reaches the cascode gates or a node, and the two phases
+  see the same wiring.
 """
 import datetime
 import os
@@ -59,6 +63,8 @@ SHARED = ["vss", "vdda", "p1", "p1e", "p2", "p2e", "bn", "bp"]    # one net for 
 # The summing nodes take copies from both cores: a spine on either side, bridged.
 SUMMING = ["inip", "inin", "inqp", "inqn"]
 BOTH = SHARED + SUMMING
+BRIDGES = ["bn", "bp", "vss", "p1e", "p1", "p2", "p2e", "vdda"] + SUMMING   # bottom to top
+assert sorted(BRIDGES) == sorted(BOTH)
 # I net -> Q net.  Mirror image plus this renaming is the Q core: the I core's cross copies
 # drive inqn/inqp, their mirror images (Q gates) drive inip/inin (-alpha0 from Q into I,
 # +alpha0 from I into Q, cells/cint1.sp).
@@ -167,7 +173,8 @@ VIA = 0.19                      # Via1, Via2 (V1.a, Vn.a)
 TAPW = 1.0                      # tap strip height (ntap1 1 um wide for NBL.a)
 TAPGAP = 1.0                    # tap strip to the row's ends
 RAIL = 0.40                     # Metal2 rail on a tap strip
-SHIELD = "shield"               # a vss spine or lane beside a memory gate's (no net of its own)
+SHIELD = "shield"               # a vss spine or lane beside a clock's or a memory gate's
+CLOCKS = ["p1e", "p1", "p2", "p2e"]     # their spines' order, between two shields
 # The switch row's upper channel, from the devices up: the nodes first, so that every gate
 # strap crosses both node lanes alike; each gate lane between two vss shields (a greedy
 # packing had put giap, gibp and gibn each beside a node lane for 14-27 um, gian beside none)
@@ -409,19 +416,28 @@ def build():
         uses.setdefault(r["rail"], set()).add((ri, "down"))
     local = sorted(n for n in uses if n not in BOTH and n not in PORTS
                    and not n.startswith("g") and n not in ("icp", "icn"))
-    central = [n for n in SUMMING + SHARED + ["fwip", "fwin", "icp", "icn"]
-               if n in uses or n in BOTH]
-    # The memory gates' spines run beside the nodes' for some 300 um: side by side they
-    # coupled 22 fF (1 % of a memory's gate) from icn onto gian alone, and 15-18 fF between
-    # an A and a B gate.  Each gate spine lies between two vss shields instead, so that no
-    # gate spine sees a node's spine or another gate's, and all four see their nodes alike.
+    # The spines from the axis out: summing nodes, supplies, clocks, cascode gates, the
+    # outputs, the nodes, the memory gates.  A memory gate holds its sample against every
+    # spine beside it, and a clock kicks every spine beside it on each edge; side by side,
+    # gian had 22 fF from icn, an A and a B gate 15-18 fF from each other, and p2e (not p1e)
+    # 52 fF onto bn, whose kick on every phase-2 edge made the two phases' loss differ by
+    # 6 %.  So the clocks lie between two vss shields, in mirror order (each early phase
+    # outside its own, each phase beside the other), and each gate between two shields.
     gates = sorted(n for n in uses if n.startswith("g"))
-    central += [SHIELD] + [m for g in gates for m in (g, SHIELD)]
+    central = (SUMMING + ["vss", "vdda", SHIELD] + CLOCKS
+               + [SHIELD, "bn", "bp", "fwip", "fwin", "icp", "icn", SHIELD]
+               + [m for g in gates for m in (g, SHIELD)])
+    if sorted(n for n in central if n != SHIELD) != sorted(
+            n for n in SUMMING + SHARED + ["fwip", "fwin", "icp", "icn"] + gates
+            if n in uses or n in BOTH):
+        raise SystemExit("the spine order misses or repeats a net")
+    # a shield runs as long as the longest spine of the group it lies in (clocks or gates)
     spine_x, shield_x = {}, []
     for i, n in enumerate(central):
         x = -(1.0 + SPINE * i)
         if n == SHIELD:
-            shield_x.append(x)
+            shield_x.append((x, CLOCKS if CLOCKS[0] in central[i - 1:i + 2]
+                             or CLOCKS[-1] in central[i - 1:i + 2] else gates))
             continue
         spine_x[("I", n)] = x
         spine_x[("Q", net_q(n))] = -x
@@ -600,28 +616,27 @@ def build():
         chan = {"down": cchans[(ri, "down")], "up": cchans[(ri, "up")]}
         draw_row(r, chan, "I", False, [spine_x[("I", r["rail"])], spine_x[("Q", r["rail"])]])
         draw_lanes(r, chan)
-    # bridges: the shared nets and the summing nodes, on Metal2 above the cores
-    for k, n in enumerate(BOTH):
+    # bridges: the shared nets and the summing nodes, on Metal2 above the cores; the clocks
+    # between the supplies, in their spines' mirror order, the cascode gates apart from them
+    # (p2e beside bn took 1.6 fF here)
+    for k, n in enumerate(BRIDGES):
         yb = y_bridge + LANE * k
         xl, xr = spine_x[("I", n)], spine_x[("Q", n)]
         rect(top, L_M2, xl - PAD / 2, yb - WLANE / 2, xr + PAD / 2, yb + WLANE / 2)
         for x in (xl, xr):
             via(top, L_VIA2, None, L_M3, x, yb)
             spine_touch(x, n, yb)
-    # the gate shields: vss spines as long as the longest gate spine, each tied by a Via2
-    # to every N row's vss rail it crosses (the rails run out to the vss spine under them)
-    gate_spans = [v for (x, n), v in spans.items() if n.startswith("g")]
-    ys0, ys1 = min(v[1] for v in gate_spans), max(v[2] for v in gate_spans)
+    # the shields: vss spines, each tied by a Via2 to every N row's vss rail it crosses
+    # (the rails run out to the vss spine under them)
     nrails = [r for r in rows if r["kind"] == N]
-    for half in (1, -1):
-        for x in shield_x:
-            xs = half * x
+    for x, group in shield_x:
+        ys1 = max(v[2] for (sx, n), v in spans.items() if n in group and sx < 0)
+        for xs in (x, -x):
             for r in nrails:
                 if abs(xs) <= abs(spine_x[("I", "vss")]) or r["x0"] + r["width"] >= x:
-                    raise SystemExit("a gate shield outside the vss rails")
+                    raise SystemExit("a shield outside the vss rails")
                 via(top, L_VIA2, None, L_M3, xs, r["ytap"])
                 spine_touch(xs, "vss", r["ytap"])
-            spine_touch(xs, "vss", ys0)
             spine_touch(xs, "vss", ys1)
     # the summing nodes' eight spines all run the same length, so that each node carries
     # the same metal whichever rows feed it
@@ -638,7 +653,7 @@ def build():
     # port labels on the spines (Metal3, label purpose)
     labelled = set()
     for (x, _), (n, y0, y1) in sorted(spans.items()):
-        if n in PORTS and n not in labelled and -abs(x) not in shield_x:   # not on a shield
+        if n in PORTS and n not in labelled and -abs(x) not in [v for v, _ in shield_x]:
             top.add(gdstk.Label(n, (x, snap((y0 + y1) / 2)), layer=L_M3, texttype=LABEL))
             labelled.add(n)
     missing = [p for p in PORTS if p not in labelled]
