@@ -143,6 +143,10 @@ XLcoqn vdda 0 lcoqn lcoqn gmem
 + i(VLcbip) i(VLcbin) i(VLcbqp) i(VLcbqn) i(VLcoip) i(VLcoin) i(VLcoqp) i(VLcoqn)
 .control
 set num_threads=1
+* operating point: the standard one fails on the held gates (and at slow_cold so does
+* the gmin and source stepping that ngspice tries next), so it is found directly by a
+* transient with the sources steady (ngspice optran: 20 ns steps, up to 20 us)
+optran 0 0 0 20n 20u 0
 * the stop time is written in by model_bench.py from the staircases' length
 tran 1n $TSTOP 0 4n
 set wr_singlescale

@@ -143,6 +143,10 @@ Icqp vcmx cqp DC 0
 Icqn vcmx cqn DC 0
 .control
 set num_threads=1
+* operating point: the standard one fails on the held gates (and at slow_cold so does
+* the gmin and source stepping that ngspice tries next), so it is found directly by a
+* transient with the sources steady (ngspice optran: 20 ns steps, up to 20 us)
+optran 0 0 0 20n 20u 0
 * each analysis: the differential gate noise of the phase-1 memory pair (A+ against A-),
 * integrated; then, from its spectrum plot, the gain from the p terminal's current to that
 * differential gate voltage at the lowest frequency (the node's impedance per side)

@@ -46,16 +46,25 @@ without margin or a check that cannot fail; *low* costs time, area or clarity.
      - high
      - ``ibr_db`` counts residue and mirror; the model keeps I and Q apart.
      - ``tests/test_measure.py``: a 6 % I-only and Q-only gain error read as a -30.5 dB
-       mirror in both orders.  The model test is the model issue's (signoff/pending).
-     - CI; model part pending
+       mirror in both orders.  ``tests/test_model.py``: the model (two real paths) given a
+       6 % gain error on one path's S/H alone, I and Q in turn, reads the predicted mirror
+       eps/(2 + eps) within 0.2 dB and its rejection falls; a 2 % error on one cross copy
+       gives a -45.7 dB mirror.  The model bench's ``ibr_db`` (row ``image_rejection``,
+       10 draws at each corner) counts residue and mirror.
+     - CI
    * - R4
      - Memory switch near cut-off at slow_cold full-scale peaks.
      - high
      - Gate switches sized on a full-scale single-cell step at slow_cold
-       (``benches/memstep.sp``), with injection dummies.
+       (``benches/memstep.sp``), with injection dummies.  At full scale two more causes
+       (doc/design-notes.md): held memories' NMOS out of saturation under a fixed cascode
+       bias (``cbiast``, a bias that follows the threshold, in sh, cint2 and cint3), and
+       1 um commutating and S/H switches unable to pass 20 uA into a node above 0.45 V
+       (8 um in cint2, cint3 and the S/H inputs, 4 um on the S/H outputs).
      - Project rows ``fs_gain_slow_cold`` and ``fs_thd_slow_cold``: the whole filter at
-       full scale at slow_cold (``benches/tone_fs.sp``).
-     - CI; both missed (-1.63 dB, -39.2 dBc: compression at full scale), pending
+       full scale at slow_cold (``benches/tone_fs.sp``); -0.18 dB and -60.2 dBc after the
+       fix (``signoff sim``, 2026-12-21), from -1.63 dB and -39.2 dBc.
+     - CI
    * - R5
      - Regulator loop bench with no operating point: the phase margin read at a false one.
      - high
@@ -68,9 +77,10 @@ without margin or a check that cannot fail; *low* costs time, area or clarity.
      - SNR budget left out the 1/alpha noise gain.
      - high
      - Noise weights through each state's transfer; shares by block.
-     - ``baksif/budget.py`` and ``tests/test_budget.py``; the comparison with the model's
-       SNR comes with the model (signoff/pending).
-     - CI; model part pending
+     - ``baksif/budget.py`` and ``tests/test_budget.py``.  Side by side at tt: the budget's
+       part a' 50.2 dB with cint1 57 % of the noise; the model bench (``signoff sim ...
+       model --corner tt``, 2026-12-21, doc/design-notes.md) 50.86 dB with cint1 58 %.
+     - CI; recorded run
    * - R7
      - Offset budget missed copy mismatch.
      - high
@@ -99,8 +109,10 @@ without margin or a check that cannot fail; *low* costs time, area or clarity.
      - Mismatch split set at typical; slow_cold has the largest copy error.
      - medium
      - Split designed at slow_cold with 1.5 dB of margin.
-     - The model's ``image_rejection`` row at every corner (signoff/pending).
-     - pending (model)
+     - The model's ``image_rejection`` row at every corner, 10 draws each (the model's
+       parameters from block decks at that corner and draw); ``make mc`` carries it to
+       1000 draws a corner from the locked draws' spread (README).
+     - CI; long record by make target
    * - C1
      - The supply ramp's fast edge can start the regulator's bias core by itself.
      - medium
@@ -122,9 +134,11 @@ without margin or a check that cannot fail; *low* costs time, area or clarity.
      - SNR under 55 dB with the first capacitances.
      - high
      - Budget's SNR line extended to the copies, cmc, switches and source; state scaling.
-     - ``python3 -m baksif.budget`` prints the SNR at each corner; its figures are in
-       doc/design-notes.md.  The model's ``snr`` row comes with the model.
-     - open: budget under 58 dB (signoff/pending)
+     - ``python3 -m baksif.budget`` prints the SNR at each corner; the model's ``snr`` row
+       (``model`` bench, nominal run at each corner) in CI.  Attempt 2, on the model
+       (doc/design-notes.md): 55 dB needs cint1's state doubled and twice the gate
+       capacitance in the S/H, cint1 and cint2.
+     - open: model under 55 dB (signoff/pending)
    * - R14
      - Integrator leak (g_ds/G 1.6 %) trimmed at typical only.
      - high
@@ -140,7 +154,9 @@ without margin or a check that cannot fail; *low* costs time, area or clarity.
      - One unit finger for every memory, copy and cmc cell, each ratio a finger count.
      - ``tests/test_ratios.py`` reads every ratioed device in cells/ against
        ``baksif/synth.py``; project bench ``passband`` and row ``passband_edges`` (band
-       edges within 0.5 dB of the ideal, centre removed, tt).
+       edges within 0.5 dB of the ideal, centre removed, tt).  The model reproduces the
+       shape: its ``edge_err_db`` (model bench) against the transistors' (passband bench)
+       at tt, 0.43 against 0.46 dB in the first runs (doc/design-notes.md).
      - CI
    * - R16
      - Regulator pass device out of saturation at ss, -10 C, 1.08 V with rppd and MIM at
@@ -174,7 +190,8 @@ without margin or a check that cannot fail; *low* costs time, area or clarity.
      - medium
      - Offset bench stopped at 6 us with a read 1 us earlier that must agree within 0.1 %
        of FS; cint1's extraction with parallel fingers merged.
-     - README's table of bench CPU times from the CI run.
+     - README's table of bench CPU times from the CI run; time-step attempts (4 ns cap,
+       trtol 20, clkgen_check's 50 ps cap) in doc/design-notes.md.
      - CI time over the budget (pending ``ci_time``)
    * - R20
      - Area dominated by the regulator's 600 pF of MIM decoupling.

@@ -18,7 +18,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "slow_cold", "fast_hot")
-MODEL_BENCHES = ("model", "agree", "ideal")
+# benches that simulate the drawn cint1's extraction (its layout key): the whole filter, or
+# cint1 with the blocks around it; signoff's values.csv calls a netlist with any schematic
+# block "schematic", so the table names these "extracted" itself
+EXTRACTED_BENCHES = ("tone", "offset", "iq", "passband", "tone_fs")
 
 
 def limits(path):
@@ -49,9 +52,13 @@ def limit_text(r):
 
 def source(r, netlist):
     bench = r["figure"].split(".")[0]
-    if bench in MODEL_BENCHES:
-        return "model" if bench != "agree" else "model and extracted"
-    return netlist
+    if bench == "model":
+        return "model (block decks, extracted cint1)"
+    if bench == "agree":
+        return "model against extracted"
+    if bench == "ideal":
+        return "model (ideal)"
+    return "extracted" if bench in EXTRACTED_BENCHES else netlist
 
 
 def table(build):
@@ -65,13 +72,17 @@ def table(build):
             v = val.get(name)
             cells, src = [], ""
             for c in CORNERS:
-                hit = None if v is None else next(
-                    (x for w, x in v.items() if w == c or w.startswith(c + " ") or w.startswith(c + "_")), None)
-                if hit is None:
+                hits = [] if v is None else [x for w, x in v.items()
+                                             if w == c or w.startswith(c + " ")]
+                if not hits:
                     cells.append("")
-                else:
-                    cells.append(f"{hit[0]:.4g} {hit[1]}")
-                    src = source(r, hit[2])
+                    continue
+                # the worst over the draws: the lowest against a min, the highest otherwise
+                worst = (min if r.get("min") is not None and r.get("max") is None else max)(
+                    hits, key=lambda x: x[0])
+                n = f" (worst of {len(hits)})" if len(hits) > 1 else ""
+                cells.append(f"{worst[0]:.4g} {worst[1]}{n}")
+                src = source(r, worst[2])
             if v is None:
                 cells = ["not measured"] + [""] * 2
             tag = " (stretch)" if r.get("stretch") else ""

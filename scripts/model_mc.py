@@ -11,7 +11,8 @@ Monte Carlo draw takes each parameter from its own Gaussian around that mean: th
 correlations between parameters are not kept (an estimate, said so in the output), and a
 sigma from ten draws is itself uncertain by about 25 %.  For each corner it prints the
 mean, standard deviation and 3-sigma figure (mean - 3 sigma for rejection, mean + 3 sigma
-for the offset's magnitude) and the worst draw, and writes them to build/mc/mc.txt.
+for the offset's magnitude) and the worst draw, and writes them to build/mc/mc.txt (the
+draws themselves to build/mc/draws_CORNER.txt).
 It fails when a corner has fewer than ten draws or no nominal run.
 """
 
@@ -72,7 +73,7 @@ def run_corner(folder, corner, rng):
         off[n] = 100 * max(abs(yi), abs(yq)) / model.FS_PEAK
     nom = model.Model(model.Params(I=path_from(vector(nominal, "I"), nominal["I"]),
                                    Q=path_from(vector(nominal, "Q"), nominal["Q"])))
-    return {"corner": corner, "nominal_ibr_db": nom.ibr_db(),
+    return {"corner": corner, "nominal_ibr_db": nom.ibr_db(), "ibr": ibr, "off": off,
             "ibr_mean": ibr.mean(), "ibr_std": ibr.std(ddof=1), "ibr_3sigma": ibr.mean() - 3 * ibr.std(ddof=1),
             "ibr_worst": ibr.min(), "off_mean": off.mean(), "off_std": off.std(ddof=1),
             "off_3sigma": off.mean() + 3 * off.std(ddof=1), "off_worst": off.max(),
@@ -87,8 +88,10 @@ def main():
              "independent of the others (an estimate)",
              "corner     nominal_ibr  ibr_mean  ibr_std  ibr_3sigma  ibr_worst  "
              "offset_mean_%  offset_std_%  offset_3sigma_%  offset_worst_%"]
+    results = []
     for corner in CORNERS:
         r = run_corner(folder, corner, rng)
+        results.append(r)
         lines.append(f"{corner:<10} {r['nominal_ibr_db']:11.2f} {r['ibr_mean']:9.2f} "
                      f"{r['ibr_std']:8.2f} {r['ibr_3sigma']:11.2f} {r['ibr_worst']:10.2f} "
                      f"{r['off_mean']:14.3f} {r['off_std']:13.3f} {r['off_3sigma']:16.3f} "
@@ -96,6 +99,9 @@ def main():
     out = ROOT / "build/mc"
     out.mkdir(parents=True, exist_ok=True)
     (out / "mc.txt").write_text("\n".join(lines) + "\n")
+    for r in results:
+        np.savetxt(out / f"draws_{r['corner']}.txt", np.column_stack([r["ibr"], r["off"]]),
+                   header="ibr_db offset_pct (one draw a line)", fmt="%.5f")
     print("\n".join(lines))
 
 

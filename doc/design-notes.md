@@ -188,6 +188,25 @@ instead of 7.5 us, with the read at 6 us checked against the one at 5 us (0.1 % 
    takes it as the project's extraction (`extracted`), checks it against the schematic and
    Magic's capacitance (pex passes), and the iq run takes 2.8 CPU-minutes.
 
+7. The two phases of the double-sampling pairs differed.  The model bench fits the
+   samples ending phase 1 and phase 2 apart: the extracted cint1 read rho' 0.851 against
+   0.800 (tt), the schematic 0.0002 apart.  The first suspect, the A- memory's gate running
+   354 um beside its own node's spine (22.2 fF, every other gate 0.4-3.2 fF, A and B gates
+   15-18 fF to each other), was not the cause: shielding the gates alone left the spread
+   at 0.054.  Found by moving groups of extracted coupling capacitors to ground in copies
+   of the block deck: the p2e clock spine ran beside the cascode bias spine bn (51.8 fF),
+   so every p2e edge kicked bn, and the phase-2 memories sampled with a disturbed cascode
+   gate (p1 also had 29 fF onto vdda).  Fix: the four clock spines together between two
+   vss shields in mirror order (p1e p1 p2 p2e), their Metal2 bridges between the
+   supplies, away from bn and bp; each memory gate spine between vss shields, and in the
+   switch row each gate lane between shield lanes, the node lanes next to the devices.
+   After: gate to own node 1.33-1.49 fF, to the other node 0.29-0.68 fF, gate to gate
+   0.35 fF or less, p2e to bn 0.07 fF; the phases' spread 0.0004, the fit's residual
+   0.83 % -> 0.06 %, the model's mirror -48 -> -83 dB; area 171,095 -> 179,175 um^2
+   (359.67 x 498.16 um); DRC and LVS clean, the layout fault still caught.  Rule: a clock
+   or a held gate never runs beside a bias, node or gate spine without a shield, and the
+   two phases' wires get mirror-equal neighbours.
+
 ## Offset: the copies' error, counted right (review R12)
 
 First circuit (CI, worst of 5 draws): 4.06 / 3.49 / 4.55 % of FS at tt / slow_cold /
@@ -288,19 +307,37 @@ drawn alike the filter would come to about 0.8 mm^2, over the 0.3 mm^2 aimed at 
 README's area table).  Not fixed here: a denser drawing (shared diffusion, fewer lanes)
 and a shorter unit are the levers, and the unit's L is set by offset and noise.
 
-## Full scale at slow_cold compresses (review R4's run, open)
+## Full scale at slow_cold compresses (review R4's run): three attempts, met
 
-The whole filter at full scale (20 uA) at slow_cold, 1.08 V, with the cascoded cells and
-the extracted cint1 (`signoff sim signoff/baksif.toml tone_fs --corner slow_cold`,
-2026-12-20): gain -1.63 dB and THD -39.2 dBc, steady between the 8-10 and 10-12 us windows
-(0.0001 dB, 0.004 dB), against -0.56 dB and -53.4 dBc at half scale at the same corner.
-The rows fs_gain_slow_cold and fs_thd_slow_cold miss.  Suspected cause, not yet separated:
-the states' class AB range.  With the state scaling chosen for offset (k3 = 16.0),
-cint3's largest state at full scale is about 43 uA against 0.75*4J = 41 uA at slow_cold
-(J = 13.7 uA), so the memories there leave class AB and compress.  The gate switches are
-not the suspect: the cell step at slow_cold settles to 25 uV of gate in 70 ns.  Routes: a
-lower k3 (alpha_out 5/32) against the offset it costs, or a larger J at slow_cold.
-Attempt 1 of 3; the rows stand on signoff/pending.
+Attempt 1 (`signoff sim signoff/baksif.toml tone_fs --corner slow_cold`, 2026-12-20,
+extracted cint1): gain -1.63 dB and THD -39.2 dBc at full scale (20 uA), steady between
+windows, against -0.56 dB and -53.4 dBc at half scale.  Suspected then: cint3's largest
+state (about 43 uA at full scale) against the class AB range 0.75*4J = 41 uA.
+
+Attempt 2, the cause separated (hand runs at slow_cold, one memory and one held copy, then
+whole-filter runs): neither cause was the class AB range.
+1. Gain loss: a held memory sinking 20-40 uA beside a low node (0.27-0.35 V) has its NMOS
+   out of saturation under cbias's fixed bn of 0.521 V (V_DS 0.131 V against V_Dsat
+   0.188 V at 20 uA), so the cascode loses its gain: -1.3 / -2.5 / -4.2 % of the held
+   current at 20 / 30 / 40 uA (0.55 % at 10 uA).  Fix: `cbiast` (cells/cbias.sp) for sh,
+   cint2 and cint3, where bn comes from a 1/1 um NMOS diode stacked on a wide 16/1 um diode
+   in weak inversion, so it follows the threshold: bn 0.683 / 0.570 / 0.467 V and bp
+   0.114 / 0.079 / 0.065 V at slow_cold / tt / fast_hot, at cbias's current (cint1 keeps
+   cbias, as drawn).  Alone: -0.88 dB and -39.96 dBc.
+2. THD: current flowing into a high node through a 1u/0.3u NMOS switch (the node is the
+   switch's source) cannot pass 20 uA above 0.45 V at slow_cold, and full-scale nodes reach
+   0.50-0.56 V, so the peaks clip (H3 -40.8 dBc, H5 -47.8 dBc).  Cleared: cint1 with
+   cbiast (-39.87 dBc) and a bias four times stiffer (-39.86 dBc).
+Attempt 3, the fix: the commutating switches 8 um in cint2 and cint3 (icore `wk`; cint1
+keeps 1 um, as drawn), the S/H's input switches 8 um and copy-to-output switches 4 um.
+Result (`tone_fs --corner slow_cold`, extracted cint1, 2026-12-21): -0.18 dB and
+-60.2 dBc (H3 -60.3 dBc); `offset --corner fast_hot --samples 2`: worst 1.85 % (the new
+bias devices reorder the draws; the budget's sigma does not move).  The switches add about
+96 um of gate to each of p1 and p2: benches/clkgen_check.sp now carries the filter's
+counted switch gates (124 um on p1 and p2, 102.4 um on p1e and p2e, from 40 um each), and
+the gaps read 2.38 / 3.05 / 2.13 ns at tt / slow_cold / fast_hot (limits 1.5-4 ns).
+Not separated: what the bias change adds once the switches are wide.  One bias device of
+cbiast is a single 16 um finger, above the model's 10 um finger range (as simulated).
 
 ## Common mode from unequal states (review R2, recorded run)
 
@@ -352,11 +389,11 @@ with `signoff sim signoff/baksif.toml model` or a hand run of its deck:
 4. The extracted cint1's two phases differ.  Its single fit left 2.5 % of the output
    unexplained (the schematic cint1, cint2 and cint3: 0.04-0.05 %).  Fitted apart, the
    samples ending phase 1 and phase 2 read rho' 0.845 and 0.799 (schematic: 0.0002
-   apart).  The extraction shows why: the A- memory's gate couples 22.2 fF to its own
-   node in both cores, where every other gate has 0.4-3.2 fF.  The fit now takes the two
-   phases apart and the model keeps their mean (the transfer functions) and their
-   half-difference (Path.par, time-domain runs: the double-sampling spur); the layout's
-   coupling itself is a layout finding (see "Layout of cint1").
+   apart).  The fit now takes the two phases apart and the model keeps their mean (the
+   transfer functions) and their half-difference (Path.par, time-domain runs: the
+   double-sampling spur).  The cause was in the layout, the p2e clock spine beside the
+   cascode bias spine (see "Layout of cint1", item 7); with it shielded the phases agree
+   within 0.0004 and the fit leaves 0.06-0.2 % unexplained.
 5. The noise deck: ngspice's `onoise_total` is the integrated noise in V rms, not V^2
    (checked on an RC: 64.4 uV for 1 pF).  Each .noise analysis redoes the operating
    point (about a minute with the held gates), so the deck has four analyses, one per
