@@ -22,7 +22,11 @@ copy and c_n the cross copy as the reference output sees them, rb the backward c
 the reference copy, o_n a constant (offset) and e_n the sampled noise of the node's
 memories in node current.  The ideal filter has rho = 1, g = the reference copy's
 coefficient, d = the damping coefficient, c = alpha0, rb = backward over reference, o = 0:
-then (1 - 1/z) Y = (1 + 1/z)(...) is the bilinear leapfrog of baksif.synth.
+then (1 - 1/z) Y = (1 + 1/z)(...) is the bilinear leapfrog of baksif.synth, whose
+response() and response_values() are this model with exact or counted coefficients.  The
+budget (baksif/budget.py) writes the same leapfrog once more per connection, for its error
+sources (a copy's or a memory's error, a current injected at a node);
+tests/test_budget.py holds that form equal to this model's.
 
 The transistor-level parameters come from block benches (benches/model_bench.py fits each
 block's phase-end samples to these equations, per path, at the corner and draw signoff

@@ -183,21 +183,11 @@ def built_values():
 
 
 def response_values(f, v):
-    """Complex response out/in with the coefficients v (by connection name), scaled states."""
-    f = np.atleast_1d(np.asarray(f, dtype=float))
-    z = np.exp(2j * np.pi * f * TS)
-    inv_b = (1 - 1 / z) / (1 + 1 / z)
-    a0 = v["alpha0 (cross)"]
-    out = np.empty(f.shape, dtype=complex)
-    for i, ib in enumerate(inv_b):
-        m = np.array([
-            [ib + v["alpha1 (damping)"] - 1j * a0, v["alpha1 (backward)"], 0],
-            [-v["alpha2 (forward)"], ib - 1j * a0, v["alpha2 (backward)"]],
-            [0, -v["alpha3 (forward)"], ib + v["alpha3 (damping)"] - 1j * a0],
-        ])
-        x = np.linalg.solve(m, np.array([v["k*alpha1"] / z[i], 0, 0]))
-        out[i] = v["alpha_out"] * x[2]
-    return out
+    """Complex response out/in with the coefficients v (by connection name), scaled states:
+    the model's equations (baksif.model) with those coefficients and no other error."""
+    from baksif import model          # the model imports this module: import here
+    return model.Model(model.Params(I=model.ideal_path(v), Q=model.ideal_path(v),
+                                    source="coefficients")).complex_response(f)
 
 
 def count_rows(co=None):
@@ -217,25 +207,11 @@ def response(f, co=None):
     """Ideal complex response out/in at frequencies f (Hz, signed) of the sampled leapfrog.
 
     Integrator k:  X_k = B(z) * (alpha_k * sum(+/- inputs) + j*alpha0 * X_k),
-    B(z) = (1 + 1/z)/(1 - 1/z), z = exp(j 2 pi f Ts).  The S/H adds one sample of delay.
+    B(z) = (1 + 1/z)/(1 - 1/z), z = exp(j 2 pi f Ts); the S/H adds one sample of delay.
+    Computed by the model (baksif.model, two real paths) with the single-k coefficients.
     """
     co = co or coefficients()
-    f = np.atleast_1d(np.asarray(f, dtype=float))
-    z = np.exp(2j * np.pi * f * TS)
-    inv_b = (1 - 1 / z) / (1 + 1 / z)     # 1/B(z), finite at DC
-    a0, a1, a2, a3, k = co["alpha0"], co["alpha1"], co["alpha2"], co["alpha3"], co["k"]
-    out = np.empty(f.shape, dtype=complex)
-    for i, ib in enumerate(inv_b):
-        # unknowns X1, X2, X3; rows are the three integrator equations
-        m = np.array([
-            [ib + a1 - 1j * a0, a1, 0],
-            [-a2, ib - 1j * a0, a2],
-            [0, -a3, ib + a3 - 1j * a0],
-        ])
-        rhs = np.array([a1 * k / z[i], 0, 0])
-        x = np.linalg.solve(m, rhs)
-        out[i] = co["alpha_out"] * x[2]
-    return out
+    return response_values(f, single_k_values(co))
 
 
 def prototype_response(f, co=None):

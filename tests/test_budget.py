@@ -50,12 +50,15 @@ def test_noise_c_min_meets_the_design_snr():
 
 
 def test_model_matches_synthesis_response():
-    """The budget's two-path model, without mismatch, is synth.response at +-f."""
+    """The budget's two-path form, without mismatch, is synth.response (the model's
+    equations) at +-f.  The model joins the S/H's output to cint1 as the netlist does
+    (straight: the node receives minus the copy's sink current), the budget's form counts
+    the input with a plus: the two differ by the overall sign, and by nothing else."""
     for f in (1e6, 0.4e6, 1.6e6, 0.0):
         gain, residue, mirror = budget.tone_figures(CO, f)
-        assert gain == pytest.approx(synth.response(np.array([f]), CO)[0], rel=1e-9, abs=1e-12)
+        assert gain == pytest.approx(-synth.response(np.array([f]), CO)[0], rel=1e-9, abs=1e-12)
         if f > 0:
-            assert residue == pytest.approx(synth.response(np.array([-f]), CO)[0], rel=1e-9)
+            assert residue == pytest.approx(-synth.response(np.array([-f]), CO)[0], rel=1e-9)
             assert abs(mirror) < 1e-12
 
 
