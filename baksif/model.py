@@ -320,15 +320,26 @@ def equivalent_damping(rho, g, c):
 
 
 def fit_ratio(y_ref, y):
-    """y = r y_ref + o by least squares: a second output copy against the reference."""
+    """y = r y_ref + o by least squares, the two phases apart (each output terminal is a
+    copy of one memory of each double-sampling pair, so a mismatched pair gives each phase
+    its own ratio): (mean r, mean o, rms residual / rms y, half the phases' difference
+    of r)."""
+    y_ref, y = np.asarray(y_ref, dtype=float), np.asarray(y, dtype=float)
     a = np.column_stack([y_ref, np.ones(len(y_ref))])
-    (r, o), *_ = np.linalg.lstsq(a, y, rcond=None)
-    res = y - a @ np.array([r, o])
-    return float(r), float(o), float(np.std(res) / np.std(y))
+    sols, res2 = [], 0.0
+    for par in (0, 1):
+        m = np.arange(len(a)) % 2 == par
+        sol, *_ = np.linalg.lstsq(a[m], y[m], rcond=None)
+        sols.append(sol)
+        res2 += float(np.sum((y[m] - a[m] @ sol) ** 2))
+    r, o = (sols[0] + sols[1]) / 2
+    return (float(r), float(o), float(np.sqrt(res2 / len(y)) / np.std(y)),
+            float((sols[0][0] - sols[1][0]) / 2))
 
 
 def fit_sh(u, y):
-    """y[m] = sh u[m-1] + o: the S/H's held output against its input one phase earlier."""
+    """y[m] = sh u[m-1] + o: the S/H's held output against its input one phase earlier
+    (its two memory pairs alternate: fitted apart as fit_ratio does)."""
     return fit_ratio(np.asarray(u)[:-1], np.asarray(y)[1:])
 
 

@@ -163,12 +163,12 @@ def fit_blocks(u, y):
     for p, P in (("i", "I"), ("q", "Q")):
         q = "q" if p == "i" else "i"
         sig = model.SIGMA[P]
-        sh, o_sh, r_sh = model.fit_sh(u[("s", p)], y[("s", p)])
+        sh, o_sh, r_sh, h_sh = model.fit_sh(u[("s", p)], y[("s", p)])
         f1 = model.fit_integrator(u[("a", p)], y[("a", p)], y[("a", q)], sig)
         f2 = model.fit_integrator(u[("b", p)], y[("bf", p)], y[("bf", q)], sig)
         f3 = model.fit_integrator(u[("c", p)], y[("co", p)], y[("co", q)], sig)
-        rb2, o_b2, r_b2 = model.fit_ratio(y[("bf", p)], y[("bb", p)])
-        rb3, o_b3, r_b3 = model.fit_ratio(y[("co", p)], y[("cb", p)])
+        rb2, o_b2, r_b2, h_b2 = model.fit_ratio(y[("bf", p)], y[("bb", p)])
+        rb3, o_b3, r_b3, h_b3 = model.fit_ratio(y[("co", p)], y[("cb", p)])
         # the backward copies' own constant (offset) enters the node they drain into
         paths[P] = model.Path(
             sh=sh, o_sh=o_sh, rho=(f1[0], f2[0], f3[0]), g=(f1[1], f2[1], f3[1]),
@@ -177,7 +177,9 @@ def fit_blocks(u, y):
             par=(f1[5], f2[5], f3[5]))
         resid.update({f"sh_{P}": r_sh, f"cint1_{P}": f1[4], f"cint2_{P}": f2[4],
                       f"cint3_{P}": f3[4], f"cint2_bk_{P}": r_b2, f"cint3_bk_{P}": r_b3})
-        spread.update({f"cint1_{P}": 2 * max(map(abs, f1[5])),
+        spread.update({f"sh_{P}": 2 * abs(h_sh), f"cint2_bk_{P}": 2 * abs(h_b2),
+                       f"cint3_bk_{P}": 2 * abs(h_b3),
+                       f"cint1_{P}": 2 * max(map(abs, f1[5])),
                        f"cint2_{P}": 2 * max(map(abs, f2[5])),
                        f"cint3_{P}": 2 * max(map(abs, f3[5]))})
     return paths, resid, spread

@@ -99,9 +99,17 @@ def test_fit_reads_back_known_parameters():
         assert o == pytest.approx(true[p][3], abs=1e-12)
         assert res < 1e-6
     # the S/H: one sample late
-    sh, o_sh, res = model.fit_sh(u["I"], np.concatenate([[0.0], 0.44 * u["I"][:-1] + 3e-9]))
+    sh, o_sh, res, half = model.fit_sh(u["I"], np.concatenate([[0.0], 0.44 * u["I"][:-1] + 3e-9]))
     assert sh == pytest.approx(0.44, rel=1e-9)
     assert o_sh == pytest.approx(3e-9, abs=1e-15)
+    assert abs(half) < 1e-9
+    # two memory pairs of unequal gain, alternating: the mean and the half-difference
+    k = np.arange(n - 1)
+    y_alt = np.concatenate([[0.0], np.where(k % 2 == 0, 0.45, 0.43) * u["I"][:-1]])
+    sh, o_sh, res, half = model.fit_sh(u["I"], y_alt)
+    assert sh == pytest.approx(0.44, rel=1e-9)
+    assert abs(half) == pytest.approx(0.01, rel=1e-6)
+    assert res < 1e-9
 
 
 def test_equivalent_damping_round_trip():
