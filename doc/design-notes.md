@@ -447,3 +447,17 @@ machine shared with other runs, so CPU times are noisy; comparisons on fixed dra
 Projected from the last CI's bench times and these ratios: about 214 CPU-minutes for the
 benches that CI ran before the model, still over 150; the model, agree and ideal benches
 add to it (README, CPU time).
+
+## Offset at 3 sigma (long record, open)
+
+`make mc` on the model bench's runs of the CI run of commit 2509a2a (1000 draws a corner,
+each fitted parameter drawn from the spread of the ten locked draws, independently): the
+model's offset has a mean of 1.00 / 0.86 / 1.07 % of full scale and a sigma of 0.54 / 0.48
+/ 0.56 % (tt / slow_cold / fast_hot), 3 sigma at 2.6 / 2.3 / 2.7 %, over the 2 % row.  The
+transistors' 15 locked draws of the same run read a mean of 0.72 % and a sigma of 0.30 %
+(worst 1.33 %), 3 sigma near 1.6 %: the model's offset spreads 1.8 times wider.  Not
+separated: the model draws each block's fitted constant on its own, from a sigma that ten
+draws know to about 25 %, and its offset is not held to the transistors as its gain is.
+Either way the row holds at the locked draws with less margin at 3 sigma than a product
+wants; the cure review R12 names (the copies' threshold error chopped at fs/4 in cint2 and
+cint3, proven on a cell bench first) is not built.
