@@ -38,7 +38,7 @@ Below the linear model sits PhaseFilter, the memories simulated one phase at a t
 the netlists' wiring table (baksif.synth.connections): it checks the wiring signs.
 """
 
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, replace
 
 import numpy as np
 
@@ -78,7 +78,6 @@ class Params:
     I: Path
     Q: Path
     source: str = "ideal"
-    notes: dict = field(default_factory=dict)
 
     def path(self, p):
         return self.I if p == "I" else self.Q
@@ -262,21 +261,21 @@ class Model:
         return out[:, 0], out[:, 1]
 
 
-def mc_params(params, sigma, rng):
-    """One Monte Carlo draw: each path's g, d, c, rb and sh scaled by (1 + sigma x N(0,1)),
-    every parameter its own draw (sigma: {name: relative sigma}), o drawn with sigma['o_*']
-    in A."""
-    def draw(pth):
-        def s(name, x):
-            return x * (1 + sigma.get(name, 0.0) * rng.standard_normal())
-        return replace(pth,
-                       sh=s("sh", pth.sh),
-                       g=tuple(s("g", x) for x in pth.g),
-                       d=tuple(s("d", x) for x in pth.d),
-                       c=tuple(s("c", x) for x in pth.c),
-                       rb2=s("rb", pth.rb2), rb3=s("rb", pth.rb3),
-                       o=tuple(x + sigma.get("o", 0.0) * rng.standard_normal() for x in pth.o))
-    return Params(I=draw(params.I), Q=draw(params.Q), source=params.source + " (draw)")
+def path_record(pth):
+    """A path's parameters as plain lists and numbers (the model bench's params.json)."""
+    return {k: (list(v) if isinstance(v, tuple) else v) for k, v in vars(pth).items()}
+
+
+def path_from_record(rec):
+    """The inverse of path_record."""
+    def tup(v):
+        return tuple(tup(x) for x in v) if isinstance(v, list) else v
+    return Path(**{k: tup(v) for k, v in rec.items()})
+
+
+def params_from_record(rec, source=""):
+    """Params from a params.json record ({"I": path record, "Q": path record, ...})."""
+    return Params(I=path_from_record(rec["I"]), Q=path_from_record(rec["Q"]), source=source)
 
 
 # ---- fitting the block benches' phase-end samples to the equations ----------------------

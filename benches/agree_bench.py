@@ -14,11 +14,9 @@ import math
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import model_bench as mb  # noqa: E402
-from model_bench import BenchError, measure, model  # noqa: E402
+from model_bench import measure, model  # noqa: E402
 
 T_END = 10e-6           # agree_tone.sp's stop time
 N_WIN = 26              # 2 us windows (R10)
@@ -58,8 +56,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, measure.RecordError, OSError, np.linalg.LinAlgError) as exc:
-        print(f"agree bench failed: {exc}", file=sys.stderr)
-        sys.exit(1)
+    mb.run_bench(main, "agree")

@@ -29,7 +29,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from baksif import measure, model, synth  # noqa: E402
+from baksif import measure, model  # noqa: E402
 
 # The staircases: N_WARM + N_FIT + 1 phases from the first clock edge, the deck starting
 # from the operating point; the fit uses the last N_FIT phase ends, over which the rail
@@ -288,14 +288,18 @@ def params_record(prm, corner, draw):
     """The fitted parameters as written to params.json (for the long-record make targets)."""
     out = {"corner": corner, "seed": os.environ.get("SIGNOFF_SEED", ""), "draw": draw}
     for p in ("I", "Q"):
-        out[p] = {k: (list(v) if isinstance(v, tuple) else v)
-                  for k, v in vars(prm.path(p)).items()}
+        out[p] = model.path_record(prm.path(p))
     return out
 
 
-if __name__ == "__main__":
+def run_bench(entry, name):
+    """Run a command bench's main; a failed simulation, record or fit exits non-zero."""
     try:
-        main()
+        entry()
     except (BenchError, measure.RecordError, OSError, np.linalg.LinAlgError) as exc:
-        print(f"model bench failed: {exc}", file=sys.stderr)
+        print(f"{name} bench failed: {exc}", file=sys.stderr)
         sys.exit(1)
+
+
+if __name__ == "__main__":
+    run_bench(main, "model")

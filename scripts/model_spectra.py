@@ -32,18 +32,11 @@ SEQUENCE = "model long spectra"
 
 
 def params_from(path):
-    rec = json.loads(path.read_text())
-    paths = {}
-    for p in ("I", "Q"):
-        d = rec[p]
-        paths[p] = model.Path(sh=d["sh"], rho=tuple(d["rho"]), g=tuple(d["g"]), d=tuple(d["d"]),
-                              c=tuple(d["c"]), rb2=d["rb2"], rb3=d["rb3"], o=tuple(d["o"]),
-                              o_sh=d["o_sh"], noise=tuple(d["noise"]), noise_sh=d["noise_sh"],
-                              par=tuple(tuple(x) for x in d["par"]))
-    if not any(paths["I"].noise):
+    prm = model.params_from_record(json.loads(path.read_text()), source=str(path))
+    if not any(prm.I.noise):
         raise SystemExit(f"model_spectra: {path} has no noise (a mismatch draw, not the "
                          "nominal run)")
-    return model.Params(I=paths["I"], Q=paths["Q"], source=str(path))
+    return prm
 
 
 def spectrum_figures(prm, rng):

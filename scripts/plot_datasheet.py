@@ -32,13 +32,7 @@ CORNERS = ("tt", "slow_cold", "fast_hot")
 
 
 def params(path):
-    rec = json.loads(path.read_text())
-    paths = {}
-    for p in ("I", "Q"):
-        d = rec[p]
-        paths[p] = model.Path(sh=d["sh"], rho=tuple(d["rho"]), g=tuple(d["g"]),
-                              d=tuple(d["d"]), c=tuple(d["c"]), rb2=d["rb2"], rb3=d["rb3"])
-    return model.Params(I=paths["I"], Q=paths["Q"], source="model bench, tt")
+    return model.params_from_record(json.loads(path.read_text()), source="model bench, tt")
 
 
 def transistor_points(post_log):
