@@ -22,7 +22,7 @@ from pathlib import Path
 
 import numpy as np
 
-from baksif import synth
+from baksif import model, synth
 
 ROOT = Path(__file__).resolve().parent.parent
 TABLES = ROOT / "tables"
@@ -324,35 +324,53 @@ def connections(co, values=None):
 STATES = [f"cint{n}_{p}" for p in ("I", "Q") for n in (1, 2, 3)]
 
 
+def params_from_connections(co, err=None, values=None, leak=0.0):
+    """The model's parameters (baksif.model.Params) for the connection table with errors.
+
+    Each row's value is a (1 + delta_row)(1 - delta_src): err maps a row index (that copy)
+    or a state/S/H name (that memory: all its copies scale by 1 - delta, since a copy's
+    ratio is its g_m over its memory's G) to delta.  The model names each state after its
+    reference copy (cint1's forward, cint2's forward, cint3's output): with X_n the memory
+    current of integrator n and ref_n that copy's value, Y_n = ref_n X_n, so
+    g = ref, rb2 = backward alpha1 / ref_2, rb3 = backward alpha2 / ref_3, d = damping,
+    c_n = alpha0 ref_n(p) / ref_n(q) (the cross copy carries the other path's state).  The
+    leak (share of its current a holding memory loses a phase) adds leak/2 to every
+    integrator's damping.
+    """
+    err = err or {}
+    v = {"I": {}, "Q": {}}
+    for r, (src, dst, name, a, _) in enumerate(connections(co, values)):
+        key = (name, dst[:5]) if name == "alpha0 cross" else name
+        v[dst[-1]][key] = a * (1 + err.get(r, 0.0)) * (1 - err.get(src, 0.0))
+    ref = {p: (v[p]["alpha2 forward"], v[p]["alpha3 forward"], v[p]["alpha_out"])
+           for p in ("I", "Q")}
+    paths = {}
+    for p, q in (("I", "Q"), ("Q", "I")):
+        c = tuple(v[p][("alpha0 cross", f"cint{n + 1}")] * ref[p][n] / ref[q][n]
+                  for n in range(3))
+        paths[p] = model.Path(sh=v[p]["k*alpha1"], rho=(1.0, 1.0, 1.0), g=ref[p],
+                              d=(v[p]["alpha1 damping"] + leak / 2, leak / 2,
+                                 v[p]["alpha3 damping"] + leak / 2),
+                              c=c, rb2=v[p]["alpha1 backward"] / ref[p][1],
+                              rb3=v[p]["alpha2 backward"] / ref[p][2])
+    return model.Params(I=paths["I"], Q=paths["Q"], source="budget's connection table")
+
+
 def solve(co, f, u, err=None, inject=None, values=None, leak=0.0):
     """Output phasors (Y_I, Y_Q) at frequency f >= 0 for input phasors u = (U_I, U_Q).
 
-    Each integrator: (1/B) X = sum(sign * a * (1 + delta) * X_src) [+ input],
-    1/B = (1 - 1/z)/(1 + 1/z); the S/H adds 1/z.  err: {source: delta}, where a source is
-    a row index (that copy) or a state/S/H name (that memory: all its copies scale by
-    1 - delta, since a copy's ratio is its g_m over its memory's G).  inject: {state:
-    current} added at a destination (a copy's DC error), for the DC gains.
+    The filter is baksif.model's, its parameters from the connection table with the errors
+    err (params_from_connections).  inject: {state: current} added at a destination (a
+    copy's DC error), for the DC gains.  The budget counts the input copy with a plus; the
+    model joins the S/H to cint1 as the netlist does (the node receives minus the copy's
+    sink current), so the input enters the model negated.
     """
-    err = err or {}
-    z = np.exp(2j * math.pi * f * co["Ts"])
-    ib = (1 - 1 / z) / (1 + 1 / z)
     idx = {s: i for i, s in enumerate(STATES)}
-    # leak: share of its current a holding memory loses a phase; about leak/2 of damping
-    m = np.diag(np.full(6, ib + leak / 2, dtype=complex))
-    rhs = np.zeros(6, dtype=complex)
-    out_gain = {}
-    for r, (src, dst, _, a, sign) in enumerate(connections(co, values)):
-        g = sign * a * (1 + err.get(r, 0.0)) * (1 - err.get(src, 0.0))
-        if dst.startswith("out_"):
-            out_gain[dst[4:]] = (idx[src], g)
-        elif src.startswith("sh_"):
-            rhs[idx[dst]] += g * u[0 if src.endswith("I") else 1] / z
-        else:
-            m[idx[dst], idx[src]] -= g
+    e = np.zeros(6)
     for s, cur in (inject or {}).items():
-        rhs[idx[s]] += cur
-    x = np.linalg.solve(m, rhs)
-    return tuple(out_gain[p][1] * x[out_gain[p][0]] for p in ("I", "Q"))
+        e[idx[s]] += cur
+    m = model.Model(params_from_connections(co, err, values, leak))
+    return m.response(f, -np.asarray(u, dtype=complex), e)
 
 
 def tone_figures(co, f=1e6, err=None):

@@ -23,10 +23,10 @@ the reference copy, o_n a constant (offset) and e_n the sampled noise of the nod
 memories in node current.  The ideal filter has rho = 1, g = the reference copy's
 coefficient, d = the damping coefficient, c = alpha0, rb = backward over reference, o = 0:
 then (1 - 1/z) Y = (1 + 1/z)(...) is the bilinear leapfrog of baksif.synth, whose
-response() and response_values() are this model with exact or counted coefficients.  The
-budget (baksif/budget.py) writes the same leapfrog once more per connection, for its error
-sources (a copy's or a memory's error, a current injected at a node);
-tests/test_budget.py holds that form equal to this model's.
+response() and response_values() are this model with exact or counted coefficients, and
+the budget (baksif/budget.py) puts its error sources (a copy's or a memory's error, a
+current injected at a node) into this model's parameters (budget.params_from_connections)
+and solves them here (Model.response).
 
 The transistor-level parameters come from block benches (benches/model_bench.py fits each
 block's phase-end samples to these equations, per path, at the corner and draw signoff
@@ -153,6 +153,16 @@ class Model:
         z = np.exp(2j * np.pi * f * TS)
         x = self._m_inv(z) @ ((1 + 1 / z) / z * self.B)
         return x[[2, 5], :]
+
+    def response(self, f, u, e=None):
+        """Outputs (Y3I, Y3Q) at frequency f for input phasors u = (U_I, U_Q) and, if given,
+        six node currents e (the order of the states) added at each integrator's node."""
+        z = np.exp(2j * np.pi * f * TS)
+        rhs = (1 + 1 / z) / z * (self.B @ np.asarray(u, dtype=complex))
+        if e is not None:
+            rhs = rhs + (1 + 1 / z) * (self.G @ np.asarray(e, dtype=complex))
+        x = self._m_inv(z) @ rhs
+        return x[2], x[5]
 
     def complex_response(self, f):
         """Gain at +f for the complex input I = cos, Q = sin at +f (f may be negative)."""

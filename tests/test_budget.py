@@ -50,10 +50,12 @@ def test_noise_c_min_meets_the_design_snr():
 
 
 def test_model_matches_synthesis_response():
-    """The budget's two-path form, without mismatch, is synth.response (the model's
-    equations) at +-f.  The model joins the S/H's output to cint1 as the netlist does
-    (straight: the node receives minus the copy's sink current), the budget's form counts
-    the input with a plus: the two differ by the overall sign, and by nothing else."""
+    """The budget's connection table put into the model's parameters
+    (budget.params_from_connections), without mismatch, gives synth.response (the model
+    from the coefficient table, model.ideal_path) at +-f.  The model joins the S/H's output
+    to cint1 as the netlist does (straight: the node receives minus the copy's sink
+    current), the budget counts the input with a plus: the two differ by the overall sign,
+    and by nothing else."""
     for f in (1e6, 0.4e6, 1.6e6, 0.0):
         gain, residue, mirror = budget.tone_figures(CO, f)
         assert gain == pytest.approx(-synth.response(np.array([f]), CO)[0], rel=1e-9, abs=1e-12)
@@ -146,3 +148,22 @@ def test_snr_circuit_counts_more_than_the_memories():
     assert parts["source"] < 0.01               # 200 kOhm Norton source: small
     # colder is quieter at these G and C: slow_cold above fast_hot
     assert budget.snr_circuit("slow_cold", CO) > budget.snr_circuit("fast_hot", CO)
+
+
+@pytest.mark.parametrize("state", ["cint1_I", "cint2_Q", "cint3_I"])
+def test_a_rescaled_state_leaves_the_filter_alone(state):
+    """Every copy out of one path's memory scaled by 1 - d and every copy into its node by
+    1 / (1 - d) only rescales that state: the outputs stay.  This holds the mapping of the
+    connection table onto the model's states (params_from_connections), the cross copies'
+    ratio of the two paths' reference copies included (cint3's output copy is one of the
+    copies out)."""
+    d = 0.05
+    err = {state: d}
+    for r, (src, dst, *_rest) in enumerate(budget.connections(CO)):
+        if dst == state:
+            err[r] = 1 / (1 - d) - 1
+    for f in (0.4e6, 1e6, 1.6e6):
+        for u in ((1.0, -1j), (1.0, 1j)):
+            y0 = budget.solve(CO, f, u)
+            y1 = budget.solve(CO, f, u, err)
+            assert y1 == pytest.approx(y0, rel=1e-9, abs=1e-12)
