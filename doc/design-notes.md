@@ -461,3 +461,24 @@ draws know to about 25 %, and its offset is not held to the transistors as its g
 Either way the row holds at the locked draws with less margin at 3 sigma than a product
 wants; the cure review R12 names (the copies' threshold error chopped at fs/4 in cint2 and
 cint3, proven on a cell bench first) is not built.
+
+## The model's circuit fault (a figure the bench can read)
+
+The first fault aimed at the model (tests/faults/top_sh_outputs_swapped.patch, the S/H
+outputs joined to each other's cint1 inputs) makes the filter see +1 MHz as -1 MHz; its
++1 MHz output is then a residue that moved 17 dB between windows, the agree bench refuses
+such a record, and signoff counts a row with no value as not caught (CI of 2509a2a).  Cause:
+a slip that conjugates the complex signal leaves no steady tone to read.  A slip that keeps
+the filter linear in the complex signal does: the same change in both paths.  Read first on
+the model (baksif.model with the counts as built): each loop connection turned by +-j or
+negated puts a pole on or outside the unit circle (largest |z| 1.000-1.019), so the whole
+filter would not hold a tone either; a backward copy joined to its own integrator's node
+instead of the one before damps that integrator and opens the loop, with every pole inside
+(cint2's into c2*: largest |z| 0.87, centre gain +2.9 dB; cint3's into c3*: 0.92, +1.6
+dB).  Fix: tests/faults/top_backward_into_own_node.patch (cint2's backward copies on its
+own summing nodes, as if its first four node names had been copied into the last four), a
+[[fault]] on model_agreement.  Run on a patched copy (`signoff sim agree`, 2026-12-21): tt
+transistor gain 2.62 dB against the model's -0.05 dB (gain_err_db 2.67, window moved
+0.006 dB); slow_cold 2.62 against -0.07 (2.69); fast_hot 1.45 against -0.90 (2.35).
+The swapped S/H outputs stay on
+signoff/pending as a listed miss.
