@@ -209,9 +209,9 @@ def snr_db(co, c, g, gamma, temp_c):
 #               copies' gates; two balanced halves: 2 e^2 per state and phase
 #   held        the holding memory's channel noise 4 k T gamma G flows into its node while the
 #               other memory samples it through G/(4 C): k T gamma G^2 / C, two halves
-#   copy        a copy of r units/32 drains 4 k T gamma r G into its destination node, which
+#   copy        a copy of r units/M_MEM drains 4 k T gamma r G into its destination node, which
 #               samples it through G/(4 C_node): k T gamma r G^2 / C per copy, 4 per connection
-#   cmc         16 units (G/2) of cmc devices on each node, sampled likewise, both nodes
+#   cmc         M_MEM/2 units (G/2) of cmc devices on each node, sampled likewise, both nodes
 #   switch      the gate switch's 4 k T R_on in the memory's loop: e^2 (3/(4 gamma)) R_on G
 #   source      the mixer's 200 kOhm per terminal, 2 x 4kT/R differential, sampled by the S/H
 #               node through G_sh/(4 C_sh); it rides with the signal (weight 1)
@@ -230,7 +230,7 @@ def _band_mean(fun, n=13):
 
 
 def gate_units(co=None):
-    """Units on each memory's gate besides the memory's own 32 (baksif.synth counts)."""
+    """Units on each memory's gate besides the memory's own M_MEM (baksif.synth counts)."""
     c = synth.COUNTS
     return {"sh": c["k*alpha1"],
             "cint1": c["alpha1 (damping)"] + c["alpha0 (cross)"] + c["alpha2 (forward)"],
@@ -281,7 +281,7 @@ def snr_circuit(corner, co=None, parts=False):
     p["sh memories"] = 2 * e2 * h_sig * b
     # (the S/H's held pair is parked off the input node: no held term)
     p["sh switches"] = 2 * e2 * (3 / (4 * gamma)) * R_ON_NEW[corner] * g * h_sig * b
-    p["sh cmc"] = 2 * kt * gamma * (g_u * 16) * g / c * h_sig * b
+    p["sh cmc"] = 2 * kt * gamma * (g_u * (synth.M_MEM // 2)) * g / c * h_sig * b
     p["source"] = 2 * (4 * kt / R_SOURCE) * g / (4 * c) * h_sig * b
     # output copies straight to the limiter (taken through the same bandwidth, estimate)
     p["output copies"] = 4 * kt * gamma * (synth.COUNTS["alpha_out"] / m) * pt["G"] \
@@ -486,17 +486,25 @@ def _unit_area(kind):
 
 
 NEW_CIRCUIT = dict(
-    name="cascoded unit cell (gmemc: 32 units of N 0.5/4, P 1.5/3 um; counts of synth)",
+    name="cascoded unit cell (gmemc: M_MEM units of synth.UNIT; counts of synth)",
     values=lambda co: synth.built_values(),
     area=lambda name, a: {"k*alpha1": synth.COUNTS["k*alpha1"] / synth.M_SH}.get(name, a),
     extra=[],
     mem_n={b: (synth.M_SH if b == "sh" else synth.M_MEM) * _unit_area("N") for b in BLOCKS},
     mem_p={b: (synth.M_SH if b == "sh" else synth.M_MEM) * _unit_area("P") for b in BLOCKS},
+    sh_share=synth.M_SH / synth.M_MEM,
 )
 
 # The new memory's operating point (not in the tables, whose L stops at 3 um): hand ngspice
-# op runs of one gmemc, diode-connected, beside greg with its cbias, at each corner.
-OP_NEW = {
+# op runs of one gmemc, diode-connected, beside greg with its cbias, at each corner.  The
+# 32-unit memory of N 0.8/6.4, P 1.1/2.2 um fingers read the figures in OP_32; the 64-unit
+# memory of synth.UNIT (same total W/L, twice the gate area; review R13, attempt 3) was run
+# beside it in the same scratch decks (greg's vdda on an ideal follower so that the node's
+# admittance is the memory's alone; corners as the limits file sets them), and OP_NEW
+# scales OP_32 by the two decks' ratios: J x 1.092 / 1.137 / 1.081, G x 1.057 / 1.047 /
+# 1.055, node capacitance x 2.22 / 2.23 / 2.17 (tt / slow_cold / fast_hot); xn and xp at
+# tt from the 64-unit deck, the other corners and g_out/G kept from OP_32 (not rerun).
+OP_32 = {
     "tt": dict(J=18.91e-6, gm_n=198e-6, gm_p=206e-6, C=1.779e-12, vdda=0.871, node=0.375,
                xn=0.195, xp=0.640, gout_g=0.00112),
     "slow_cold": dict(J=13.65e-6, gm_n=178e-6, gm_p=182e-6, C=1.694e-12, vdda=0.932,
@@ -504,6 +512,12 @@ OP_NEW = {
     "fast_hot": dict(J=27.04e-6, gm_n=219e-6, gm_p=236e-6, C=1.883e-12, vdda=0.824,
                      node=0.361, xn=0.250, xp=0.568, gout_g=0.00287),
 }
+_R64 = {"tt": (1.092, 1.057, 2.22), "slow_cold": (1.137, 1.047, 2.23),
+        "fast_hot": (1.081, 1.055, 2.17)}
+OP_NEW = {c: dict(p, J=p["J"] * _R64[c][0], gm_n=p["gm_n"] * _R64[c][1],
+                  gm_p=p["gm_p"] * _R64[c][1], C=p["C"] * _R64[c][2])
+          for c, p in OP_32.items()}
+OP_NEW["tt"].update(xn=0.202, xp=0.632)
 # gamma of the pair (kit PSP noise in moderate inversion, the tables' value near this
 # current density at L = 3 um; the longer N is taken at the same value): an estimate
 GAMMA_NEW = 0.8
@@ -554,8 +568,17 @@ def offset_sigma(co, design, pt, mm):
 
     def s_i(r, blk):
         an, ap = r * design["mem_n"][blk] , r * design["mem_p"][blk]
-        return r * math.sqrt((gm_n * avn) ** 2 / an + (gm_p * avp) ** 2 / ap
-                             + j ** 2 * (abn ** 2 / an + abp ** 2 / ap))
+        # the memory's own gm and J: the S/H memory is M_SH units of the unit (pt is a whole
+        # M_MEM-unit memory's), where the design says so
+        f = design.get("sh_share", 1.0) if blk == "sh" else 1.0
+        s = r * f * math.sqrt((gm_n * avn) ** 2 / an + (gm_p * avp) ** 2 / ap
+                              + j ** 2 * (abn ** 2 / an + abp ** 2 / ap))
+        if blk == "sh" and "sh_share" in design:
+            # memory (m) and copy (r m) sample together and hold the sum: the copy delivers
+            # its error against the memory through g_m/(g_m + g_c), with the memory's own
+            # draw beside it: sqrt(1/(1 + r)) of the copy's error alone
+            s *= math.sqrt(1.0 / (1.0 + r))
+        return s
 
     copies, per_block = {}, {b: 0.0 for b in BLOCKS}
     for src, dst, name, r in rows_err:
@@ -718,7 +741,7 @@ def report():
 
     # (a') noise of the circuit as built
     say("")
-    say("(a') Noise of the circuit as built (32-unit cascoded memories, counts of baksif.synth; "
+    say(f"(a') Noise of the circuit as built ({synth.M_MEM}-unit cascoded memories, counts of baksif.synth; "
         "an estimate from small-signal noise, see the comment above snr_circuit)")
     for c in ("tt", "slow_cold", "fast_hot"):
         snr_all, parts = snr_circuit(c, co, parts=True)

@@ -26,42 +26,54 @@ RIPPLE_DB = 0.5
 K_STATE = 2.5                   # single-k scaling of the ideal response (any k gives the same)
 # The circuit as built: one unit cell (cells/gcopy.sp), a memory of M_MEM units, every
 # coefficient a count of units.  alpha0 and the damping alpha1 = alpha3 are ratios of a copy
-# to its own memory and cannot be scaled: 8/32 = 0.2500 (-0.8 %) and 3/32 = 0.0938 (-3.5 %;
+# to its own memory and cannot be scaled: 16/64 = 0.2500 (-0.8 %) and 6/64 = 0.0938 (-3.5 %;
 # the cascoded memories' leak, 2 g_out/G = 0.2-0.6 % a phase, adds 0.001-0.003 of damping).
 # Per-integrator state scaling k1, k2, k3 moves the forward and backward counts (their
 # products stay alpha1*alpha2 = alpha2*alpha3) and the input and output: the counts below
 # fix k1/k2 and k2/k3, and alpha_out's count fixes k3.  No typical-only trim (design review
 # R14): the leak is cut at its cause by the cascodes.
-M_MEM = 32
-M_SH = 16                       # the S/H memory (units); its copy is COUNTS["k*alpha1"]
+# 64 units a memory (was 32 of a unit twice as wide and 1/sqrt(2) as long, review R13,
+# attempt 3): the finer count lets cint1's state double (k1 4.55 -> 9.10) with the count pair
+# (8, 7), which at 32 units would have been (4, 3.5); and the unit's finger has half the W/L
+# of the old one at the same gate area, so a 64-unit memory keeps the old G and J (the same
+# total W/L) on twice the gate capacitance (tau = C/G about 9 ns at typical).  A memory's
+# sampled noise as node current goes as G^2/C: half of it at the same current.
+M_MEM = 64
+M_SH = 4                        # the S/H memory (units); its copy is COUNTS["k*alpha1"]
 UNIT = {  # one unit finger of each kind (cells/gcopy.sp): W, L in um
-    "N": (0.8, 6.4), "NC": (1.0, 1.0), "P": (1.1, 2.2), "PC": (1.1, 1.0)}
+    "N": (0.565, 9.04), "NC": (0.5, 1.0), "P": (0.78, 3.12), "PC": (0.55, 1.0)}
 COUNTS = {
-    "alpha0 (cross)": 8,            # 0.2521 * 32 = 8.07
-    "alpha1 (damping)": 3,          # 0.0972 * 32 = 3.11
-    "alpha3 (damping)": 3,
-    "alpha1 (backward)": 2,         # alpha1 k1/k2 * 32 = 2 -> k1/k2 = 0.643
-    "alpha2 (forward)": 7,          # alpha2 k2/k1 * 32 = 7.04
-    "alpha2 (backward)": 2,         # alpha2 k2/k3 * 32 = 2 -> k2/k3 = 0.442
-    "alpha3 (forward)": 7,          # alpha3 k3/k2 * 32 = 7.04
-    "alpha_out": 4,                 # alpha_out(k=1)/k3 * 32 = 4 sets k3 = 16.01
-    "k*alpha1": 13,                 # S/H copy beside a 16-unit memory: 13/(16 + 13) = 0.4483
+    "alpha0 (cross)": 16,           # 0.2521 * 64 = 16.13
+    "alpha1 (damping)": 6,          # 0.0972 * 64 = 6.22
+    "alpha3 (damping)": 6,
+    "alpha1 (backward)": 8,         # alpha1 k1/k2 * 64 = 8 -> k1/k2 = 1.286
+    "alpha2 (forward)": 7,          # alpha2 k2/k1 * 64 = 7.04
+    "alpha2 (backward)": 4,         # alpha2 k2/k3 * 64 = 4 -> k2/k3 = 0.442
+    "alpha3 (forward)": 14,         # alpha3 k3/k2 * 64 = 14.07
+    "alpha_out": 8,                 # alpha_out(k=1)/k3 * 64 = 8 sets k3 = 16.01
+    "k*alpha1": 31,                 # S/H copy beside a 4-unit memory: 31/(4 + 31) = 0.8857
 }
-# The scaling is chosen for offset and noise (baksif/budget.py parts a' and c): errors and
+# The scaling is chosen for noise and offset (baksif/budget.py parts a' and c): errors and
 # noise entering cint2 and cint3 reach the output divided by k2 and k3, cint1's noise by k1.
-# k1/k2 = 0.643 and k2/k3 = 0.442 are the count pairs (2, 7) and (2, 7); alpha_out = 4/32
-# then puts k3 at 16.0, k2 at 7.08, k1 at 4.55.  Largest memory current at full scale,
-# slow_cold (J = 13.7 uA): cint1 17, cint2 34, cint3 43 uA (band-edge peaks of the states),
+# k1/k2 = 1.286 and k2/k3 = 0.442 are the count pairs (8, 7) and (4, 14); alpha_out = 8/64
+# then puts k3 at 16.0, k2 at 7.08, k1 at 9.10 (twice the 4.55 of the 32-unit circuit: cint1
+# took 56 % of the model's in-band noise there, and a node's noise reaches the output over
+# k1).  Largest memory current at full scale, slow_cold (J = 13.7 uA, as before: same total
+# W/L): cint1 34, cint2 34, cint3 43 uA (band-edge peaks of the states; cint1's doubled),
 # against the architecture's 0.75*4J = 41 uA: cint3 is 5 % over at full scale; the THD row
 # is at half scale.  The full-scale compression at slow_cold (review R4's run) was not the
 # class AB range itself but what the large states do to the cells around them: a held
 # memory sinking 20-40 uA beside a low node had its NMOS out of saturation under cbias's
-# cascode bias (the gain loss; cells/cbias.sp cbiast in sh, cint2, cint3), and current
-# flowing into a high node through 1 um commutating switches clipped at the peaks (cells/
-# icore.sp wk, cells/sh.sp).  The counts and k1, k2, k3 stay.  The S/H memory is 16 units (its noise and current scale with it):
-# 13/29 = 0.4483 is 1.4 % over k1 alpha1 (centre gain +0.12 dB).
-# What hangs on each memory's gate (units): cint1 3 + 8 + 7, cint2 8 + 7 + 2,
-# cint3 3 + 8 + 2 + 4, S/H 13 on 16.
+# cascode bias (the gain loss; cells/cbias.sp cbiast), and current flowing into a high node
+# through 1 um commutating switches clipped at the peaks (cells/icore.sp wk); with its state
+# doubled cint1 now takes both fixes too (cells/cint1.sp).
+# The S/H samples on a 4-unit memory beside its 31-unit output copy: 31/35 = 0.8857 is
+# 0.1 % over k1 alpha1 = 0.8848.  A gain near 1 needs the copy large against the memory,
+# and the S/H's noise (which rides with the signal) goes as the sampling pair's total G at
+# a given tau: 35 units of 64 is 0.55 of a memory's G (the 32-unit circuit's 16 + 13 units
+# of 32 were 0.91).
+# What hangs on each memory's gate (units): cint1 6 + 16 + 7, cint2 16 + 14 + 8,
+# cint3 6 + 16 + 4 + 8, S/H 31 on 4.
 
 
 def chebyshev_g(n=3, ripple_db=RIPPLE_DB):

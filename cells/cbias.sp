@@ -1,21 +1,23 @@
 * cbias: cascode gate biases bn, bp for the cascoded SI cells of one leaf block, made on
 * vdda from the kit's devices (no ideal source).  A 4-unit class AB diode (reference, node r)
 * draws 4 units' current, which tracks the memories' J as greg moves vdda; a PMOS copy of it
-* feeds a long NMOS diode (bn), an NMOS copy feeds a long PMOS diode (bp).  The long diodes
+* feeds a long NMOS diode (bn), an NMOS copy feeds a long PMOS diode (bp).  The reference
+* is 8 fingers of the unit (cells/gcopy.sp): the same W/L and current as the 4 fingers of the
+* 32-unit circuit's unit that it replaces, on the memories' L, so it tracks them in L too.  The long diodes
 * put the memories' drains xn at 0.20 / 0.16 / 0.25 V above vss (node 0.375 / 0.402 /
 * 0.361 V) and xp 0.23 / 0.19 / 0.26 V below vdda at tt / slow_cold / fast_hot (hand op runs
 * of one memory beside greg; scratch decks, not in the repository).  Draws about 3 x 2.4 uA
 * at typical.
 .subckt cbias vdda vss bn bp
-* reference: 4 units of the memory's N and P fingers, diode-connected
-XRN r r vss vss sg13_lv_nmos w=3.2u l=6.4u ng=4
-XRP r r vdda vdda sg13_lv_pmos w=4.4u l=2.2u ng=4
+* reference: 8 units of the memory's N and P fingers, diode-connected
+XRN r r vss vss sg13_lv_nmos w=4.52u l=9.04u ng=8
+XRP r r vdda vdda sg13_lv_pmos w=6.24u l=3.12u ng=8
 * bn: PMOS copy of the reference into one 0.5/2.75 um NMOS diode (at about 9 times the
 * unit's current density): bn about 0.52 V, the N cascodes' gates
-XP1 bn r vdda vdda sg13_lv_pmos w=4.4u l=2.2u ng=4
+XP1 bn r vdda vdda sg13_lv_pmos w=6.24u l=3.12u ng=8
 XN1 bn bn vss vss sg13_lv_nmos w=0.5u l=2.75u
 * bp: NMOS copy of the reference out of one 1.5/4 um PMOS diode: bp = 0.13-0.24 V
-XN2 bp r vss vss sg13_lv_nmos w=3.2u l=6.4u ng=4
+XN2 bp r vss vss sg13_lv_nmos w=4.52u l=9.04u ng=8
 XP2 bp bp vdda vdda sg13_lv_pmos w=1.5u l=4u
 .ends cbias
 
@@ -31,7 +33,7 @@ XP2 bp bp vdda vdda sg13_lv_pmos w=1.5u l=4u
 * slow_cold, bn near 0.64-0.68 V and bp near 0.10 V leave under 0.35 % up to 30 uA; at
 * fast_hot a bn over 0.52 V costs small-signal leak (the node sits at 0.36 V), so bn must
 * follow the NMOS threshold, not the memory's current.
-* Same reference and copies as cbias; bn from a stack of a 1/1 um diode over a wide 16/1 um
+* Same reference and copies as cbias (8 units of the unit); bn from a stack of a 1/1 um diode over a wide 16/1 um
 * diode in weak inversion (its V_GS follows V_TH, not J): bn 0.683 / 0.570 / 0.467 V at
 * slow_cold / tt / fast_hot (op runs at greg's vdda).  bp from a 1.5/8 um PMOS diode: 0.114 /
 * 0.079 / 0.065 V.  Same current as cbias.  Held error (static runs, X = -40 / -20 / +20 /
@@ -42,14 +44,14 @@ XP2 bp bp vdda vdda sg13_lv_pmos w=1.5u l=4u
 * bias against the kicks of full-scale steps on bn and bp) was tried and moved neither row
 * of the full-scale run (tone_fs, slow_cold: -0.90 dB, -39.86 dBc): not kept.
 .subckt cbiast vdda vss bn bp
-XRN r r vss vss sg13_lv_nmos w=3.2u l=6.4u ng=4
-XRP r r vdda vdda sg13_lv_pmos w=4.4u l=2.2u ng=4
+XRN r r vss vss sg13_lv_nmos w=4.52u l=9.04u ng=8
+XRP r r vdda vdda sg13_lv_pmos w=6.24u l=3.12u ng=8
 * bn: PMOS copy of the reference into the stack XN1 over XN1b
-XP1 bn r vdda vdda sg13_lv_pmos w=4.4u l=2.2u ng=4
+XP1 bn r vdda vdda sg13_lv_pmos w=6.24u l=3.12u ng=8
 XN1 bn bn m vss sg13_lv_nmos w=1u l=1u
 * XN1b: wide and short, weak inversion: its V_GS is about V_TH, so bn follows the threshold
 XN1b m m vss vss sg13_lv_nmos w=16u l=1u
 * bp: NMOS copy of the reference out of a long PMOS diode (1.5/8 um): bp near 0.1 V
-XN2 bp r vss vss sg13_lv_nmos w=3.2u l=6.4u ng=4
+XN2 bp r vss vss sg13_lv_nmos w=4.52u l=9.04u ng=8
 XP2 bp bp vdda vdda sg13_lv_pmos w=1.5u l=8u
 .ends cbiast

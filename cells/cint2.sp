@@ -2,7 +2,7 @@
 * Inputs ini/inq sum cint1's forward copies (alpha2) and cint3's backward copies (alpha2).
 * Outputs: fwi/fwq forward copies alpha3 for cint3, bki/bkq backward copies alpha1 for
 * cint1 (each current carries its destination's coefficient, design review R1), each scaled
-* by the per-integrator state scaling (baksif/synth.py: k1 = 4.55, k2 = 7.08, k3 = 16.0).
+* by the per-integrator state scaling (baksif/synth.py: k1 = 9.10, k2 = 7.08, k3 = 16.0).
 * No leak trim: the cascoded memories leave g_out/G at 0.11-0.29 % (cells/gcopy.sp).
 .subckt cint2 vdda vss p1 p1e p2 p2e inip inin inqp inqn fwip fwin fwqp fwqn bkip bkin bkqp bkqn
 * cascode biases for this block's cells: cbiast (cells/cbias.sp), whose bn follows the
@@ -12,31 +12,31 @@ XB vdda vss bn bp cbiast
 * commutating switches 8u wide: the node rises to 0.5-0.56 V at full scale (cells/icore.sp)
 XCI vdda vss p1 p1e p2 p2e inip inin giap gian gibp gibn bn bp icore wk=8u
 XCQ vdda vss p1 p1e p2 p2e inqp inqn gqap gqan gqbp gqbn bn bp icore wk=8u
-* cross, alpha0 = 0.2521: 8 units of 32 = 0.2500; Q into I straight, I into Q swapped
-XXQIp1 vdda vss gqap inip bn bp gcopy n=8
-XXQIp2 vdda vss gqbn inip bn bp gcopy n=8
-XXQIn1 vdda vss gqan inin bn bp gcopy n=8
-XXQIn2 vdda vss gqbp inin bn bp gcopy n=8
-XXIQn1 vdda vss giap inqn bn bp gcopy n=8
-XXIQn2 vdda vss gibn inqn bn bp gcopy n=8
-XXIQp1 vdda vss gian inqp bn bp gcopy n=8
-XXIQp2 vdda vss gibp inqp bn bp gcopy n=8
-* forward to cint3, alpha3 k3/k2 = 0.2198: 7 units of 32 = 0.2188 (wired swapped at the top)
-XFIp1 vdda vss giap fwip bn bp gcopy n=7
-XFIp2 vdda vss gibn fwip bn bp gcopy n=7
-XFIn1 vdda vss gian fwin bn bp gcopy n=7
-XFIn2 vdda vss gibp fwin bn bp gcopy n=7
-XFQp1 vdda vss gqap fwqp bn bp gcopy n=7
-XFQp2 vdda vss gqbn fwqp bn bp gcopy n=7
-XFQn1 vdda vss gqan fwqn bn bp gcopy n=7
-XFQn2 vdda vss gqbp fwqn bn bp gcopy n=7
-* backward to cint1, alpha1 k1/k2 = 0.0625: 2 units of 32 (wired straight at the top)
-XBIp1 vdda vss giap bkip bn bp gcopy n=2
-XBIp2 vdda vss gibn bkip bn bp gcopy n=2
-XBIn1 vdda vss gian bkin bn bp gcopy n=2
-XBIn2 vdda vss gibp bkin bn bp gcopy n=2
-XBQp1 vdda vss gqap bkqp bn bp gcopy n=2
-XBQp2 vdda vss gqbn bkqp bn bp gcopy n=2
-XBQn1 vdda vss gqan bkqn bn bp gcopy n=2
-XBQn2 vdda vss gqbp bkqn bn bp gcopy n=2
+* cross, alpha0 = 0.2521: 16 units of 64 = 0.2500; Q into I straight, I into Q swapped
+XXQIp1 vdda vss gqap inip bn bp gcopy n=16
+XXQIp2 vdda vss gqbn inip bn bp gcopy n=16
+XXQIn1 vdda vss gqan inin bn bp gcopy n=16
+XXQIn2 vdda vss gqbp inin bn bp gcopy n=16
+XXIQn1 vdda vss giap inqn bn bp gcopy n=16
+XXIQn2 vdda vss gibn inqn bn bp gcopy n=16
+XXIQp1 vdda vss gian inqp bn bp gcopy n=16
+XXIQp2 vdda vss gibp inqp bn bp gcopy n=16
+* forward to cint3, alpha3 k3/k2 = 0.2198: 14 units of 64 = 0.2188 (wired swapped at the top)
+XFIp1 vdda vss giap fwip bn bp gcopy n=14
+XFIp2 vdda vss gibn fwip bn bp gcopy n=14
+XFIn1 vdda vss gian fwin bn bp gcopy n=14
+XFIn2 vdda vss gibp fwin bn bp gcopy n=14
+XFQp1 vdda vss gqap fwqp bn bp gcopy n=14
+XFQp2 vdda vss gqbn fwqp bn bp gcopy n=14
+XFQn1 vdda vss gqan fwqn bn bp gcopy n=14
+XFQn2 vdda vss gqbp fwqn bn bp gcopy n=14
+* backward to cint1, alpha1 k1/k2 = 0.1250: 8 units of 64 (wired straight at the top)
+XBIp1 vdda vss giap bkip bn bp gcopy n=8
+XBIp2 vdda vss gibn bkip bn bp gcopy n=8
+XBIn1 vdda vss gian bkin bn bp gcopy n=8
+XBIn2 vdda vss gibp bkin bn bp gcopy n=8
+XBQp1 vdda vss gqap bkqp bn bp gcopy n=8
+XBQp2 vdda vss gqbn bkqp bn bp gcopy n=8
+XBQn1 vdda vss gqan bkqn bn bp gcopy n=8
+XBQn2 vdda vss gqbp bkqn bn bp gcopy n=8
 .ends cint2

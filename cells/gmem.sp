@@ -8,16 +8,20 @@ XMP d g vdda vdda sg13_lv_pmos w=24u l=3u
 XMN d g vss vss sg13_lv_nmos w=6u l=3u
 .ends gmem
 
-* gmemc: the filter's SI memory, 32 units of gcopy (cascoded N and P), holding on its own
+* gmemc: the filter's SI memory, 64 units of gcopy (cascoded N and P), holding on its own
 * gate capacitance (no explicit capacitor).  Sampling: g tied to d through the memory switch;
 * holding: g floats and the cell sinks the sampled current from d.
-* Operating point (hand op runs of this cell beside greg, diode-connected, cascodes from
-* cbias): tt J 18.9 uA, G 404 uS, gate C 1.78 pF; slow_cold 13.7 uA, 360 uS, 1.69 pF;
-* fast_hot 27.0 uA, 455 uS, 1.88 pF.  Its copies' gates add n/32 of that C each.
+* The 64-unit memory keeps the total W/L of the 32-unit one it replaces (N 4, P 16, twice
+* greg's replica), so its J and G stay, on twice the gate area (review R13, attempt 3):
+* the 32-unit memory read, in hand op runs beside greg, diode-connected, cascodes from
+* cbias: tt J 18.9 uA, G 404 uS, gate C 1.78 pF; slow_cold 13.7 uA, 360 uS, 1.69 pF;
+* fast_hot 27.0 uA, 455 uS, 1.88 pF (tau 4.4 / 4.7 / 4.1 ns); this one is expected near the
+* same J and G with about twice the C (tau near 9 ns).  Its copies' gates add n/64 of that
+* C each.
 .subckt gmemc vdda vss g d bn bp
-* 32 unit fingers of cells/gcopy.sp: every coefficient is a count out of 32 (baksif/synth.py M_MEM)
-XMN xn g vss vss sg13_lv_nmos w=25.6u l=6.4u ng=32
-XNC d bn xn vss sg13_lv_nmos w=32u l=1u ng=32
-XMP xp g vdda vdda sg13_lv_pmos w=35.2u l=2.2u ng=32
-XPC d bp xp vdda sg13_lv_pmos w=35.2u l=1u ng=32
+* 64 unit fingers of cells/gcopy.sp: every coefficient is a count out of 64 (baksif/synth.py M_MEM)
+XMN xn g vss vss sg13_lv_nmos w=36.16u l=9.04u ng=64
+XNC d bn xn vss sg13_lv_nmos w=32u l=1u ng=64
+XMP xp g vdda vdda sg13_lv_pmos w=49.92u l=3.12u ng=64
+XPC d bp xp vdda sg13_lv_pmos w=35.2u l=1u ng=64
 .ends gmemc

@@ -7,7 +7,7 @@
 * The memory gates are ports (ga+, ga-, gb+, gb-) so that the cint cells hang their copies on them.
 * bn, bp: cascode gate biases from the leaf's cbias.
 .subckt icore vdda vss p1 p1e p2 p2e inp inn gap gan gbp gbn bn bp wk=1u
-* memories: 32 units each (gmemc), every copy a count of the same unit (baksif/synth.py)
+* memories: 64 units each (gmemc), every copy a count of the same unit (baksif/synth.py)
 XMAp vdda vss gap cp bn bp gmemc
 XMBp vdda vss gbp cp bn bp gmemc
 XMAn vdda vss gan cn bn bp gmemc
@@ -33,8 +33,8 @@ XDAp gap gap p2e vss nsw w=2.4u
 XDBp gbp gbp p1e vss nsw w=2.4u
 XDAn gan gan p2e vss nsw w=2.4u
 XDBn gbn gbn p1e vss nsw w=2.4u
-* commutating input switches, in series with the summed copies, width wk (1u in cint1 as
-* drawn; cint2 and cint3 pass 8u).  Current flowing INTO a high node is the hard case: the
+* commutating input switches, in series with the summed copies, width wk (8u in every
+* integrator's schematic; cint1's drawing still has 1u, from before its state doubled).  Current flowing INTO a high node is the hard case: the
 * switch's source is then the node, and at slow_cold a 1/0.3 um switch with its gate at vdd
 * cannot pass 20 uA into a node above 0.45 V (op runs: 1.64 V on the copy's side at 0.45 V),
 * where a memory sinking 30-45 uA puts its node (0.50-0.56 V); the copies feeding it then
