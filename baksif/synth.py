@@ -32,12 +32,14 @@ K_STATE = 2.5                   # single-k scaling of the ideal response (any k 
 # products stay alpha1*alpha2 = alpha2*alpha3) and the input and output: the counts below
 # fix k1/k2 and k2/k3, and alpha_out's count fixes k3.  No typical-only trim (design review
 # R14): the leak is cut at its cause by the cascodes.
-# 64 units a memory (was 32 of a unit twice as wide and 1/sqrt(2) as long, review R13,
+# 64 units a memory (was 32 of a unit sqrt(2) as wide and 1/sqrt(2) as long, review R13,
 # attempt 3): the finer count lets cint1's state double (k1 4.55 -> 9.10) with the count pair
-# (8, 7), which at 32 units would have been (4, 3.5); and the unit's finger has half the W/L
-# of the old one at the same gate area, so a 64-unit memory keeps the old G and J (the same
-# total W/L) on twice the gate capacitance (tau = C/G about 9 ns at typical).  A memory's
-# sampled noise as node current goes as G^2/C: half of it at the same current.
+# (7, 8), which at 32 units has no near pair (only (2, 7) and (1, 14) give the loop
+# product); and the unit's finger has half the W/L of the old one at the same gate area, so
+# a 64-unit memory has the old total W/L on twice the gate capacitance.  Op runs beside greg
+# (baksif/budget.py OP_NEW): J +9 %, G +6 %, node capacitance x 2.2 at tt (the longer
+# fingers' threshold), so tau = C/G near 9 ns.  A memory's sampled noise as node current
+# goes as G^2/C: about half of it at about the same current.
 M_MEM = 64
 M_SH = 4                        # the S/H memory (units); its copy is COUNTS["k*alpha1"]
 UNIT = {  # one unit finger of each kind (cells/gcopy.sp): W, L in um
@@ -46,34 +48,36 @@ COUNTS = {
     "alpha0 (cross)": 16,           # 0.2521 * 64 = 16.13
     "alpha1 (damping)": 6,          # 0.0972 * 64 = 6.22
     "alpha3 (damping)": 6,
-    "alpha1 (backward)": 8,         # alpha1 k1/k2 * 64 = 8 -> k1/k2 = 1.286
-    "alpha2 (forward)": 7,          # alpha2 k2/k1 * 64 = 7.04
+    "alpha1 (backward)": 7,         # alpha1 k1/k2 * 64 = 7 -> k1/k2 = 1.125
+    "alpha2 (forward)": 8,          # alpha2 k2/k1 * 64 = 8.04
     "alpha2 (backward)": 4,         # alpha2 k2/k3 * 64 = 4 -> k2/k3 = 0.442
     "alpha3 (forward)": 14,         # alpha3 k3/k2 * 64 = 14.07
-    "alpha_out": 8,                 # alpha_out(k=1)/k3 * 64 = 8 sets k3 = 16.01
+    "alpha_out": 7,                 # alpha_out(k=1)/k3 * 64 = 7 sets k3 = 18.30
     "k*alpha1": 31,                 # S/H copy beside a 4-unit memory: 31/(4 + 31) = 0.8857
 }
 # The scaling is chosen for noise and offset (baksif/budget.py parts a' and c): errors and
 # noise entering cint2 and cint3 reach the output divided by k2 and k3, cint1's noise by k1.
-# k1/k2 = 1.286 and k2/k3 = 0.442 are the count pairs (8, 7) and (4, 14); alpha_out = 8/64
-# then puts k3 at 16.0, k2 at 7.08, k1 at 9.10 (twice the 4.55 of the 32-unit circuit: cint1
-# took 56 % of the model's in-band noise there, and a node's noise reaches the output over
-# k1).  Largest memory current at full scale, slow_cold (J = 13.7 uA, as before: same total
-# W/L): cint1 34, cint2 34, cint3 43 uA (band-edge peaks of the states; cint1's doubled),
-# against the architecture's 0.75*4J = 41 uA: cint3 is 5 % over at full scale; the THD row
-# is at half scale.  The full-scale compression at slow_cold (review R4's run) was not the
-# class AB range itself but what the large states do to the cells around them: a held
-# memory sinking 20-40 uA beside a low node had its NMOS out of saturation under cbias's
-# cascode bias (the gain loss; cells/cbias.sp cbiast), and current flowing into a high node
-# through 1 um commutating switches clipped at the peaks (cells/icore.sp wk); with its state
-# doubled cint1 now takes both fixes too (cells/cint1.sp).
+# k1/k2 = 1.125 and k2/k3 = 0.442 are the count pairs (7, 8) and (4, 14); alpha_out = 7/64
+# then puts k3 at 18.3, k2 at 8.09, k1 at 9.10 (the 32-unit circuit had 16.0, 7.08 and 4.55:
+# cint1 took 56 % of the model's in-band noise there, and a node's noise reaches the output
+# over its k).  Largest memory current at full scale, slow_cold: cint1 34, cint2 39, cint3
+# 49 uA (band-edge peaks of the states, scaled from the 32-unit circuit's 17, 34 and 43 uA),
+# against the architecture's 0.75*4J = 46 uA (J = 15.5 uA, 14 % over the 32-unit memory's
+# 13.7 uA at the same total W/L: the longer fingers' threshold): cint3 is 6 % over at full
+# scale, as it was (43 against 41 uA); the THD row is at half scale.  The full-scale
+# compression at slow_cold (review R4's run) was not the class AB range itself but what the
+# large states do to the cells around them: a held memory sinking 20-40 uA beside a low node
+# had its NMOS out of saturation under cbias's cascode bias (the gain loss; cells/cbias.sp
+# cbiast), and current flowing into a high node through 1 um commutating switches clipped at
+# the peaks (cells/icore.sp wk); with its state doubled cint1 now takes both fixes too
+# (cells/cint1.sp).
 # The S/H samples on a 4-unit memory beside its 31-unit output copy: 31/35 = 0.8857 is
 # 0.1 % over k1 alpha1 = 0.8848.  A gain near 1 needs the copy large against the memory,
 # and the S/H's noise (which rides with the signal) goes as the sampling pair's total G at
 # a given tau: 35 units of 64 is 0.55 of a memory's G (the 32-unit circuit's 16 + 13 units
 # of 32 were 0.91).
-# What hangs on each memory's gate (units): cint1 6 + 16 + 7, cint2 16 + 14 + 8,
-# cint3 6 + 16 + 4 + 8, S/H 31 on 4.
+# What hangs on each memory's gate (units): cint1 6 + 16 + 8, cint2 16 + 14 + 7,
+# cint3 6 + 16 + 4 + 7, S/H 31 on 4.
 
 
 def chebyshev_g(n=3, ripple_db=RIPPLE_DB):

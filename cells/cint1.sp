@@ -7,7 +7,7 @@
 .subckt cint1 vdda vss p1 p1e p2 p2e inip inin inqp inqn fwip fwin fwqp fwqn
 * cascode biases for this block's cells: cbiast (cells/cbias.sp), whose bn follows the
 * NMOS threshold, so a held memory keeps its current at full scale: with k1 = 9.10 cint1's
-* states reach 34 uA at full scale, slow_cold, as cint2's do (the drawing, layout/cint1.py,
+* states reach 34 uA at full scale, slow_cold, near cint2's 39 uA (the drawing, layout/cint1.py,
 * still has cbias, 1u switches and the 32-unit counts of k1 = 4.55)
 XB vdda vss bn bp cbiast
 * commutating switches 8u wide, as cint2 and cint3: the node rises to 0.5-0.56 V at full
@@ -34,14 +34,14 @@ XXIQn1 vdda vss giap inqn bn bp gcopy n=16
 XXIQn2 vdda vss gibn inqn bn bp gcopy n=16
 XXIQp1 vdda vss gian inqp bn bp gcopy n=16
 XXIQp2 vdda vss gibp inqp bn bp gcopy n=16
-* forward to cint2, alpha2 k2/k1 = 0.1099: 7 units of 64 = 0.1094 (the top wires them
+* forward to cint2, alpha2 k2/k1 = 0.1256: 8 units of 64 = 0.1250 (the top wires them
 * swapped into cint2; k1 = 9.10, twice the 32-unit circuit's, review R13 attempt 3)
-XFIp1 vdda vss giap fwip bn bp gcopy n=7
-XFIp2 vdda vss gibn fwip bn bp gcopy n=7
-XFIn1 vdda vss gian fwin bn bp gcopy n=7
-XFIn2 vdda vss gibp fwin bn bp gcopy n=7
-XFQp1 vdda vss gqap fwqp bn bp gcopy n=7
-XFQp2 vdda vss gqbn fwqp bn bp gcopy n=7
-XFQn1 vdda vss gqan fwqn bn bp gcopy n=7
-XFQn2 vdda vss gqbp fwqn bn bp gcopy n=7
+XFIp1 vdda vss giap fwip bn bp gcopy n=8
+XFIp2 vdda vss gibn fwip bn bp gcopy n=8
+XFIn1 vdda vss gian fwin bn bp gcopy n=8
+XFIn2 vdda vss gibp fwin bn bp gcopy n=8
+XFQp1 vdda vss gqap fwqp bn bp gcopy n=8
+XFQp2 vdda vss gqbn fwqp bn bp gcopy n=8
+XFQn1 vdda vss gqan fwqn bn bp gcopy n=8
+XFQn2 vdda vss gqbp fwqn bn bp gcopy n=8
 .ends cint1

@@ -2,12 +2,12 @@
 * Inputs ini/inq sum cint1's forward copies (alpha2) and cint3's backward copies (alpha2).
 * Outputs: fwi/fwq forward copies alpha3 for cint3, bki/bkq backward copies alpha1 for
 * cint1 (each current carries its destination's coefficient, design review R1), each scaled
-* by the per-integrator state scaling (baksif/synth.py: k1 = 9.10, k2 = 7.08, k3 = 16.0).
+* by the per-integrator state scaling (baksif/synth.py: k1 = 9.10, k2 = 8.09, k3 = 18.3).
 * No leak trim: the cascoded memories leave g_out/G at 0.11-0.29 % (cells/gcopy.sp).
 .subckt cint2 vdda vss p1 p1e p2 p2e inip inin inqp inqn fwip fwin fwqp fwqn bkip bkin bkqp bkqn
 * cascode biases for this block's cells: cbiast (cells/cbias.sp), whose bn follows the
 * NMOS threshold, so a held memory keeps its current at full scale
-* (its states reach 34 uA at full scale, slow_cold)
+* (its states reach 39 uA at full scale, slow_cold)
 XB vdda vss bn bp cbiast
 * commutating switches 8u wide: the node rises to 0.5-0.56 V at full scale (cells/icore.sp)
 XCI vdda vss p1 p1e p2 p2e inip inin giap gian gibp gibn bn bp icore wk=8u
@@ -30,13 +30,13 @@ XFQp1 vdda vss gqap fwqp bn bp gcopy n=14
 XFQp2 vdda vss gqbn fwqp bn bp gcopy n=14
 XFQn1 vdda vss gqan fwqn bn bp gcopy n=14
 XFQn2 vdda vss gqbp fwqn bn bp gcopy n=14
-* backward to cint1, alpha1 k1/k2 = 0.1250: 8 units of 64 (wired straight at the top)
-XBIp1 vdda vss giap bkip bn bp gcopy n=8
-XBIp2 vdda vss gibn bkip bn bp gcopy n=8
-XBIn1 vdda vss gian bkin bn bp gcopy n=8
-XBIn2 vdda vss gibp bkin bn bp gcopy n=8
-XBQp1 vdda vss gqap bkqp bn bp gcopy n=8
-XBQp2 vdda vss gqbn bkqp bn bp gcopy n=8
-XBQn1 vdda vss gqan bkqn bn bp gcopy n=8
-XBQn2 vdda vss gqbp bkqn bn bp gcopy n=8
+* backward to cint1, alpha1 k1/k2 = 0.1094: 7 units of 64 (wired straight at the top)
+XBIp1 vdda vss giap bkip bn bp gcopy n=7
+XBIp2 vdda vss gibn bkip bn bp gcopy n=7
+XBIn1 vdda vss gian bkin bn bp gcopy n=7
+XBIn2 vdda vss gibp bkin bn bp gcopy n=7
+XBQp1 vdda vss gqap bkqp bn bp gcopy n=7
+XBQp2 vdda vss gqbn bkqp bn bp gcopy n=7
+XBQn1 vdda vss gqan bkqn bn bp gcopy n=7
+XBQn2 vdda vss gqbp bkqn bn bp gcopy n=7
 .ends cint2

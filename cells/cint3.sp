@@ -1,11 +1,11 @@
 * cint3: third complex bilinear integrator (the prototype's load capacitor) with damping
 * alpha3 (the load resistor), backward copies alpha2 for cint2 and the output copies
-* alpha_out, 8 units of 64 = 0.125, which sets 0 dB at +1 MHz with cint3's states scaled
-* by k3 = 16.0 (baksif/synth.py).
+* alpha_out, 7 units of 64 = 0.1094, which sets 0 dB at +1 MHz with cint3's states scaled
+* by k3 = 18.3 (baksif/synth.py).
 .subckt cint3 vdda vss p1 p1e p2 p2e inip inin inqp inqn bkip bkin bkqp bkqn oip oin oqp oqn
 * cascode biases for this block's cells: cbiast (cells/cbias.sp), whose bn follows the
 * NMOS threshold, so a held memory keeps its current at full scale
-* (its states reach 43 uA at full scale, slow_cold)
+* (its states reach 49 uA at full scale, slow_cold)
 XB vdda vss bn bp cbiast
 * commutating switches 8u wide: the node rises to 0.5-0.56 V at full scale (cells/icore.sp)
 XCI vdda vss p1 p1e p2 p2e inip inin giap gian gibp gibn bn bp icore wk=8u
@@ -38,13 +38,13 @@ XBQp1 vdda vss gqap bkqp bn bp gcopy n=4
 XBQp2 vdda vss gqbn bkqp bn bp gcopy n=4
 XBQn1 vdda vss gqan bkqn bn bp gcopy n=4
 XBQn2 vdda vss gqbp bkqn bn bp gcopy n=4
-* output to the limiter, alpha_out = 0.125: 8 units of 64, straight
-XOIp1 vdda vss giap oip bn bp gcopy n=8
-XOIp2 vdda vss gibn oip bn bp gcopy n=8
-XOIn1 vdda vss gian oin bn bp gcopy n=8
-XOIn2 vdda vss gibp oin bn bp gcopy n=8
-XOQp1 vdda vss gqap oqp bn bp gcopy n=8
-XOQp2 vdda vss gqbn oqp bn bp gcopy n=8
-XOQn1 vdda vss gqan oqn bn bp gcopy n=8
-XOQn2 vdda vss gqbp oqn bn bp gcopy n=8
+* output to the limiter, alpha_out = 0.1094: 7 units of 64, straight
+XOIp1 vdda vss giap oip bn bp gcopy n=7
+XOIp2 vdda vss gibn oip bn bp gcopy n=7
+XOIn1 vdda vss gian oin bn bp gcopy n=7
+XOIn2 vdda vss gibp oin bn bp gcopy n=7
+XOQp1 vdda vss gqap oqp bn bp gcopy n=7
+XOQp2 vdda vss gqbn oqp bn bp gcopy n=7
+XOQn1 vdda vss gqan oqn bn bp gcopy n=7
+XOQn2 vdda vss gqbp oqn bn bp gcopy n=7
 .ends cint3

@@ -95,7 +95,7 @@ def test_state_scaling_moves_no_response():
     assert np.allclose(synth.response_values(f, synth.scaled_values()), synth.response(f),
                        rtol=1e-9, atol=1e-12)
     k1, k2, k3 = synth.state_scaling()
-    assert (k1, k2, k3) == pytest.approx((9.10, 7.08, 16.01), abs=0.01)   # counts (8, 7), (4, 14), 8 of 64
+    assert (k1, k2, k3) == pytest.approx((9.10, 8.09, 18.30), abs=0.01)   # counts (7, 8), (4, 14), 7 of 64
 
 
 def test_counts_as_built():
