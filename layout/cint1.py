@@ -6,7 +6,7 @@ draws the wiring and writes the GDS with a fixed timestamp, so a rebuild is byte
 
 Scheme (architecture, section 6 "Layout"):
 - The I half lies left of the axis x = 0; the Q half is its mirror image, each I net renamed
-  to its Q twin (net_q).  The cascode bias (cbias, one for both cores) sits above, centred
+  to its Q twin (net_q).  The cascode bias (cbiast, one for both cores) sits above, centred
   on the axis.
 - A row holds one device kind.  A cascoded unit is a column: the memory or copy finger at
   the bottom, its cascode finger above it.  Each memory shares three rows with the copies
@@ -45,17 +45,24 @@ N, P = "n", "p"
 # The table (cells/gmem.sp gmemc, gcopy.sp, cmc.sp, nsw.sp, icore.sp, cbias.sp, cint1.sp)
 # ---------------------------------------------------------------------------------------
 # unit finger (W, L) um of each part of a cascoded unit: every memory, copy and cmc cell
-UNIT = {"N": (0.8, 6.4), "NC": (1.0, 1.0), "P": (1.1, 2.2), "PC": (1.1, 1.0)}
-MEMORY = 32                       # units in a memory (gmemc)
-DAMP, CROSS, FORWARD = 3, 8, 7    # units in the damping, cross and forward copies (cint1.sp)
-CMC = 8                           # units in each of the four cmc inverters
-W_GATE_SW, W_IN_SW, L_SW = 4.0, 1.0, 0.3     # nsw: memory gate switches, input switches
+# (cells/gcopy.sp: N W/L 1/16 and P 1/4, cascodes half the old 1/1 and 1.1/1 um fingers)
+UNIT = {"N": (0.565, 9.04), "NC": (0.5, 1.0), "P": (0.78, 3.12), "PC": (0.55, 1.0)}
+MEMORY = 64                       # units in a memory (gmemc)
+DAMP, CROSS, FORWARD = 6, 16, 8   # units in the damping, cross and forward copies (cint1.sp)
+CMC = 16                          # units in each of the four cmc inverters
+W_GATE_SW, L_SW = 4.0, 0.3        # nsw: memory gate switches
+# nsw: the commutating input switches, wk = 8 um (cint1.sp), drawn as two 4 um fingers so
+# the switch row keeps the gate switches' height (LVS merges parallel fingers, W adds)
+W_IN_SW, NF_IN_SW = 4.0, 2
 W_INJ = 2.4                       # nsw: the gate switches' charge-injection dummies
-# cbias (one, shared by both cores): name, kind, W, L, fingers, d, g, s
-BIAS = [("RN", N, 0.8, 6.4, 4, "br", "br", "vss"), ("N2", N, 0.8, 6.4, 4, "bp", "br", "vss"),
-        ("N1", N, 0.5, 2.75, 1, "bn", "bn", "vss"),
-        ("RP", P, 1.1, 2.2, 4, "br", "br", "vdda"), ("P1", P, 1.1, 2.2, 4, "bn", "br", "vdda"),
-        ("P2", P, 1.5, 4.0, 1, "bp", "bp", "vdda")]
+# cbiast (one, shared by both cores): name, kind, finger W, L, fingers, d, g, s.  The
+# reference and its copies are 8 units of the memory fingers; bn is the stack of a 1/1 um
+# diode (N1) over a 16/1 um diode (N1b, eight 2 um fingers, node bm); bp a 1.5/8 um diode.
+BIAS = [("RN", N, 0.565, 9.04, 8, "br", "br", "vss"),
+        ("N2", N, 0.565, 9.04, 8, "bp", "br", "vss"),
+        ("N1", N, 1.0, 1.0, 1, "bn", "bn", "bm"), ("N1b", N, 2.0, 1.0, 8, "bm", "bm", "vss"),
+        ("RP", P, 0.78, 3.12, 8, "br", "br", "vdda"), ("P1", P, 0.78, 3.12, 8, "bn", "br", "vdda"),
+        ("P2", P, 1.5, 8.0, 1, "bp", "bp", "vdda")]
 
 PORTS = ["vdda", "vss", "p1", "p1e", "p2", "p2e", "inip", "inin", "inqp", "inqn",
          "fwip", "fwin", "fwqp", "fwqn"]
@@ -125,10 +132,10 @@ plain("DAp", N, W_INJ, L_SW, 1, "giap", "p2e", "giap")
 plain("DBp", N, W_INJ, L_SW, 1, "gibp", "p1e", "gibp")
 plain("DAn", N, W_INJ, L_SW, 1, "gian", "p2e", "gian")
 plain("DBn", N, W_INJ, L_SW, 1, "gibn", "p1e", "gibn")
-plain("K1", N, W_IN_SW, L_SW, 1, "inip", "p1", "icp")
-plain("K2", N, W_IN_SW, L_SW, 1, "inin", "p1", "icn")
-plain("K3", N, W_IN_SW, L_SW, 1, "inip", "p2", "icn")
-plain("K4", N, W_IN_SW, L_SW, 1, "inin", "p2", "icp")
+plain("K1", N, W_IN_SW, L_SW, NF_IN_SW, "inip", "p1", "icp")
+plain("K2", N, W_IN_SW, L_SW, NF_IN_SW, "inin", "p1", "icn")
+plain("K3", N, W_IN_SW, L_SW, NF_IN_SW, "inip", "p2", "icn")
+plain("K4", N, W_IN_SW, L_SW, NF_IN_SW, "inin", "p2", "icp")
 
 
 def split3(n):
@@ -139,8 +146,9 @@ def split3(n):
 
 # Rows of the I half, bottom to top: (block, kind, [(device, fingers in this row)], order,
 # flip).  The rows of one block share a centre line (common centroid in two dimensions).
-ROWS = [("sw", N, [("SAp", 1), ("DAp", 1), ("K1", 1), ("K4", 1), ("DBp", 1), ("SBp", 1),
-                   ("SBn", 1), ("DBn", 1), ("K3", 1), ("K2", 1), ("DAn", 1), ("SAn", 1)],
+ROWS = [("sw", N, [("SAp", 1), ("DAp", 1), ("K1", NF_IN_SW), ("K4", NF_IN_SW), ("DBp", 1),
+                   ("SBp", 1), ("SBn", 1), ("DBn", 1), ("K3", NF_IN_SW), ("K2", NF_IN_SW),
+                   ("DAn", 1), ("SAn", 1)],
          "as", False)]
 ROWS += [("cmcN", N, [(f"C{i}N", CMC // 2) for i in (1, 2, 3, 4)], "cc", k == 1) for k in (0, 1)]
 for kind in (N, P):
@@ -150,11 +158,12 @@ for kind in (N, P):
                          [(d + kind.upper(), split3(DEVICES[d + kind.upper()]["nf"])[r])
                           for d in grp], "cc", r == 2))
 ROWS += [("cmcP", P, [(f"C{i}P", CMC // 2) for i in (1, 2, 3, 4)], "cc", k == 1) for k in (0, 1)]
-# the bias rows, centred on the axis (one cbias for both cores)
+# the bias rows, centred on the axis (one cbiast for both cores)
 for name, kind, w, l, nf, d, g, s in BIAS:
     plain("B" + name, kind, w, l, nf, d, g, s)
-CENTRE_ROWS = [("bias", N, [("BRN", 4), ("BN2", 4), ("BN1", 1)], "cc", False),
-               ("bias", P, [("BRP", 4), ("BP1", 4), ("BP2", 1)], "cc", False)]
+BIAS_SPINE = {"br": 0.0, "bm": -1.0}      # spines of the bias's own nets (SPINE pitch)
+CENTRE_ROWS = [("bias", N, [("BRN", 8), ("BN2", 8), ("BN1b", 8), ("BN1", 1)], "cc", False),
+               ("bias", P, [("BRP", 8), ("BP1", 8), ("BP2", 1)], "cc", False)]
 
 # ---------------------------------------------------------------------------------------
 # Layers (IHP SG13G2 layer map) and the rules they are drawn to (um)
@@ -495,10 +504,13 @@ def build():
             per = straps_by_net(r, ch)
             segs = []
             for n, xs in per.items():
-                # a net of the bias alone gets its spine on the axis
+                # a net of the bias alone gets its spine on the axis (br, which joins the
+                # two bias rows) or, for the stack's node bm within the N row, one pitch
+                # left of it, where the summing node's spine has ended at its bridge
                 sx = tuple(snap(v) for v in (spine_of("I", n), spine_of("Q", n)) if v is not None)
-                ext = xs + list(sx or (0.0,))
-                segs.append(((n, snap(min(ext)), snap(max(ext)), sx or (0.0,)),))
+                sx = sx or (BIAS_SPINE[n],)
+                ext = xs + list(sx)
+                segs.append(((n, snap(min(ext)), snap(max(ext)), sx),))
             cchans[(ri, ch)] = pack(segs)
 
     # --- heights ---------------------------------------------------------------------
