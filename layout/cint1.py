@@ -9,10 +9,14 @@ Scheme (architecture, section 6 "Layout"):
   to its Q twin (net_q).  The cascode bias (cbiast, one for both cores) sits above, centred
   on the axis.
 - A row holds one device kind.  A cascoded unit is a column: the memory or copy finger at
-  the bottom, its cascode finger above it.  Each memory shares three rows with the copies
-  that hang on its gate, in a two-dimensional common centroid: counts split a-b-a over the
-  rows, each row symmetric about the common centre line (odd devices' middle fingers in
-  reverse order in the third row), one dummy column at each end.
+  the bottom, its cascode finger above it.  Each memory shares its rows with the copies
+  that hang on its gate, in a two-dimensional common centroid: three P rows with the
+  counts split a-b-a, and six N rows (the N unit, 9.04 um long, is three times the P
+  unit's length) with each half of the fingers split a-b-a, the second half mirrored
+  (a-b-a-a-b-a), so the N and P rows are about as wide.  Each row is symmetric about the
+  common centre line; the upper row of each mirror pair (third of three, or fourth to
+  sixth of six) has its odd devices' middle fingers in reverse order; one dummy column at
+  each end.  The cmc's N inverters take four rows, its P inverters two.
 - Above each row a channel of horizontal Metal2 lanes takes sources, drains and cascode
   gates; below it a channel takes the gates; under that a tap strip (ptap1, or ntap1 in the
   row's NWell) carries the supply rail.  A Metal1 strap runs from each terminal to its lane.
@@ -144,20 +148,50 @@ def split3(n):
     return [a, n - 2 * a, a]
 
 
+def split(n, rows):
+    """Counts a-b-a over three rows, or a-b-a-a-b-a over six (each half of the fingers a-b-a,
+    the second half mirrored): every device's centroid on the middle of the rows."""
+    if rows == 3:
+        return split3(n)
+    if n % 2:
+        raise SystemExit(f"{n} fingers can't be split evenly over six rows")
+    return split3(n // 2) + split3(n // 2)[::-1]
+
+
+# Rows a group or a cmc spreads over, by kind.  The N unit (9.04 um long) is three times as
+# long as the P unit (3.12 um): the N rows of a group take six rows, the P rows three, so the
+# N and P rows come out about as wide (175-186 and 145-150 um) and the block is not an N
+# band twice as wide as the P rows above it.
+GROUP_ROWS = {N: 6, P: 3}
+CMC_ROWS = {N: 4, P: 2}
+
 # Rows of the I half, bottom to top: (block, kind, [(device, fingers in this row)], order,
-# flip).  The rows of one block share a centre line (common centroid in two dimensions).
+# flip).  The rows of one block share a centre line (common centroid in two dimensions); the
+# rows r and last - r are a pair, the upper one flipped (odd devices' middle fingers in
+# reverse order), so that the pair's centroids coincide.
 ROWS = [("sw", N, [("SAp", 1), ("DAp", 1), ("K1", NF_IN_SW), ("K4", NF_IN_SW), ("DBp", 1),
                    ("SBp", 1), ("SBn", 1), ("DBn", 1), ("K3", NF_IN_SW), ("K2", NF_IN_SW),
                    ("DAn", 1), ("SAn", 1)],
          "as", False)]
-ROWS += [("cmcN", N, [(f"C{i}N", CMC // 2) for i in (1, 2, 3, 4)], "cc", k == 1) for k in (0, 1)]
+
+
+def cmc_rows(kind):
+    n = CMC_ROWS[kind]
+    if CMC % n:
+        raise SystemExit(f"cmc's {CMC} units don't split over {n} rows")
+    return [("cmc" + kind.upper(), kind, [(f"C{i}{kind.upper()}", CMC // n) for i in (1, 2, 3, 4)],
+             "cc", k > (n - 1) / 2) for k in range(n)]
+
+
+ROWS += cmc_rows(N)
 for kind in (N, P):
+    nr = GROUP_ROWS[kind]
     for grp in GROUPS:
-        for r in range(3):
+        for r in range(nr):
             ROWS.append((grp[0] + kind, kind,
-                         [(d + kind.upper(), split3(DEVICES[d + kind.upper()]["nf"])[r])
-                          for d in grp], "cc", r == 2))
-ROWS += [("cmcP", P, [(f"C{i}P", CMC // 2) for i in (1, 2, 3, 4)], "cc", k == 1) for k in (0, 1)]
+                         [(d + kind.upper(), split(DEVICES[d + kind.upper()]["nf"], nr)[r])
+                          for d in grp], "cc", r > (nr - 1) / 2))
+ROWS += cmc_rows(P)
 # the bias rows, centred on the axis (one cbiast for both cores)
 for name, kind, w, l, nf, d, g, s in BIAS:
     plain("B" + name, kind, w, l, nf, d, g, s)
