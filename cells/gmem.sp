@@ -12,12 +12,14 @@ XMN d g vss vss sg13_lv_nmos w=6u l=3u
 * gate capacitance (no explicit capacitor).  Sampling: g tied to d through the memory switch;
 * holding: g floats and the cell sinks the sampled current from d.
 * The 64-unit memory keeps the total W/L of the 32-unit one it replaces (N 4, P 16, twice
-* greg's replica), so its J and G stay, on twice the gate area (review R13, attempt 3):
-* the 32-unit memory read, in hand op runs beside greg, diode-connected, cascodes from
-* cbias: tt J 18.9 uA, G 404 uS, gate C 1.78 pF; slow_cold 13.7 uA, 360 uS, 1.69 pF;
-* fast_hot 27.0 uA, 455 uS, 1.88 pF (tau 4.4 / 4.7 / 4.1 ns); this one is expected near the
-* same J and G with about twice the C (tau near 9 ns).  Its copies' gates add n/64 of that
-* C each.
+* greg's replica) on twice the gate area (review R13, attempt 3).  The 32-unit memory read,
+* in hand op runs beside greg, diode-connected, cascodes from cbias: tt J 18.9 uA, G 404 uS,
+* gate C 1.78 pF; slow_cold 13.7 uA, 360 uS, 1.69 pF; fast_hot 27.0 uA, 455 uS, 1.88 pF.
+* Both memories in the same scratch bench at each corner (greg's vdda copied onto the
+* memory by a follower, so the node's admittance at 1 kHz is the memory's alone; not in the
+* repository): this one J x 1.09 / 1.14 / 1.08 (21.0 uA at tt), G x 1.06 / 1.05 / 1.06
+* (424 uS at tt), node capacitance x 2.22 / 2.23 / 2.17 (tt / slow_cold / fast_hot): tau =
+* C/G near 9 ns.  Its copies' gates add n/64 of that C each.
 .subckt gmemc vdda vss g d bn bp
 * 64 unit fingers of cells/gcopy.sp: every coefficient is a count out of 64 (baksif/synth.py M_MEM)
 XMN xn g vss vss sg13_lv_nmos w=36.16u l=9.04u ng=64
