@@ -2,8 +2,8 @@ clkgen_check: non-overlap gaps, early-phase lead, edges and supply current of cl
 * The outside world: supply ramp 0 -> vdd in 100 ns through 0.5 Ohm; bench clock 6.5 MHz,
 * 50 %, 1 ns edges, through 200 Ohm. Each phase line carries its load: the filter's switch
 * gates (L = 0.3 um, source and drain at 0.4 V) counted from cells/sh.sp and cells/icore.sp,
-* p1 and p2 124 um each (two S/H 2 x 28 um, cint1's commutating switches 4 um, cint2's and
-* cint3's 32 um each), p1e and p2e 102.4 um each (gate switches and dummies, 12.8 um in
+* p1 and p2 152 um each (two S/H 2 x 28 um, the commutating switches of cint1, cint2 and
+* cint3, 8 um wide, two on each phase in each of two cores: 32 um a block), p1e and p2e 102.4 um each (gate switches and dummies, 12.8 um in
 * each S/H and each of the six integrator cores), and 0.2 pF of wire (cap_cmim).
 * Measured over four whole periods after 4 periods of start-up, at vdd/2 and 10-90 %:
 *   gap12_ns  p2 rise - p1 fall, smallest     gap21_ns  p1 rise - p2 fall, smallest
@@ -33,8 +33,8 @@ Xdut vdd 0 clk p1 p1e p2 p2e clkgen
 
 * loads: the switch gates (source and drain on a 0.4 V node) and 0.2 pF of wire per line
 Vsw vsw 0 0.4
-XL1 vsw p1 vsw 0 sg13_lv_nmos w=1u l=0.3u m=124
-XL2 vsw p2 vsw 0 sg13_lv_nmos w=1u l=0.3u m=124
+XL1 vsw p1 vsw 0 sg13_lv_nmos w=1u l=0.3u m=152
+XL2 vsw p2 vsw 0 sg13_lv_nmos w=1u l=0.3u m=152
 XL3 vsw p1e vsw 0 sg13_lv_nmos w=0.8u l=0.3u m=128
 XL4 vsw p2e vsw 0 sg13_lv_nmos w=0.8u l=0.3u m=128
 * cap_cmim 11.5 um x 11.5 um: 132 um2 x 1.5 fF/um2 + 46 um x 0.04 fF/um = 0.2 pF (typical)

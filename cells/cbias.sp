@@ -40,7 +40,7 @@ XP2 bp bp vdda vdda sg13_lv_pmos w=1.5u l=4u
 * +40 uA): slow_cold +0.33 / +0.17 / -0.22 / -0.64 %
 * (cbias +0.89 / +0.20 / -1.31 / -4.17 %); tt +0.51 / +0.20 / -0.35 / -2.06 % (cbias +0.75 /
 * +0.20 / -0.92 / -2.91 %); fast_hot +1.89 / +0.52 / -1.70 / -4.08 % (cbias +1.66 / +0.62 /
-* -1.56 / -5.40 %).  cint1 keeps cbias (it is drawn).  Four times the current (a stiffer
+* -1.56 / -5.40 %).  cint1 takes cbiast too (its state doubled).  Four times the current (a stiffer
 * bias against the kicks of full-scale steps on bn and bp) was tried and moved neither row
 * of the full-scale run (tone_fs, slow_cold: -0.90 dB, -39.86 dBc): not kept.
 .subckt cbiast vdda vss bn bp

@@ -7,8 +7,8 @@
 .subckt cint1 vdda vss p1 p1e p2 p2e inip inin inqp inqn fwip fwin fwqp fwqn
 * cascode biases for this block's cells: cbiast (cells/cbias.sp), whose bn follows the
 * NMOS threshold, so a held memory keeps its current at full scale: with k1 = 9.10 cint1's
-* states reach 34 uA at full scale, slow_cold, near cint2's 39 uA (the drawing, layout/cint1.py,
-* still has cbias, 1u switches and the 32-unit counts of k1 = 4.55)
+* states reach 34 uA at full scale, slow_cold, near cint2's 39 uA (layout/cint1.py draws
+* this netlist: cbiast, 8u switches as two 4u fingers, 64-unit counts)
 XB vdda vss bn bp cbiast
 * commutating switches 8u wide, as cint2 and cint3: the node rises to 0.5-0.56 V at full
 * scale (cells/icore.sp)

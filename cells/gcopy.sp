@@ -2,7 +2,7 @@
 * g sits on a memory's gate; it sinks n/64 of that memory's current from its drain d (a
 * memory, gmemc, is 64 units).  Coefficients are finger counts: baksif/synth.py prints the
 * count of every connection and tests/test_ratios.py holds each instance to it.
-* One unit (baksif/synth.py UNIT; layout/cint1.py still draws the 32-unit circuit's unit):
+* One unit (baksif/synth.py UNIT; layout/cint1.py draws the same):
 *   N  0.565/9.04 um  memory NMOS finger, W/L = 1/16 (64 fingers = W/L 4, twice greg's
 *                  replica NMOS 6/3).  Review R13, attempt 3: the 32-unit circuit's
 *                  0.8/6.4 um finger with W and L times 1/sqrt(2) and sqrt(2) (so W/L

@@ -34,7 +34,8 @@ XDBp gbp gbp p1e vss nsw w=2.4u
 XDAn gan gan p2e vss nsw w=2.4u
 XDBn gbn gbn p1e vss nsw w=2.4u
 * commutating input switches, in series with the summed copies, width wk (8u in every
-* integrator's schematic; cint1's drawing still has 1u, from before its state doubled).  Current flowing INTO a high node is the hard case: the
+* integrator, cint1's drawing included, as two 4u fingers).  Current flowing INTO a high
+* node is the hard case: the
 * switch's source is then the node, and at slow_cold a 1/0.3 um switch with its gate at vdd
 * cannot pass 20 uA into a node above 0.45 V (op runs: 1.64 V on the copy's side at 0.45 V),
 * where a memory sinking 30-45 uA puts its node (0.50-0.56 V); the copies feeding it then
