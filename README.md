@@ -12,11 +12,11 @@ filter; synthesis, the error budget, the measurement code and the model are Pyth
             clk 6.5 MHz ──► CLKGEN ──► p1 p1e p2 p2e (to every switch)
   vdd ──► GREG (replica G vs rppd R, charge-pump PI integrator, PMOS pass) ──► vdda (every SI cell)
 
-  iI± ─► SH_I ─13/29─►┌──────┐ ──7/32──► ┌──────┐ ──7/32──► ┌──────┐ ─4/32─► oI±
-                      │CINT1 │ ◄──2/32── │CINT2 │ ◄──2/32── │CINT3 │
-  iQ± ─► SH_Q ─13/29─►└──────┘ ──7/32──► └──────┘ ──7/32──► └──────┘ ─4/32─► oQ±
-      ±8/32 I↔Q in each integrator; damping 3/32 on CINT1 and CINT3; CM control on every balanced pair
-  every memory 32 cascoded unit cells (S/H 16), every coefficient a finger count; a cascode bias per block
+  iI± ─► SH_I ─31/35─►┌──────┐ ──8/64──► ┌──────┐ ─14/64──► ┌──────┐ ─7/64─► oI±
+                      │CINT1 │ ◄──7/64── │CINT2 │ ◄──4/64── │CINT3 │
+  iQ± ─► SH_Q ─31/35─►└──────┘ ──8/64──► └──────┘ ─14/64──► └──────┘ ─7/64─► oQ±
+      ±16/64 I↔Q in each integrator; damping 6/64 on CINT1 and CINT3; CM control on every balanced pair
+  every memory 64 cascoded unit cells (S/H: 4 beside its 31-unit copy), every coefficient a finger count
 ```
 
 ## Results
@@ -188,7 +188,7 @@ stands on the pending list (`signoff/pending`), which `make test` prints.
 
 | Path | What |
 |---|---|
-| `cells/` | one block a file: `gcopy` (the cascoded unit cell, n fingers), `gmem` (`gmemc`, the 32-unit SI memory; `gmem`, the regulator's uncascoded replica), `cbias` (cascode bias), `nsw` (NMOS switch), `cmc` (common-mode control), `icore` (double-sampling bilinear integrator core), `sh`, `cint1`, `cint2`, `cint3`, `clkgen`, `greg`, and the top `baksif` |
+| `cells/` | one block a file: `gcopy` (the cascoded unit cell, n fingers), `gmem` (`gmemc`, the 64-unit SI memory; `gmem`, the regulator's uncascoded replica), `cbias` (cascode bias), `nsw` (NMOS switch), `cmc` (common-mode control), `icore` (double-sampling bilinear integrator core), `sh`, `cint1`, `cint2`, `cint3`, `clkgen`, `greg`, and the top `baksif` |
 | `benches/` | plain ngspice decks (`tone`, `tone_fs`, `offset`, `iq`, `passband`, `loop`, `greg_start`, `clkgen_check`, `cmkick`, `memstep`), `coreload.inc` (a switched load like the core's) and the post scripts that read the records; the command benches `model_bench.py` (block decks `model_blocks.sp` and `model_noise.sp`, then the model), `agree_bench.py` (with `agree_tone.sp`) and `ideal_bench.py` |
 | `baksif/` | `synth.py` (the one source of coefficients and finger counts), `budget.py` (error budget), `measure.py` (FFT, image rejection, THD, offset, settling, worst of paths, moving windows), `model.py` (the model: two real paths with each block's fitted parameters and noise, its fits, and the phase-by-phase memory model that checks the wiring signs) |
 | `layout/` | `cint1.py` (the drawing of cint1), `plot.py` (its picture), `extract.toml` (the extraction's configuration) |

@@ -15,10 +15,10 @@ under each table.
             clk 6.5 MHz ──► CLKGEN ──► p1 p1e p2 p2e (to every switch)
   vdd ──► GREG (replica G vs rppd R, charge-pump PI integrator, PMOS pass) ──► vdda (every SI cell)
 
-  iI± ─► SH_I ─13/29─►┌──────┐ ──7/32──► ┌──────┐ ──7/32──► ┌──────┐ ─4/32─► oI±
-                      │CINT1 │ ◄──2/32── │CINT2 │ ◄──2/32── │CINT3 │
-  iQ± ─► SH_Q ─13/29─►└──────┘ ──7/32──► └──────┘ ──7/32──► └──────┘ ─4/32─► oQ±
-      ±8/32 I↔Q in each integrator; damping 3/32 on CINT1 and CINT3; CM control on every balanced pair
+  iI± ─► SH_I ─31/35─►┌──────┐ ──8/64──► ┌──────┐ ─14/64──► ┌──────┐ ─7/64─► oI±
+                      │CINT1 │ ◄──7/64── │CINT2 │ ◄──4/64── │CINT3 │
+  iQ± ─► SH_Q ─31/35─►└──────┘ ──8/64──► └──────┘ ─14/64──► └──────┘ ─7/64─► oQ±
+      ±16/64 I↔Q in each integrator; damping 6/64 on CINT1 and CINT3; CM control on every balanced pair
 ```
 
 - A 0.5 dB equiripple Chebyshev LCR prototype (n = 3), band edges 0.4 and 1.6 MHz
@@ -27,10 +27,10 @@ under each table.
   integrators (`python3 -m baksif.synth` prints every coefficient and its finger count).
   The ideal response: 0 dB at +1 MHz, -0.5 dB at the band edges, image at -1 MHz
   32.7 dB down.
-- Every SI memory is 32 cascoded class AB unit cells (NMOS 0.8/6.4 um, PMOS 1.1/2.2 um,
-  cascodes 1/1 and 1.1/1 um; the S/H memory 16), every coefficient a count of the same
-  unit, so the ratios hold at every corner without trim.  State scaling k1/k2/k3 =
-  4.55/7.08/16.0.
+- Every SI memory is 64 cascoded class AB unit cells (NMOS 0.565/9.04 um, PMOS
+  0.78/3.12 um, cascodes 0.5/1 and 0.55/1 um; the S/H a 4-unit memory beside its 31-unit
+  copy), every coefficient a count of the same unit, so the ratios hold at every corner
+  without trim.  State scaling k1/k2/k3 = 9.10/8.09/18.3.
 - The regulator sets vdda so that a replica cell's transconductance equals 1/R of an rppd
   resistor (4.8 mm PMOS pass device, 200 pF of MOS decoupling); the clock generator makes
   the two non-overlapping phases and their early versions from the 6.5 MHz bench clock.

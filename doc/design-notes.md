@@ -418,7 +418,9 @@ tripled 55.6 dB; k1 doubled with the S/H's, cint1's and cint2's C doubled 55.9 d
 cint1 noise at all 54.6 dB.  So 55 dB needs both the state scaling and about twice the
 gate capacitance and current in three blocks (the core's current up by about half: near
 the 2 mW row), and a new drawing of cint1 (its counts move).  Not built; the row stays
-missed with its best figure (signoff/pending).
+missed with its best figure (signoff/pending).  (Attempt 3 below found this study's premise
+wrong: at a fixed tau a memory's noise current grows with C, so twice the units at the same
+tau lose; twice the C at the same G is the route that gains.)
 
 ## CI over its time budget (review R19): time steps
 
@@ -482,3 +484,104 @@ transistor gain 2.62 dB against the model's -0.05 dB (gain_err_db 2.67, window m
 0.006 dB); slow_cold 2.62 against -0.07 (2.69); fast_hot 1.45 against -0.90 (2.35).
 The swapped S/H outputs stay on
 signoff/pending as a listed miss.
+
+## SNR (review R13): attempt 3, met
+
+Cause, as found here.  A memory's sampled noise as node current is e^2 = S_i G/(4 C): the
+current-noise density on its node (S_i, which goes as the G of everything draining into the
+node) integrated over the node's bandwidth G/(4C), held through G.  At a fixed tau = C/G it
+goes as G^2/C = G/tau, that is as C, not as 1/C: more units at the same tau add noise current
+in proportion and gain nothing unless the states grow with them.  Attempt 2's scaling study
+took each block's noise as 1/C at a fixed tau; its figures hold only for C raised at the
+same G, which is the route taken here.
+
+What was tried (model bench at tt with the schematic cint1, a scratch copy of
+signoff/baksif.toml without cint1's layout and extraction keys; `signoff sim ... model
+--corner tt --samples 0` unless named; worktree wG, 2026-12-21):
+
+0. The circuit as committed, schematic cint1: snr 50.02 dB, gain -0.07 dB, in-band noise
+   sh 10 %, cint1 62 %, cint2 22 %, cint3 5 % (the CI's 50.79 dB was on the extracted cint1).
+1. Route (a), k1 doubled with the S/H's, cint1's and cint2's memories and copies at twice
+   the units of the old unit (cint1 and cint2 64 units; S/H 7 + 51 units for k1*alpha1 =
+   0.879; cmc doubled; cint1 on cbiast and 8 um switches; scratch only): snr 49.52 dB, worse.
+   The blocks' noise as node current rose from 48.9 / 52.8 / 52.1 nA rms (sh / cint1 /
+   cint2) to 71.4 / 83.2 / 73.5 nA: power x 2.1 / 2.5 / 2.0, as G.  Its current, counted
+   from the units, adds about 0.74 mA (about 0.9 mW: about 2.3 mW in all, over the 2 mW row).
+2. Route (b), the memory made of 64 units of a new unit, W/L halved at the same area
+   (N 0.8/6.4 -> 0.565/9.04 um, P 1.1/2.2 -> 0.78/3.12 um, cascode fingers halved): the
+   memory's total W/L stays, its gate area doubles.  Op runs of one memory beside greg
+   (the same scratch bench for both memories, greg's vdda on a follower): J +9 / +14 / +8 %, G +6 / +5 / +6 %, node
+   capacitance x 2.22 / 2.23 / 2.17 (tt / slow_cold / fast_hot; the longer fingers' threshold
+   moves J).  The finer count gives k1 x 2 with the pair (8, 7) of 64 (at 32 units only
+   (2, 7) and (1, 14) make the loop product); the S/H becomes a 4-unit memory beside a
+   31-unit copy (31/35 = 0.886 = k1 alpha1 + 0.1 %), 0.55 of a memory's G where it was
+   0.91; cint1 gets cbiast and 8 um commutating switches (its state at full scale,
+   slow_cold, doubles to 34 uA).  snr 55.32 dB at tt, gain -0.07 dB, noise sh 12 %,
+   cint1 37 %, cint2 41 %, cint3 10 %; at fast_hot 54.96 dB (missed by 0.04 dB).
+3. Route (b) with C x 3 instead of x 2 (unit N 0.69/11.04, P 0.95/3.8 um, tau near 13 ns;
+   scratch only): snr 56.90 dB, but the fit left 1.06 % of the outputs unexplained (0.18 % at
+   x 2, 0.06 % before), the mirror rose to -40.1 dB at the nominal point and the band edges
+   moved 1.90 dB from the ideal: at 5 tau a phase the class AB memory's settling, whose G
+   moves with the signal, is no longer a gain.  Not kept.
+4. Route (b) with cint2's and cint3's states up by 8/7 (pair (7, 8), alpha_out 7 of 64:
+   k1 9.10, k2 8.09, k3 18.3).  The 64-unit memory's J is 14 % higher at slow_cold, so the
+   class AB range 0.75*4J is 46 uA there: cint2 reaches 39 uA and cint3 49 uA at full scale
+   (6 % over, as cint3 was before, 43 against 41 uA).  Kept (commit 9dc0cba on wG).
+
+Figures of the kept circuit (route (b) with item 4), schematic cint1, 2026-12-21:
+- model, nominal: snr 55.88 / 56.96 / 55.53 dB (tt / slow_cold / fast_hot), noise at tt
+  sh 13 %, cint1 42 %, cint2 36 %, cint3 9 %; gain -0.07 / -0.03 / -1.09 dB; image-band
+  rejection 32.76 / 32.76 / 32.18 dB; band edges 0.29 / 0.25 / 1.14 dB from the ideal.
+  The settling of tau near 9 ns: each fitted gain against its copy ratio is as before or
+  0.2-0.5 % higher, I and Q apart by at most 0.35 % (cint2's cross copy; before 0.08 %),
+  mirror at the nominal point -58.8 dB (before -65.7 dB), fits leave 0.17-0.23 % (before
+  0.06 %).
+- budget (python3 -m baksif.budget, part a'): 56.5 / 57.9 / 54.9 dB; offset sigma at
+  fast_hot 88 nA a path (its S/H copy line corrected: the S/H's memory's own gm, and memory
+  and copy sampling together; the old circuit reads 146 nA with the same correction, 157
+  without).
+- whole filter, `signoff sim <copy> tone --corner tt`: gain -0.16 dB, image-band
+  rejection 32.93 dB, THD -65.0 dBc (half scale), power 1.401 mW, rail settled in 2.33 us
+  (the extracted circuit before, CI: -0.10 dB, 32.62 dB, -68.2 dBc, 1.386 mW).
+- whole filter, `tone --corner fast_hot`: gain -1.31 dB (the extracted circuit before, CI:
+  -1.05 dB; 0.19 dB left to the row), image-band rejection 32.10 dB, THD -56.9 dBc (before
+  -61.1 dBc), power 2.09 mW (the power row is judged at tt only).  The loss at fast_hot is
+  the cascoded memories' leak there (cint2's fitted hold factor 0.987 against 0.999 at tt);
+  the model puts it 0.19 dB deeper than the extracted circuit's model did (-1.09 against
+  -0.90 dB).
+- whole filter at full scale, `tone_fs --corner slow_cold`: gain -0.27 dB, THD -58.5 dBc
+  (the extracted circuit before: -0.18 dB, -60.2 dBc).
+- route (b) alone (item 2), `tone --corner tt`: gain -0.14 dB, image-band rejection
+  32.95 dB, THD -68.0 dBc, power 1.400 mW (the extracted circuit before: -0.10 dB,
+  32.62 dB, -68.2 dBc, 1.386 mW).
+
+Not run: the model's mismatch draws (image_rejection), offset, iq, passband, loop and the
+clock generator's check on the new circuit; every figure above is the schematic cint1
+(its drawing, layout/cint1.py, is the old unit, counts, cbias and 1 um switches, so
+signoff/baksif.toml with the extracted cint1 and signoff/cint1.toml's LVS do not match
+these cells until cint1 is drawn anew).  cint1's 8 um commutating switches add 28 um of
+gate to each of p1 and p2 (152 um where benches/clkgen_check.sp counts 124 um).  The
+schematic cint1's summing nodes carry no wire load in the top cell (cells/baksif.sp gives
+them none since cint1 was drawn; the extraction had about 0.39 pF each).
+
+Since then (main, 2026-12-21): cint1 is drawn anew for these cells (next note), the clock
+check carries 152 um on p1 and p2 (gaps 2.42 / 3.11 / 2.15 ns, leads 2.48 / 2.82 / 2.33 ns,
+`signoff sim clkgen_check` at the three corners), and the model on the extracted cint1
+reads snr 56.18 / 57.23 / 55.77 dB (`signoff sim model --samples 0` at each corner).
+
+## cint1 drawn anew for the 64-unit cells
+
+With three rows a group (as before), the 64-unit memories of the new unit came to 770 x 479
+um (368,532 um^2): the N rows were 340-350 um a half and the P rows 145-150 um, because the
+N finger is 9.04 um long against P's 3.12 um.  Cause: the row count was set for a unit
+whose N and P fingers were nearer in length (6.4 and 2.2 um).  Fix: each group's N fingers
+over six rows, a-b-a-a-b-a (each half a-b-a, the second mirrored, the upper three flipped,
+so the centroid stays on the centre), and the cmc's N over four: 439 x 676 um, 296,905
+um^2, DRC clean and LVS matched (`signoff run signoff/cint1.toml --only drc,lvs,pex`),
+iq_mismatch 0.024-0.039 dB over two draws at tt.  cbiast's node between its two stacked
+NMOS diodes (`bm`) has its own spine one pitch left of the axis.  The drawing's wiring
+costs cint1 0.28 dB of gain in the iq bench at tt, nominal (-0.767 dB extracted against
+-0.490 dB schematic); removing the wiring capacitance of one group of nets at a time gives
+back 0.18 dB on the commutating nodes cp/cn (about 1.1 pF each, 0.25 pF of it to bn),
+0.11 dB on the summing nodes (0.91 pF) and 0.07 dB on the memory gates (0.51 pF): settling
+losses from about 3.6 mm of Metal2 lane per node.
