@@ -20,6 +20,14 @@ Scheme (architecture, section 6 "Layout"):
 - Above each row a channel of horizontal Metal2 lanes takes sources, drains and cascode
   gates; below it a channel takes the gates; under that a tap strip (ptap1, or ntap1 in the
   row's NWell) carries the supply rail.  A Metal1 strap runs from each terminal to its lane.
+- The nodes (commutating nodes cp/cn, summing nodes, forward outputs) take lanes of their
+  own on Metal4 and Metal5 in turn, each between Metal2 lanes of other nets and reached by a
+  via stack, and their spines have an empty place beside them.  On Metal2 beside bn and the
+  supplies at 0.6 um they carried 1.11-1.15 pF (cp/cn, 0.25 pF of it to bn) and 0.91 pF
+  (summing nodes) in Magic's extraction; so drawn, 0.65-0.66 and 0.53 pF.  A Metal3 plate
+  on each group row's rail covers its gate channel and unit fingers, so that the memory
+  gates do not see the node lanes above (each gate 2.9 fF from its own node, 7 fF without
+  the plate; the gates carry 0.64-0.65 pF against 0.51 pF before, most of it to the plate).
 - A net that leaves its channel has a vertical Metal3 spine: nets between blocks between the
   rows and the axis, a device's own cascode node outside the rows.  The shared nets
   (supplies, clocks, cascode gates) and the summing nodes have a spine on each side, bridged
@@ -163,6 +171,7 @@ def split(n, rows):
 # N and P rows come out about as wide (175-186 and 145-150 um) and the block is not an N
 # band twice as wide as the P rows above it.
 GROUP_ROWS = {N: 6, P: 3}
+GROUP_BLOCKS = {grp[0] + kind for grp in GROUPS for kind in (N, P)}
 CMC_ROWS = {N: 4, P: 2}
 
 # Rows of the I half, bottom to top: (block, kind, [(device, fingers in this row)], order,
@@ -203,6 +212,7 @@ CENTRE_ROWS = [("bias", N, [("BRN", 8), ("BN2", 8), ("BN1b", 8), ("BN1", 1)], "c
 # Layers (IHP SG13G2 layer map) and the rules they are drawn to (um)
 # ---------------------------------------------------------------------------------------
 L_ACTIV, L_GATPOLY, L_CONT, L_M1, L_VIA1, L_M2, L_VIA2, L_M3 = 1, 5, 6, 8, 19, 10, 29, 30
+L_VIA3, L_M4, L_VIA4, L_M5 = 49, 50, 66, 67
 L_NWELL, L_PSD = 31, 14
 LABEL = 25                      # text purpose of the port labels
 GRID = 0.005
@@ -212,11 +222,20 @@ LANE = 0.80                     # Metal2 lane pitch: 0.20 wide (M2.a), 0.60 apar
 WLANE = 0.20
 SPINE = 1.00                    # Metal3 spine pitch (0.30 wide, 0.70 apart)
 PAD = 0.31                      # Metal1 under each Via1 (V1.c1); Metal2/3 round each Via2
+SPAD = 0.40                     # a lone pad in a via stack (Mn.d: 0.144 um^2)
 VIA = 0.19                      # Via1, Via2 (V1.a, Vn.a)
 TAPW = 1.0                      # tap strip height (ntap1 1 um wide for NBL.a)
 TAPGAP = 1.0                    # tap strip to the row's ends
 RAIL = 0.40                     # Metal2 rail on a tap strip
 SHIELD = "shield"               # a vss spine or lane beside a clock's or a memory gate's
+GAP = "gap"                     # an empty spine place
+# The nodes: the commutating nodes, the summing nodes and the forward outputs (cint2's
+# summing node).  Their channel lanes are Metal4 and Metal5 in turn, each in a lane of its
+# own between Metal2 lanes of other nets.  On Metal2, 0.6 um from bn, vss and a neighbour
+# node (72 aF/um a side in the kit's extraction rules), cp/cn carried 1.11-1.15 pF and the
+# summing nodes 0.91 pF; a Metal4 lane sees the Metal2 lanes beside it 1.5 um below.
+NODES = {"icp", "icn", "qcp", "qcn", "inip", "inin", "inqp", "inqn",
+         "fwip", "fwin", "fwqp", "fwqn"}
 CLOCKS = ["p1e", "p1", "p2", "p2e"]     # their spines' order, between two shields
 # The switch row's upper channel, from the devices up: the nodes first, so that every gate
 # strap crosses both node lanes alike; each gate lane between two vss shields (a greedy
@@ -333,7 +352,7 @@ def column(spec, nets, geo):
     yt = gate_contact(rects, tg, max(t["g1"] - t["g0"], 0.30), ty + t["top"], True)
     straps.append((tg, nets["tg"], "up", yt))
     return dict(width=width, refs=refs, rects=rects, straps=straps, top=yt + 0.2,
-                atop=ty + t["top"])
+                atop=ty + t["top"], utop=b["top"])
 
 
 def cc_order(counts, flip):
@@ -371,7 +390,8 @@ def make_row(kind, counts, order, flip, geo):
         out.append(c)
         x = snap(x + c["width"] + FGAP)
     return dict(kind=kind, rail=rail, cols=out, width=snap(x - FGAP),
-                top=max(c["top"] for c in out), atop=max(c["atop"] for c in out))
+                top=max(c["top"] for c in out), atop=max(c["atop"] for c in out),
+                utop=max(c.get("utop", 0.0) for c in out))
 
 
 # ---------------------------------------------------------------------------------------
@@ -391,13 +411,27 @@ def via(cell, vlayer, lo, hi, x, y):
             rect(cell, layer, x - p, y - p, x + p, y + p)
 
 
+def stack(cell, lo, hi, x, y):
+    """Vias from metal lo up to metal hi at (x, y): a pad on lo and hi, lone pads between."""
+    metals = [L_M1, L_M2, L_M3, L_M4, L_M5]
+    vias = {L_M1: L_VIA1, L_M2: L_VIA2, L_M3: L_VIA3, L_M4: L_VIA4}
+    i0, i1 = metals.index(lo), metals.index(hi)
+    h = VIA / 2
+    for i in range(i0, i1):
+        rect(cell, vias[metals[i]], x - h, y - h, x + h, y + h)
+    for i in range(i0, i1 + 1):
+        p = (PAD if i in (i0, i1) else SPAD) / 2
+        rect(cell, metals[i], x - p, y - p, x + p, y + p)
+
+
 def pack(segs):
     """Lanes of a channel: segments (net, x0, x1, spine xs) in mirror pairs; a pair shares a
     lane where it can.  Returns {segment: lane}, lane count."""
     lanes, placed = [], {}
 
     def free(lane, s):
-        return all(s[0] == o[0] or s[2] + 0.6 < o[1] or o[2] + 0.6 < s[1] for o in lane)
+        return all((s[0] in NODES) == (o[0] in NODES)
+                   and (s[0] == o[0] or s[2] + 0.6 < o[1] or o[2] + 0.6 < s[1]) for o in lane)
 
     for pair in segs:
         for li, lane in enumerate(lanes):
@@ -415,7 +449,35 @@ def pack(segs):
                 else:
                     lanes.append([s])
                     placed[s] = len(lanes) - 1
-    return placed, len(lanes)
+    # node lanes between lanes of other nets: o0 N0 o1 N1 ...  (Nodes first, nearer the
+    # devices, took cp from 0.66 to 0.63 pF but its memory gates' coupling from 7.0 to 9.0 fF.)
+    isnode = [lane[0][0] in NODES for lane in lanes]
+    nodes = [k for k in range(len(lanes)) if isnode[k]]
+    others = [k for k in range(len(lanes)) if not isnode[k]]
+    order = []
+    while nodes or others:
+        if others:
+            order.append(others.pop(0))
+        if nodes:
+            order.append(nodes.pop(0))
+    new = {old: k for k, old in enumerate(order)}
+    return {s: new[k] for s, k in placed.items()}, len(lanes)
+
+
+def lane_metals(placed, nlanes):
+    """Metal of each lane: Metal2, or for the node lanes Metal4 and Metal5 in turn, so that
+    two node lanes on one metal are four lanes (3.2 um) apart where the channel allows."""
+    node = [False] * nlanes
+    for s, k in placed.items():
+        node[k] = node[k] or s[0] in NODES
+    out, j = [], 0
+    for k in range(nlanes):
+        if node[k]:
+            out.append((L_M4, L_M5)[j % 2])
+            j += 1
+        else:
+            out.append(L_M2)
+    return out
 
 
 def fixed_lanes(segs, order, row):
@@ -467,10 +529,13 @@ def build():
     # 6 %.  So the clocks lie between two vss shields, in mirror order (each early phase
     # outside its own, each phase beside the other), and each gate between two shields.
     gates = sorted(n for n in uses if n.startswith("g"))
-    central = (SUMMING + ["vss", "vdda", SHIELD] + CLOCKS
-               + [SHIELD, "bn", "bp", "fwip", "fwin", "icp", "icn", SHIELD]
+    # The node spines (summing nodes, outputs, commutating nodes) each have an empty place
+    # beside them: at 0.7 um two Metal3 spines couple 58 aF/um, at 1.7 um 22 aF/um.
+    central = ([m for n in SUMMING for m in (n, GAP)] + ["vss", "vdda", SHIELD] + CLOCKS
+               + [SHIELD, "bn", "bp", GAP, "fwip", GAP, "fwin", GAP, "icp", GAP, "icn", GAP,
+                  SHIELD]
                + [m for g in gates for m in (g, SHIELD)])
-    if sorted(n for n in central if n != SHIELD) != sorted(
+    if sorted(n for n in central if n not in (SHIELD, GAP)) != sorted(
             n for n in SUMMING + SHARED + ["fwip", "fwin", "icp", "icn"] + gates
             if n in uses or n in BOTH):
         raise SystemExit("the spine order misses or repeats a net")
@@ -478,6 +543,8 @@ def build():
     spine_x, shield_x = {}, []
     for i, n in enumerate(central):
         x = -(1.0 + SPINE * i)
+        if n == GAP:
+            continue
         if n == SHIELD:
             shield_x.append((x, CLOCKS if CLOCKS[0] in central[i - 1:i + 2]
                              or CLOCKS[-1] in central[i - 1:i + 2] else gates))
@@ -514,7 +581,7 @@ def build():
         return per
 
     # --- lanes of each channel (I and Q together, mirror pairs) -----------------------
-    chans = {}
+    chans, metals = {}, {}
     for ri, r in enumerate(rows):
         for ch in ("up", "down"):
             per = straps_by_net(r, ch)
@@ -531,7 +598,8 @@ def build():
                 chans[(ri, ch)] = fixed_lanes(segs, SW_UP, r)
             else:
                 chans[(ri, ch)] = pack(segs)
-    cchans = {}
+            metals[(ri, ch)] = lane_metals(*chans[(ri, ch)])
+    cchans, cmetals = {}, {}
     for ri, r in enumerate(crows):
         r["x0"] = snap(-r["width"] / 2)
         for ch in ("up", "down"):
@@ -546,6 +614,7 @@ def build():
                 ext = xs + list(sx)
                 segs.append(((n, snap(min(ext)), snap(max(ext)), sx),))
             cchans[(ri, ch)] = pack(segs)
+            cmetals[(ri, ch)] = lane_metals(*cchans[(ri, ch)])
 
     # --- heights ---------------------------------------------------------------------
     def stack_rows(rowlist, chanmap, y):
@@ -614,9 +683,13 @@ def build():
                     lanes = r["ydown"] if d == "down" else r["yup"]
                     key = [s for s in placed if s[0] == n and s[1] <= snap(xs) <= s[2]]
                     yl = lanes[placed[key[0]]]
+                    metal = chan["metal_" + d][placed[key[0]]]
                 hw = 0.1 if d == "down" else 0.08
                 rect(top, L_M1, xs - hw, r["y"] + y0, xs + hw, yl)
-                via(top, L_VIA1, L_M1, L_M2, xs, yl)
+                if d == "down" and n == r["rail"] or metal == L_M2:
+                    via(top, L_VIA1, L_M1, L_M2, xs, yl)
+                else:
+                    stack(top, L_M1, metal, xs, yl)
         # tap strip and its rail (Metal2, a Via1 every 4 um clear of the dummies' gate vias)
         tl = snap(r["width"] - 2 * TAPGAP)
         tx = X(r["x0"] + TAPGAP) if not mirror else X(r["x0"] + TAPGAP + tl)
@@ -633,15 +706,29 @@ def build():
         for sx in rail_spines:
             via(top, L_VIA2, None, L_M3, sx, r["ytap"])
             spine_touch(sx, r["rail"], r["ytap"])
+        # a Metal3 plate on the rail over the gate channel, the gate contacts and the unit
+        # fingers: it hides the memory gates from the node lanes on Metal4/5 above the rows
+        # (without it each memory gate took 7 fF from its own node, three times the Metal2
+        # drawing's 2 fF, and cint1's gain error in the iq bench did not improve)
+        # (the group rows only: the cmc's gate channel holds the nodes' via stacks)
+        if r["block"] in GROUP_BLOCKS:
+            rect(top, L_M3, xa, r["ytap"] - RAIL / 2, xb, r["y"] + r["utop"])
+            for k in range(nv - 1):
+                vx = tx + 0.5 + (k + 0.5) * (tl - 1.0) / (nv - 1)
+                via(top, L_VIA2, None, None, vx, r["ytap"])
 
     def draw_lanes(r, chan):
         for ch, lanes in (("down", r["ydown"]), ("up", r["yup"])):
             placed, _ = chan[ch]
             for s, k in placed.items():
                 yl = lanes[k]
-                rect(top, L_M2, s[1] - PAD / 2, yl - WLANE / 2, s[2] + PAD / 2, yl + WLANE / 2)
+                metal = chan["metal_" + ch][k]
+                rect(top, metal, s[1] - PAD / 2, yl - WLANE / 2, s[2] + PAD / 2, yl + WLANE / 2)
                 for sx in s[3]:
-                    via(top, L_VIA2, None, L_M3, sx, yl)
+                    if metal == L_M2:
+                        via(top, L_VIA2, None, L_M3, sx, yl)
+                    else:
+                        stack(top, L_M3, metal, sx, yl)
                     spine_touch(sx, s[0], yl)
             if ch == "up":
                 for k in r.get("shields", []):          # vss from the row's end to its spine
@@ -654,12 +741,14 @@ def build():
                         spine_touch(sx, "vss", yl)
 
     for ri, r in enumerate(rows):
-        chan = {"down": chans[(ri, "down")], "up": chans[(ri, "up")]}
+        chan = {"down": chans[(ri, "down")], "up": chans[(ri, "up")],
+                "metal_down": metals[(ri, "down")], "metal_up": metals[(ri, "up")]}
         draw_row(r, chan, "I", False, [spine_x[("I", r["rail"])]])
         draw_row(r, chan, "Q", True, [spine_x[("Q", r["rail"])]])
         draw_lanes(r, chan)
     for ri, r in enumerate(crows):
-        chan = {"down": cchans[(ri, "down")], "up": cchans[(ri, "up")]}
+        chan = {"down": cchans[(ri, "down")], "up": cchans[(ri, "up")],
+                "metal_down": cmetals[(ri, "down")], "metal_up": cmetals[(ri, "up")]}
         draw_row(r, chan, "I", False, [spine_x[("I", r["rail"])], spine_x[("Q", r["rail"])]])
         draw_lanes(r, chan)
     # bridges: the shared nets and the summing nodes, on Metal2 above the cores; the clocks
