@@ -135,10 +135,12 @@ without margin or a check that cannot fail; *low* costs time, area or clarity.
      - high
      - Budget's SNR line extended to the copies, cmc, switches and source; state scaling.
      - ``python3 -m baksif.budget`` prints the SNR at each corner; the model's ``snr`` row
-       (``model`` bench, nominal run at each corner) in CI.  Attempt 2, on the model
-       (doc/design-notes.md): 55 dB needs cint1's state doubled and twice the gate
-       capacitance in the S/H, cint1 and cint2.
-     - open: model under 55 dB (signoff/pending)
+       (``model`` bench, nominal run at each corner) in CI.  Attempt 3
+       (doc/design-notes.md): every memory 64 units of a unit with half the W/L at the
+       same area (twice the gate capacitance at the same G and current), cint1's state
+       doubled, cint1 drawn anew.
+     - CI: the row met on the model; the budget's 58 dB design target not (pending
+       ``snr_budget``)
    * - R14
      - Integrator leak (g_ds/G 1.6 %) trimmed at typical only.
      - high
@@ -198,7 +200,8 @@ without margin or a check that cannot fail; *low* costs time, area or clarity.
      - low
      - Decoupling sized on a switched core load: 200 pF of NMOS gate capacitance.
      - ``make area`` (``scripts/area.py``) prints each block's estimate; cint1's drawn area
-       comes from signoff (``cint1.area_um2``); both in the README.
+       comes from signoff (``cint1.area_um2``); both in the README.  The SNR fix (R13)
+       doubled the memories' gate area: cint1 alone is now 0.31 mm^2.
      - recorded; over the 0.3 mm^2 aim (pending ``area``)
    * - R21
      - Documents drift: two folders, split review table, stale comments.

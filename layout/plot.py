@@ -11,7 +11,7 @@ import klayout.lay as lay
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LYP = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
-SHOW = {1, 5, 8, 10, 30, 31, 19, 29}       # Activ, GatPoly, Metal1-3, NWell, Via1-2
+SHOW = {1, 5, 8, 10, 30, 50, 67, 31, 19, 29}   # Activ, GatPoly, Metal1-5, NWell, Via1-2
 CAPTION_LAYER = 63                          # TEXT.drawing
 
 

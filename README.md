@@ -111,7 +111,8 @@ driving a switched load like the core's), the +1 MHz tone passes, the -1 MHz ton
 
 The drawn cint1 (`doc/cint1_layout.png`, drawn by `python3 layout/plot.py`): I core left,
 Q core mirrored right, each memory common-centroid with its copies and dummies, the clock
-and memory-gate spines between vss shields, the cascode bias on top; 360 x 498 um.
+and memory-gate spines between vss shields, the summing and commutating nodes' lanes on
+Metal4 and Metal5 over a grounded Metal3 plate, the cascode bias on top; 457 x 689 um.
 
 ![cint1 layout](doc/cint1_layout.png)
 
@@ -119,16 +120,18 @@ and memory-gate spines between vss shields, the cascode bias on top; 360 x 498 u
 
 | Block | Area (um^2) | How |
 |---|---|---|
-| cint1 | 179,175 | drawn (`layout/cint1.py`; signoff, `cint1.area_um2`) |
-| cint2, cint3 | 20,662 each | estimate (`make area`, devices x surround x 2) |
-| sh (two) | 8,554 each | estimate |
+| cint1 | 314,924 | drawn (`layout/cint1.py`; signoff, `cint1.area_um2`, `signoff run signoff/cint1.toml --only drc,lvs,pex`, 2026-12-21) |
+| cint2 | 33,306 | estimate (`make area`, devices x surround x 2) |
+| cint3 | 32,205 | estimate |
+| sh (two) | 10,178 each | estimate |
 | greg | 153,992 | estimate (4.8 mm pass device, 200 pF of NMOS decoupling, 94 pF of MIM) |
 | clkgen | 278 | estimate |
 
-The estimate is 8.7 times under the drawing for cint1, whose common-centroid rows of
-L = 6.4 um units and shielded spines are sparse; cint2, cint3 and the S/H drawn alike
-would bring the filter to about 0.8 mm^2, over the 0.3 mm^2 aimed at (signoff/pending,
-`area`).
+The estimate is ten times under the drawing for cint1, whose common-centroid rows of
+64-unit memories (9.04 um N fingers), lane channels and shielded spines are sparse; cint2,
+cint3 and the S/H drawn alike would bring the filter to about 1.3 mm^2, over the 0.3 mm^2
+aimed at (signoff/pending, `area`).  Doubling the memories' gate area was the price of the
+SNR row (doc/design-notes.md, "SNR (review R13): attempt 3, met").
 
 ### CPU time
 

@@ -155,15 +155,17 @@ record's.
 
 | Block | Area (um^2) | How |
 |---|---|---|
-| cint1 | 179,175 (359.7 x 498.2 um) | drawn (`layout/cint1.py`), DRC and LVS clean |
-| cint2, cint3 | 20,662 each | estimate (`make area`: devices x surround x 2) |
-| sh (two) | 8,554 each | estimate |
+| cint1 | 314,924 (457.3 x 688.6 um) | drawn (`layout/cint1.py`), DRC and LVS clean |
+| cint2 | 33,306 | estimate (`make area`: devices x surround x 2) |
+| cint3 | 32,205 | estimate |
+| sh (two) | 10,178 each | estimate |
 | greg | 153,992 | estimate (4.8 mm pass device, 200 pF of MOS decoupling, 94 pF of MIM) |
 | clkgen | 278 | estimate |
 
-The estimate is 8.7 times under the drawing for cint1, whose common-centroid rows of
-L = 6.4 um units and shielded spines are sparse: drawn alike, the filter would be about
-0.8 mm^2, over the 0.3 mm^2 aimed at (`signoff/pending`, `area`).
+The estimate is ten times under the drawing for cint1, whose common-centroid rows of
+64-unit memories (9.04 um N fingers), lane channels and shielded spines are sparse: drawn
+alike, the filter would be about 1.3 mm^2, over the 0.3 mm^2 aimed at (`signoff/pending`,
+`area`).  The memories' doubled gate area is what the SNR row took.
 
 ## Plots
 

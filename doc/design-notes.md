@@ -585,3 +585,23 @@ costs cint1 0.28 dB of gain in the iq bench at tt, nominal (-0.767 dB extracted 
 back 0.18 dB on the commutating nodes cp/cn (about 1.1 pF each, 0.25 pF of it to bn),
 0.11 dB on the summing nodes (0.91 pF) and 0.07 dB on the memory gates (0.51 pF): settling
 losses from about 3.6 mm of Metal2 lane per node.
+
+## cint1's node wiring: the drawing's settling loss
+
+The first drawing of the 64-unit cint1 ran every node in about 30 Metal2 lanes 0.6 um from
+its neighbours: cp/cn carried 1.11-1.15 pF of wiring (0.25 pF of it to bn, beside which
+cp's lane sat in every N row) and the summing nodes 0.91 pF.  The extracted cint1 lost
+0.28 dB in the iq bench against the schematic, the model's fits left 1.06 % of the block
+outputs unexplained, and the model read a mirror of -40.5 dB at the nominal point that the
+transistors do not have (the whole filter's tone at fast_hot: -86.5 dB).  Fix, in two
+steps (worktree wJ, 2026-12-21): the node lanes on Metal4 and Metal5 in turn, each between
+Metal2 lanes of other nets, with an empty place beside each node spine: cp/cn 0.65 pF,
+summing nodes 0.53 pF, cp to bn 0.03 pF; but the gain did not come back (-0.772 dB against
+-0.767), because each memory gate's coupling to its own commutating node rose from 2 to
+7-9 fF (grounding just those 16 capacitors in a netlist copy gave back 0.12 dB).  Second
+fix: a grounded Metal3 plate on each group row's rail over the gate channel and unit
+fingers: that coupling 2.9 fF, each gate +0.13 pF to the plate.  Result: iq gain_err
+-0.680 dB at tt nominal (schematic -0.490), the model's fit residual 0.76 % and mirror
+-43.0 dB at tt, area 314,924 um^2 (+6 %).  Judge a wiring change by a gate's coupling to
+its own node as well as by total capacitance.  Still open: shorter lanes and the last
+2.9 fF.
