@@ -605,3 +605,16 @@ fingers: that coupling 2.9 fF, each gate +0.13 pF to the plate.  Result: iq gain
 -43.0 dB at tt, area 314,924 um^2 (+6 %).  Judge a wiring change by a gate's coupling to
 its own node as well as by total capacitance.  Still open: shorter lanes and the last
 2.9 fF.
+
+## Band edges after the SNR fix (review R15's row, open)
+
+The passband bench at tt (extracted cint1) read 0.606 dB from the ideal at the band edges,
+centre removed, after the SNR fix (0.35 dB before; the row holds 0.5 dB): +0.4 MHz 0.45 dB
+low and +1.6 MHz 0.61 dB high, so the band tilts upward.  With the node wiring cut (note
+above) it reads 0.548 dB (+0.4 MHz -1.12 dB, +1.0 MHz -0.23 dB, +1.6 MHz -0.18 dB against
+-0.49 / 0 / -0.49 dB; `signoff sim passband`, tt, 2026-12-21).  Cause, as far as the runs
+show: the 64-unit memories' tau near 9 ns (twice the old) and cint1's drawn wiring leave
+each phase at 4-5 tau, and the settling left lags each integrator's transfer; the model
+on the schematic cint1 put the edges at 0.29 dB, on the drawn one at 0.42 dB.  Not mended
+yet (one attempt, the wiring): shorter node lanes, or the S/H's and integrators' inputs
+settled faster, are the levers; the row stays on signoff/pending.
