@@ -618,3 +618,14 @@ each phase at 4-5 tau, and the settling left lags each integrator's transfer; th
 on the schematic cint1 put the edges at 0.29 dB, on the drawn one at 0.42 dB.  Not mended
 yet (one attempt, the wiring): shorter node lanes, or the S/H's and integrators' inputs
 settled faster, are the levers; the row stays on signoff/pending.
+
+## The S/H and cint1 at the fast, hot, low-supply crossings (open)
+
+After the SNR fix the crossings' shortest front-end bench (iq, nominal: the S/H and the
+extracted cint1 against the counts' ideal) reads -1.90 dB at ff_hot_lo and -1.67 dB at
+ff_hot_lo_bcs, over the 1.5 dB row (before: -1.11 dB at the lowest; `signoff sim iq` at
+each crossing, 2026-12-21).  The clock generator's and the regulator's crossing rows still
+hold at all eleven (gaps 1.75-3.6 ns; `signoff sim clkgen_check` and `loop`, same day).
+Cause, as far as the runs show: the settling loss of the 64-unit memories (tau near 9 ns)
+with cint1's drawn wiring, deepest where the devices are fast but the supply low.  Not
+mended; listed on signoff/pending with the band edges, which share the cause.
