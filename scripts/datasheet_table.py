@@ -5,8 +5,10 @@
 Reads build/signoff/baksif/spec/values.csv (and cint1's), one line per row and corner,
 and prints a markdown table: each specification row with its limit (from the limits
 files), its figure at tt, slow_cold and fast_hot (the worst over draws where the row has
-draws), and its source: model (the model bench, parameters from block decks with the
-extracted cint1), extracted (the whole filter with cint1's extraction) or schematic.
+draws), its source: model (the model bench, parameters from block decks with the
+extracted cint1), extracted (the whole filter with cint1's extraction) or schematic, and
+its state against the limit: met, or missed (with "on pending" where signoff/pending lists
+the row, "stretch" for a stretch row).
 It fails when a values file is missing or a row of the limits files has no figure: a
 row not measured is printed as such, never skipped.
 """
@@ -50,6 +52,19 @@ def limit_text(r):
     return f">= {lo} {unit}" if lo is not None else f"<= {hi} {unit}"
 
 
+def pending_keys():
+    keys = set()
+    for line in (ROOT / "signoff" / "pending").read_text().splitlines():
+        if line.strip() and not line.startswith("#"):
+            keys.add(line.split()[0])
+    return keys
+
+
+def within(r, x):
+    lo, hi = r.get("min"), r.get("max")
+    return (lo is None or x >= lo) and (hi is None or x <= hi)
+
+
 def source(r, netlist):
     bench = r["figure"].split(".")[0]
     if bench == "model":
@@ -62,7 +77,9 @@ def source(r, netlist):
 
 
 def table(build):
-    lines = ["| Row | Limit | tt | slow_cold | fast_hot | Source |", "|---|---|---|---|---|---|"]
+    lines = ["| Row | Limit | tt | slow_cold | fast_hot | Source | State |",
+             "|---|---|---|---|---|---|---|"]
+    pend = pending_keys()
     for conf in ("baksif", "cint1"):
         lim = {}
         for f in (ROOT / "signoff").glob(f"{conf}*.toml"):
@@ -70,7 +87,7 @@ def table(build):
         val = values(build / conf / "spec" / "values.csv")
         for name, r in lim.items():
             v = val.get(name)
-            cells, src = [], ""
+            cells, src, ok = [], "", True
             for c in CORNERS:
                 hits = [] if v is None else [x for w, x in v.items()
                                              if w == c or w.startswith(c + " ")]
@@ -82,12 +99,20 @@ def table(build):
                     hits, key=lambda x: x[0])
                 n = f" (worst of {len(hits)})" if len(hits) > 1 else ""
                 cells.append(f"{worst[0]:.4g} {worst[1]}{n}")
+                ok = ok and within(r, worst[0])
                 src = source(r, worst[2])
             if v is None:
                 cells = ["not measured"] + [""] * 2
             tag = " (stretch)" if r.get("stretch") else ""
+            if v is None:
+                state = "not measured"
+            elif ok:
+                state = "met"
+            else:
+                state = "**missed**" + (" (stretch)" if r.get("stretch") else "") + \
+                    (", on pending" if f"{conf}:spec:{name}" in pend else "")
             lines.append(f"| `{name}`{tag} ({conf}) | {limit_text(r)} | " + " | ".join(cells)
-                         + f" | {src} |")
+                         + f" | {src} | {state} |")
     return "\n".join(lines)
 
 
