@@ -21,91 +21,85 @@ filter; synthesis, the error budget, the measurement code and the model are Pyth
 
 ## Results
 
-Every figure below comes from one run: `.ci/run` on a fresh clone of commit 4fb3866 with
+Every figure below comes from one run: `.ci/run` on a fresh clone of commit b7465d5 with
 the shared lock beside it and HOME unset, 2026-12-21 (`make test`; its verdicts are at the
-end of this section; the clean-clone run of commit 2509a2a before it, with the same
-circuits and benches, gave the same values.csv for the whole filter, figure for figure), read from each configuration's `build/signoff/NAME/spec/values.csv`
+end of this section), read from each configuration's `build/signoff/NAME/spec/values.csv`
 and the benches' logs for the figures that no row judges.  **Extracted** means the whole
 filter (or, for `iq`, cint1 with its S/H sources and loads) with cint1's extracted netlist
 (its layout's devices and wiring capacitance) and the other blocks as schematics with
 estimated wire loads.  **Model** means baksif/model.py with its parameters fitted by the
 `model` bench from block decks (the S/H, cint1 extracted, cint2 and cint3, with the real
-regulator and clocks) at that corner and mismatch draw.  The full datasheet, with the
-ports, the areas and the plots, is `doc/datasheet.md`.
-
-| Row (specification) | Limit | tt | slow_cold | fast_hot | Source | State |
-|---|---|---|---|---|---|---|
-| Centre current gain at 1 MHz (`centre_gain`) | 0 ± 1.5 dB | -0.10 dB | -0.08 dB | -1.05 dB | extracted | met |
-| Image-band rejection, worst of 10 draws (`image_rejection`) | >= 25 dB | 32.60 dB | 32.51 dB | 32.13 dB | model | met (stretch 32 dB met too) |
-| I/Q gain mismatch, first complex integrator, worst of 10 draws (`iq_mismatch`) | <= 0.5 dB | 0.066 dB | | | extracted | met |
-| Output offset at zero input, worst of 5 draws (`offset`) | <= 2 % FS | 1.24 % | 1.11 % | 1.33 % | extracted | met, every draw |
-| THD at 1 MHz, half full scale (`thd`) | <= -40 dBc | -68.2 dBc | -74.6 dBc | -61.1 dBc | extracted | met |
-| SNR 0.4-1.6 MHz at full scale (`snr`), an estimate from .noise | >= 55 dB | 50.79 dB | 51.99 dB | 49.82 dB | model | **missed**, pending (two attempts) |
-| Power, regulator and clocks included (`power`) | <= 2 mW at tt | 1.386 mW | | | extracted | met |
-| Regulated rail settling from zero, worse of ramp and held-off start (`rail_settling`) | <= 10 us | 2.33 us | 3.09 us | 1.86 us | extracted | met |
-| Main function on transistors, +1 against -1 MHz (`transistor_ibr_tt`, `transistor_ibr`) | >= 25 dB | 32.62 dB | 32.66 dB | 31.92 dB | extracted | met |
-| Regulator phase margin (`regulator_stability`) | >= 45 deg | 101.2 deg | 102.1 deg | 99.5 deg | schematic | met |
-| Model against transistors on centre gain (`model_agreement`) | <= 0.5 dB | 0.032 dB | 0.005 dB | 0.129 dB | model against extracted | met |
-| Model's ideal response against scipy's bilinear transform (`ideal_response`) | <= 0.1 dB | 0.000 dB | | | model | met |
-
-The model at the nominal point of each corner (`model` bench, same run): centre gain
--0.05 / -0.07 / -0.90 dB, image residue -32.71 / -32.70 / -32.23 dB, mirror -60.0 / -53.2 /
--61.0 dB, band edges (centre removed) 0.31 / 0.31 / 1.01 dB from the ideal; its fits leave
-0.11-0.22 % of the blocks' outputs unexplained; in-band noise at tt from cint1 58 %,
-cint2 24 %, the S/H 12 %, cint3 6 %.  The `agree` bench's own transistor tones read
--0.08 / -0.08 / -1.03 dB.
-
-The project's own rows, in the same run:
+regulator and clocks) at that corner and mismatch draw.  The table is printed by
+`python3 scripts/datasheet_table.py` from that run's values (worst over the draws where a
+row has draws).  The full datasheet, with the ports, the areas and the plots, is
+`doc/datasheet.md`.
 
 | Row | Limit | tt | slow_cold | fast_hot | Source | State |
 |---|---|---|---|---|---|---|
-| Rail from a held-off bias core, switched core load (`start_held_off`, C1, R17) | <= 10 us | 2.02 us | 2.71 us | 1.56 us | extracted | met |
-| Band edges against the ideal, centre removed (`passband_edges`, R15) | <= 0.5 dB | 0.35 dB | | | extracted | met |
-| Full-scale gain at slow_cold (`fs_gain_slow_cold`, R4) | 0 ± 1.5 dB | | -0.25 dB | | extracted | met |
-| Full-scale THD at slow_cold (`fs_thd_slow_cold`, R4) | <= -40 dBc | | -60.5 dBc | | extracted | met |
-| Clock non-overlap gaps (`clkgen_gap12`, `clkgen_gap21`, R17) | 1.5 to 4 ns | 2.38 ns | 3.05 ns | 2.13 ns | schematic | met |
-| Early phases' lead (`clkgen_early1`, `clkgen_early2`, R17) | >= 1 ns | 2.42 ns | 2.74 ns | 2.27 ns | schematic | met |
-| No overlap (`clkgen_no_overlap`) | 1 | 1 | 1 | 1 | schematic | met |
+| `centre_gain` (baksif) | -1.5 to 1.5 dB | -0.2686 dB | -0.2374 dB | -1.308 dB | extracted | met |
+| `image_rejection` (baksif) | >= 25 dB | 31.97 dB (worst of 10) | 31.58 dB (worst of 10) | 31.73 dB (worst of 10) | model (block decks, extracted cint1) | met |
+| `image_rejection_stretch` (stretch) (baksif) | >= 32 dB | 31.97 dB (worst of 10) | 31.58 dB (worst of 10) | 31.73 dB (worst of 10) | model (block decks, extracted cint1) | **missed** (stretch) |
+| `iq_mismatch` (baksif) | <= 0.5 dB | 0.0479 dB (worst of 10) |  |  | extracted | met |
+| `offset` (baksif) | <= 2 % | 0.6692 % (worst of 5) | 0.6062 % (worst of 5) | 0.6434 % (worst of 5) | extracted | met |
+| `thd` (baksif) | <= -40 dBc | -65.47 dBc | -75.98 dBc | -56.96 dBc | extracted | met |
+| `snr` (baksif) | >= 55 dB | 56.2 dB | 57.26 dB | 55.78 dB | model (block decks, extracted cint1) | met |
+| `snr_stretch` (stretch) (baksif) | >= 60 dB | 56.2 dB | 57.26 dB | 55.78 dB | model (block decks, extracted cint1) | **missed** (stretch) |
+| `power` (baksif) | <= 2 mW | 1.407 mW |  |  | extracted | met |
+| `rail_settling` (baksif) | <= 10 us | 2.402 us | 3.171 us | 1.864 us | extracted | met |
+| `transistor_ibr_tt` (baksif) | >= 25 dB | 32.91 dB |  |  | extracted | met |
+| `transistor_ibr` (baksif) | >= 25 dB | 32.91 dB | 32.97 dB | 32.16 dB | extracted | met |
+| `regulator_stability` (baksif) | >= 45 deg | 101.2 deg | 102.1 deg | 99.53 deg | schematic | met |
+| `model_agreement` (baksif) | <= 0.5 dB | 0.0965 dB | 0.0633 dB | 0.2458 dB | model against extracted | met |
+| `ideal_response` (baksif) | <= 0.1 dB | 0 dB |  |  | model (ideal) | met |
+| `start_held_off` (baksif) | <= 10 us | 2.018 us | 2.71 us | 1.556 us | extracted | met |
+| `passband_edges` (baksif) | <= 0.5 dB | 0.5475 dB |  |  | extracted | **missed**, on pending |
+| `clkgen_gap12` (baksif) | 1.5 to 4 ns | 2.42 ns | 3.115 ns | 2.155 ns | schematic | met |
+| `clkgen_gap21` (baksif) | 1.5 to 4 ns | 2.421 ns | 3.115 ns | 2.155 ns | schematic | met |
+| `clkgen_early1` (baksif) | >= 1 ns | 2.484 ns | 2.817 ns | 2.329 ns | schematic | met |
+| `clkgen_early2` (baksif) | >= 1 ns | 2.488 ns | 2.822 ns | 2.333 ns | schematic | met |
+| `clkgen_no_overlap` (baksif) | >= 1  | 1  | 1  | 1  | schematic | met |
+| `fs_gain_slow_cold` (baksif) | -1.5 to 1.5 dB |  | -0.449 dB |  | extracted | met |
+| `fs_thd_slow_cold` (baksif) | <= -40 dBc |  | -59.43 dBc |  | extracted | met |
+| `iq_mismatch` (cint1) | <= 0.5 dB | 0.0479 dB (worst of 10) |  |  | extracted | met |
 
-Passband on transistors at tt (`passband`, six tones at once, extracted): +0.4 / +1.0 /
-+1.6 MHz at -0.53 / -0.04 / -0.88 dB against the ideal -0.49 / 0 / -0.49 dB, the images at
--0.4 / -1.0 / -1.6 MHz at -22.6 / -32.7 / -40.3 dB against -22.7 / -32.7 / -40.2 dB.
-Printed by the tone runs, judged by no row: image residue -32.72 dB at tt, mirror -82.9 dB
-(no mismatch in that bench), rail ripple 0.13 % peak to peak, output common mode 0.002 uA.
+What changed since the last release of these figures: every SI memory is now 64 units of
+a unit with half the W/L at the same area (twice the gate capacitance at the same current),
+cint1's state is doubled, and cint1 is drawn anew (doc/design-notes.md, "SNR (review R13):
+attempt 3, met").  That met the SNR row (50.8 dB before) and cost the band edges
+(`passband_edges`, 0.35 dB before, now over its 0.5 dB) and the front end's gain at two
+fast, hot, low-supply crossings; both are on signoff/pending with their cause.
 
-The drawn cint1 alone (`signoff run signoff/cint1.toml`, same run): DRC zero errors, LVS
-matched, extraction passed; `iq_mismatch` on the extracted cint1 worst of 10 draws
-0.066 dB (limit 0.5 dB, **extracted**); the planted layout fault (a missing Via1 on one
-copy's drain strap) caught by LVS; SIGNOFF PASS for that configuration; area
-179,175 um^2.
+The model at the nominal point of each corner (`model` bench, same run): centre gain
+-0.17 / -0.17 / -1.05 dB, image residue -32.64 / -32.56 / -32.18 dB, mirror -43.0 / -41.2 /
+-44.5 dB, band edges (centre removed) 0.42 / 0.41 / 1.21 dB from the ideal, SNR 56.20 /
+57.26 / 55.78 dB; its fits leave 0.67-0.93 % of the blocks' outputs unexplained (since
+cint1 is drawn with the 64-unit memories; 0.1-0.2 % before), which puts a mirror into the
+model that the transistors do not have (their tone, no mismatch: -82 to -87 dB), so the
+model's image rejection is a lower estimate by about 0.5-1 dB; in-band noise at tt from
+cint2 40 %, cint1 36 %, the S/H 14 %, cint3 9 %.  The `agree` bench's own transistor
+tones read -0.27 / -0.24 / -1.30 dB.  Printed by the tone runs, judged by no row: image
+residue -33.18 dB at tt, mirror -82.1 dB (no mismatch in that bench), rail ripple 0.14 %
+peak to peak.
 
 The crossing corners (`signoff/crossings.toml`: eleven corners of process, supply,
-temperature and passives beyond the three locked ones), same run: the regulator's loop
-(phase margin 98.4-103.5 deg, pass device saturated with 5.8 mV to spare at the worst,
-error current 0.8-1.7 %), the clock generator with the filter's switch gates as its load
-(gaps 1.73-3.54 ns, leads 1.84-3.36 ns, no overlap) and the S/H with the extracted cint1
-(gain against the counts' ideal -0.50 to -1.11 dB at the three kept in CI); SIGNOFF PASS.
+temperature and passives beyond the three locked ones): the regulator's loop and the clock generator with the filter's switch gates as its load (152 um on p1 and p2) hold at all eleven (`signoff sim loop` and `clkgen_check` at each, 2026-12-21: gaps 1.75-3.6 ns; in CI at every crossing of the configuration); the front end's gain (the S/H and the extracted cint1 against the counts' ideal, `core_gain_err`) misses at ff_hot_lo and ff_hot_lo_bcs (-1.90 and -1.67 dB against 1.5 dB; on signoff/pending with its cause, the 64-unit memories' settling).
 
-The verdicts of `make test` in that run: pytest 129 passed and 2 xfailed;
-`signoff/baksif.toml` SIGNOFF OPEN (21 of 22 rows passed, the SNR missed and on the
-pending list; the clock generator's fault caught), `signoff/cint1.toml` SIGNOFF PASS,
-`signoff/crossings.toml` SIGNOFF PASS; exit 0, 72 minutes on 8 cores, 419 CPU-minutes by
-`time`.
+The verdicts of `make test` in that run: pytest 132 passed and 2 xfailed; `SIGNOFF OPEN baksif (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`; `SIGNOFF PASS cint1: 6 passed; not applicable: lef, rebuilt, goals`; `SIGNOFF OPEN crossings (not signed off): 1 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults`; exit 0, 80 minutes on 8 cores, 426 CPU-minutes by `time` (the long-record scripts, `make mc` and `make spectra` on its model folders, ran beside it for under a minute).
 
 The long records on the model (`make mc`, `make spectra`, run by hand on that run's model
-bench folders): image rejection at 3 sigma 32.28 / 32.00 / 31.91 dB over 1000 draws a
-corner; the model's offset at 3 sigma 2.6 / 2.3 / 2.7 % of full scale, over the 2 % row,
-against the transistors' locked draws that would put it near 1.6 % (doc/datasheet.md and
-doc/design-notes.md, "Offset at 3 sigma"); SNR from 4096-sample spectra within 0.5 dB of
-the model's transfer-function figure.
+and offset bench folders): image rejection at 3 sigma 31.13 / 30.47 / 31.18 dB over 1000
+draws a corner; the model's offset at 3 sigma 1.76 / 1.57 / 1.89 % of full scale (one path
+at a time the model spreads about 1.3 times the transistors' locked draws; doc/datasheet.md
+and doc/design-notes.md, "Offset at 3 sigma"); SNR from 4096-sample spectra within 0.3 dB
+of the model's transfer-function figure.
 
 ![Frequency response: ideal, model, transistors](doc/response.png)
 
-The tone bench at typical (`doc/tone_tt.png`, from the record of the run of 2509a2a, drawn by
+The tone bench at typical (`doc/tone_tt.png`, from that run's record, drawn by
 `python3 scripts/plot_tone.py`; needs matplotlib): both rails settle (the filter's from the
 100 ns supply ramp, the second regulator's from a held-off core on a steady supply,
 driving a switched load like the core's), the +1 MHz tone passes, the -1 MHz tone from
-12 us is rejected by 32.6 dB, and the output common mode stays put after the start.
+12 us is rejected, and the output common mode stays put after the start.
 
 ![The tone bench at typical](doc/tone_tt.png)
 
@@ -139,25 +133,40 @@ Bench CPU time in that run (`python3 scripts/bench_times.py build/signoff/NAME`,
 analysis time summed over corners and samples, each command bench's decks included;
 review R19 budgets 150 CPU-minutes for all of CI):
 
-| configuration | bench | runs | CPU minutes |
-|---|---|---|---|
-| baksif | tone | 3 | 102.0 |
-| baksif | model (block decks; 30 draws and 3 nominal runs) | 33 | 97.8 |
-| baksif | offset | 15 | 69.8 |
-| baksif | agree (block decks and a whole-filter tone) | 3 | 35.6 |
-| baksif | iq | 10 | 25.6 |
-| baksif | passband | 1 | 23.9 |
-| baksif | tone_fs | 1 | 15.6 |
-| baksif | clkgen_check | 3 | 1.7 |
-| baksif | loop, ideal | 3 + 1 | 0.0 (under a second each) |
-| baksif | all | 72 | 372.0 |
-| cint1 | iq (extracted cint1) | 10 | 27.8 |
-| crossings | clkgen_check, iq, loop | 11 + 3 + 11 | 14.7 |
-| all | | 107 | 414.5 |
+`baksif`:
 
-The whole `.ci/run` took 72 minutes on 8 cores (419 CPU-minutes by `time`, the fault's
-reruns and the layout checks included), over the 150 CPU-minutes and 30 minutes aimed at
-(signoff/pending, `ci_time`); the machine ran nothing else.  What is still open is listed, with its reason, in
+| bench | runs | CPU minutes |
+|---|---|---|
+| agree | 3 | 26.3 |
+| clkgen_check | 3 | 1.1 |
+| iq | 10 | 27.2 |
+| loop | 3 | 0.0 |
+| model | 33 | 97.8 |
+| offset | 15 | 62.8 |
+| passband | 1 | 19.5 |
+| tone | 3 | 100.0 |
+| tone_fs | 1 | 12.4 |
+| all | 72 | 347.0 |
+
+`cint1`:
+
+| bench | runs | CPU minutes |
+|---|---|---|
+| iq | 10 | 24.1 |
+| all | 10 | 24.1 |
+
+`crossings`:
+
+| bench | runs | CPU minutes |
+|---|---|---|
+| clkgen_check | 11 | 5.4 |
+| iq | 3 | 6.9 |
+| loop | 11 | 0.0 |
+| all | 25 | 12.3 |
+
+The whole `.ci/run` took 80 minutes on 8 cores (426 CPU-minutes by `time`, the faults' reruns
+and the layout checks included), over the 150 CPU-minutes and 30 minutes aimed at
+(signoff/pending, `ci_time`).  What is still open is listed, with its reason, in
 `signoff/pending`.
 
 ## Use

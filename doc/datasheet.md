@@ -51,39 +51,46 @@ terminal on vdda.  A +1 MHz complex signal is I = cos, Q = sin.
 
 ## Performance
 
-Run: `.ci/run` on a fresh clone of commit 4fb3866, shared lock beside it, HOME unset,
-2026-12-21 (`make test`; the clean-clone run of 2509a2a before it gave the same figures).
-Worst over the mismatch draws where a row has draws.
+Run: `.ci/run` on a fresh clone of commit b7465d5, shared lock beside it, HOME unset,
+2026-12-21 (`make test`).  The table is printed by `python3 scripts/datasheet_table.py`
+from that run's values (worst over the mismatch draws where a row has draws; the State
+column against the limit, "on pending" where signoff/pending lists the row).
 
-| Row (specification) | Limit | tt | slow_cold | fast_hot | Source |
-|---|---|---|---|---|---|
-| Centre current gain at 1 MHz | 0 ± 1.5 dB | -0.10 dB | -0.08 dB | -1.05 dB | extracted |
-| Image-band rejection, +1 against -1 MHz, worst of 10 draws | >= 25 dB (stretch 32) | 32.60 dB | 32.51 dB | 32.13 dB | model |
-| I/Q gain mismatch at 1 MHz, cint1, worst of 10 draws | <= 0.5 dB | 0.066 dB (both in the filter's configuration and in cint1's own, signoff/cint1.toml) | | | extracted |
-| Differential output offset at zero input, worst of 5 draws | <= 2 % of FS | 1.24 % | 1.11 % | 1.33 % | extracted |
-| THD at 1 MHz, half full scale | <= -40 dBc | -68.2 dBc | -74.6 dBc | -61.1 dBc | extracted |
-| SNR 0.4-1.6 MHz at full scale (an estimate from .noise) | >= 55 dB (stretch 60) | **50.79 dB** | **51.99 dB** | **49.82 dB** | model; **missed** |
-| Power, regulator and clocks included | <= 2 mW at tt | 1.386 mW (0.93 / 2.06 mW at slow_cold / fast_hot, not judged) | | | extracted |
-| Regulated rail from zero to 1 % | <= 10 us | 2.33 us | 3.09 us | 1.86 us | extracted |
-| Main function on transistors (+1 against -1 MHz) | >= 25 dB | 32.62 dB | 32.66 dB | 31.92 dB | extracted |
-| Regulator phase margin | >= 45 deg | 101.2 deg | 102.1 deg | 99.5 deg | schematic |
-| Model against transistors, centre gain | <= 0.5 dB | 0.032 dB | 0.005 dB | 0.129 dB | model against extracted |
-| Model's ideal response against scipy's bilinear transform, passband | <= 0.1 dB | 0.000 dB | | | model (ideal) |
+| Row | Limit | tt | slow_cold | fast_hot | Source | State |
+|---|---|---|---|---|---|---|
+| `centre_gain` (baksif) | -1.5 to 1.5 dB | -0.2686 dB | -0.2374 dB | -1.308 dB | extracted | met |
+| `image_rejection` (baksif) | >= 25 dB | 31.97 dB (worst of 10) | 31.58 dB (worst of 10) | 31.73 dB (worst of 10) | model (block decks, extracted cint1) | met |
+| `image_rejection_stretch` (stretch) (baksif) | >= 32 dB | 31.97 dB (worst of 10) | 31.58 dB (worst of 10) | 31.73 dB (worst of 10) | model (block decks, extracted cint1) | **missed** (stretch) |
+| `iq_mismatch` (baksif) | <= 0.5 dB | 0.0479 dB (worst of 10) |  |  | extracted | met |
+| `offset` (baksif) | <= 2 % | 0.6692 % (worst of 5) | 0.6062 % (worst of 5) | 0.6434 % (worst of 5) | extracted | met |
+| `thd` (baksif) | <= -40 dBc | -65.47 dBc | -75.98 dBc | -56.96 dBc | extracted | met |
+| `snr` (baksif) | >= 55 dB | 56.2 dB | 57.26 dB | 55.78 dB | model (block decks, extracted cint1) | met |
+| `snr_stretch` (stretch) (baksif) | >= 60 dB | 56.2 dB | 57.26 dB | 55.78 dB | model (block decks, extracted cint1) | **missed** (stretch) |
+| `power` (baksif) | <= 2 mW | 1.407 mW |  |  | extracted | met |
+| `rail_settling` (baksif) | <= 10 us | 2.402 us | 3.171 us | 1.864 us | extracted | met |
+| `transistor_ibr_tt` (baksif) | >= 25 dB | 32.91 dB |  |  | extracted | met |
+| `transistor_ibr` (baksif) | >= 25 dB | 32.91 dB | 32.97 dB | 32.16 dB | extracted | met |
+| `regulator_stability` (baksif) | >= 45 deg | 101.2 deg | 102.1 deg | 99.53 deg | schematic | met |
+| `model_agreement` (baksif) | <= 0.5 dB | 0.0965 dB | 0.0633 dB | 0.2458 dB | model against extracted | met |
+| `ideal_response` (baksif) | <= 0.1 dB | 0 dB |  |  | model (ideal) | met |
+| `start_held_off` (baksif) | <= 10 us | 2.018 us | 2.71 us | 1.556 us | extracted | met |
+| `passband_edges` (baksif) | <= 0.5 dB | 0.5475 dB |  |  | extracted | **missed**, on pending |
+| `clkgen_gap12` (baksif) | 1.5 to 4 ns | 2.42 ns | 3.115 ns | 2.155 ns | schematic | met |
+| `clkgen_gap21` (baksif) | 1.5 to 4 ns | 2.421 ns | 3.115 ns | 2.155 ns | schematic | met |
+| `clkgen_early1` (baksif) | >= 1 ns | 2.484 ns | 2.817 ns | 2.329 ns | schematic | met |
+| `clkgen_early2` (baksif) | >= 1 ns | 2.488 ns | 2.822 ns | 2.333 ns | schematic | met |
+| `clkgen_no_overlap` (baksif) | >= 1  | 1  | 1  | 1  | schematic | met |
+| `fs_gain_slow_cold` (baksif) | -1.5 to 1.5 dB |  | -0.449 dB |  | extracted | met |
+| `fs_thd_slow_cold` (baksif) | <= -40 dBc |  | -59.43 dBc |  | extracted | met |
+| `iq_mismatch` (cint1) | <= 0.5 dB | 0.0479 dB (worst of 10) |  |  | extracted | met |
 
-The project's own rows, same run:
-
-| Row | Limit | tt | slow_cold | fast_hot | Source |
-|---|---|---|---|---|---|
-| Rail from a held-off bias core, switched core load | <= 10 us | 2.02 us | 2.71 us | 1.56 us | extracted |
-| Band edges against the ideal, centre removed | <= 0.5 dB | 0.35 dB | | | extracted |
-| Full-scale centre gain | 0 ± 1.5 dB | | -0.25 dB | | extracted |
-| Full-scale THD | <= -40 dBc | | -60.5 dBc | | extracted |
-| Clock non-overlap gaps | 1.5 to 4 ns | 2.38 ns | 3.05 ns | 2.13 ns | schematic |
-| Early phases' lead | >= 1 ns | 2.42 ns | 2.74 ns | 2.27 ns | schematic |
-
-Not met: the SNR, 4-5 dB short.  The analysis (doc/design-notes.md, "SNR (review R13):
-attempt 2") puts 55 dB at cint1's state doubled and twice the gate capacitance of the S/H,
-cint1 and cint2, with cint1 drawn anew; not built (`signoff/pending`).
+Not met: the band edges (`passband_edges`, a project row, 0.35 dB before the SNR fix) and,
+at two of the crossing corners (`signoff/crossings.toml`, not in this table), the front
+end's gain against the counts' ideal: -1.90 and -1.67 dB at ff_hot_lo and ff_hot_lo_bcs
+against 1.5 dB (`signoff sim iq` at each, 2026-12-21).  Both come from the settling of
+the 64-unit memories (tau near 9 ns) with cint1's drawn wiring, and are on
+`signoff/pending` with that cause.  The stretch rows (image rejection 32 dB, SNR 60 dB)
+are not met.
 
 ## The model
 
@@ -95,25 +102,32 @@ at the corner and draw that signoff gives: the S/H, cint1 (extracted), cint2 and
 each alone between Norton sources that step once a phase, the real regulator and clock
 generator; its noise comes from `.noise` of each block's sampling memories with the
 clocks held (an estimate: ngspice has no periodic noise analysis).  At each corner's
-nominal point (same run):
+nominal point (same run; assembled from the model and agree benches' logs):
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| Centre gain (model) | -0.05 dB | -0.07 dB | -0.90 dB |
-| Centre gain (transistors, `agree`'s own tone) | -0.08 dB | -0.08 dB | -1.03 dB |
-| Image residue / mirror | -32.71 / -60.0 dB | -32.70 / -53.2 dB | -32.23 / -61.0 dB |
-| Band edges from the ideal, centre removed | 0.31 dB | 0.31 dB | 1.01 dB |
-| Fit residual (worst block) | 0.11 % | 0.22 % | 0.15 % |
+| Centre gain (model) | -0.17 dB | -0.17 dB | -1.05 dB |
+| Centre gain (transistors, `agree`'s own tone) | -0.27 dB | -0.24 dB | -1.30 dB |
+| Image residue / mirror | -32.64 / -43.0 dB | -32.56 / -41.2 dB | -32.18 / -44.5 dB |
+| Image-band rejection (nominal) | 32.26 dB | 32.00 dB | 31.94 dB |
+| Band edges from the ideal, centre removed | 0.42 dB | 0.41 dB | 1.21 dB |
+| SNR (an estimate from .noise) | 56.20 dB | 57.26 dB | 55.78 dB |
+| Fit residual (worst block) | 0.76 % | 0.93 % | 0.67 % |
 
-In-band noise at tt: cint1 58 %, cint2 24 %, the S/H 12 %, cint3 6 %.  The budget's
-estimate of the same (`python3 -m baksif.budget`, part a') is 50.2 / 51.5 / 48.7 dB
-against the model's 50.79 / 51.99 / 49.82 dB.
+The model's mirror at the nominal point (-41 to -45 dB) is larger than the transistors'
+(the whole filter's tone, no mismatch: -82 to -87 dB): since cint1 is drawn with the
+64-unit memories its fits leave 0.7-0.9 % of the block outputs unexplained (0.1-0.2 %
+before), and the part the linear model cannot hold lands in each path's parameters a
+little differently.  Its image rejection is therefore a lower estimate by about 0.5-1 dB.
+In-band noise at tt: {'sh': 14, 'cint1': 36, 'cint2': 40, 'cint3': 9}.  The budget's estimate of the same (`python3 -m
+baksif.budget`, part a') is 56.5 / 57.9 / 54.9 dB.
 
 ### Long records (make targets, outside CI)
 
-Both read the model bench's runs that the CI run of 2509a2a left (its nominal run and its
-ten locked draws at each corner; the run of 4fb3866 gave the same values); run by hand
-after it, 2026-12-21.
+Both read the model bench's runs that the CI run of b7465d5 left (its nominal run and its
+ten locked draws at each corner), and `make mc` the offset bench's draws of the same run;
+run by hand after it, 2026-12-21 (`python3 scripts/model_mc.py MODEL_FOLDER
+OFFSET_FOLDER`, `python3 scripts/model_spectra.py MODEL_FOLDER`).
 
 `make mc` (scripts/model_mc.py): 1000 draws a corner, each fitted parameter Gaussian
 with the mean and sigma of the ten locked draws, independent of the others (an estimate:
@@ -122,33 +136,35 @@ about 25 %).  The offset is the model's DC output from the fitted constants.
 
 | Corner | IBR nominal | IBR mean | IBR sigma | IBR mean - 3 sigma | IBR worst of 1000 | offset mean | offset sigma | offset mean + 3 sigma | offset worst |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 32.70 dB | 32.61 dB | 0.11 dB | 32.28 dB | 31.62 dB | 1.00 % | 0.54 % | 2.63 % | 3.07 % |
-| slow_cold | 32.66 dB | 32.54 dB | 0.18 dB | 32.00 dB | 31.37 dB | 0.86 % | 0.48 % | 2.29 % | 2.78 % |
-| fast_hot | 32.22 dB | 32.16 dB | 0.08 dB | 31.91 dB | 31.68 dB | 1.07 % | 0.56 % | 2.74 % | 3.06 % |
+| tt | 32.26 dB | 32.17 dB | 0.35 dB | 31.13 dB | 30.77 dB | 0.67 % | 0.36 % | 1.76 % | 1.97 % |
+| slow_cold | 32.00 dB | 31.89 dB | 0.47 dB | 30.47 dB | 30.01 dB | 0.59 % | 0.33 % | 1.57 % | 2.07 % |
+| fast_hot | 31.94 dB | 31.88 dB | 0.23 dB | 31.18 dB | 30.81 dB | 0.72 % | 0.39 % | 1.89 % | 2.19 % |
 
-Image rejection holds 25 dB with about 7 dB to spare at 3 sigma.  The offset is less
-clear: the transistors' 15 locked draws (same run) have a mean of 0.72 % and a sigma of
-0.30 % of full scale (worst 1.33 %), which would put 3 sigma near 1.6 %, while the
-model's draws spread 1.8 times wider and put 3 sigma at 2.3-2.7 %.  The model's offset
-(constants fitted per block, each drawn on its own) has not been held to the transistors
-the way its gain has (`agree`), so its 3-sigma figure is an upper estimate, not a
-yield; if it holds, about one filter in twenty or thirty would miss 2 %.  The
-structural cure that the design review names for offset (R12: the copies' threshold
-error chopped at fs/4 in cint2 and cint3) is not built.
+Image rejection holds 25 dB with about 5 dB to spare at 3 sigma.  The offset one path at a
+time (rms over paths and draws): the Monte Carlo 0.61 / 0.53 / 0.65 %, the model on its
+own ten fitted draws 0.48 / 0.43 / 0.52 %, the transistors' offset bench on its five locked
+draws 0.36 / 0.32 / 0.39 % (tt / slow_cold / fast_hot); 0.0 / 0.1 / 0.3 % of the Monte
+Carlo's draws have a path over the 2 % row.  The model's offset spreads about 1.3 times
+the transistors' (20 model values against 10 transistor values a corner: not a separated
+difference), and the Monte Carlo's independent draws add about 1.25 times more, so its
+3-sigma figure is an upper estimate.  The structural cure that the design review names
+for offset (R12: the copies' threshold error chopped at fs/4) is not built; the larger
+gate area of the 64-unit memories halved the offset instead (1.24-1.33 % worst of five
+draws before, 0.61-0.67 % now).
 
 `make spectra` (scripts/model_spectra.py): a full-scale +1 MHz tone through the model's
 time-domain equations with its sampled noise, 4096 samples (Hann) after 1024 to settle:
 
 | Corner | Gain | SNR from the spectrum | SNR from the transfer functions | Image (-1 MHz) | Spur at fs/2 - f |
 |---|---|---|---|---|---|
-| tt | -0.05 dB | 51.09 dB | 50.79 dB | -91.1 dBc | -97.0 dBc |
-| slow_cold | -0.07 dB | 52.22 dB | 51.99 dB | -81.4 dBc | -93.0 dBc |
-| fast_hot | -0.90 dB | 50.26 dB | 49.82 dB | -77.6 dBc | -76.3 dBc |
+| tt | -0.17 dB | 56.38 dB | 56.20 dB | -74.7 dBc | -87.4 dBc |
+| slow_cold | -0.17 dB | 57.56 dB | 57.26 dB | -77.5 dBc | -85.1 dBc |
+| fast_hot | -1.05 dB | 55.96 dB | 55.78 dB | -72.5 dBc | -75.1 dBc |
 
-The two SNR estimates agree within 0.5 dB.  The double-sampling spur comes from the two
+The two SNR estimates agree within 0.3 dB.  The double-sampling spur comes from the two
 phases' difference of each integrator's parameters (Path.par).  The model is linear: it
-has no harmonics, so linearity against amplitude is the transistors' (THD -68.2 / -74.6 /
--61.1 dBc at half scale, and -60.5 dBc at full scale at slow_cold, above), not this
+has no harmonics, so linearity against amplitude is the transistors' (THD -65.5 / -76.0 /
+-57.0 dBc at half scale, and -59.4 dBc at full scale at slow_cold, above), not this
 record's.
 
 ## Area
@@ -171,7 +187,7 @@ alike, the filter would be about 1.3 mm^2, over the 0.3 mm^2 aimed at (`signoff/
 
 Frequency response: the ideal (exact coefficients), the model fitted at tt, and the
 transistor points of the passband bench at tt (`python3 scripts/plot_datasheet.py`, from
-the records of the CI run of 2509a2a, whose figures the run above repeated, and `make mc`):
+the records of the CI run of b7465d5 and `make mc` on them):
 
 ![Frequency response](response.png)
 
@@ -180,10 +196,10 @@ Image-band rejection of the model's 1000-draw Monte Carlo at each corner (`make 
 ![Model Monte Carlo](ibr_mc.png)
 
 The rail start-up and the tone bench at typical (`python3 scripts/plot_tone.py`, the tone
-record at tt of the CI run of 2509a2a):
+record at tt of the CI run of b7465d5):
 
 ![Tone bench at typical](tone_tt.png)
 
-cint1 as drawn (`python3 layout/plot.py`):
+cint1 as drawn (`python3 layout/plot.py`, Metal1 to Metal5 shown):
 
 ![cint1 layout](cint1_layout.png)

@@ -629,3 +629,10 @@ hold at all eleven (gaps 1.75-3.6 ns; `signoff sim clkgen_check` and `loop`, sam
 Cause, as far as the runs show: the settling loss of the 64-unit memories (tau near 9 ns)
 with cint1's drawn wiring, deepest where the devices are fast but the supply low.  Not
 mended; listed on signoff/pending with the band edges, which share the cause.
+
+Since the SNR fix (64-unit memories, twice the gate area; `make mc` on the CI run of
+b7465d5): the model's offset at 3 sigma is 1.76 / 1.57 / 1.89 % (tt / slow_cold /
+fast_hot), under the row; one path at a time the model's own draws spread 0.48 / 0.43 /
+0.52 % rms against the transistors' 0.36 / 0.32 / 0.39 %, and the Monte Carlo's
+independent draws add about a quarter on top of that.  The transistors' worst of five draws
+is 0.61-0.67 %.
