@@ -586,16 +586,15 @@ def offset_sigma(co, design, pt, mm):
 
     def s_i(r, blk):
         an, ap = r * design["mem_n"][blk] , r * design["mem_p"][blk]
-        # the memory's own gm and J: the S/H memory is M_SH units of the unit (pt is a whole
-        # M_MEM-unit memory's), where the design says so
-        f = design.get("sh_share", 1.0) if blk == "sh" else 1.0
-        s = r * f * math.sqrt((gm_n * avn) ** 2 / an + (gm_p * avp) ** 2 / ap
-                              + j ** 2 * (abn ** 2 / an + abp ** 2 / ap))
+        s = r * math.sqrt((gm_n * avn) ** 2 / an + (gm_p * avp) ** 2 / ap
+                          + j ** 2 * (abn ** 2 / an + abp ** 2 / ap))
         if blk == "sh" and "sh_share" in design:
-            # memory (m) and copy (r m) sample together and hold the sum: the copy delivers
-            # its error against the memory through g_m/(g_m + g_c), with the memory's own
-            # draw beside it: sqrt(1/(1 + r)) of the copy's error alone
-            s *= math.sqrt(1.0 / (1.0 + r))
+            # the memory's own gm and J: the S/H memory is M_SH units of the unit (pt is a
+            # whole M_MEM-unit memory's); memory (m) and copy (r m) sample together and hold
+            # the sum: the copy delivers its error against the memory through
+            # g_m/(g_m + g_c), with the memory's own draw beside it: sqrt(1/(1 + r)) of the
+            # copy's error alone
+            s *= design["sh_share"] * math.sqrt(1.0 / (1.0 + r))
         return s
 
     copies, per_block = {}, {b: 0.0 for b in BLOCKS}

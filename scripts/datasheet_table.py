@@ -101,15 +101,13 @@ def table(build):
                 cells.append(f"{worst[0]:.4g} {worst[1]}{n}")
                 ok = ok and within(r, worst[0])
                 src = source(r, worst[2])
-            if v is None:
-                cells = ["not measured"] + [""] * 2
             tag = " (stretch)" if r.get("stretch") else ""
             if v is None:
-                state = "not measured"
+                cells, state = ["not measured"] + [""] * 2, "not measured"
             elif ok:
                 state = "met"
             else:
-                state = "**missed**" + (" (stretch)" if r.get("stretch") else "") + \
+                state = "**missed**" + tag + \
                     (", on pending" if f"{conf}:spec:{name}" in pend else "")
             lines.append(f"| `{name}`{tag} ({conf}) | {limit_text(r)} | " + " | ".join(cells)
                          + f" | {src} | {state} |")
