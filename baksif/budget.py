@@ -536,6 +536,23 @@ OP_NEW = {c: dict(p, J=p["J"] * _R64[c][0], gm_n=p["gm_n"] * _R64[c][1],
                   gm_p=p["gm_p"] * _R64[c][1], C=p["C"] * _R64[c][2])
           for c, p in OP_32.items()}
 OP_NEW["tt"].update(xn=0.202, xp=0.632)
+# Review R23: the unit re-split at the same gate areas (N 0.565/9.04 -> 0.51/10, P 0.78/3.12 ->
+# 0.86/2.83 um) with cascodes four times as wide and cbiast's bp from a 1.5/3 um diode.  Both
+# units in the same scratch decks (benches/memhold.sp's memories beside greg with cbiast;
+# node capacitance of the diode-connected memory at 1 MHz on greg's vdda held by an ideal
+# source), 2026-12-21: J x 0.992 / 0.992 / 0.994, gm_n x 0.918 / 0.919 / 0.946, gm_p x 1.069 /
+# 1.064 / 1.076, node capacitance x 0.990 / 1.003 / 0.951 (tt / slow_cold / fast_hot); xn
+# 0.304 / 0.345 / 0.271 V and xp 0.612 / 0.718 / 0.522 V; g_out/G of a memory held at its
+# partner's node at zero current 0.088 / 0.086 / 0.147 % (the R13 unit in the same bench:
+# 0.073 / 0.053 / 0.307 %).
+_R23 = {"tt": (0.992, 0.918, 1.069, 0.990, 0.304, 0.612, 0.00088),
+        "slow_cold": (0.992, 0.919, 1.064, 1.003, 0.345, 0.718, 0.00086),
+        "fast_hot": (0.994, 0.946, 1.076, 0.951, 0.271, 0.522, 0.00147)}
+OP_R13 = OP_NEW
+OP_NEW = {c: dict(p, J=p["J"] * _R23[c][0], gm_n=p["gm_n"] * _R23[c][1],
+                  gm_p=p["gm_p"] * _R23[c][2], C=p["C"] * _R23[c][3], xn=_R23[c][4],
+                  xp=_R23[c][5], gout_g=_R23[c][6])
+          for c, p in OP_R13.items()}
 # gamma of the pair (kit PSP noise in moderate inversion, the tables' value near this
 # current density at L = 3 um; the longer N is taken at the same value): an estimate
 GAMMA_NEW = 0.8

@@ -10,14 +10,14 @@
 * at typical.
 .subckt cbias vdda vss bn bp
 * reference: 8 units of the memory's N and P fingers, diode-connected
-XRN r r vss vss sg13_lv_nmos w=4.52u l=9.04u ng=8
-XRP r r vdda vdda sg13_lv_pmos w=6.24u l=3.12u ng=8
+XRN r r vss vss sg13_lv_nmos w=4.08u l=10u ng=8
+XRP r r vdda vdda sg13_lv_pmos w=6.88u l=2.83u ng=8
 * bn: PMOS copy of the reference into one 0.5/2.75 um NMOS diode (at about 9 times the
 * unit's current density): bn about 0.52 V, the N cascodes' gates
-XP1 bn r vdda vdda sg13_lv_pmos w=6.24u l=3.12u ng=8
+XP1 bn r vdda vdda sg13_lv_pmos w=6.88u l=2.83u ng=8
 XN1 bn bn vss vss sg13_lv_nmos w=0.5u l=2.75u
 * bp: NMOS copy of the reference out of one 1.5/4 um PMOS diode: bp = 0.13-0.24 V
-XN2 bp r vss vss sg13_lv_nmos w=4.52u l=9.04u ng=8
+XN2 bp r vss vss sg13_lv_nmos w=4.08u l=10u ng=8
 XP2 bp bp vdda vdda sg13_lv_pmos w=1.5u l=4u
 .ends cbias
 
@@ -43,15 +43,24 @@ XP2 bp bp vdda vdda sg13_lv_pmos w=1.5u l=4u
 * -1.56 / -5.40 %).  cint1 takes cbiast too (its state doubled).  Four times the current (a stiffer
 * bias against the kicks of full-scale steps on bn and bp) was tried and moved neither row
 * of the full-scale run (tone_fs, slow_cold: -0.90 dB, -39.86 dBc): not kept.
+* The figures above are review R4's, on the earlier units.  Review R23 (the fast, hot end):
+* the reference and its copies on the re-split unit (cells/gcopy.sp) and bp from a 1.5/3 um
+* diode (below); the bn stack as it was: bn 0.445 / 0.471 / 0.576 / 0.687 V at ff_hot_lo /
+* fast_hot / tt / slow_cold, within 0.03 V of the best fixed bn of a static sweep at the hot
+* corners and 0.06 V above it at slow_cold (benches/memhold.sp with fixed gates, scratch).
 .subckt cbiast vdda vss bn bp
-XRN r r vss vss sg13_lv_nmos w=4.52u l=9.04u ng=8
-XRP r r vdda vdda sg13_lv_pmos w=6.24u l=3.12u ng=8
+XRN r r vss vss sg13_lv_nmos w=4.08u l=10u ng=8
+XRP r r vdda vdda sg13_lv_pmos w=6.88u l=2.83u ng=8
 * bn: PMOS copy of the reference into the stack XN1 over XN1b
-XP1 bn r vdda vdda sg13_lv_pmos w=6.24u l=3.12u ng=8
+XP1 bn r vdda vdda sg13_lv_pmos w=6.88u l=2.83u ng=8
 XN1 bn bn m vss sg13_lv_nmos w=1u l=1u
 * XN1b: wide and short, weak inversion: its V_GS is about V_TH, so bn follows the threshold
 XN1b m m vss vss sg13_lv_nmos w=16u l=1u
-* bp: NMOS copy of the reference out of a long PMOS diode (1.5/8 um): bp near 0.1 V
-XN2 bp r vss vss sg13_lv_nmos w=4.52u l=9.04u ng=8
-XP2 bp bp vdda vdda sg13_lv_pmos w=1.5u l=8u
+* bp: NMOS copy of the reference out of a 1.5/3 um PMOS diode: bp 0.150 / 0.158 / 0.195 /
+* 0.255 V at ff_hot_lo / fast_hot / tt / slow_cold (review R23; 1.5/8 um before, bp 0.06 /
+* 0.06 / 0.07 / 0.11 V: with the wider PMOS cascode it left the held memory's P cascode in
+* triode beside a high node, -1.7 % at -40 uA at fast_hot; swept with a fixed bp, 0.15-0.20 V
+* was best at every corner, benches/memhold.sp)
+XN2 bp r vss vss sg13_lv_nmos w=4.08u l=10u ng=8
+XP2 bp bp vdda vdda sg13_lv_pmos w=1.5u l=3u
 .ends cbiast

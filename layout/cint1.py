@@ -11,7 +11,7 @@ Scheme (architecture, section 6 "Layout"):
 - A row holds one device kind.  A cascoded unit is a column: the memory or copy finger at
   the bottom, its cascode finger above it.  Each memory shares its rows with the copies
   that hang on its gate, in a two-dimensional common centroid: three P rows with the
-  counts split a-b-a, and six N rows (the N unit, 9.04 um long, is three times the P
+  counts split a-b-a, and six N rows (the N unit, 10 um long, is 3.5 times the P
   unit's length) with each half of the fingers split a-b-a, the second half mirrored
   (a-b-a-a-b-a), so the N and P rows are about as wide.  Each row is symmetric about the
   common centre line; the upper row of each mirror pair (third of three, or fourth to
@@ -57,8 +57,8 @@ N, P = "n", "p"
 # The table (cells/gmem.sp gmemc, gcopy.sp, cmc.sp, nsw.sp, icore.sp, cbias.sp, cint1.sp)
 # ---------------------------------------------------------------------------------------
 # unit finger (W, L) um of each part of a cascoded unit: every memory, copy and cmc cell
-# (cells/gcopy.sp: N W/L 1/16 and P 1/4, cascodes half the old 1/1 and 1.1/1 um fingers)
-UNIT = {"N": (0.565, 9.04), "NC": (0.5, 1.0), "P": (0.78, 3.12), "PC": (0.55, 1.0)}
+# (cells/gcopy.sp: N W/L 1/19.6 and P 1/3.3, cascodes 2/1 and 2.2/1 um; review R23)
+UNIT = {"N": (0.51, 10.0), "NC": (2.0, 1.0), "P": (0.86, 2.83), "PC": (2.2, 1.0)}
 MEMORY = 64                       # units in a memory (gmemc)
 DAMP, CROSS, FORWARD = 6, 16, 8   # units in the damping, cross and forward copies (cint1.sp)
 CMC = 16                          # units in each of the four cmc inverters
@@ -69,12 +69,12 @@ W_IN_SW, NF_IN_SW = 4.0, 2
 W_INJ = 2.4                       # nsw: the gate switches' charge-injection dummies
 # cbiast (one, shared by both cores): name, kind, finger W, L, fingers, d, g, s.  The
 # reference and its copies are 8 units of the memory fingers; bn is the stack of a 1/1 um
-# diode (N1) over a 16/1 um diode (N1b, eight 2 um fingers, node bm); bp a 1.5/8 um diode.
-BIAS = [("RN", N, 0.565, 9.04, 8, "br", "br", "vss"),
-        ("N2", N, 0.565, 9.04, 8, "bp", "br", "vss"),
+# diode (N1) over a 16/1 um diode (N1b, eight 2 um fingers, node bm); bp a 1.5/3 um diode.
+BIAS = [("RN", N, 0.51, 10.0, 8, "br", "br", "vss"),
+        ("N2", N, 0.51, 10.0, 8, "bp", "br", "vss"),
         ("N1", N, 1.0, 1.0, 1, "bn", "bn", "bm"), ("N1b", N, 2.0, 1.0, 8, "bm", "bm", "vss"),
-        ("RP", P, 0.78, 3.12, 8, "br", "br", "vdda"), ("P1", P, 0.78, 3.12, 8, "bn", "br", "vdda"),
-        ("P2", P, 1.5, 8.0, 1, "bp", "bp", "vdda")]
+        ("RP", P, 0.86, 2.83, 8, "br", "br", "vdda"), ("P1", P, 0.86, 2.83, 8, "bn", "br", "vdda"),
+        ("P2", P, 1.5, 3.0, 1, "bp", "bp", "vdda")]
 
 PORTS = ["vdda", "vss", "p1", "p1e", "p2", "p2e", "inip", "inin", "inqp", "inqn",
          "fwip", "fwin", "fwqp", "fwqn"]
@@ -166,8 +166,8 @@ def split(n, rows):
     return split3(n // 2) + split3(n // 2)[::-1]
 
 
-# Rows a group or a cmc spreads over, by kind.  The N unit (9.04 um long) is three times as
-# long as the P unit (3.12 um): the N rows of a group take six rows, the P rows three, so the
+# Rows a group or a cmc spreads over, by kind.  The N unit (10 um long) is 3.5 times as
+# long as the P unit (2.83 um): the N rows of a group take six rows, the P rows three, so the
 # N and P rows come out about as wide (175-186 and 145-150 um) and the block is not an N
 # band twice as wide as the P rows above it.
 GROUP_ROWS = {N: 6, P: 3}

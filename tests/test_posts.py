@@ -163,6 +163,31 @@ def test_iq_post_reads_a_known_mismatch(tmp_path, a_i, a_q):
     assert f["gain_err_db"] == pytest.approx(20 * math.log10(0.95e-6 / ideal), abs=1e-3)
 
 
+def test_iq_post_at_full_scale_reads_against_twice_the_ideal(tmp_path):
+    # the iq_fs bench (--fs): the same record read against the ideal at 20 uA, so a forward
+    # output of 0.95 of the half-scale ideal is 6 dB under the full-scale one
+    sys.path.insert(0, str(ROOT / "benches"))
+    import iq_post
+    ideal = iq_post.ideal_forward_ua() * 1e-6
+    t = np.arange(0, 6e-6 + 2e-9, 2e-9)
+    i = held(t, lambda tk: 0.95 * ideal * np.cos(W * tk))
+    q = held(t, lambda tk: 0.95 * ideal * np.sin(W * tk))
+    write_record(tmp_path / "iq.dat", {
+        "time": t, "v(vdda)": np.full(t.size, 0.87), "i(vfip)": i / 2, "i(vfin)": -i / 2,
+        "i(vfqp)": q / 2, "i(vfqn)": -q / 2})
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.08")
+    figs = {}
+    for args, expect in (([], 20 * math.log10(0.95)), (["--fs"], 20 * math.log10(0.475))):
+        r = subprocess.run([sys.executable, str(ROOT / "benches" / "iq_post.py")] + args,
+                           env=env, cwd=ROOT, capture_output=True, text=True)
+        assert r.returncode == 0, r.stderr
+        figs = dict(line.split(" = ") for line in r.stdout.splitlines())
+        assert float(figs["gain_err_db"]) == pytest.approx(expect, abs=1e-3)
+    r = subprocess.run([sys.executable, str(ROOT / "benches" / "iq_post.py"), "--half"],
+                       env=env, cwd=ROOT, capture_output=True, text=True)
+    assert r.returncode != 0 and "gain_err_db" not in r.stdout
+
+
 # ---- passband -----------------------------------------------------------------------
 
 def test_passband_post_reads_a_known_edge_error(tmp_path):
