@@ -4,7 +4,9 @@ clkgen_check: non-overlap gaps, early-phase lead, edges and supply current of cl
 * gates (L = 0.3 um, source and drain at 0.4 V) counted from cells/sh.sp and cells/icore.sp,
 * p1 and p2 152 um each (two S/H 2 x 28 um, the commutating switches of cint1, cint2 and
 * cint3, 8 um wide, two on each phase in each of two cores: 32 um a block), p1e and p2e 102.4 um each (gate switches and dummies, 12.8 um in
-* each S/H and each of the six integrator cores), and 0.2 pF of wire (cap_cmim).
+* each S/H and each of the six integrator cores), and the whole filter's clock wire, 0.9 pF
+* a phase (review R25): cint1's extracted 0.2 pF and the top cell's estimate of 0.7 pF for
+* the rest (cells/baksif.sp gives its basis), both as cap_cmim.
 * Measured over four whole periods after 4 periods of start-up, at vdd/2 and 10-90 %:
 *   gap12_ns  p2 rise - p1 fall, smallest     gap21_ns  p1 rise - p2 fall, smallest
 *   early1_ns p1 fall - p1e fall, smallest    early2_ns p2 fall - p2e fall, smallest
@@ -31,17 +33,25 @@ Rclk clks clk 200
 
 Xdut vdd 0 clk p1 p1e p2 p2e clkgen
 
-* loads: the switch gates (source and drain on a 0.4 V node) and 0.2 pF of wire per line
+* loads: the switch gates (source and drain on a 0.4 V node) and 0.9 pF of wire per line
 Vsw vsw 0 0.4
 XL1 vsw p1 vsw 0 sg13_lv_nmos w=1u l=0.3u m=152
 XL2 vsw p2 vsw 0 sg13_lv_nmos w=1u l=0.3u m=152
 XL3 vsw p1e vsw 0 sg13_lv_nmos w=0.8u l=0.3u m=128
 XL4 vsw p2e vsw 0 sg13_lv_nmos w=0.8u l=0.3u m=128
-* cap_cmim 11.5 um x 11.5 um: 132 um2 x 1.5 fF/um2 + 46 um x 0.04 fF/um = 0.2 pF (typical)
+* cint1's clock wire from its extraction (make extracted: 0.198 / 0.193 / 0.198 / 0.200 pF
+* on p1 / p2 / p1e / p2e), as 0.2 pF: cap_cmim 11.5 um x 11.5 um, 132 um2 x 1.5 fF/um2 +
+* 46 um x 0.04 fF/um (typical)
 XW1 p1 0 cap_cmim w=11.5e-6 l=11.5e-6
 XW2 p2 0 cap_cmim w=11.5e-6 l=11.5e-6
 XW3 p1e 0 cap_cmim w=11.5e-6 l=11.5e-6
 XW4 p2e 0 cap_cmim w=11.5e-6 l=11.5e-6
+* the rest of the filter's clock wire, the top cell's estimate (cells/baksif.sp XW17-XW20):
+* 0.7 pF, 21.55 um square
+XW5 p1 0 cap_cmim w=21.55e-6 l=21.55e-6
+XW6 p2 0 cap_cmim w=21.55e-6 l=21.55e-6
+XW7 p1e 0 cap_cmim w=21.55e-6 l=21.55e-6
+XW8 p2e 0 cap_cmim w=21.55e-6 l=21.55e-6
 
 .option method=gear reltol=1e-4
 .save v(vdd) v(clk) v(p1) v(p2) v(p1e) v(p2e) i(Vsup)

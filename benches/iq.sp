@@ -42,12 +42,13 @@ Cqn iqn vcmx 200f
 XSHI vdda 0 p1 p1e p2 p2e iip iin c1ip c1in sh
 XSHQ vdda 0 p1 p1e p2 p2e iqp iqn c1qp c1qn sh
 XC1 vdda 0 p1 p1e p2 p2e c1ip c1in c1qp c1qn fip fin fqp fqn cint1
-* the same estimated clock wire loads as the top cell, 0.2 pF a phase (cint1 is drawn: its
-* summing nodes carry their extracted wiring and no estimate)
-XW5 p1 0 cap_cmim w=11.5u l=11.5u
-XW6 p1e 0 cap_cmim w=11.5u l=11.5u
-XW7 p2 0 cap_cmim w=11.5u l=11.5u
-XW8 p2e 0 cap_cmim w=11.5u l=11.5u
+* the same estimated clock wire loads as the top cell, 0.7 pF a phase beside cint1's
+* extracted 0.2 pF (review R25; cells/baksif.sp; cint1 is drawn: its summing nodes carry
+* their extracted wiring and no estimate)
+XW5 p1 0 cap_cmim w=21.55u l=21.55u
+XW6 p1e 0 cap_cmim w=21.55u l=21.55u
+XW7 p2 0 cap_cmim w=21.55u l=21.55u
+XW8 p2e 0 cap_cmim w=21.55u l=21.55u
 * cint2-like loads, read through zero-volt sources
 Vfip fip lip 0
 Vfin fin lin 0

@@ -24,11 +24,11 @@ Vck ckx 0 PULSE(0 {vdd} 20n 1n 1n {tclk/2-1n} {tclk})
 Rck ckx clk 200
 XCLK vdd 0 clk p1 p1e p2 p2e clkgen
 XREG vdd 0 vdda greg
-* the top cell's estimated clock wire loads, 0.2 pF a phase
-XW1 p1 0 cap_cmim w=11.5u l=11.5u
-XW2 p1e 0 cap_cmim w=11.5u l=11.5u
-XW3 p2 0 cap_cmim w=11.5u l=11.5u
-XW4 p2e 0 cap_cmim w=11.5u l=11.5u
+* the top cell's estimated clock wire loads, 0.7 pF a phase (review R25; cells/baksif.sp)
+XW1 p1 0 cap_cmim w=21.55u l=21.55u
+XW2 p1e 0 cap_cmim w=21.55u l=21.55u
+XW3 p2 0 cap_cmim w=21.55u l=21.55u
+XW4 p2e 0 cap_cmim w=21.55u l=21.55u
 * the Norton sources' common mode (the input nodes' level at typical)
 Vcmx vcmx 0 0.35
 * the blocks; node names: s = S/H, a = cint1, b = cint2, c = cint3; i/q path, p/n side

@@ -636,3 +636,75 @@ fast_hot), under the row; one path at a time the model's own draws spread 0.48 /
 0.52 % rms against the transistors' 0.36 / 0.32 / 0.39 %, and the Monte Carlo's
 independent draws add about a quarter on top of that.  The transistors' worst of five draws
 is 0.61-0.67 %.
+
+## Clocks with their real load (review R25)
+
+The benches gave the whole filter 0.2 pF of clock wire a phase, which is what the drawn
+cint1 alone carries.  Read from its extraction (`make extracted`, build/extracted/cint1.spice,
+the sum of every capacitor on the net, to ground and to other nets): p1 / p2 / p1e / p2e
+0.198 / 0.193 / 0.198 / 0.200 pF, of which 84 fF p1-p2, 77 fF each phase to its early line,
+and 23-24 fF (p1, p2) or 99-106 fF (p1e, p2e, beside the shields) to vss.  It is nearly all
+the four clock spines that run the block's height on both sides, so it follows the block's
+size, not its switch count (p1e has twice p1's switches and the same wire).  The estimate
+for the rest, scaled by device area (scripts/area.py) and written in cells/baksif.sp:
+cint2 0.21 pF, cint3 0.20 pF (same switches as cint1), the two S/H cells 0.13 pF by area,
+taken as 0.15 pF for the lanes to their 14 switches on p1 and p2 (cint1 has 8), the top
+routing 0.15 pF (about 1.2 mm of shielded Metal3 bundle at about 0.12 fF/um): 0.7 pF in the
+top cell, 0.9 pF a phase with cint1's extraction (the review's figure is about 0.8 pF).
+cells/baksif.sp, benches/iq.sp, model_blocks.sp and model_noise.sp carry the 0.7 pF (cint1 is
+simulated from its extraction there); benches/clkgen_check.sp carries 0.2 + 0.7 pF with the
+switch gates.
+
+With that load and the old drivers (one 5/2 um inverter a line behind the NAND pre-driver)
+the gap missed its 4 ns row at slow_cold and at two crossings, and the edges ran to 2.66 ns
+against the clock generator's own 1.5 ns limit.  Attempts, on scratch ngspice decks of
+clkgen_check with the same corner libraries (schematic, 2026-12-21; they reproduce signoff's
+figures to the digit):
+
+1. One output inverter of 15/6 um, pre-driver as before: edges 0.99 ns, but the gap 3.80 ns
+   at ss_hot_lo (1.86 ns at ff_cold_hi): the 1 um pre-driver's slow edge on the larger gate.
+   12/4.8, 18/7.2 and 21/8.4 um gave 3.86 / 3.83 / 3.91 ns there.
+2. The pre-driver doubled (and 1.5x with an 18/7.2 um output): 4.15 / 3.97 ns at ss_hot_lo;
+   its gates load the long-channel delay element, which sets the gap.  Widening only the
+   pre-driver's NMOS stack: 3.80-3.83 ns.
+3. Taken: the pre-driver kept, then three inverters tapered by about 3 (P/N 2/0.8, 6/2.4,
+   20/8 um), so the delay element sees the load it had.  A wider output PMOS (24-40 um) gave
+   no faster rise (0.92-0.96 ns at slow_cold against 0.88).  With 0.3 pF more on each line
+   (1.2 pF of wire) the worst edge is 1.10 ns and the gap 3.20 / 3.66 / 1.77 ns at
+   slow_cold / ss_hot_lo / ff_cold_hi (scratch runs).
+
+`signoff sim signoff/baksif.toml clkgen_check` and `signoff sim signoff/crossings.toml
+clkgen_check` at each corner, 2026-12-21, schematic clkgen, 0.9 pF of wire a phase with the
+switch gates; before = old drivers, after = the taper (gaps gap12 / gap21 alike to 0.001 ns;
+edges the worst 10-90 % rise / fall of the four lines; idd with the loads):
+
+| corner | gap before | gap after | early1/2 after | rise / fall before | rise / fall after | idd before / after mA |
+|---|---|---|---|---|---|---|
+| tt | 2.98 | 2.37 | 2.38 / 2.38 | 1.78 / 1.77 | 0.56 / 0.41 | 0.040 / 0.043 |
+| slow_cold | **4.19** | 3.05 | 2.69 / 2.70 | 2.60 / 2.66 | 0.88 / 0.59 | 0.037 / 0.039 |
+| fast_hot | 2.48 | 2.11 | 2.24 / 2.24 | 1.26 / 1.39 | 0.39 / 0.33 | 0.043 / 0.047 |
+| ss_cold_lo_bcs | 3.95 | 2.96 | 2.69 / 2.70 | 2.24 / 2.29 | 0.76 / 0.52 | 0.032 / 0.034 |
+| ss_cold_lo_wcs | **4.19** | 3.05 | 2.69 / 2.70 | 2.60 / 2.66 | 0.88 / 0.59 | 0.037 / 0.039 |
+| ff_hot_lo | 3.26 | 2.71 | 2.78 / 2.78 | 1.69 / 1.91 | 0.55 / 0.44 | 0.036 / 0.039 |
+| ff_hot_lo_bcs | 3.20 | 2.69 | 2.78 / 2.78 | 1.57 / 1.77 | 0.51 / 0.41 | 0.034 / 0.037 |
+| ff_hot_hi_wcs | 2.57 | 2.14 | 2.24 / 2.24 | 1.44 / 1.60 | 0.44 / 0.38 | 0.049 / 0.053 |
+| ff_cold_hi | 2.10 | 1.72 | 1.81 / 1.81 | 1.25 / 1.33 | 0.39 / 0.31 | 0.045 / 0.049 |
+| ss_hot_lo | **4.56** | 3.52 | 3.30 / 3.30 | 2.58 / 2.63 | 0.86 / 0.60 | 0.034 / 0.037 |
+| sf | 2.88 | 2.37 | 2.37 / 2.37 | 1.56 / 1.92 | 0.50 / 0.44 | 0.039 / 0.043 |
+| fs | 3.08 | 2.38 | 2.39 / 2.39 | 1.98 / 1.66 | 0.63 / 0.39 | 0.040 / 0.043 |
+| sf_cold_lo | 3.25 | 2.57 | 2.47 / 2.47 | 1.74 / 2.25 | 0.58 / 0.51 | 0.034 / 0.037 |
+| fs_cold_lo | 3.50 | 2.61 | 2.51 / 2.52 | 2.25 / 1.90 | 0.75 / 0.44 | 0.035 / 0.038 |
+
+After: every clock row met at the three corners and all eleven crossings (gaps 1.72-3.52 ns
+against 1.5-4, early leads 1.81-3.30 ns, no overlap), edges at most 0.88 ns against 1.5, and
+the generator draws 0.034-0.053 mA with its loads against its 0.15 mA budget (0.043 mA at
+tt).  Before the fix the early lines rose up to 15 ps ahead of their phases at the fast
+corners (lag1 -0.015 ns at fast_hot; with the old 0.2 pF load too); the taper's delay puts
+them 6-56 ps after.  The clock generator's device-area estimate is 792 um^2 (278 before;
+scripts/area.py).  The planted fault tests/faults/clkgen_short_delay.patch had its context
+regenerated (the pre-driver's comment is one of its lines; same change) and, applied to a
+scratch copy, still fails clkgen_gap21: 1.471 / 1.195 ns at tt / fast_hot (signoff sim,
+2026-12-21).  Not run: the whole-filter and block benches with the heavier clock wire (tone,
+passband, iq, agree, model); their edges are now faster than with the old drivers and 0.2 pF
+(worst 0.88 ns against 1.07 ns at slow_cold) and the gaps 0.04-0.07 ns shorter at the three
+corners, so their figures should move little, but that is not a run.
