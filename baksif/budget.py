@@ -293,6 +293,95 @@ def snr_circuit(corner, co=None, parts=False):
     return snr
 
 
+# ---- (a'') what the design target and the stretch would cost (review R24) ---------------
+# The model's SNR with every current into a sampling node counted: benches/model_noise.sp
+# drives each integrator's inputs from the upstream copies of the filter as built (review
+# R24), `signoff sim signoff/baksif.toml model --corner C --samples 0`, extracted cint1,
+# 2026-12-21: snr_db and the in-band noise split the bench prints (its shares, rounded by
+# the bench to 1 %).  Before the full count (CI of b7465d5): 56.20 / 57.26 / 55.78 dB.
+MODEL_SNR_FULL = {
+    "tt": (55.85, {"sh": 0.13, "cint1": 0.37, "cint2": 0.40, "cint3": 0.10}),
+    "slow_cold": (56.95, {"sh": 0.13, "cint1": 0.37, "cint2": 0.40, "cint3": 0.09}),
+    "fast_hot": (55.47, {"sh": 0.14, "cint1": 0.37, "cint2": 0.38, "cint3": 0.10}),
+}
+# The same with each integrator's held memories at their quiescent gate voltage instead of
+# the leakage level the noise deck's operating point leaves them at (0.28-0.32 V against
+# 0.36-0.40 V): scratch copies of the run decks with each held gate held at the reference
+# memory's gate voltage (a 0.3729 V source at tt, a 0 V tie to the reference's gate at
+# slow_cold and fast_hot; bench-only, not in benches/model_noise.sp), 2026-12-21, the
+# blocks' noise put into the model with the runs' fitted parameters (doc/design-notes.md,
+# "Noise counted in full (review R24)").  Not a signoff run.
+MODEL_SNR_HELD_QUIESCENT = {
+    "tt": (55.69, {"sh": 0.127, "cint1": 0.367, "cint2": 0.410, "cint3": 0.097}),
+    "slow_cold": (56.90, {"sh": 0.132, "cint1": 0.364, "cint2": 0.409, "cint3": 0.096}),
+    "fast_hot": (54.52, {"sh": 0.116, "cint1": 0.373, "cint2": 0.404, "cint3": 0.107}),
+}
+SNR_ROW_DB = 55.0
+SNR_STRETCH_DB = 60.0
+# Areas of the integrators (um^2): `python3 scripts/area.py` (estimates, 2026-12-21) and
+# the drawn cint1 (signoff, cint1.area_um2): the drawing is ten times its estimate.
+AREA_EST_UM2 = {"cint1": 31380.0, "cint2": 33306.0, "cint3": 32205.0}
+AREA_CINT1_DRAWN_UM2 = 314924.0
+POWER_TT_W = 1.407e-3      # the power row at tt (tone, extracted cint1, CI of b7465d5)
+POWER_ROW_W = 2.0e-3
+N_MEM_INTEGRATORS = 24     # memories of the three integrators: four a core, two cores each
+
+
+def integrator_units():
+    """Units (cells/gcopy.sp) of each integrator, both cores: four memories, the cmc's
+    M_MEM, and four copies a connection the block drives (damping, cross, forward,
+    backward, output); its cbiast is left out (it does not scale with the memory)."""
+    c, m = synth.COUNTS, synth.M_MEM
+    out = {"cint1": ("alpha1 (damping)", "alpha0 (cross)", "alpha2 (forward)"),
+           "cint2": ("alpha0 (cross)", "alpha3 (forward)", "alpha1 (backward)"),
+           "cint3": ("alpha3 (damping)", "alpha0 (cross)", "alpha2 (backward)", "alpha_out")}
+    return {b: 2 * (4 * m + m + 4 * sum(c[n] for n in names)) for b, names in out.items()}
+
+
+def units_factor(snr_now, share_sh, target_db):
+    """The factor M by which the integrators' C (J/G)^2 must grow to bring the SNR from
+    snr_now to target_db with the S/H's noise, share_sh of the in-band noise now, left as it
+    is (it rides with the input, whose full scale is the specification's, so neither more
+    units nor a higher J/G in the S/H lowers it against the signal):
+    share_sh + (1 - share_sh)/M = 10^(-(target - now)/10).  inf when the S/H alone is over
+    the target's noise."""
+    r = 10 ** (-(target_db - snr_now) / 10)
+    return (1 - share_sh) / (r - share_sh) if r > share_sh else math.inf
+
+
+def inversion_bound(corner="slow_cold"):
+    """Route (B), the same C and G with J raised (stronger inversion, the integrators'
+    states scaled up with J): C (J/G)^2 x (J'/J)^2.  In the square law a device's overdrive
+    is 2J/gm, so at fixed gm vdda rises by (J'/J - 1)(2J/gm_n + 2J/gm_p); the headroom at
+    slow_cold (VDDA_MAX_SLOW over the memory's vdda, OP_NEW) bounds J'/J, which this
+    returns (an estimate: the memories sit in moderate inversion, where the square law is
+    rough)."""
+    p = new_point(corner)
+    ov = 2 * p["J"] / p["gm_n"] + 2 * p["J"] / p["gm_p"]
+    return 1 + (VDDA_MAX_SLOW - p["vdda"]) / ov
+
+
+def snr_cost(target_db, j_factor=1.0, table=None):
+    """What target_db costs at the corner that needs the most, the integrators' J/G raised
+    by j_factor (route B, 1: none) and the rest made up by units (route A: J, G and C x m,
+    tau kept): {corner, M (the integrators' C (J/G)^2 factor), m, units, i_now and i_extra
+    (A, at tt), c_mem (F, one memory at tt), area_est and area_drawn (um^2)}.  The current
+    counts the integrators' units and the S/H's output copies (whose gain to cint1 grows
+    with k1) at the memory's quiescent J (OP_NEW); the state scaling k grows by j_factor m."""
+    table = table or MODEL_SNR_FULL
+    need = {c: units_factor(s, sh["sh"], target_db) for c, (s, sh) in table.items()}
+    corner = max(need, key=need.get)
+    big_m = need[corner]
+    m = max(big_m / j_factor ** 2, 1.0)
+    units = sum(integrator_units().values()) + 2 * 4 * synth.COUNTS["k*alpha1"]
+    i_now = units * new_point("tt")["J"] / synth.M_MEM
+    est = sum(AREA_EST_UM2.values())
+    drawn = est * AREA_CINT1_DRAWN_UM2 / AREA_EST_UM2["cint1"]
+    return {"corner": corner, "M": big_m, "m": m, "units": units, "i_now": i_now,
+            "i_extra": (j_factor * m - 1) * i_now, "c_mem": m * new_point("tt")["C"],
+            "area_est": m * est, "area_drawn": m * drawn}
+
+
 # ---- the linear model with separate I and Q coefficients ----------------------------
 
 def connections(co, values=None):
@@ -768,6 +857,49 @@ def report():
                 f"{k} {100 * v:.0f} %" for k, v in sorted(parts.items(), key=lambda x: -x[1])[:5]))
     say(f"  row {55.0} dB, design target {SNR_DESIGN_DB} dB: at a class AB range that fixes k, "
         "SNR goes as the gate capacitance at a given tau, so as the core's current")
+
+    # (a'') the design target and the stretch against the model with every copy counted
+    say("")
+    say("(a'') What 58 and 60 dB would cost, from the model with every copy into a node "
+        "counted (review R24; model bench, extracted cint1, 2026-12-21): SNR " + " / ".join(
+            f"{s:.2f}" for s, _ in MODEL_SNR_FULL.values()) + " dB (tt / slow_cold / "
+        "fast_hot); a block's SNR goes as C (J/G)^2, tau = C/G kept near 9 ns")
+    x = inversion_bound()
+    now_c = new_point("tt")["C"]
+    for tgt in (SNR_DESIGN_DB, SNR_STRETCH_DB):
+        for route, jf in (("(A) more units of the same unit", 1.0),
+                          (f"(B) J x {x:.2f} at the headroom bound, then (A)", x)):
+            k = snr_cost(tgt, jf)
+            say(f"  {tgt:.0f} dB, {route}: integrators' C (J/G)^2 x {k['M']:.2f} (at "
+                f"{k['corner']}), units x {k['m']:.2f}: core current +{k['i_extra']*1e3:.2f} mA "
+                f"at tt over the {k['i_now']*1e3:.2f} mA of these units (power "
+                f"{(POWER_TT_W + 1.2 * k['i_extra'])*1e3:.2f} mW, row {POWER_ROW_W*1e3:.0f} mW); "
+                f"memory gate {k['c_mem']*1e12:.1f} pF (now {now_c*1e12:.2f}), "
+                f"{N_MEM_INTEGRATORS * k['c_mem']*1e12:.0f} pF in the integrators; integrators "
+                f"{k['area_est']/1e6:.2f} mm^2 estimated, {k['area_drawn']/1e6:.2f} mm^2 drawn "
+                f"as cint1 is (now {k['area_est']/k['m']/1e6:.3f} / "
+                f"{k['area_drawn']/k['m']/1e6:.2f})")
+    say(f"  (B) alone: the headroom at slow_cold ({VDDA_MAX_SLOW} V against the memory's vdda "
+        f"{new_point('slow_cold')['vdda']:.3f} V) allows J x {x:.2f} (square law, an "
+        "estimate): " + ", ".join(
+            f"{c} {s + 10 * math.log10(1 / (sh['sh'] + (1 - sh['sh']) / x ** 2)):.2f} dB"
+            for c, (s, sh) in MODEL_SNR_FULL.items()))
+    k = snr_cost(SNR_DESIGN_DB)
+    m_pow = 1 + (POWER_ROW_W - POWER_TT_W) / 1.2 / k["i_now"]
+    worst = min(s + 10 * math.log10(1 / (sh["sh"] + (1 - sh["sh"]) / m_pow))
+                for s, sh in MODEL_SNR_FULL.values())
+    say(f"  inside the {POWER_ROW_W*1e3:.0f} mW row (A) alone reaches units x {m_pow:.2f}: "
+        f"{worst:.1f} dB at the worst corner")
+    k = snr_cost(SNR_ROW_DB, table=MODEL_SNR_HELD_QUIESCENT)
+    say(f"  with the held memories at quiescent (scratch decks, not signoff): " + " / ".join(
+        f"{s:.2f}" for s, _ in MODEL_SNR_HELD_QUIESCENT.values()) + f" dB; the {SNR_ROW_DB:.0f} "
+        f"dB row then needs C (J/G)^2 x {k['M']:.2f} (at {k['corner']}): units x {k['m']:.2f}, "
+        f"+{k['i_extra']*1e3:.2f} mA at tt, or J x {math.sqrt(k['M']):.3f} (route B, inside its "
+        f"bound); {SNR_DESIGN_DB:.0f} dB needs C (J/G)^2 x "
+        f"{snr_cost(SNR_DESIGN_DB, table=MODEL_SNR_HELD_QUIESCENT)['M']:.2f}")
+    s_fh, sh_fh = MODEL_SNR_FULL["fast_hot"]
+    say(f"  the S/H's share ({100 * sh_fh['sh']:.0f} % at fast_hot), which neither route "
+        f"lowers, bounds both at {s_fh - 10 * math.log10(sh_fh['sh']):.1f} dB there")
 
     # (c) offset
     say("")

@@ -29,7 +29,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from baksif import measure, model  # noqa: E402
+from baksif import measure, model, synth  # noqa: E402
 
 # The staircases: N_WARM + N_FIT + 1 phases from the first clock edge, the deck starting
 # from the operating point; the fit uses the last N_FIT phase ends, over which the rail
@@ -186,22 +186,78 @@ def fit_blocks(u, y):
 
 
 NOISE_NODES = ("sh", "cint1", "cint2", "cint3")   # as named in benches/model_noise.sp
+# The noise deck's upstream copies (design review R24): its node prefix of each integrator's
+# input terminals, and the gate node of each upstream block's reference (a diode-connected
+# memory at its quiescent current) that those copies hang on.
+NOISE_INPUTS = {"a": "CINT1", "b": "CINT2", "c": "CINT3"}
+NOISE_REFS = {"rsig": "SH_I", "rsqg": "SH_Q", "rag": "CINT1", "rbg": "CINT2", "rcg": "CINT3"}
+NOISE_INPUT_RE = re.compile(r"[abc][iq][pn]")     # a terminal: block, path, side
 
 
-def simulate_noise(run):
-    """{block: noise variance per sample of its differential state, as node current (A^2)}.
+def upstream_units_expected():
+    """{(terminal, source): units} that the filter as built drains into each integrator
+    input terminal from another block (baksif.synth.connections and COUNTS): the S/H
+    delivers one held copy, an integrator a copy of each of its two memories."""
+    out = {}
+    for src, dst, name, _, _ in synth.connections():
+        blk, path = dst.split("_")
+        if not blk.startswith("CINT") or src.split("_")[0] == blk:
+            continue                      # outputs, and a block's own damping and cross
+        prefix = {v: k for k, v in NOISE_INPUTS.items()}[blk]
+        source = src if src.startswith("SH_") else src.split("_")[0]
+        n = synth.COUNTS[name] * (1 if src.startswith("SH_") else 2)
+        for side in "pn":
+            key = (f"{prefix}{path.lower()}{side}", source)
+            out[key] = out.get(key, 0) + n
+    return out
 
-    Clocks held in phase 1 (clk high): each block's phase-1 memory pair is diode-connected,
-    the other pair holds.  .noise gives the pair's differential gate noise integrated over
-    NOISE_F (the stationary variance that the switches freeze) and the gate's response to
-    a current into the node; their ratio is the noise as a node current.  An estimate from
-    small-signal noise (ngspice has no periodic noise analysis).
-    """
-    write_deck("model_noise.sp", run / "noise.sp",
-               {"$SIGNOFF_HEADER": env("SIGNOFF_HEADER"),
-                "$SIGNOFF_NETLIST": env("SIGNOFF_NETLIST"),
-                "$FSTART": f"{NOISE_F[0]:.3e}", "$FSTOP": f"{NOISE_F[1]:.3e}"})
-    text = run_ngspice(run / "noise.sp", run / "noise.log")
+
+def upstream_units_in_deck(text):
+    """{(terminal, source): units} of the top-level gcopy instances of a noise deck whose
+    drain is an integrator input terminal, by the reference their gate hangs on."""
+    out = {}
+    inside = False
+    for line in text.splitlines():
+        tok = line.split()
+        if not tok or tok[0].startswith("*"):
+            continue
+        low = tok[0].lower()
+        if low == ".subckt":
+            inside = True
+        elif low == ".ends":
+            inside = False
+        elif not inside and low.startswith("x") and "gcopy" in (x.lower() for x in tok):
+            g, d = tok[3].lower(), tok[4].lower()
+            n = int(next((x.split("=")[1] for x in tok if x.lower().startswith("n=")), "1"))
+            if NOISE_INPUT_RE.fullmatch(d):
+                if g not in NOISE_REFS:
+                    raise BenchError(f"noise deck: the copy {tok[0]} into {d} hangs on "
+                                     f"{g}, no upstream block's reference")
+                key = (d, NOISE_REFS[g])
+                out[key] = out.get(key, 0) + n
+    return out
+
+
+def check_noise_deck(text):
+    """Every integrator input of the noise deck is fed by the upstream copies of the filter
+    as built, and no Norton resistor is left on one (review R24): else BenchError."""
+    want, got = upstream_units_expected(), upstream_units_in_deck(text)
+    if got != want:
+        diff = sorted(k for k in set(want) | set(got) if want.get(k) != got.get(k))
+        raise BenchError("noise deck: the upstream copies into the integrators' inputs "
+                         "differ from the filter as built at " + ", ".join(
+                             f"{d} from {s} ({got.get((d, s), 0)} units, built "
+                             f"{want.get((d, s), 0)})" for d, s in diff))
+    for line in text.splitlines():
+        tok = line.split()
+        if (len(tok) > 2 and tok[0][:1].lower() == "r"
+                and any(NOISE_INPUT_RE.fullmatch(x.lower()) for x in tok[1:3])):
+            raise BenchError(f"noise deck: {tok[0]} loads an integrator input")
+
+
+def read_noise(text):
+    """{block: noise variance per sample of its differential state, as node current (A^2)}
+    from the noise run's log (the lines `<blk>_vn = ...` and `<blk>_z = ...`)."""
     out = {}
     for blk in NOISE_NODES:
         mv = re.search(rf"^{blk}_vn\s*=\s*([-+0-9.eE]+)\s*$", text, re.M)
@@ -216,6 +272,25 @@ def simulate_noise(run):
         # per sample, as node current, is (vn / z)^2
         out[blk] = (vn / z) ** 2
     return out
+
+
+def simulate_noise(run):
+    """{block: noise variance per sample of its differential state, as node current (A^2)}.
+
+    Clocks held in phase 1 (clk high): each block's phase-1 memory pair is diode-connected,
+    the other pair holds.  .noise gives the pair's differential gate noise integrated over
+    NOISE_F (the stationary variance that the switches freeze) and the gate's response to
+    a current into the node; their ratio is the noise as a node current.  Each integrator's
+    inputs are driven by the copies that feed them in the filter (check_noise_deck), so
+    their channel noise is in its figure (review R24).  An estimate from small-signal noise
+    (ngspice has no periodic noise analysis).
+    """
+    check_noise_deck((ROOT / "benches" / "model_noise.sp").read_text())
+    write_deck("model_noise.sp", run / "noise.sp",
+               {"$SIGNOFF_HEADER": env("SIGNOFF_HEADER"),
+                "$SIGNOFF_NETLIST": env("SIGNOFF_NETLIST"),
+                "$FSTART": f"{NOISE_F[0]:.3e}", "$FSTOP": f"{NOISE_F[1]:.3e}"})
+    return read_noise(run_ngspice(run / "noise.sp", run / "noise.log"))
 
 
 def build_params(paths, noise):

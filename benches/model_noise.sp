@@ -1,6 +1,6 @@
 baksif model noise: each block's sampling memory, .noise and .ac with the clocks held
 * Deck of the model bench (benches/model_bench.py writes the run deck from this file).  The
-* same blocks, sources and loads as benches/model_blocks.sp, on a steady supply with the
+* same blocks and loads as benches/model_blocks.sp, each alone, on a steady supply with the
 * bench clock held high: the clock generator holds phase 1, so each block's phase-1 memory
 * is diode-connected through its gate switch and the other holds its gate.  .noise gives
 * the differential gate noise of each sampling memory pair integrated over $FSTART to
@@ -8,6 +8,16 @@ baksif model noise: each block's sampling memory, .noise and .ac with the clocks
 * analysis gives the gain from a current into the p terminal to that gate voltage, so that
 * the bench can refer the noise to the node as a current.  An estimate
 * from small-signal noise: ngspice has no periodic noise analysis.
+* Every current into a sampling node counts (design review R24): the S/H's inputs come from
+* the mixer's Norton source, and every integrator's inputs from the copies that feed that
+* node in the filter as built (baksif/synth.py's connection table), the same unit cells
+* with the same counts, so their channel noise reaches the sampled gates.  Their gates sit
+* on a reference of their upstream block: a diode-connected 64-unit memory (gmemc) with its
+* own cascode bias (cbiast), carrying the memory's quiescent current.  The p and n copies
+* of a terminal pair share it, so its own noise is common mode there and leaves the
+* differential gate noise that each analysis reads: an upstream memory's noise is counted
+* where it is sampled (its own block's analysis, through the filter in baksif/model.py),
+* not twice.
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 Vsup vdd 0 {vdd}
@@ -20,7 +30,8 @@ XW1 p1 0 cap_cmim w=21.55u l=21.55u
 XW2 p1e 0 cap_cmim w=21.55u l=21.55u
 XW3 p2 0 cap_cmim w=21.55u l=21.55u
 XW4 p2e 0 cap_cmim w=21.55u l=21.55u
-* the Norton sources' common mode (the input nodes' level at typical)
+* the S/H's Norton sources' common mode (the input nodes' level at typical); the analyses'
+* input sources return to it too
 Vcmx vcmx 0 0.35
 * the blocks; node names: s = S/H, a = cint1, b = cint2, c = cint3; i/q path, p/n side
 XSHI vdda 0 p1 p1e p2 p2e sip sin soip soin sh
@@ -42,39 +53,69 @@ XWo1 coip 0 cap_cmim w=3.6u l=3.6u
 XWo2 coin 0 cap_cmim w=3.6u l=3.6u
 XWo3 coqp 0 cap_cmim w=3.6u l=3.6u
 XWo4 coqn 0 cap_cmim w=3.6u l=3.6u
-* Norton source impedances, every input terminal
+* the mixer's Norton source impedance on the S/H's input terminals
 Rsip sip vcmx 200k
 Rsin sin vcmx 200k
 Rsqp sqp vcmx 200k
 Rsqn sqn vcmx 200k
-Raip aip vcmx 200k
-Rain ain vcmx 200k
-Raqp aqp vcmx 200k
-Raqn aqn vcmx 200k
-Rbip bip vcmx 200k
-Rbin bin vcmx 200k
-Rbqp bqp vcmx 200k
-Rbqn bqn vcmx 200k
-Rcip cip vcmx 200k
-Rcin cin vcmx 200k
-Rcqp cqp vcmx 200k
-Rcqn cqn vcmx 200k
 Csip sip vcmx 200f
 Csin sin vcmx 200f
 Csqp sqp vcmx 200f
 Csqn sqn vcmx 200f
-Caip aip vcmx 200f
-Cain ain vcmx 200f
-Caqp aqp vcmx 200f
-Caqn aqn vcmx 200f
-Cbip bip vcmx 200f
-Cbin bin vcmx 200f
-Cbqp bqp vcmx 200f
-Cbqn bqn vcmx 200f
-Ccip cip vcmx 200f
-Ccin cin vcmx 200f
-Ccqp cqp vcmx 200f
-Ccqn cqn vcmx 200f
+* the upstream blocks' references (see the head of this deck): r<blk>g is a quiescent
+* memory gate of that block, r<blk>n / r<blk>p its cascode biases
+XRBsi vdda 0 rsin rsip cbiast
+XRMsi vdda 0 rsig rsig rsin rsip gmemc
+XRBsq vdda 0 rsqn rsqp cbiast
+XRMsq vdda 0 rsqg rsqg rsqn rsqp gmemc
+XRBa vdda 0 ran rap cbiast
+XRMa vdda 0 rag rag ran rap gmemc
+XRBb vdda 0 rbn rbp cbiast
+XRMb vdda 0 rbg rbg rbn rbp gmemc
+XRBc vdda 0 rcn rcp cbiast
+XRMc vdda 0 rcg rcg rcn rcp gmemc
+* into cint1's summing nodes: the S/H's held copy, 31 units (k*alpha1; the copy of the pair
+* that holds in phase 1, through its output switch, which is left out), and cint2's
+* backward copies, 7 units of each of its two memories (alpha1 (backward))
+XUSaip vdda 0 rsig aip rsin rsip gcopy n=31
+XUSain vdda 0 rsig ain rsin rsip gcopy n=31
+XUSaqp vdda 0 rsqg aqp rsqn rsqp gcopy n=31
+XUSaqn vdda 0 rsqg aqn rsqn rsqp gcopy n=31
+XUBaip1 vdda 0 rbg aip rbn rbp gcopy n=7
+XUBaip2 vdda 0 rbg aip rbn rbp gcopy n=7
+XUBain1 vdda 0 rbg ain rbn rbp gcopy n=7
+XUBain2 vdda 0 rbg ain rbn rbp gcopy n=7
+XUBaqp1 vdda 0 rbg aqp rbn rbp gcopy n=7
+XUBaqp2 vdda 0 rbg aqp rbn rbp gcopy n=7
+XUBaqn1 vdda 0 rbg aqn rbn rbp gcopy n=7
+XUBaqn2 vdda 0 rbg aqn rbn rbp gcopy n=7
+* into cint2's: cint1's forward copies, 8 units of each memory (alpha2 (forward)), and
+* cint3's backward copies, 4 units of each (alpha2 (backward))
+XUAbip1 vdda 0 rag bip ran rap gcopy n=8
+XUAbip2 vdda 0 rag bip ran rap gcopy n=8
+XUAbin1 vdda 0 rag bin ran rap gcopy n=8
+XUAbin2 vdda 0 rag bin ran rap gcopy n=8
+XUAbqp1 vdda 0 rag bqp ran rap gcopy n=8
+XUAbqp2 vdda 0 rag bqp ran rap gcopy n=8
+XUAbqn1 vdda 0 rag bqn ran rap gcopy n=8
+XUAbqn2 vdda 0 rag bqn ran rap gcopy n=8
+XUCbip1 vdda 0 rcg bip rcn rcp gcopy n=4
+XUCbip2 vdda 0 rcg bip rcn rcp gcopy n=4
+XUCbin1 vdda 0 rcg bin rcn rcp gcopy n=4
+XUCbin2 vdda 0 rcg bin rcn rcp gcopy n=4
+XUCbqp1 vdda 0 rcg bqp rcn rcp gcopy n=4
+XUCbqp2 vdda 0 rcg bqp rcn rcp gcopy n=4
+XUCbqn1 vdda 0 rcg bqn rcn rcp gcopy n=4
+XUCbqn2 vdda 0 rcg bqn rcn rcp gcopy n=4
+* into cint3's: cint2's forward copies, 14 units of each memory (alpha3 (forward))
+XUBcip1 vdda 0 rbg cip rbn rbp gcopy n=14
+XUBcip2 vdda 0 rbg cip rbn rbp gcopy n=14
+XUBcin1 vdda 0 rbg cin rbn rbp gcopy n=14
+XUBcin2 vdda 0 rbg cin rbn rbp gcopy n=14
+XUBcqp1 vdda 0 rbg cqp rbn rbp gcopy n=14
+XUBcqp2 vdda 0 rbg cqp rbn rbp gcopy n=14
+XUBcqn1 vdda 0 rbg cqn rbn rbp gcopy n=14
+XUBcqn2 vdda 0 rbg cqn rbn rbp gcopy n=14
 * the staircase currents (I sources from vcmx into each input terminal)
 * loads: one diode-connected unit memory per output terminal, read through 0 V sources
 VLsoip soip lsoip 0

@@ -86,7 +86,8 @@ def test_report_runs_and_names_every_block():
     assert set(targets) == set(budget.BLOCKS)
     for t in targets.values():
         assert t["C"] > 0 and t["J"] > 0 and t["area_n"] >= 18
-    for head in ("(a) Noise", "(b) I/Q mismatch", "(c) Offset", "(d) Charge injection"):
+    for head in ("(a) Noise", "(b) I/Q mismatch", "(c) Offset", "(d) Charge injection",
+                 "(a'') What 58 and 60 dB would cost"):
         assert head in text
 
 
@@ -167,3 +168,50 @@ def test_a_rescaled_state_leaves_the_filter_alone(state):
             y0 = budget.solve(CO, f, u)
             y1 = budget.solve(CO, f, u, err)
             assert y1 == pytest.approx(y0, rel=1e-9, abs=1e-12)
+
+
+# ---- (a'') the cost of the design target and the stretch (review R24) -----------------
+
+def test_integrator_units_are_the_netlists():
+    """budget.integrator_units() against the units written in cells/ (memories, cmc and
+    copies of cint1, cint2 and cint3, flattened; the cascode bias left out)."""
+    import test_ratios
+    subs = test_ratios.SUBS
+
+    def units(cell):
+        n = 0
+        for _, _, model_, par in subs[cell]["inst"]:
+            if model_ == "gcopy":
+                n += int(par["n"])
+            elif model_ == "gmemc":
+                n += synth.M_MEM
+            elif model_ in subs and not model_.startswith("cbias") and model_ != "nsw":
+                n += units(model_)
+        return n
+    assert budget.integrator_units() == {c: units(c) for c in ("cint1", "cint2", "cint3")}
+    assert budget.integrator_units()["cint1"] == 2 * (5 * 64 + 4 * (6 + 16 + 8))
+
+
+def test_units_factor():
+    """m with share_sh + (1 - share_sh)/m equal to the noise left at the target."""
+    assert budget.units_factor(55.0, 0.0, 55.0 + 10 * math.log10(2)) == pytest.approx(2.0)
+    assert budget.units_factor(55.0, 0.2, 55.0 + 10 * math.log10(2)) == pytest.approx(0.8 / 0.3)
+    assert budget.units_factor(55.0, 0.5, 55.0 + 10 * math.log10(2)) == math.inf
+    assert budget.units_factor(55.0, 0.1, 55.0) == pytest.approx(1.0)
+
+
+def test_snr_cost_takes_the_corner_that_needs_most(monkeypatch):
+    sh = {"sh": 0.1, "cint1": 0.4, "cint2": 0.4, "cint3": 0.1}
+    for a, b in ((55.0, 56.0), (56.0, 55.0)):
+        monkeypatch.setattr(budget, "MODEL_SNR_FULL", {"tt": (a, sh), "fast_hot": (b, sh)})
+        k = budget.snr_cost(58.0)
+        assert k["corner"] == ("tt" if a < b else "fast_hot")
+        assert k["m"] == pytest.approx(budget.units_factor(55.0, 0.1, 58.0))
+        assert k["i_extra"] == pytest.approx((k["m"] - 1) * k["i_now"])
+        assert k["c_mem"] == pytest.approx(k["m"] * budget.new_point("tt")["C"])
+        # a higher J/G (route B) takes its square off the units, and its current counts
+        kb = budget.snr_cost(58.0, j_factor=1.1)
+        assert kb["M"] == pytest.approx(k["M"])
+        assert kb["m"] == pytest.approx(k["m"] / 1.21)
+        assert kb["i_extra"] == pytest.approx((1.1 * kb["m"] - 1) * kb["i_now"])
+    assert 1.0 < budget.inversion_bound() < 1.5

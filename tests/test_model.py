@@ -170,3 +170,102 @@ def test_phase_difference_makes_the_double_sampling_spur():
         a_sig = abs(np.mean(z * np.exp(-2j * np.pi * 1e6 * tt)))
         a_spur = abs(np.mean(z * np.exp(-2j * np.pi * (1e6 - fs / 2) * tt)))
         assert (a_spur / a_sig > 1e-3) == expect
+
+
+# ---- every copy into a node counts (design review R24) ---------------------------------
+
+def _bench():
+    import sys
+    from pathlib import Path
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+    import model_bench
+    return model_bench
+
+
+def _noise_log(vn):
+    """A noise run's log as benches/model_noise.sp prints it: gate noise vn {blk: V rms}
+    and node impedances (the baseline run's, tt)."""
+    z = {"sh": 4184.25, "cint1": 2400.0, "cint2": 2300.0, "cint3": 2350.0}
+    return "".join(f"{b}_vn = {vn[b]:.6e}\n{b}_z = {z[b]:.6e}\n" for b in vn), z
+
+
+def test_noise_deck_feeds_every_integrator_input_from_its_upstream_copies():
+    """The deck drains into each integrator input the copies the filter as built drains
+    there (45 / 24 / 28 units into cint1 / cint2 / cint3), on their upstream block's
+    reference; a deck with one copy short, a copy on the wrong block or a Norton resistor
+    back on an input is refused."""
+    mb = _bench()
+    text = (mb.ROOT / "benches" / "model_noise.sp").read_text()
+    mb.check_noise_deck(text)
+    units = mb.upstream_units_in_deck(text)
+    for term, total in (("aip", 45), ("bqn", 24), ("cin", 28)):
+        assert sum(n for (d, _), n in units.items() if d == term) == total
+    bad = (text.replace("XUBaip2 vdda 0 rbg aip rbn rbp gcopy n=7\n", ""),
+           text.replace("XUCbqn2 vdda 0 rcg bqn", "XUCbqn2 vdda 0 rag bqn"),
+           text.replace("XUSain vdda 0 rsig ain", "XUSain vdda 0 rsqg ain"),
+           text.replace(".control", "Rbip bip vcmx 200k\n.control"))
+    for deck in bad:
+        assert deck != text
+        with pytest.raises(mb.BenchError):
+            mb.check_noise_deck(deck)
+
+
+def test_a_copy_noise_into_a_node_reaches_the_model(tmp_path, monkeypatch):
+    """The chain from the noise run to the SNR: a copy that adds 22 % to cint1's sampled
+    gate noise power (review R24's count for its 45 input units) raises cint1's state noise
+    by 22 % and the model's in-band noise by 22 % of cint1's part, which is that noise
+    through each node's transfer to the complex output (Model.response, both paths)."""
+    mb = _bench()
+    vn = {"sh": 1.1743e-4, "cint1": 9.2e-5, "cint2": 8.8e-5, "cint3": 9.9e-5}
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    out = []
+    for extra in (1.0, 1.22):
+        text, z = _noise_log(dict(vn, cint1=vn["cint1"] * math.sqrt(extra)))
+        monkeypatch.setattr(mb, "run_ngspice", lambda deck, log, text=text: text)
+        noise = mb.simulate_noise(tmp_path)
+        assert noise["cint1"] == pytest.approx((vn["cint1"] / z["cint1"]) ** 2 * extra,
+                                               rel=1e-5)
+        prm = mb.build_params({"I": model.built().I, "Q": model.built().Q}, noise)
+        assert prm.I.noise[0] == prm.Q.noise[0] == noise["cint1"]
+        out.append((model.Model(prm), noise["cint1"]))
+    (m0, v0), (m1, v1) = out
+    parts0 = m0.noise_power(parts=True)
+    assert m1.noise_power() - m0.noise_power() == pytest.approx(0.22 * parts0["cint1"],
+                                                                rel=1e-6)
+    # cint1's part, from the node transfer of Model.response (a current at each node)
+    f = np.linspace(*model.BAND, 241)
+    dens = []
+    for fi in f:
+        d = 0.0
+        for k in (0, 3):                 # cint1's I and Q nodes
+            e = np.zeros(6)
+            e[k] = 1.0
+            yi, yq = m0.response(fi, (0.0, 0.0), e)
+            d += abs(yi + 1j * yq) ** 2
+        dens.append(d * v0 * model.TS)
+    integ = np.trapezoid if hasattr(np, "trapezoid") else np.trapz
+    assert parts0["cint1"] == pytest.approx(integ(dens, f), rel=1e-6)
+
+
+def test_node_noise_weighting_holds_in_a_time_domain_run():
+    """Review R24 checked the model's (1 + 1/z) weighting of node noise by injection: the
+    same here, white noise at cint1's nodes in a seeded time-domain run of the model, its
+    in-band power (Hann-windowed spectra, 64 records) against Model.noise_power (within
+    8 %; over seeds the estimate spreads by about 3 %, and a weighting without the
+    (1 + 1/z), |1 + 1/z|^2 = 3.8 at 1 MHz, would be a factor of about 4 off)."""
+    prm = model.built()
+    v = 1e-16
+    for p in "IQ":
+        prm.path(p).noise = (v, 0.0, 0.0)
+    m = model.Model(prm)
+    rng = np.random.default_rng(2024)
+    n_seg, n = 64, 1024
+    yi, yq = m.run(np.zeros(n_seg * n + 200), np.zeros(n_seg * n + 200), rng=rng)
+    y = (yi + 1j * yq)[200:]
+    w = np.hanning(n)
+    f = np.fft.fftfreq(n, model.TS)
+    band = (f >= model.BAND[0]) & (f <= model.BAND[1])
+    p = np.mean([np.sum(np.abs(np.fft.fft(w * y[k * n:(k + 1) * n]))[band] ** 2)
+                 / (n * np.sum(w ** 2)) for k in range(n_seg)])
+    assert p == pytest.approx(m.noise_power(), rel=0.08)

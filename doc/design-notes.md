@@ -708,3 +708,89 @@ scratch copy, still fails clkgen_gap21: 1.471 / 1.195 ns at tt / fast_hot (signo
 passband, iq, agree, model); their edges are now faster than with the old drivers and 0.2 pF
 (worst 0.88 ns against 1.07 ns at slow_cold) and the gaps 0.04-0.07 ns shorter at the three
 corners, so their figures should move little, but that is not a run.
+
+## Noise counted in full (review R24)
+
+Cause.  benches/model_noise.sp ran each block alone between 200 kOhm Norton sources and
+diode loads, so the channel noise of the copies that feed one block from another reached no
+sampled gate: the S/H's held copy (31 units) and cint2's backward copies (7 + 7) into each
+cint1 input, cint1's forward (8 + 8) and cint3's backward copies (4 + 4) into each cint2
+input, cint2's forward copies (14 + 14) into each cint3 input.
+
+Fix.  The noise deck drives each integrator input with those copies (cells/gcopy.sp, the
+counts of baksif/synth.py's connection table: 45 / 24 / 28 units a terminal) in place of
+the Norton sources; the S/H keeps the mixer's 200 kOhm source.  The copies' gates sit on a
+reference of their upstream block, a diode-connected 64-unit memory (gmemc) with its own
+cbiast, carrying the memory's quiescent current (0.373 / 0.399 / 0.357 V at tt /
+slow_cold / fast_hot, scratch op runs); the p and n copies of a terminal pair share it, so
+its own noise is common mode there and drops out of the differential gate noise each
+analysis reads (an upstream memory's noise is counted where it is sampled, through the
+filter in baksif/model.py, not twice).  The deck's structure and outputs are as before.
+benches/model_bench.py checks the deck against the connection table before it runs it
+(check_noise_deck: the units into every input terminal from every upstream block, and no
+resistor left on an input); tests/test_model.py holds that check to the deck and to four
+broken copies of it, runs a noise log through simulate_noise and build_params into the
+model (22 % more gate noise power on cint1 raises the in-band noise by 22 % of cint1's
+part, and that part is cint1's node transfer from Model.response), and checks the model's
+(1 + 1/z) node weighting against a seeded time-domain run (within 8 %; over seeds the
+estimate spreads by about 3 %).
+
+Runs: `signoff sim signoff/baksif.toml model --corner C --samples 0`, extracted cint1,
+2026-12-21, worktree wnoise; before = the same command on commit 0fda6f9 at tt (snr_db
+56.1993, the CI of b7465d5 to the digit; slow_cold and fast_hot before are that CI's).
+Noise as node current is the bench's "sampled noise of the differential state" (nA rms a
+sample); the split is the bench's in-band noise by block (sh / cint1 / cint2 / cint3).
+
+| corner | snr_db before | after | sh | cint1 | cint2 | cint3 | split after |
+|---|---|---|---|---|---|---|---|
+| tt | 56.20 | 55.85 | 28.07 -> 28.07 | 38.29 -> 40.55 | 38.37 -> 39.82 | 42.32 -> 44.10 | 13 / 37 / 40 / 10 % |
+| slow_cold | 57.26 | 56.95 | 24.90 | 35.63 | 35.01 | 38.80 | 13 / 37 / 40 / 9 % |
+| fast_hot | 55.78 | 55.47 | 31.06 | 41.79 | 39.40 | 43.40 | 14 / 37 / 38 / 10 % |
+
+At tt the blocks' noise power rose by 12.2 / 7.7 / 8.6 % (cint1 / cint2 / cint3: gate noise
+power +14.6 / +10.3 / +11.0 %, the node's impedance +1.1 % without the 200 kOhm shunts),
+against the review's hand count of +22 / +12 / +14 %, which weighed drain-noise conductance
+alone (3.2 G a node); the deck's figure also holds the gate switches' noise and the held
+memories at the deck's operating point (below), so the copies' share of it is smaller.
+Not separated further.  The SNR fell 0.35 / 0.31 / 0.31 dB; the snr row (55 dB) holds at
+every corner, 0.47 dB above it at fast_hot.  Every other figure of the runs (gain, residue,
+mirror, image rejection, band edges, fits) is unchanged to the printed digit.
+
+Found on the way, open (not R24's, not mended).  With the clocks held the noise deck's
+held memories (the phase-2 pair of every integrator) float from the start of the
+transient operating point and settle where the off switch's leakage leaves them: gates at
+0.31 / 0.32 V at tt against the quiescent 0.373 V, 0.28-0.29 against 0.357 V at fast_hot
+(scratch op runs of the run decks).  Each held memory then holds a current that its
+node's sampling memory takes up 37-58 mV of gate above quiescent (0.41-0.42 V), where its
+G is lower (the node impedance at fast_hot reads 2006 Ohm against 1841 at quiescent).  Scratch copies of
+the run decks with each held gate held at the reference memory's gate voltage (a 0.3729 V
+source at tt, a 0 V tie to the reference's gate at slow_cold and fast_hot: ideal sources
+inside the blocks, which is why it is not in the bench; ngspice `-b`, the kit's corner
+libraries as signoff writes them): blocks' noise power
++2.5 / +6.0 / +5.6 % at tt, -0.9 / +3.1 / +2.6 % at slow_cold, +25 / +31 / +32 % at
+fast_hot (cint1 / cint2 / cint3; the S/H's unchanged, its held pair is parked off its
+node); put into the model with each run's fitted parameters, snr 55.69 / 56.90 / 54.52 dB:
+the row missed by 0.48 dB at fast_hot.  What it would take (python3 -m baksif.budget, part
+a''): the integrators' C (J/G)^2 x 1.13 at fast_hot, that is 13 % more units (+0.13 mA at tt,
+about 1.56 mW in all) or J x 1.065 at the same C and G.  The bench's operating point wants a
+decision first: a bench-only tie of the held gates (a source inside the IP's blocks, which
+the specification's bench rule does not allow) or another way to start the held pairs at
+their quiescent sample.
+
+The budget's design target and the stretch (python3 -m baksif.budget, part a'', from the
+figures above): SNR goes as C (J/G)^2 with tau = C/G held near 9 ns, and the S/H's share
+(13-14 %) rides with the input, whose full scale is fixed, so only the integrators' C (J/G)^2
+can move it (the ceiling is 64 dB at fast_hot).  58 dB needs it x 2.06 at fast_hot: by units
+of the same unit (route A) the integrators' and the S/H's output copies' current x 2.06,
++1.01 mA at tt (about 2.62 mW against the 2 mW row), 8.1 pF a memory (3.95 now; 195 pF in
+the 24 integrator memories), integrators 0.20 mm^2 estimated or 2.0 mm^2 drawn as cint1 is;
+with J x 1.15 first (stronger inversion at the same C and G, about all that the slow_cold
+headroom of 0.98 V against the 0.932 V rail allows, square-law estimate) units x 1.57,
++0.76 mA (2.32 mW), 6.2 pF a memory, 1.5 mm^2 drawn alike.  60 dB needs x 4.05: units x 4.05,
++2.92 mA (4.9 mW), 16 pF a memory, 3.9 mm^2 drawn alike; with J x 1.15 first x 3.09, +2.43 mA.
+Inside the 2 mW row units alone reach x 1.52, 57.0 dB at the worst corner.  With the held
+memories at quiescent (scratch above) 58 dB needs x 2.66.  Recorded, not built: the cells
+are unchanged.
+
+Not run: the model's mismatch draws (no draw moves the noise deck, which runs at the
+nominal point only), and agree, which does not use the noise deck.
