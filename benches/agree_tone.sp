@@ -48,7 +48,8 @@ XLqp vlim 0 lqp lqp gmem
 XLqn vlim 0 lqn lqn gmem
 * trtol 20 and a 4 ns cap on the step: the offset and iq decks (two draws) and the tone deck
 * read the same figures with them at tt in 27-38 % less CPU (signoff sim, 2026-12-21)
-.option method=gear reltol=1e-3 trtol=20
+* review R28: the KLU solver (doc/design-notes.md, "CI time (review R28)")
+.option method=gear reltol=1e-3 trtol=20 klu
 .save v(vdda) i(Vsup) i(Voip) i(Voin) i(Voqp) i(Voqn)
 .control
 set num_threads=1

@@ -62,7 +62,8 @@ XLqn vdda 0 lqn lqn gmem
 * points, are stepped less finely; at tt, two fixed draws, iq_mismatch_db moved under
 * 0.001 dB and gain_err_db 0.007 dB, in 29 % less CPU than with trtol 7 and a 2 ns cap
 * (signoff sim iq, tt, --samples 2, 2026-12-21); not run at other corners with this option
-.option method=gear reltol=1e-3 trtol=20
+* review R28: the KLU solver (doc/design-notes.md, "CI time (review R28)")
+.option method=gear reltol=1e-3 trtol=20 klu
 .save v(vdda) i(Vfip) i(Vfin) i(Vfqp) i(Vfqn)
 .control
 set num_threads=1

@@ -137,7 +137,8 @@ XLcoqp vdda 0 lcoqp lcoqp gmem
 XLcoqn vdda 0 lcoqn lcoqn gmem
 * trtol 20 and a 4 ns cap on the step: the offset and iq decks (two draws) and the tone deck
 * read the same figures with them at tt in 27-38 % less CPU (signoff sim, 2026-12-21)
-.option method=gear reltol=1e-3 trtol=20
+* review R28: the KLU solver (doc/design-notes.md, "CI time (review R28)")
+.option method=gear reltol=1e-3 trtol=20 klu
 .save v(vdda) i(VLsoip) i(VLsoin) i(VLsoqp) i(VLsoqn) i(VLafip) i(VLafin) i(VLafqp) i(VLafqn)
 + i(VLbfip) i(VLbfin) i(VLbfqp) i(VLbfqn) i(VLbbip) i(VLbbin) i(VLbbqp) i(VLbbqn)
 + i(VLcbip) i(VLcbin) i(VLcbqp) i(VLcbqn) i(VLcoip) i(VLcoin) i(VLcoqp) i(VLcoqn)
@@ -145,8 +146,10 @@ XLcoqn vdda 0 lcoqn lcoqn gmem
 set num_threads=1
 * operating point: the standard one fails on the held gates (and at slow_cold so does
 * the gmin and source stepping that ngspice tries next), so it is found directly by a
-* transient with the sources steady (ngspice optran: 20 ns steps, up to 20 us)
-optran 0 0 0 20n 20u 0
+* transient with the sources steady (ngspice optran: 50 ns steps, up to 5 us; review R28:
+* 20 ns steps to 20 us cost 26 s of a 124 s run at tt and left the signal nodes within
+* 0.7 mV of where 5 us leave them, which the warm-up phases wipe; doc/design-notes.md, "CI time")
+optran 0 0 0 50n 5u 0
 * the stop time is written in by model_bench.py from the staircases' length
 tran 1n $TSTOP 0 4n
 set wr_singlescale

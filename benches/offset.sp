@@ -37,7 +37,8 @@ XLqn vdda 0 lqn lqn gmem
 * 0.001 % of FS, in 38 % less CPU than with trtol 7 and a 2 ns cap (signoff sim offset,
 * tt, --samples 2, 2026-12-21); at fast_hot draw 2 read 1.7300 % against 1.7312 % (draw 1
 * not compared); slow_cold not run with this option
-.option method=gear reltol=1e-3 trtol=20
+* review R28: the KLU solver (doc/design-notes.md, "CI time (review R28)")
+.option method=gear reltol=1e-3 trtol=20 klu
 .save v(vdda) i(Voip) i(Voin) i(Voqp) i(Voqn)
 .control
 set num_threads=1

@@ -49,13 +49,15 @@ XLin vlim 0 lin lin gmem
 XLqp vlim 0 lqp lqp gmem
 XLqn vlim 0 lqn lqn gmem
 * reltol 1e-3 as in the tone bench
-.option method=gear reltol=1e-3
+* review R28: trtol 20, the KLU solver and a 4 ns step cap, as the tone bench
+* (doc/design-notes.md, "CI time (review R28)")
+.option method=gear reltol=1e-3 trtol=20 klu
 .save v(vdda) i(Voip) i(Voin) i(Voqp) i(Voqn)
 .control
 set num_threads=1
 optran 1 1 1 0 10u 0
-* time step capped at 2 ns: the phase-end samples are read on flat tops
-tran 1n 18u 0 2n
+* time step capped at 4 ns (2 ns before review R28): the phase-end samples are read on flat tops
+tran 1n 18u 0 4n
 set wr_singlescale
 set wr_vecnames
 wrdata passband.dat v(vdda) i(Voip) i(Voin) i(Voqp) i(Voqn)

@@ -11,11 +11,10 @@ baksif tone: the whole filter from a supply ramp, +1 MHz then -1 MHz complex ton
 * switching transient of the first circuit still moved the -33 dB residue by 0.77 dB
 * between windows (signoff sim tone, tt, 2026-12-20).  It prints gain_db, thd_dbc,
 * ibr_db, power_mw, settle_us and the output common mode and rail ripple (R2, R9).
-* Start-up without the fast edge (second review, case 1): beside the filter a second greg,
-* with a switched load like the core's, sits on a supply that is steady from t = 0; its
-* bias core is held in the zero-current state by .ic and released by the transient.
-* settle_us is the worse of the two rails' settling times, and a rail that never starts
-* fails the run.
+* settle_us is the rail's settling time from the supply ramp.  The start without the fast
+* edge (second review, case 1: a held-off bias core on a steady supply, with a switched load
+* like the core's) is the greg_start bench's, which runs the same regulator, clock
+* generator and load alone (review R28: here it took a third of the deck's CPU time).
 .include $ROOT/cells/baksif.sp
 * t_sw and the 20 us stop time are also written in tone_post.py and in the tran line
 .param tclk={2/13e6} t_sw=12u amp=10u
@@ -54,24 +53,15 @@ XLip vlim 0 lip lip gmem
 XLin vlim 0 lin lin gmem
 XLqp vlim 0 lqp lqp gmem
 XLqn vlim 0 lqn lqn gmem
-* forced start: steady supply, core held off at t = 0 (the same .ic as benches/greg_start.sp)
-Vsup2 vs2 0 {vdd}
-Rsup2 vs2 vdd2 0.5
-XG2 vdd2 0 vdda2 greg
-* its load switches like the core's (review R17): benches/coreload.inc at n = 2 (about
-* 1.1 mA at typical), clocked by its own clock generator on the same steady supply, fed the
-* bench clock through its own 200 Ohm
-.include $ROOT/benches/coreload.inc
-Rck2 ckx clk2 200
-XCK2 vdd2 0 clk2 p12 p1e2 p22 p2e2 clkgen
-XL2 vdda2 0 p12 p22 coreload n=2
-.ic v(xg2.xl.nb)=0 v(xg2.xl.nc)=0 v(xg2.xl.pd)={vdd} v(xg2.pg)={vdd} v(vdda2)=0
-* reltol 1e-3: the iq deck read the same I and Q amplitudes within 0.05 % as at 1e-4, in 60 % of the time
-.option method=gear reltol=1e-3
-.save v(vdda) v(vdda2) v(vdd) i(Vsup) i(Vlim) i(Voip) i(Voin) i(Voqp) i(Voqn)
+* reltol 1e-3: the iq deck read the same I and Q amplitudes within 0.05 % as at 1e-4, in 60 % of the time.
+* Review R28: trtol 20 and the KLU solver (doc/design-notes.md, "CI time (review R28)": 92 %
+* of the CPU is device evaluation, so the cut is in time points and Newton iterations; the
+* figures before and after are written there)
+.option method=gear reltol=1e-3 trtol=20 klu
+.save v(vdda) v(vdd) i(Vsup) i(Vlim) i(Voip) i(Voin) i(Voqp) i(Voqn)
 .control
 set num_threads=1
-* no transient-op fallback: the held-off operating point must be a real op
+* no transient-op fallback: the operating point must be a real op
 optran 1 1 1 0 10u 0
 * time step capped at 4 ns (2 ns before): the phase-end samples sit on flat tops, read by
 * linear interpolation.  Against the 2 ns run at tt: gain 0.0005 dB, ibr 0.001 dB, THD
@@ -81,7 +71,7 @@ optran 1 1 1 0 10u 0
 tran 1n 20u 0 4n
 set wr_singlescale
 set wr_vecnames
-wrdata tone.dat v(vdda) v(vdda2) i(Vsup) i(Vlim) i(Voip) i(Voin) i(Voqp) i(Voqn)
+wrdata tone.dat v(vdda) i(Vsup) i(Vlim) i(Voip) i(Voin) i(Voqp) i(Voqn)
 * analysis CPU time of this run, for the table of bench times (scripts/bench_times.py)
 rusage time
 .endc

@@ -24,7 +24,7 @@ FS = 1 / TS
 def main():
     run = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])     # the corner's supply: no default
-    names = ["v(vdda)", "v(vdda2)", "i(vsup)", "i(vlim)", "i(voip)", "i(voin)", "i(voqp)", "i(voqn)"]
+    names = ["v(vdda)", "i(vsup)", "i(vlim)", "i(voip)", "i(voin)", "i(voqp)", "i(voqn)"]
     rec = measure.read_record(run / "tone.dat", names)
     t = rec["time"]
 
@@ -53,13 +53,9 @@ def main():
     n_rail = int((T_SW - measure.T_EDGE0) // TS) - 1
     t_r = measure.window_start(T_SW, n_rail) + TS * np.arange(n_rail)
     v_r = measure.phase_end_samples(t, rec["v(vdda)"], t_r[0], TS, n_rail)
-    ramp_settle_us = measure.settle_time(t_r, v_r, tol=0.01) * 1e6
-    # the forced start: a rail that never starts is no figure at all
-    v_f = measure.phase_end_samples(t, rec["v(vdda2)"], t_r[0], TS, n_rail)
-    if v_f[-1] < 0.5:
-        raise measure.RecordError(f"forced start: the rail never started (vdda = {v_f[-1]:.3f} V)")
-    start_settle_us = measure.settle_time(t_r, v_f, tol=0.01) * 1e6
-    settle_us = max(ramp_settle_us, start_settle_us)
+    if v_r[-1] < 0.5:
+        raise measure.RecordError(f"the rail never started (vdda = {v_r[-1]:.3f} V)")
+    settle_us = measure.settle_time(t_r, v_r, tol=0.01) * 1e6
     # the read windows start after the rail has settled, with 6 us to spare (R22)
     if runs[0][0] + N_WIN * TS < settle_us * 1e-6 + AFTER_SETTLE:
         raise measure.RecordError(f"the +1 MHz window ends {(runs[0][0] + N_WIN * TS)*1e6:.2f} us, "
@@ -83,8 +79,6 @@ def main():
     print(f"spur_dbc = {spur:.4f}")
     print(f"power_mw = {power_mw:.4f}")
     print(f"settle_us = {settle_us:.4f}")
-    print(f"ramp_settle_us = {ramp_settle_us:.4f}")
-    print(f"start_settle_us = {start_settle_us:.4f}")
     print(f"ripple_pct = {ripple_pct:.4f}")
     print(f"vdda_v = {v_r[-1]:.4f}")
     print(f"gain_move_db = {move_pos['amp_move_db']:.4f}")

@@ -59,7 +59,7 @@ A = 10e-6
 GAIN, RES, MIR, H2 = 10 ** (-0.5 / 20), 10 ** (-33 / 20), 10 ** (-45 / 20), 10 ** (-52 / 20)
 
 
-def tone_record(folder, tau1=0.4e-6, tau2=0.6e-6, grow=0.0):
+def tone_record(folder, tau1=0.4e-6, grow=0.0):
     t = np.arange(0, T_END + 2e-9, 2e-9)
 
     def i_out(tk):
@@ -75,7 +75,7 @@ def tone_record(folder, tau1=0.4e-6, tau2=0.6e-6, grow=0.0):
     i, q = held(t, i_out), held(t, q_out)
     cm = 0.5e-6
     write_record(folder / "tone.dat", {
-        "time": t, "v(vdda)": rail(t, 0.1e-6, tau1), "v(vdda2)": rail(t, 0.0, tau2),
+        "time": t, "v(vdda)": rail(t, 0.1e-6, tau1),
         "i(vsup)": np.full(t.size, -0.6e-3), "i(vlim)": np.full(t.size, 0.05e-3),
         "i(voip)": cm + i / 2, "i(voin)": cm - i / 2, "i(voqp)": cm + q / 2,
         "i(voqn)": cm - q / 2})
@@ -92,10 +92,8 @@ def test_tone_post_reads_known_figures(tmp_path):
     assert f["ibr_db"] == pytest.approx(ibr, abs=0.01)
     assert f["thd_dbc"] == pytest.approx(-52.0 + 0.5, abs=0.01)     # H2 against GAIN*A
     assert f["power_mw"] == pytest.approx(1.2 * 0.55, rel=1e-3)
-    # rails: 1 % of final after tau*ln(100) from their starts, read on phase-end samples
-    assert f["ramp_settle_us"] == pytest.approx(0.1 + 0.4 * math.log(100), abs=TS * 1e6)
-    assert f["start_settle_us"] == pytest.approx(0.6 * math.log(100), abs=TS * 1e6)
-    assert f["settle_us"] == pytest.approx(max(f["ramp_settle_us"], f["start_settle_us"]))
+    # the rail: 1 % of final after tau*ln(100) from its start, read on phase-end samples
+    assert f["settle_us"] == pytest.approx(0.1 + 0.4 * math.log(100), abs=TS * 1e6)
     assert f["ocm_pos_ua"] == pytest.approx(0.5, abs=1e-6)
     assert f["ripple_pct"] == pytest.approx(0.0, abs=1e-6)
 
@@ -107,10 +105,10 @@ def test_tone_post_refuses_a_tone_still_growing(tmp_path):
 
 
 def test_tone_post_refuses_a_window_too_soon_after_the_rail(tmp_path):
-    tone_record(tmp_path, tau2=1.2e-6)        # second rail settles at 5.5 us: 6.5 us left
+    tone_record(tmp_path, tau1=1.2e-6)        # the rail settles at 5.6 us: 6.4 us left
     rc, f, err = run_post("tone_post.py", tmp_path)
     assert rc == 0, err
-    tone_record(tmp_path, tau2=1.4e-6)        # settles at 6.45 us: under 6 us before 12 us
+    tone_record(tmp_path, tau1=1.4e-6)        # settles at 6.55 us: under 6 us before 12 us
     rc, f, err = run_post("tone_post.py", tmp_path)
     assert rc != 0 and "after the rail settled" in err
 
