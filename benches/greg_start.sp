@@ -41,28 +41,31 @@ Xc2 vdd2 0 ck2 p12 p1e2 p22 p2e2 clkgen
 Xl2 vdda2l 0 p12 p22 coreload n=2
 * an ammeter in the load's supply (0 V source in series: a wire, not an ideal element)
 Vil2 vdda2 vdda2l 0
-.option method=gear reltol=1e-4
+* review R28: reltol 1e-3, trtol 20 and the KLU solver as in the filter's decks, and the run
+* stopped at 12 us, 2 us past the 10 us row (15 us at reltol 1e-4 before: 222 s at tt);
+* doc/design-notes.md, "CI time (review R28)"
+.option method=gear reltol=1e-3 trtol=20 klu
 .save v(vdda1) v(vdda2) v(vdd1) v(vdd2) v(xg1.xl.nb) i(vil2)
 
 .control
 set num_threads=1
 * no transient-op fallback: the held-off operating point must be a real op
 optran 1 1 1 0 10u 0
-tran 76.923n 15u 0 2n
+tran 76.923n 12u 0 2n
 if $sim_status <> 0
   echo "FAILED: transient did not run"
   quit 1
 end
 * ripple and supply current on the continuous waveform
-meas tran vpp2 pp v(vdda2) from=13u to=15u
-meas tran vav2 avg v(vdda2) from=13u to=15u
+meas tran vpp2 pp v(vdda2) from=10u to=12u
+meas tran vav2 avg v(vdda2) from=10u to=12u
 let ripple_pct = 100*vpp2/vav2
 set ripple_s = "$&ripple_pct"
-meas tran il2 avg i(vil2) from=13u to=15u
+meas tran il2 avg i(vil2) from=10u to=12u
 let load_ma = il2*1000
 set load_s = "$&load_ma"
 * bias start of copy 1: the core's NMOS gate reaches 90 % of its final value
-meas tran nbf find v(xg1.xl.nb) at=15u
+meas tran nbf find v(xg1.xl.nb) at=12u
 let nb90 = 0.9*nbf
 meas tran tbias when v(xg1.xl.nb)=$&nb90 rise=1
 let bias_start_us = tbias*1e6
