@@ -49,15 +49,16 @@ XLin vlim 0 lin lin gmem
 XLqp vlim 0 lqp lqp gmem
 XLqn vlim 0 lqn lqn gmem
 * reltol 1e-3 as in the tone bench
-* review R28: trtol 20, the KLU solver and a 4 ns step cap, as the tone bench
-* (doc/design-notes.md, "CI time (review R28)")
+* review R28: trtol 20 and the KLU solver, as the tone bench (doc/design-notes.md, "CI time
+* (review R28)"); at tt the band edges read 0.553 dB (0.5475 before); with the
+* 4 ns cap of the tone deck they read 0.610 dB, so the cap stays at 2 ns here
 .option method=gear reltol=1e-3 trtol=20 klu
 .save v(vdda) i(Voip) i(Voin) i(Voqp) i(Voqn)
 .control
 set num_threads=1
 optran 1 1 1 0 10u 0
-* time step capped at 4 ns (2 ns before review R28): the phase-end samples are read on flat tops
-tran 1n 18u 0 4n
+* time step capped at 2 ns: the phase-end samples are read on flat tops
+tran 1n 18u 0 2n
 set wr_singlescale
 set wr_vecnames
 wrdata passband.dat v(vdda) i(Voip) i(Voin) i(Voqp) i(Voqn)

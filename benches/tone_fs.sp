@@ -42,15 +42,16 @@ XLip vlim 0 lip lip gmem
 XLin vlim 0 lin lin gmem
 XLqp vlim 0 lqp lqp gmem
 XLqn vlim 0 lqn lqn gmem
-* review R28: trtol 20, the KLU solver and a 4 ns step cap, as the tone bench
-* (doc/design-notes.md, "CI time (review R28)")
+* review R28: trtol 20 and the KLU solver, as the tone bench (doc/design-notes.md, "CI time
+* (review R28)"); the 4 ns cap of the tone deck moved the full-scale gain by
+* 0.035 dB at slow_cold, so the cap stays at 2 ns here
 .option method=gear reltol=1e-3 trtol=20 klu
 .save v(vdda) i(Vsup) i(Voip) i(Voin) i(Voqp) i(Voqn)
 .control
 set num_threads=1
 optran 1 1 1 0 10u 0
-* time step capped at 4 ns (2 ns before review R28): the phase-end samples are read on flat tops
-tran 1n 12u 0 4n
+* time step capped at 2 ns: the phase-end samples are read on flat tops
+tran 1n 12u 0 2n
 set wr_singlescale
 set wr_vecnames
 wrdata tone_fs.dat v(vdda) i(Voip) i(Voin) i(Voqp) i(Voqn)

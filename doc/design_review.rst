@@ -231,10 +231,10 @@ the project with the start-up kick device MS3 removed): the ramped regulator set
 steady supply with its core held at zero current only began at 7.1 us, on leakage, and
 settled at 9.38 us.
 
-Kept as a run of the product: ``tone`` carries a second regulator on a supply steady from
+Kept as a run of the product: ``greg_start`` runs the regulator on a supply steady from
 t = 0, with its bias core held at zero current by ``.ic`` (the operating point is a true
-one: the transient-op fallback is off) and released by the transient, now driving the
-switched core load.  ``settle_us`` is the worse of the two rails' settling times, the post
-script fails the run when that rail never starts, and the project's own row
-``start_held_off`` in ``signoff/baksif.toml`` holds ``start_settle_us`` to 10 us at every
-corner.
+one: the transient-op fallback is off) and released by the transient, driving the switched
+core load (``benches/coreload.inc``) from its own clock generator; a rail that never starts
+prints 1000 us.  The project's own row ``start_held_off`` in ``signoff/baksif.toml`` holds
+its ``start_settle_us`` to 10 us at every corner (CI).  Until review R28 the same
+regulator rode beside the filter in ``tone``, where it cost a third of the deck's CPU.

@@ -636,3 +636,94 @@ fast_hot), under the row; one path at a time the model's own draws spread 0.48 /
 0.52 % rms against the transistors' 0.36 / 0.32 / 0.39 %, and the Monte Carlo's
 independent draws add about a quarter on top of that.  The transistors' worst of five draws
 is 0.61-0.67 %.
+
+## CI time (review R28): where the cost per simulated microsecond went
+
+The review found the tone runs at about 100 CPU-seconds a simulated microsecond, against
+18.5 for the first whole core, and all of CI at 366-426 CPU-minutes.  Profile (hand runs of
+signoff's own tone deck at tt, the first 3 us from the supply ramp, `rusage all`, one
+thread each on a shared machine, 2026-12-21):
+
+| variant of the tone deck (3 us) | CPU s | time points | Newton iterations |
+|---|---|---|---|
+| as it was (gear, trtol 7, Sparse 1.3, second regulator) | 216 | | |
+| KLU solver | 197 | | |
+| no second regulator (greg, clkgen and coreload beside the filter) | 145 | | |
+| both | 134 | | |
+| both, trtol 20 | 95 | 2696 (512 rejected) | 12,866 |
+| both, trtol 20, abstol 1e-10 | 109 | 2690 | 12,783 |
+| both, trtol 20, step cap 8 ns | 104 | 2435 | 12,358 |
+| both, trtol 20, cint1 schematic instead of its extraction | 102 | 2894 | 13,778 |
+| both, trtol 20, the clock generator replaced by ideal pulses (diagnosis only) | 86 | 3389 | 10,451 |
+| both, trtol 20, trapezoidal integration | 63 | 1678 | 7,875 |
+
+92 % of the CPU is device evaluation (matrix load 88 s of 95 s): 872 PSP transistors at
+about 7.8 us each, 4.8 Newton iterations a time point, about 900 points a simulated
+microsecond, most of them in the few nanoseconds after each clock edge.  So the cost was
+not the extraction (the schematic cint1 costs the same), nor the clock generator's fast
+internal edges (ideal clocks take more points, fewer iterations), but three things: the
+second regulator with its own clock generator and switched load that the tone deck
+carried for the held-off start (a third of the deck), the truncation tolerance (trtol 7 in
+tone, passband and tone_fs), and the Sparse solver (KLU is 9 % faster on this matrix).
+The tolerances' other knobs (abstol, the step cap) changed nothing.  Trapezoidal
+integration took a third less again but was not kept: on the model bench's block deck
+the S/H fits left 61 % (I) and 84 % (Q) of their outputs unexplained (gear: 0.03 %),
+and the iq bench's two draws moved by up to 0.014 dB of I/Q mismatch and 0.09 dB of gain
+against gear.
+
+Cuts (attempt 1 of this review; the three time-step attempts of review R19 came before):
+
+1. tone: the second regulator out.  The held-off start (second review, case 1) is the
+   greg_start bench's own first copy (the same greg, clkgen and coreload n = 2 on a supply
+   steady from t = 0, .ic holding the bias core off), so row start_held_off now reads
+   greg_start.start_settle_us; greg_start runs at reltol 1e-3, trtol 20 and KLU and stops
+   at 12 us, 2 us past the row (222 s at tt at reltol 1e-4 to 15 us; 64-78 s now).
+2. KLU in every transient deck (not the noise deck: KLU breaks .noise); trtol 20 in tone,
+   passband and tone_fs as in the others, and in tone the 4 ns step cap it had.  The 4 ns
+   cap was tried on passband and tone_fs too and not kept: the band edges read 0.610 dB
+   at tt against 0.5475 (0.553 with trtol 20 and the 2 ns cap, hand runs of signoff's
+   deck), and the full-scale gain at slow_cold -0.414 dB against -0.449.
+3. The model's block deck finds its operating point by a transient of 5 us in 50 ns
+   steps (20 us in 20 ns steps cost 26-29 s of a 124 s run at tt and left the signal
+   nodes within 0.7 mV of where 5 us leave them; the ten warm-up phases follow either
+   way).  The noise deck keeps 20 ns to 20 us: with 50 ns to 5 us its .noise operating
+   point failed ('timestep too small' at xclk.ckb).
+4. The model's circuit fault aimed at a short row: tests/faults/cint3_output_count.patch
+   (cint3's output copies typed with 14 units instead of 7) fails the project's row
+   model_gain (the model's centre gain at the nominal point, +-1.5 dB), judged on the
+   model bench's three nominal runs that the snr row makes anyway; on a patched copy the
+   model read +5.86 dB at tt (`signoff sim model --samples 0`, 2026-12-21).  The earlier
+   fault on model_agreement (cint2's backward copies into its own nodes in the top cell,
+   three whole-filter tones of the agree bench, 26 CPU-minutes) is retired with its patch.
+
+Before and after (before: the CI of b7465d5, the same circuit, unless named; after:
+`signoff sim` of each bench on this change, 2026-12-21, extracted cint1):
+
+| bench, corner | before | after | CPU a run, after |
+|---|---|---|---|
+| tone tt: gain / ibr / THD / settle / power | -0.2686 dB / 32.91 dB / -65.47 dBc / 2.402 us / 1.407 mW | -0.2647 / 32.913 / -65.52 / 2.402 / 1.407 | 580 s (about 2000 s before) |
+| tone slow_cold | -0.2374 / 32.97 / -75.98 / 3.171 | -0.2375 / 32.970 / -76.28 / 3.171 | |
+| tone fast_hot | -1.308 / 32.16 / -56.96 / 1.864 | -1.2975 / 32.172 / -56.81 / 1.864 | |
+| greg_start start_settle_us tt / slow_cold / fast_hot | 2.018 / 2.71 / 1.556 (tone's second regulator) | 2.000 / 2.692 / 1.538 | 64-78 s |
+| model, nominal, tt: gain / residue / mirror / snr / fit residual | -0.1685 dB / -32.642 / -42.989 / 56.197 dB / 0.7649 % (run on 178d445) | -0.1687 / -32.642 / -42.992 / 56.197 / 0.7648 % | blocks 87-95 s (124 s) |
+| model slow_cold | -0.17 / -32.56 / -41.2 / 57.26 | -0.1718 / -32.563 / -41.165 / 57.264 | |
+| model fast_hot | -1.05 / -32.18 / -44.5 / 55.78 | -1.0515 / -32.184 / -44.498 / 55.778 | |
+| agree gain_err_db tt / slow_cold / fast_hot | 0.0965 / 0.0633 / 0.2458 | 0.0963 / 0.0641 / 0.2453 | |
+| passband tt edge_err_db (2 ns cap) | 0.5475 | 0.5530 | 618 s (1170 s) |
+| iq tt, draws 1 and 2 | 0.0083 / 0.0417 dB, gain_err -0.6883 / -0.5882 dB (run on 178d445) | the same to 0.0001 dB | 91 s (163 s in the CI of b7465d5) |
+| offset tt, draws 1 and 2 | 0.6692 % (the CI's worst of five) | 0.6692 / 0.4583 % | 200 s (251 s) |
+
+Tolerance stated for the cuts: 0.02 dB on gains and image rejection, 0.5 dB on THD (0.2 dB
+above -60 dBc), 0.02 us on settling, 0.001 % of full scale on offset; every figure above is
+inside it.  Not run before and after: the S/H and cint1 crossings (iq at three
+crossings), cmkick (not in CI).
+
+Tried and not taken:
+- The iq deck from a true operating point on a steady supply (transient-op, 5 us): the
+  I amplitude rose from 10.01 to 10.89 uA between windows ending at 2.5 and 4.5 us, where
+  the ramped deck reads 10.90 uA at 6 us: it settles no sooner than from the ramp (as the
+  offset attempt of review R19 found).
+- A shorter tone: the -1 MHz residue against the window before moves 0.49 dB when the
+  run stops 6 us after the switch (the post script's limit is 0.3 dB), 0.05 dB at 7 us,
+  0.007 dB at 8 us; and the +1 MHz THD stays above -60 dBc, where it must agree with the
+  window before within 1 dB, until the window ending at 9 us.  Switch and stop kept.
