@@ -36,9 +36,8 @@ from baksif import measure, model, synth  # noqa: E402
 # must hold within RAIL_DRIFT_MAX (read off the record).  Amplitudes keep every memory well
 # inside its class AB range.
 STAIR_SEQUENCE = "model bench staircases"     # the seed's name: its bytes seed the sequence
-N_FIT = 18                # 22 before review R28: refitting the last 18 of 22 phase ends of the
-                          # same records moved the model's gain under 0.001 dB and its image
-                          # rejection 0.02 dB at tt and fast_hot (16 phases: 0.024 dB of gain)
+N_FIT = 22                # review R28: 18 was tried (a 29-phase deck, so another staircase) and
+                          # moved the model's gain 0.04 dB and its image rejection 0.45 dB at tt
 N_WARM = 10
 RAIL_DRIFT_MAX = 0.002    # peak-to-peak rail over the fit window, share of its mean (the rail
                           # jumps 0.45 % as the clocks start from the operating point and

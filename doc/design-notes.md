@@ -881,6 +881,13 @@ Tried and not taken:
   I amplitude rose from 10.01 to 10.89 uA between windows ending at 2.5 and 4.5 us, where
   the ramped deck reads 10.90 uA at 6 us: it settles no sooner than from the ramp (as the
   offset attempt of review R19 found).
+- The model's fit on 18 phase ends instead of 22 (a 29-phase block deck).  Refitting the last
+  18 of the 22 phase ends of the same records moved the gain under 0.001 dB and the image
+  rejection 0.02 dB at tt and fast_hot, but the shorter deck draws another staircase from
+  the named sequence, and on it the model read at tt a gain of -0.127 dB (-0.169), image
+  rejection 32.70 dB (32.26), a mirror of -56.4 dB (-43.0) and a fit residual of 0.33 %
+  (0.76 %) (`signoff sim model --samples 0`, 2026-12-21): the fit depends on its staircase
+  by more than the tolerance while its residual is 0.7-0.9 % (review R26), so 22 stays.
 - A shorter tone: the -1 MHz residue against the window before moves 0.49 dB when the
   run stops 6 us after the switch (the post script's limit is 0.3 dB), 0.05 dB at 7 us,
   0.007 dB at 8 us; and the +1 MHz THD stays above -60 dBc, where it must agree with the
