@@ -7,6 +7,7 @@
 #   make layout    build/gds/cint1.gds from layout/cint1.py; make extracted: its netlist
 #   make area    each block's area estimate from its netlist (scripts/area.py)
 #   make cmkick  the common mode after a kick, at the three corners (review R2; recorded by hand)
+#   make phase   the phase budget's cell bench at the three corners (review R26, R27; by hand)
 #   make model   the model bench at typical, nominal (block decks, fits, ibr and snr)
 #   make mc      long record: 1000-draw Monte Carlo of the model at each corner (after make test)
 #   make spectra long record: 4096-sample spectra of the model at each corner (after make test)
@@ -16,7 +17,7 @@ RUN ?= schematic, tone bench at tt (make filter)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all synth filter test pytest signoff pending tables budget plot area cmkick passband start loop clocks iq offset layout extracted model mc spectra clean
+.PHONY: all synth filter test pytest signoff pending tables budget plot area cmkick phase passband start loop clocks iq offset layout extracted model mc spectra clean
 
 all: synth extracted filter
 
@@ -55,6 +56,10 @@ area:
 # the output common mode after a kick from unequal states, each corner (design review R2)
 cmkick:
 	@set -e; for c in tt slow_cold fast_hot; do signoff sim signoff/baksif.toml cmkick --corner $$c; done
+
+# one integrator core's error left at each phase end, each corner (design review R26, R27)
+phase:
+	@set -e; for c in tt slow_cold fast_hot; do signoff sim signoff/baksif.toml phase --corner $$c; done
 
 # the model bench at typical, nominal draw (prints ibr_db, snr_db and the fitted parameters)
 model: extracted

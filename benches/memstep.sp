@@ -14,7 +14,9 @@ baksif memstep: one memory's settling through its gate switch, full-scale step
 * signal-dependent injection error, injsig_pct (G = 360 uS, slow_cold; scale by 404 and 455
 * uS at tt and fast_hot).  The switch's dummy (wdum, 0 to leave it out) is on while it is open.  Run by hand at
 * slow_cold for w = 2, 4 and 8 um (scratch copies with the corner's header, vdd and va); not
-* a signoff bench.
+* a signoff bench.  Since review R27 the integrator cores' switch and dummy are sized on
+* benches/phase.sp (the 64-unit memory, its real copies, cmc, the partner and the clocks);
+* this bench stays as the record of the first sizing on the 32-unit memory.
 .include $ROOT/cells/gmem.sp
 .include $ROOT/cells/gcopy.sp
 .include $ROOT/cells/cbias.sp

@@ -37,10 +37,12 @@ from baksif import measure, model  # noqa: E402
 # inside its class AB range.
 STAIR_SEQUENCE = "model bench staircases"     # the seed's name: its bytes seed the sequence
 N_FIT = 22
-N_WARM = 10
+N_WARM = 14               # 10 before the lighter cmc (review R26): the rail then settled 2 mV
+                          # slower and read 0.219 % over the fit window at tt (signoff sim
+                          # model, tt, 2026-12-21); 14 phases put the window on its last 1 mV
 RAIL_DRIFT_MAX = 0.002    # peak-to-peak rail over the fit window, share of its mean (the rail
-                          # jumps 0.45 % as the clocks start from the operating point and
-                          # settles in about 0.7 us at tt: N_WARM phases come first)
+                          # jumps 0.5 % as the clocks start from the operating point and
+                          # settles in about 1 us at tt: N_WARM phases come first)
 AMP = {"s": 8e-6, "a": 3e-6, "b": 2e-6, "c": 3e-6}   # differential peak of each block's input
 BLOCKS = {"s": "sh", "a": "cint1", "b": "cint2", "c": "cint3"}
 FIT_RESIDUAL_MAX = 0.02        # rms residual of a fit over rms output: a poor fit fails the run

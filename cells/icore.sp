@@ -6,33 +6,37 @@
 * (o+) and of A- and B+ (o-) is alpha(1 + 1/z) times the running sum: a bilinear integrator.
 * The memory gates are ports (ga+, ga-, gb+, gb-) so that the cint cells hang their copies on them.
 * bn, bp: cascode gate biases from the leaf's cbias.
-.subckt icore vdda vss p1 p1e p2 p2e inp inn gap gan gbp gbn bn bp wk=1u
+.subckt icore vdda vss p1 p1e p2 p2e inp inn gap gan gbp gbn bn bp wk=1u wsw=3u wdum=1.8u ncm=8
 * memories: 64 units each (gmemc), every copy a count of the same unit (baksif/synth.py)
 XMAp vdda vss gap cp bn bp gmemc
 XMBp vdda vss gbp cp bn bp gmemc
 XMAn vdda vss gan cn bn bp gmemc
 XMBn vdda vss gbn cn bn bp gmemc
-* memory switches open on the early phases, before the input stops (architecture, clkgen);
-* w=4u (design review R4): benches/memstep.sp by hand at slow_cold, a 20 uA step (node up
-* 59 mV) with 18 units of copies on the gate, leaves 19 / 25 / 27 uV of gate (7-10 nA, under
-* 0.05 %) at 70 ns for w = 2 / 4 / 8 um alike, and 0.81 / 0.50 / 0.37 mV at half a phase.
-* R_on at slow_cold is 0.9-1.4 kOhm (quiescent node to full-scale peak): R_on*C 2.5-4 ns,
-* over R4's tau/10 rule of thumb, but the step settles; 4u is taken for the margin at mid-phase
-* without the injection of 8u.
-XSAp gap cp p1e vss nsw w=4u
-XSBp gbp cp p2e vss nsw w=4u
-XSAn gan cn p1e vss nsw w=4u
-XSBn gbn cn p2e vss nsw w=4u
-* dummies, 2.4/0.3 um shorted on each gate, on while that memory holds (the other early
-* phase): they take back the channel charge its switch leaves.  Same bench, opening at zero
-* input and at the 20 uA step: the signal-dependent part, G x (difference) / 20 uA, is 0.77 %
-* a transfer at slow_cold without dummies; with 2.4u dummies 0.00 / 0.17 / 0.30 % at
-* slow_cold / tt / fast_hot (2u: 0.13 / 0.33 / 0.47 %).  The constant part (up to 0.3 mV of
-* gate) is common to the balanced halves.
-XDAp gap gap p2e vss nsw w=2.4u
-XDBp gbp gbp p1e vss nsw w=2.4u
-XDAn gan gan p2e vss nsw w=2.4u
-XDBn gbn gbn p1e vss nsw w=2.4u
+* memory switches open on the early phases, before the input stops (architecture, clkgen).
+* wsw = 3u (reviews R26, R27; doc/design-notes.md "The phase budget"): benches/phase.sp, the
+* 64-unit memory with its 30 copy units, its partner, cmc, the S/H before it and the real
+* clocks, reads the error a full-scale step leaves at the phase end (quarter state, core's
+* own part) -0.60 / -0.45 / -0.16 % for w = 8 / 4 / 2 um at slow_cold with the old cmc, and
+* w = 1u rings (a transfer gains 1.4 %).  The switch's resistance (0.8-1.5 kOhm for 4u at
+* slow_cold, quiescent node to full-scale peak; x 4/3 for 3u) keeps the node's swing
+* between the two memories' gate voltages off the gate while the node settles; a wide
+* switch passes it on.  3u sits between 2u (best at slow_cold) and the 1u that rings.
+XSAp gap cp p1e vss nsw w={wsw}
+XSBp gbp cp p2e vss nsw w={wsw}
+XSAn gan cn p1e vss nsw w={wsw}
+XSBn gbn cn p2e vss nsw w={wsw}
+* dummies, 0.6 of the switch (1.8/0.3 um), shorted on each gate, on while that memory holds
+* (the other early phase): they take back the channel charge its switch leaves.  Sized on
+* the 32-unit memory first (benches/memstep.sp: without dummies 0.77 % a transfer of
+* signal-dependent charge at slow_cold, with 0.6 of the switch 0.00 / 0.17 / 0.30 % at
+* slow_cold / tt / fast_hot).  Each dummy turns off on the edge that freezes its partner
+* (review R27): driven instead from p1/p2, so that it lets go 2.5 ns after the partner has
+* frozen, the phase bench read the same loss a transfer within 0.002 % at slow_cold
+* (doc/design-notes.md "The phase budget").  The constant part is common to the halves.
+XDAp gap gap p2e vss nsw w={wdum}
+XDBp gbp gbp p1e vss nsw w={wdum}
+XDAn gan gan p2e vss nsw w={wdum}
+XDBn gbn gbn p1e vss nsw w={wdum}
 * commutating input switches, in series with the summed copies, width wk (8u in every
 * integrator, cint1's drawing included, as two 4u fingers).  Current flowing INTO a high
 * node is the hard case: the
@@ -44,5 +48,9 @@ XK1 inp cp p1 vss nsw w={wk}
 XK2 inn cn p1 vss nsw w={wk}
 XK3 inp cn p2 vss nsw w={wk}
 XK4 inn cp p2 vss nsw w={wk}
-XCM vdda vss cp cn bn bp cmc
+* common-mode control, ncm = 8 units an array (16 of gate on each node where it was 32):
+* the 16-unit arrays were 39 / 45 / 38 % of the node's capacitance at tt / slow_cold /
+* fast_hot (AC at the quiescent point); halved, the common mode still decays to 0.73 of
+* itself a period through the whole core's loops (linear phase model) and in benches/cmkick.sp
+XCM vdda vss cp cn bn bp cmc n={ncm}
 .ends icore

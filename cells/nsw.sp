@@ -3,7 +3,7 @@
 * L = 0.3 um: threshold lower than at minimum length and still short enough for R_on
 * (design review R4). Default W = 1 um for the current-routing switches, where R_on sits in
 * series with a cascoded current source and costs no accuracy; memory gate switches pass
-* w=4u, sized at slow_cold on benches/memstep.sp (a full-scale step, node at its highest).
+* w=3u in the integrator cores (benches/phase.sp, review R26, R27) and w=4u in the S/H.
 .subckt nsw a b g vss w=1u
 XM a g b vss sg13_lv_nmos w={w} l=0.3u
 .ends nsw

@@ -23,8 +23,11 @@ XMUp vdda vss gup up bn bp gcopy n=4
 XCUp vdda vss gup cup bn bp gcopy n=31
 XMUn vdda vss gun un bn bp gcopy n=4
 XCUn vdda vss gun cun bn bp gcopy n=31
-* gate switches, opened early; w=4u as in icore (benches/memstep.sp); here the gate holds
-* 35 units (memory and copy), less than the integrators' 93-102
+* gate switches, opened early; w=4u (benches/memstep.sp); here the gate holds 35 units
+* (memory and copy), less than the integrators' 94-101 (icore takes 3u and a lighter cmc,
+* review R26; the S/H keeps 4u and the 16-unit cmc: its own settling, -0.5 to -0.8 % of a
+* full-scale step at the phase end in benches/phase.sp, comes back two phases later and
+* moves the band edges by under 0.04 dB: (1 - d) + d z^-2 with d = 0.8 %)
 XSGUp gup up p1e vss nsw w=4u
 XSGUn gun un p1e vss nsw w=4u
 * dummies on the gates while holding (as in icore): take back the switches' channel charge

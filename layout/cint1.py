@@ -61,12 +61,12 @@ N, P = "n", "p"
 UNIT = {"N": (0.565, 9.04), "NC": (0.5, 1.0), "P": (0.78, 3.12), "PC": (0.55, 1.0)}
 MEMORY = 64                       # units in a memory (gmemc)
 DAMP, CROSS, FORWARD = 6, 16, 8   # units in the damping, cross and forward copies (cint1.sp)
-CMC = 16                          # units in each of the four cmc inverters
-W_GATE_SW, L_SW = 4.0, 0.3        # nsw: memory gate switches
+CMC = 8                           # units in each of the four cmc inverters (cmc.sp, icore ncm)
+W_GATE_SW, L_SW = 3.0, 0.3        # nsw: memory gate switches (icore wsw)
 # nsw: the commutating input switches, wk = 8 um (cint1.sp), drawn as two 4 um fingers so
 # the switch row keeps the gate switches' height (LVS merges parallel fingers, W adds)
 W_IN_SW, NF_IN_SW = 4.0, 2
-W_INJ = 2.4                       # nsw: the gate switches' charge-injection dummies
+W_INJ = 1.8                       # nsw: the gate switches' charge-injection dummies (icore wdum)
 # cbiast (one, shared by both cores): name, kind, finger W, L, fingers, d, g, s.  The
 # reference and its copies are 8 units of the memory fingers; bn is the stack of a 1/1 um
 # diode (N1) over a 16/1 um diode (N1b, eight 2 um fingers, node bm); bp a 1.5/8 um diode.
@@ -403,7 +403,7 @@ def rect(cell, layer, x0, y0, x1, y1):
 
 
 def via(cell, vlayer, lo, hi, x, y):
-    h = VIA / 2
+    h, x, y = VIA / 2, snap(x), snap(y)      # centre on the grid: the cut keeps its width
     rect(cell, vlayer, x - h, y - h, x + h, y + h)
     p = PAD / 2
     for layer in (lo, hi):

@@ -204,8 +204,84 @@ def test_tone_fs_post_reads_known_figures(tmp_path):
     assert f["thd_dbc"] == pytest.approx(-47.0, abs=1e-3)       # the Q path, the worse
 
 
+# ---- phase (cell bench, by hand) ------------------------------------------------------
+
+def phase_record(th, j_first, states, sh, ncp=30, n_ph=26):
+    """A phase bench record: p1e high in even phases j, p2e in odd ones (up 1 ns after the
+    edge, down 3 ns before the next); the memory that samples in phase j takes states[k]
+    (k = j - j_first, sign alternating with k) and holds it to its next sampling; the S/H
+    delivers sh[k] in phase k.  ncp copy units read each memory."""
+    t = np.arange(0, measure.T_EDGE0 + (j_first + n_ph + 2) * th, th / 200)
+    j = np.floor((t - measure.T_EDGE0) / th).astype(int)
+    u = t - measure.T_EDGE0 - j * th
+    on = (j >= 0) & (u > 1e-9) & (u < th - 3e-9)
+    p1e = np.where(on & (j % 2 == 0), 1.2, 0.0)
+    p2e = np.where(on & (j % 2 == 1), 1.2, 0.0)
+    k = j - j_first
+    sgn = (-1.0) ** (np.arange(n_ph) - 1)
+    val = {0: np.zeros(t.size), 1: np.zeros(t.size)}
+    shv = np.zeros(t.size)
+    for kk in range(-2, n_ph):
+        x = states[kk] * sgn[kk] if kk >= 0 else 0.0
+        jj = j_first + kk
+        held_from = measure.T_EDGE0 + (jj + 1) * th - 3e-9     # the memory's switch opens
+        held_to = held_from + 2 * th
+        m = (t >= held_from) & (t < held_to)
+        val[jj % 2][m] = x
+        if kk >= 0:
+            shv[k == kk] = sh[kk]
+    c = ncp / 64
+    return {"time": t, "v(vdda)": np.full(t.size, 0.93), "v(p1e)": p1e, "v(p2e)": p2e,
+            "i(VAp)": c * val[0], "i(VAn)": -c * val[0], "i(VBp)": c * val[1],
+            "i(VBn)": -c * val[1], "i(VSp)": shv, "i(VSn)": -shv}
+
+
+def phase_states(a, loss, step_err=0.0, n_ph=26):
+    """One step of a in phase 1, a hold losing loss a transfer, three steps of a in phases
+    11-13, a hold: each step short by step_err of itself."""
+    s = np.zeros(n_ph)
+    for k in range(1, n_ph):
+        s[k] = s[k - 1] * (1 - loss) + (a * (1 - step_err) if k in (1, 11, 12, 13) else 0.0)
+    return s
+
+
+def test_phase_post_reads_known_figures(tmp_path):
+    a = 8.86e-6
+    sh = np.array([a if k in (1, 11, 12, 13) else 0.0 for k in range(26)])
+    write_record(tmp_path / "phase_slow.dat",
+                 phase_record(4 * TS, 10, phase_states(a, 0.004), sh))
+    write_record(tmp_path / "phase_fast.dat",
+                 phase_record(TS, 56, phase_states(a, 0.006, step_err=0.01), sh * 0.995))
+    rc, f, err = run_post("phase_post.py", tmp_path)
+    assert rc == 0, err
+    assert f["eps_q_slow_pct"] == pytest.approx(0.4, abs=1e-6)
+    assert f["eps_fs_slow_pct"] == pytest.approx(0.4, abs=1e-6)
+    assert f["eps_q_pct"] == pytest.approx(0.6, abs=1e-6)
+    assert f["settle_fs_pct"] == pytest.approx(0.2, abs=1e-6)
+    assert f["sh_q_pct"] == pytest.approx(-0.5, abs=1e-6)
+    # the fast run's holds lose 0.6 % where the slow's lose 0.4: the step figure takes out
+    # only the slow loss, so 0.2 % of the state held before the step comes in with it
+    assert f["step_q_pct"] == pytest.approx(-1.0, abs=1e-6)
+    assert f["state_q_ua"] == pytest.approx(1e6 * np.mean(phase_states(a, 0.004)[2:11]), abs=1e-3)
+    assert f["tsamp_ns"] == pytest.approx(1e9 * (TS - 4e-9), abs=0.5)
+
+
 @pytest.mark.parametrize("script", ["tone_post.py", "offset_post.py", "iq_post.py",
-                                    "passband_post.py", "tone_fs_post.py", "cmkick_post.py"])
+                                    "passband_post.py", "tone_fs_post.py", "cmkick_post.py",
+                                    "phase_post.py"])
 def test_post_without_its_record_fails(tmp_path, script):
     rc, f, err = run_post(script, tmp_path)
     assert rc != 0 and not f
+
+
+def test_cmkick_deck_writes_out_the_top_cell_as_it_is():
+    """benches/cmkick.sp writes the top cell's blocks and wire loads out (to reach cint2's
+    nodes for its second kick): they must stay those of cells/baksif.sp, vss on 0."""
+    top = (ROOT / "cells" / "baksif.sp").read_text()
+    body = top[top.index(".subckt baksif"):top.index(".ends baksif")]
+    want = [" ".join(ln.split()).replace(" vss ", " 0 ") for ln in body.splitlines()[1:]
+            if ln.startswith("X")]
+    deck = (ROOT / "benches" / "cmkick.sp").read_text()
+    got = [" ".join(ln.split()) for ln in deck.splitlines()
+           if ln.startswith(("XCLK", "XREG", "XSH", "XC1", "XC2", "XC3", "XW"))]
+    assert got == want

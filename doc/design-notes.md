@@ -636,3 +636,110 @@ fast_hot), under the row; one path at a time the model's own draws spread 0.48 /
 0.52 % rms against the transistors' 0.36 / 0.32 / 0.39 %, and the Monte Carlo's
 independent draws add about a quarter on top of that.  The transistors' worst of five draws
 is 0.61-0.67 %.
+
+## The phase budget (review R26, R27)
+
+The bench, `benches/phase.sp` (`make phase`, judged by no row): one integrator core (icore:
+four 64-unit memories, gate switches and dummies, the 8 um commutating switches, cmc) with
+30 units of real copies on each memory gate (cint1's load; cint2 carries 37), cbiast, the
+regulator and the clock generator with the rest of the filter's switch gates and 0.2 pF on
+each phase line, and a real S/H before it fed by the mixer's Norton source.  No damping
+copy: a sampled state stays, and each phase the sampling memory takes over its partner's
+current while the node swings between the two memories' gate voltages.  Full-scale steps
+(20 uA at the S/H) build a quarter state (8.9 uA a side) and then the largest (about 33 uA);
+the same run on a clock four times slower (the clock generator's edges and gaps do not
+scale) settles fully, and the difference phase by phase is what the phase's time leaves.
+`benches/phase_post.py` prints it (tests/test_posts.py holds it to a synthetic record).
+Scratch AC decks (one balanced sampling pair at its quiescent point, node admittance at
+1 MHz; a 64-unit cell's drain current against its gate) and op runs of the switch gave the
+terms; not in the repository.  Every figure: 2026-12-21, schematic core.
+
+The budget before (4/0.3 um gate switches, 2.4 um dummies, cmc of 16-unit arrays), tt /
+slow_cold / fast_hot:
+- gaps and edges: the memory switch is on 71.96 / 70.91 / 72.40 ns of the 76.92 ns phase.
+- switch R_on (4u, node at 0.375 to 0.48 V): 0.49-0.67 / 0.77-1.51 / 0.42-0.50 kOhm; times
+  the gate (memory and 30 copy units, about 4.2 / 3.3 / 4.8 pF): 2.1-2.8 / 2.6-5.0 /
+  2.0-2.4 ns.
+- the cell's own lag (cascode nodes and channel charge; phase of a 64-unit cell's drain
+  current against its gate at 1-10 MHz): 3.6 / 3.8 / 3.9 ns.
+- class AB G at the quiescent point: 430 / 387 / 468 uS a node; holding 32 uA it is 1.6 /
+  1.6 / 2.9 % lower, so G does not bind.
+- node capacitance (at 1 MHz, the lags above taken off it): 4.81 / 3.90 / 5.54 pF, so C/G =
+  11.2 / 10.1 / 11.8 ns; of it the cmc's gate 1.86 / 1.76 / 2.12 pF (39 / 45 / 38 %; review
+  R26 counted a quarter), the 30 copy units 1.36 / 1.08 / 1.56 pF (37 units: +0.3 pF).
+- the S/H in series (its held copy, fast against slow, in the phase the core takes the
+  step): -0.56 / -0.74 / -0.52 % of a full-scale step.
+- the core's own error left by the step, quarter state: -0.33 / -0.45 / -0.34 %; the
+  settling loss a transfer holding the quarter state 0.27 / 0.31 / 0.30 %; the same step on
+  the largest state -3.8 / -5.6 / -3.0 % (much of it a lag that comes back in the next
+  phases; the regulator's rail also droops 10 mV at slow_cold under the large state).
+- not settling: the loss a transfer on the slow clock (output conductance, injection) 0.45 /
+  0.40 / 2.01 % holding the quarter state, 1.18 / 0.56 / 2.96 % holding the largest.
+
+The dominant settling term is the node's own charge: each phase the node swings between
+the two memories' gate voltages (0.31 to 0.48 V at the largest state, slow_cold), and when
+the sampling memory's switch closes, the charge on the node's capacitance (the cmc's gate
+first) goes onto the gate.  At slow_cold, full scale, the memory's current went from 24.4
+to 34.3 and down to 10.2 uA within 8 ns of the switch closing, a 22 uA excursion on a 33 uA
+state, and recovered with a time constant near 12 ns, still 0.1-0.2 uA short at the phase
+end; in the filter the integrators settle in series in one phase (each forward copy of a
+sampling memory feeds the next sampling node), so the shortfall is several times the one
+core's.  The passband bench reads it as a tilt: the current phase's input short, the rest
+arriving a phase late (in the model, weights (1 - x) and (1 + x) on N[m] and N[m-1] give
++0.28 dB at 1.6 MHz per 1 % of x).  At fast_hot the hold loss (2 % a transfer) is the largest
+term of all and is not settling: the held memories' output conductance there (review R23).
+
+Attempts on the core at slow_cold (phase bench; core's own step error at the quarter
+state, settling loss a transfer, loss a transfer on the slow clock):
+| variant | step | settle | slow |
+|---|---|---|---|
+| 4u switch, 2.4u dummy, cmc 16 (as built) | -0.45 % | 0.31 % | 0.40 % |
+| 8u / 4.8u | -0.60 % | 0.43 % | 0.40 % |
+| 2u / 1.2u | -0.16 % | 0.04 % | 0.40 % |
+| 1u / 0.6u | +0.34 % | -1.42 % (a transfer gains: the loop rings) | 0.39 % |
+| cmc 8 | -0.15 % | 0.04 % | 0.37 % |
+| cmc 8, 2u / 1.2u | -0.08 % | -0.01 % | 0.37 % |
+| cmc 8, 3u / 1.8u (taken) | -0.12 % | 0.02 % | 0.37 % |
+| 4u, dummies on p1/p2 (freed 2.5 ns after the partner froze) | -0.43 % | 0.31 % | 0.40 % |
+The switch's resistance keeps the node's swing off the gate while the node settles (the
+memory holds its old current meanwhile, which is the new one but for the step): a wide
+switch passes the charge straight on, a 1u one leaves the gate too far behind and the loop
+rings.  3u was taken between the best (2u) and the 1u that rings; at fast_hot the 2u core
+read -0.01 % and 0.0 %.  The cmc halved: its 16 units of gate on each node (32 before) are
+27 / 37 / 26 % of the node's capacitance, C/G 8.1 / 6.1 / 8.7 ns (AC, as above).  Its loop
+still holds: the common mode decays to 0.73 of itself a period through the whole core's
+connections (a linear phase-by-phase model of the 24 memories, scratch; 0.56 with 16-unit
+arrays, 1.0 without cmc), and benches/cmkick.sp now also kicks cint2's own nodes.
+
+The dummies, on the taken core (R27).  Each dummy turns off on the edge that freezes its
+partner; driven from p1/p2 instead (it lets go 2.5 ns after the partner froze) the loss a
+transfer on the slow clock moved by 0.002 % at slow_cold (4u core) and 0.001 % at fast_hot
+(taken core): the race costs nothing measurable.  Without dummies (0.15 um, the smallest)
+the loss a transfer on the slow clock falls from 0.37 to 0.24 % at slow_cold and from 1.89 to
+1.46 % at fast_hot: the 1.8u dummy takes 0.13 / 0.43 % a transfer of the switch's charge
+back.  benches/memstep.sp on the taken core (64-unit memory, 30 copy units, cbiast, 3u
+switch; scratch copy), the gate's shift on opening at a 20 uA step against zero input,
+times G over 20 uA: 0.115 / 0.049 / 0.013 % at slow_cold and 0.49 / 0.24 / 0.10 % at
+fast_hot for no dummy / 1.2u / 1.8u, each a gain (the gate ends higher with the signal).
+So the 1.8u dummy leaves a little of the switch's charge, it does not overshoot, and the
+dummy-less core's smaller loss is that charge standing in for the output conductance's
+leak, a trim that moves with the corner (review R14's lesson): not taken.  The 1.8u dummy
+stays (0.6 of the switch); at fast_hot the slow-clock loss, 1.89 %, is the leak itself.
+The S/H keeps its 4u switches and 16-unit cmc: its own settling (-0.5 to -0.8 % of a step)
+comes back two phases later, (1 - d) + d z^-2, and moves the band edges by under 0.04 dB.
+
+The taken core (3u / 1.8u, cmc 8) at tt / fast_hot (phase bench): core's step error at the
+quarter state -0.04 / -0.04 %, settling loss a transfer 0.03 / -0.01 %, the S/H's share
+-0.61 / -0.53 %, on the largest state -2.7 / -1.3 %; loss a transfer on the slow clock 0.41 /
+1.89 % (quarter), 1.12 / 2.81 % (largest).  cint1 is drawn with them (layout/cint1.py:
+CMC 8, W_GATE_SW 3.0, W_INJ 1.8; its via cuts now centred on the grid, since a 3 um finger
+put eight cuts 2.5 nm off it), `signoff run signoff/cint1.toml --only drc,lvs,pex`: DRC
+clean, LVS matched; area unchanged (the cmc's rows are not the widest).
+
+The filter (`signoff sim signoff/baksif.toml passband`, extracted cint1, this worktree):
+| corner | before | after |
+|---|---|---|
+| tt | 0.548 dB (CI of b7465d5) | 0.112 dB (+0.4 MHz -0.11, +1.6 MHz +0.05 dB) |
+| slow_cold | 0.759 dB (+0.4 -0.46, +1.6 +0.76) | 0.104 dB |
+| fast_hot | 0.853 dB (+0.4 -0.85, +1.6 -0.21) | 0.550 dB (both edges 0.55 dB low) |
+At fast_hot both edges sit equally low, a leak's mark: the hold loss of 1.9 % a transfer.
