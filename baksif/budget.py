@@ -328,14 +328,15 @@ N_MEM_INTEGRATORS = 24     # memories of the three integrators: four a core, two
 
 
 def integrator_units():
-    """Units (cells/gcopy.sp) of each integrator, both cores: four memories, the cmc's
-    M_MEM, and four copies a connection the block drives (damping, cross, forward,
-    backward, output); its cbiast is left out (it does not scale with the memory)."""
+    """Units (cells/gcopy.sp) of each integrator, both cores: four memories, the cmc's four
+    arrays of M_MEM/8 units (review R26; M_MEM before), and four copies a connection the
+    block drives (damping, cross, forward, backward, output); its cbiast is left out (it
+    does not scale with the memory)."""
     c, m = synth.COUNTS, synth.M_MEM
     out = {"cint1": ("alpha1 (damping)", "alpha0 (cross)", "alpha2 (forward)"),
            "cint2": ("alpha0 (cross)", "alpha3 (forward)", "alpha1 (backward)"),
            "cint3": ("alpha3 (damping)", "alpha0 (cross)", "alpha2 (backward)", "alpha_out")}
-    return {b: 2 * (4 * m + m + 4 * sum(c[n] for n in names)) for b, names in out.items()}
+    return {b: 2 * (4 * m + m // 2 + 4 * sum(c[n] for n in names)) for b, names in out.items()}
 
 
 def units_factor(snr_now, share_sh, target_db):

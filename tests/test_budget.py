@@ -178,18 +178,23 @@ def test_integrator_units_are_the_netlists():
     import test_ratios
     subs = test_ratios.SUBS
 
-    def units(cell):
+    def value(v, env):
+        return int(env[v.strip("{}")] if v.startswith("{") else v)
+
+    def units(cell, env=None):
+        env = {k: v for k, v in subs[cell]["params"].items()} | (env or {})
         n = 0
         for _, _, model_, par in subs[cell]["inst"]:
             if model_ == "gcopy":
-                n += int(par["n"])
+                n += value(par["n"], env)
             elif model_ == "gmemc":
                 n += synth.M_MEM
             elif model_ in subs and not model_.startswith("cbias") and model_ != "nsw":
-                n += units(model_)
+                n += units(model_, {k: str(value(v, env)) for k, v in par.items()
+                                    if k == "n" or k == "ncm"})
         return n
     assert budget.integrator_units() == {c: units(c) for c in ("cint1", "cint2", "cint3")}
-    assert budget.integrator_units()["cint1"] == 2 * (5 * 64 + 4 * (6 + 16 + 8))
+    assert budget.integrator_units()["cint1"] == 2 * (4 * 64 + 32 + 4 * (6 + 16 + 8))
 
 
 def test_units_factor():
