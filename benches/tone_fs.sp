@@ -42,7 +42,10 @@ XLip vlim 0 lip lip gmem
 XLin vlim 0 lin lin gmem
 XLqp vlim 0 lqp lqp gmem
 XLqn vlim 0 lqn lqn gmem
-.option method=gear reltol=1e-3
+* review R28: trtol 20 and the KLU solver, as the tone bench (doc/design-notes.md, "CI time
+* (review R28)"); the 4 ns cap of the tone deck moved the full-scale gain by
+* 0.035 dB at slow_cold, so the cap stays at 2 ns here
+.option method=gear reltol=1e-3 trtol=20 klu
 .save v(vdda) i(Vsup) i(Voip) i(Voin) i(Voqp) i(Voqn)
 .control
 set num_threads=1

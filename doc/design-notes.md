@@ -636,3 +636,366 @@ fast_hot), under the row; one path at a time the model's own draws spread 0.48 /
 0.52 % rms against the transistors' 0.36 / 0.32 / 0.39 %, and the Monte Carlo's
 independent draws add about a quarter on top of that.  The transistors' worst of five draws
 is 0.61-0.67 %.
+
+## Clocks with their real load (review R25)
+
+The benches gave the whole filter 0.2 pF of clock wire a phase, which is what the drawn
+cint1 alone carries.  Read from its extraction (`make extracted`, build/extracted/cint1.spice,
+the sum of every capacitor on the net, to ground and to other nets): p1 / p2 / p1e / p2e
+0.198 / 0.193 / 0.198 / 0.200 pF, of which 84 fF p1-p2, 77 fF each phase to its early line,
+and 23-24 fF (p1, p2) or 99-106 fF (p1e, p2e, beside the shields) to vss.  It is nearly all
+the four clock spines that run the block's height on both sides, so it follows the block's
+size, not its switch count (p1e has twice p1's switches and the same wire).  The estimate
+for the rest, scaled by device area (scripts/area.py) and written in cells/baksif.sp:
+cint2 0.21 pF, cint3 0.20 pF (same switches as cint1), the two S/H cells 0.13 pF by area,
+taken as 0.15 pF for the lanes to their 14 switches on p1 and p2 (cint1 has 8), the top
+routing 0.15 pF (about 1.2 mm of shielded Metal3 bundle at about 0.12 fF/um): 0.7 pF in the
+top cell, 0.9 pF a phase with cint1's extraction (the review's figure is about 0.8 pF).
+cells/baksif.sp, benches/iq.sp, model_blocks.sp and model_noise.sp carry the 0.7 pF (cint1 is
+simulated from its extraction there); benches/clkgen_check.sp carries 0.2 + 0.7 pF with the
+switch gates.
+
+With that load and the old drivers (one 5/2 um inverter a line behind the NAND pre-driver)
+the gap missed its 4 ns row at slow_cold and at two crossings, and the edges ran to 2.66 ns
+against the clock generator's own 1.5 ns limit.  Attempts, on scratch ngspice decks of
+clkgen_check with the same corner libraries (schematic, 2026-12-21; they reproduce signoff's
+figures to the digit):
+
+1. One output inverter of 15/6 um, pre-driver as before: edges 0.99 ns, but the gap 3.80 ns
+   at ss_hot_lo (1.86 ns at ff_cold_hi): the 1 um pre-driver's slow edge on the larger gate.
+   12/4.8, 18/7.2 and 21/8.4 um gave 3.86 / 3.83 / 3.91 ns there.
+2. The pre-driver doubled (and 1.5x with an 18/7.2 um output): 4.15 / 3.97 ns at ss_hot_lo;
+   its gates load the long-channel delay element, which sets the gap.  Widening only the
+   pre-driver's NMOS stack: 3.80-3.83 ns.
+3. Taken: the pre-driver kept, then three inverters tapered by about 3 (P/N 2/0.8, 6/2.4,
+   20/8 um), so the delay element sees the load it had.  A wider output PMOS (24-40 um) gave
+   no faster rise (0.92-0.96 ns at slow_cold against 0.88).  With 0.3 pF more on each line
+   (1.2 pF of wire) the worst edge is 1.10 ns and the gap 3.20 / 3.66 / 1.77 ns at
+   slow_cold / ss_hot_lo / ff_cold_hi (scratch runs).
+
+`signoff sim signoff/baksif.toml clkgen_check` and `signoff sim signoff/crossings.toml
+clkgen_check` at each corner, 2026-12-21, schematic clkgen, 0.9 pF of wire a phase with the
+switch gates; before = old drivers, after = the taper (gaps gap12 / gap21 alike to 0.001 ns;
+edges the worst 10-90 % rise / fall of the four lines; idd with the loads):
+
+| corner | gap before | gap after | early1/2 after | rise / fall before | rise / fall after | idd before / after mA |
+|---|---|---|---|---|---|---|
+| tt | 2.98 | 2.37 | 2.38 / 2.38 | 1.78 / 1.77 | 0.56 / 0.41 | 0.040 / 0.043 |
+| slow_cold | **4.19** | 3.05 | 2.69 / 2.70 | 2.60 / 2.66 | 0.88 / 0.59 | 0.037 / 0.039 |
+| fast_hot | 2.48 | 2.11 | 2.24 / 2.24 | 1.26 / 1.39 | 0.39 / 0.33 | 0.043 / 0.047 |
+| ss_cold_lo_bcs | 3.95 | 2.96 | 2.69 / 2.70 | 2.24 / 2.29 | 0.76 / 0.52 | 0.032 / 0.034 |
+| ss_cold_lo_wcs | **4.19** | 3.05 | 2.69 / 2.70 | 2.60 / 2.66 | 0.88 / 0.59 | 0.037 / 0.039 |
+| ff_hot_lo | 3.26 | 2.71 | 2.78 / 2.78 | 1.69 / 1.91 | 0.55 / 0.44 | 0.036 / 0.039 |
+| ff_hot_lo_bcs | 3.20 | 2.69 | 2.78 / 2.78 | 1.57 / 1.77 | 0.51 / 0.41 | 0.034 / 0.037 |
+| ff_hot_hi_wcs | 2.57 | 2.14 | 2.24 / 2.24 | 1.44 / 1.60 | 0.44 / 0.38 | 0.049 / 0.053 |
+| ff_cold_hi | 2.10 | 1.72 | 1.81 / 1.81 | 1.25 / 1.33 | 0.39 / 0.31 | 0.045 / 0.049 |
+| ss_hot_lo | **4.56** | 3.52 | 3.30 / 3.30 | 2.58 / 2.63 | 0.86 / 0.60 | 0.034 / 0.037 |
+| sf | 2.88 | 2.37 | 2.37 / 2.37 | 1.56 / 1.92 | 0.50 / 0.44 | 0.039 / 0.043 |
+| fs | 3.08 | 2.38 | 2.39 / 2.39 | 1.98 / 1.66 | 0.63 / 0.39 | 0.040 / 0.043 |
+| sf_cold_lo | 3.25 | 2.57 | 2.47 / 2.47 | 1.74 / 2.25 | 0.58 / 0.51 | 0.034 / 0.037 |
+| fs_cold_lo | 3.50 | 2.61 | 2.51 / 2.52 | 2.25 / 1.90 | 0.75 / 0.44 | 0.035 / 0.038 |
+
+After: every clock row met at the three corners and all eleven crossings (gaps 1.72-3.52 ns
+against 1.5-4, early leads 1.81-3.30 ns, no overlap), edges at most 0.88 ns against 1.5, and
+the generator draws 0.034-0.053 mA with its loads against its 0.15 mA budget (0.043 mA at
+tt).  Before the fix the early lines rose up to 15 ps ahead of their phases at the fast
+corners (lag1 -0.015 ns at fast_hot; with the old 0.2 pF load too); the taper's delay puts
+them 6-56 ps after.  The clock generator's device-area estimate is 792 um^2 (278 before;
+scripts/area.py).  The planted fault tests/faults/clkgen_short_delay.patch had its context
+regenerated (the pre-driver's comment is one of its lines; same change) and, applied to a
+scratch copy, still fails clkgen_gap21: 1.471 / 1.195 ns at tt / fast_hot (signoff sim,
+2026-12-21).  Not run: the whole-filter and block benches with the heavier clock wire (tone,
+passband, iq, agree, model); their edges are now faster than with the old drivers and 0.2 pF
+(worst 0.88 ns against 1.07 ns at slow_cold) and the gaps 0.04-0.07 ns shorter at the three
+corners, so their figures should move little, but that is not a run.
+
+## Noise counted in full (review R24)
+
+Cause.  benches/model_noise.sp ran each block alone between 200 kOhm Norton sources and
+diode loads, so the channel noise of the copies that feed one block from another reached no
+sampled gate: the S/H's held copy (31 units) and cint2's backward copies (7 + 7) into each
+cint1 input, cint1's forward (8 + 8) and cint3's backward copies (4 + 4) into each cint2
+input, cint2's forward copies (14 + 14) into each cint3 input.
+
+Fix.  The noise deck drives each integrator input with those copies (cells/gcopy.sp, the
+counts of baksif/synth.py's connection table: 45 / 24 / 28 units a terminal) in place of
+the Norton sources; the S/H keeps the mixer's 200 kOhm source.  The copies' gates sit on a
+reference of their upstream block, a diode-connected 64-unit memory (gmemc) with its own
+cbiast, carrying the memory's quiescent current (0.373 / 0.399 / 0.357 V at tt /
+slow_cold / fast_hot, scratch op runs); the p and n copies of a terminal pair share it, so
+its own noise is common mode there and drops out of the differential gate noise each
+analysis reads (an upstream memory's noise is counted where it is sampled, through the
+filter in baksif/model.py, not twice).  The deck's structure and outputs are as before.
+benches/model_bench.py checks the deck against the connection table before it runs it
+(check_noise_deck: the units into every input terminal from every upstream block, and no
+resistor left on an input); tests/test_model.py holds that check to the deck and to four
+broken copies of it, runs a noise log through simulate_noise and build_params into the
+model (22 % more gate noise power on cint1 raises the in-band noise by 22 % of cint1's
+part, and that part is cint1's node transfer from Model.response), and checks the model's
+(1 + 1/z) node weighting against a seeded time-domain run (within 8 %; over seeds the
+estimate spreads by about 3 %).
+
+Runs: `signoff sim signoff/baksif.toml model --corner C --samples 0`, extracted cint1,
+2026-12-21, worktree wnoise; before = the same command on commit 0fda6f9 at tt (snr_db
+56.1993, the CI of b7465d5 to the digit; slow_cold and fast_hot before are that CI's).
+Noise as node current is the bench's "sampled noise of the differential state" (nA rms a
+sample); the split is the bench's in-band noise by block (sh / cint1 / cint2 / cint3).
+
+| corner | snr_db before | after | sh | cint1 | cint2 | cint3 | split after |
+|---|---|---|---|---|---|---|---|
+| tt | 56.20 | 55.85 | 28.07 -> 28.07 | 38.29 -> 40.55 | 38.37 -> 39.82 | 42.32 -> 44.10 | 13 / 37 / 40 / 10 % |
+| slow_cold | 57.26 | 56.95 | 24.90 | 35.63 | 35.01 | 38.80 | 13 / 37 / 40 / 9 % |
+| fast_hot | 55.78 | 55.47 | 31.06 | 41.79 | 39.40 | 43.40 | 14 / 37 / 38 / 10 % |
+
+At tt the blocks' noise power rose by 12.2 / 7.7 / 8.6 % (cint1 / cint2 / cint3: gate noise
+power +14.6 / +10.3 / +11.0 %, the node's impedance +1.1 % without the 200 kOhm shunts),
+against the review's hand count of +22 / +12 / +14 %, which weighed drain-noise conductance
+alone (3.2 G a node); the deck's figure also holds the gate switches' noise and the held
+memories at the deck's operating point (below), so the copies' share of it is smaller.
+Not separated further.  The SNR fell 0.35 / 0.31 / 0.31 dB; the snr row (55 dB) holds at
+every corner, 0.47 dB above it at fast_hot.  Every other figure of the runs (gain, residue,
+mirror, image rejection, band edges, fits) is unchanged to the printed digit.
+
+Found on the way, open (not R24's, not mended).  With the clocks held the noise deck's
+held memories (the phase-2 pair of every integrator) float from the start of the
+transient operating point and settle where the off switch's leakage leaves them: gates at
+0.31 / 0.32 V at tt against the quiescent 0.373 V, 0.28-0.29 against 0.357 V at fast_hot
+(scratch op runs of the run decks).  Each held memory then holds a current that its
+node's sampling memory takes up 37-58 mV of gate above quiescent (0.41-0.42 V), where its
+G is lower (the node impedance at fast_hot reads 2006 Ohm against 1841 at quiescent).  Scratch copies of
+the run decks with each held gate held at the reference memory's gate voltage (a 0.3729 V
+source at tt, a 0 V tie to the reference's gate at slow_cold and fast_hot: ideal sources
+inside the blocks, which is why it is not in the bench; ngspice `-b`, the kit's corner
+libraries as signoff writes them): blocks' noise power
++2.5 / +6.0 / +5.6 % at tt, -0.9 / +3.1 / +2.6 % at slow_cold, +25 / +31 / +32 % at
+fast_hot (cint1 / cint2 / cint3; the S/H's unchanged, its held pair is parked off its
+node); put into the model with each run's fitted parameters, snr 55.69 / 56.90 / 54.52 dB:
+the row missed by 0.48 dB at fast_hot.  What it would take (python3 -m baksif.budget, part
+a''): the integrators' C (J/G)^2 x 1.13 at fast_hot, that is 13 % more units (+0.13 mA at tt,
+about 1.56 mW in all) or J x 1.065 at the same C and G.  The bench's operating point wants a
+decision first: a bench-only tie of the held gates (a source inside the IP's blocks, which
+the specification's bench rule does not allow) or another way to start the held pairs at
+their quiescent sample.
+
+The budget's design target and the stretch (python3 -m baksif.budget, part a'', from the
+figures above): SNR goes as C (J/G)^2 with tau = C/G held near 9 ns, and the S/H's share
+(13-14 %) rides with the input, whose full scale is fixed, so only the integrators' C (J/G)^2
+can move it (the ceiling is 64 dB at fast_hot).  58 dB needs it x 2.06 at fast_hot: by units
+of the same unit (route A) the integrators' and the S/H's output copies' current x 2.06,
++1.01 mA at tt (about 2.62 mW against the 2 mW row), 8.1 pF a memory (3.95 now; 195 pF in
+the 24 integrator memories), integrators 0.20 mm^2 estimated or 2.0 mm^2 drawn as cint1 is;
+with J x 1.15 first (stronger inversion at the same C and G, about all that the slow_cold
+headroom of 0.98 V against the 0.932 V rail allows, square-law estimate) units x 1.57,
++0.76 mA (2.32 mW), 6.2 pF a memory, 1.5 mm^2 drawn alike.  60 dB needs x 4.05: units x 4.05,
++2.92 mA (4.9 mW), 16 pF a memory, 3.9 mm^2 drawn alike; with J x 1.15 first x 3.09, +2.43 mA.
+Inside the 2 mW row units alone reach x 1.52, 57.0 dB at the worst corner.  With the held
+memories at quiescent (scratch above) 58 dB needs x 2.66.  Recorded, not built: the cells
+are unchanged.
+
+Not run: the model's mismatch draws (no draw moves the noise deck, which runs at the
+nominal point only), and agree, which does not use the noise deck.
+
+## CI time (review R28): where the cost per simulated microsecond went
+
+The review found the tone runs at about 100 CPU-seconds a simulated microsecond, against
+18.5 for the first whole core, and all of CI at 366-426 CPU-minutes.  Profile (hand runs of
+signoff's own tone deck at tt, the first 3 us from the supply ramp, `rusage all`, one
+thread each on a shared machine, 2026-12-21):
+
+| variant of the tone deck (3 us) | CPU s | time points | Newton iterations |
+|---|---|---|---|
+| as it was (gear, trtol 7, Sparse 1.3, second regulator) | 216 | | |
+| KLU solver | 197 | | |
+| no second regulator (greg, clkgen and coreload beside the filter) | 145 | | |
+| both | 134 | | |
+| both, trtol 20 | 95 | 2696 (512 rejected) | 12,866 |
+| both, trtol 20, abstol 1e-10 | 109 | 2690 | 12,783 |
+| both, trtol 20, step cap 8 ns | 104 | 2435 | 12,358 |
+| both, trtol 20, cint1 schematic instead of its extraction | 102 | 2894 | 13,778 |
+| both, trtol 20, the clock generator replaced by ideal pulses (diagnosis only) | 86 | 3389 | 10,451 |
+| both, trtol 20, trapezoidal integration | 63 | 1678 | 7,875 |
+
+92 % of the CPU is device evaluation (matrix load 88 s of 95 s): 872 PSP transistors at
+about 7.8 us each, 4.8 Newton iterations a time point, about 900 points a simulated
+microsecond, most of them in the few nanoseconds after each clock edge.  So the cost was
+not the extraction (the schematic cint1 costs the same), nor the clock generator's fast
+internal edges (ideal clocks take more points, fewer iterations), but three things: the
+second regulator with its own clock generator and switched load that the tone deck
+carried for the held-off start (a third of the deck), the truncation tolerance (trtol 7 in
+tone, passband and tone_fs), and the Sparse solver (KLU is 9 % faster on this matrix).
+The tolerances' other knobs (abstol, the step cap) changed nothing.  Trapezoidal
+integration took a third less again but was not kept: on the model bench's block deck
+the S/H fits left 61 % (I) and 84 % (Q) of their outputs unexplained (gear: 0.03 %),
+and the iq bench's two draws moved by up to 0.014 dB of I/Q mismatch and 0.09 dB of gain
+against gear.
+
+Cuts (attempt 1 of this review; the three time-step attempts of review R19 came before):
+
+1. tone: the second regulator out.  The held-off start (second review, case 1) is the
+   greg_start bench's own first copy (the same greg, clkgen and coreload n = 2 on a supply
+   steady from t = 0, .ic holding the bias core off), so row start_held_off now reads
+   greg_start.start_settle_us; greg_start runs at reltol 1e-3, trtol 20 and KLU and stops
+   at 12 us, 2 us past the row (222 s at tt at reltol 1e-4 to 15 us; 64-78 s now).
+2. KLU in every transient deck (not the noise deck: KLU breaks .noise); trtol 20 in tone,
+   passband and tone_fs as in the others, and in tone the 4 ns step cap it had.  The 4 ns
+   cap was tried on passband and tone_fs too and not kept: the band edges read 0.610 dB
+   at tt against 0.5475 (0.553 with trtol 20 and the 2 ns cap, hand runs of signoff's
+   deck), and the full-scale gain at slow_cold -0.414 dB against -0.449.
+3. The model's block deck finds its operating point by a transient of 5 us in 50 ns
+   steps (20 us in 20 ns steps cost 26-29 s of a 124 s run at tt and left the signal
+   nodes within 0.7 mV of where 5 us leave them; the ten warm-up phases follow either
+   way).  The noise deck keeps 20 ns to 20 us: with 50 ns to 5 us its .noise operating
+   point failed ('timestep too small' at xclk.ckb).
+4. The model's circuit fault aimed at a short row: tests/faults/cint3_output_count.patch
+   (cint3's output copies typed with 14 units instead of 7) fails the project's row
+   model_gain (the model's centre gain at the nominal point, +-1.5 dB), judged on the
+   model bench's three nominal runs that the snr row makes anyway; on a patched copy the
+   model read +5.86 dB at tt (`signoff sim model --samples 0`, 2026-12-21).  The earlier
+   fault on model_agreement (cint2's backward copies into its own nodes in the top cell,
+   three whole-filter tones of the agree bench, 26 CPU-minutes) is retired with its patch.
+
+Before and after (before: the CI of b7465d5, the same circuit, unless named; after:
+`signoff sim` of each bench on this change, 2026-12-21, extracted cint1):
+
+| bench, corner | before | after | CPU a run, after |
+|---|---|---|---|
+| tone tt: gain / ibr / THD / settle / power | -0.2686 dB / 32.91 dB / -65.47 dBc / 2.402 us / 1.407 mW | -0.2647 / 32.913 / -65.52 / 2.402 / 1.407 | 580 s (about 2000 s before) |
+| tone slow_cold | -0.2374 / 32.97 / -75.98 / 3.171 | -0.2375 / 32.970 / -76.28 / 3.171 | |
+| tone fast_hot | -1.308 / 32.16 / -56.96 / 1.864 | -1.2975 / 32.172 / -56.81 / 1.864 | |
+| greg_start start_settle_us tt / slow_cold / fast_hot | 2.018 / 2.71 / 1.556 (tone's second regulator) | 2.000 / 2.692 / 1.538 | 64-78 s |
+| model, nominal, tt: gain / residue / mirror / snr / fit residual | -0.1685 dB / -32.642 / -42.989 / 56.197 dB / 0.7649 % (run on 178d445) | -0.1687 / -32.642 / -42.992 / 56.197 / 0.7648 % | blocks 87-95 s (124 s) |
+| model slow_cold | -0.17 / -32.56 / -41.2 / 57.26 | -0.1718 / -32.563 / -41.165 / 57.264 | |
+| model fast_hot | -1.05 / -32.18 / -44.5 / 55.78 | -1.0515 / -32.184 / -44.498 / 55.778 | |
+| agree gain_err_db tt / slow_cold / fast_hot | 0.0965 / 0.0633 / 0.2458 | 0.0963 / 0.0641 / 0.2453 | |
+| passband tt edge_err_db (2 ns cap) | 0.5475 | 0.5530 | 618 s (1170 s) |
+| iq tt, draws 1 and 2 | 0.0083 / 0.0417 dB, gain_err -0.6883 / -0.5882 dB (run on 178d445) | the same to 0.0001 dB | 91 s (163 s in the CI of b7465d5) |
+| offset tt, draws 1 and 2 | 0.6692 % (the CI's worst of five) | 0.6692 / 0.4583 % | 200 s (251 s) |
+
+Tolerance stated for the cuts: 0.02 dB on gains and image rejection, 0.5 dB on THD (0.2 dB
+above -60 dBc), 0.02 us on settling, 0.001 % of full scale on offset; every figure above is
+inside it.  Not run before and after: the S/H and cint1 crossings (iq at three
+crossings), cmkick (not in CI).
+
+Tried and not taken:
+- The iq deck from a true operating point on a steady supply (transient-op, 5 us): the
+  I amplitude rose from 10.01 to 10.89 uA between windows ending at 2.5 and 4.5 us, where
+  the ramped deck reads 10.90 uA at 6 us: it settles no sooner than from the ramp (as the
+  offset attempt of review R19 found).
+- The model's fit on 18 phase ends instead of 22 (a 29-phase block deck).  Refitting the last
+  18 of the 22 phase ends of the same records moved the gain under 0.001 dB and the image
+  rejection 0.02 dB at tt and fast_hot, but the shorter deck draws another staircase from
+  the named sequence, and on it the model read at tt a gain of -0.127 dB (-0.169), image
+  rejection 32.70 dB (32.26), a mirror of -56.4 dB (-43.0) and a fit residual of 0.33 %
+  (0.76 %) (`signoff sim model --samples 0`, 2026-12-21): the fit depends on its staircase
+  by more than the tolerance while its residual is 0.7-0.9 % (review R26), so 22 stays.
+- A shorter tone: the -1 MHz residue against the window before moves 0.49 dB when the
+  run stops 6 us after the switch (the post script's limit is 0.3 dB), 0.05 dB at 7 us,
+  0.007 dB at 8 us; and the +1 MHz THD stays above -60 dBc, where it must agree with the
+  window before within 1 dB, until the window ending at 9 us.  Switch and stop kept.
+
+## The phase budget (review R26, R27)
+
+The bench, `benches/phase.sp` (`make phase`, judged by no row): one integrator core (icore:
+four 64-unit memories, gate switches and dummies, the 8 um commutating switches, cmc) with
+30 units of real copies on each memory gate (cint1's load; cint2 carries 37), cbiast, the
+regulator and the clock generator with the rest of the filter's switch gates and 0.2 pF on
+each phase line, and a real S/H before it fed by the mixer's Norton source.  No damping
+copy: a sampled state stays, and each phase the sampling memory takes over its partner's
+current while the node swings between the two memories' gate voltages.  Full-scale steps
+(20 uA at the S/H) build a quarter state (8.9 uA a side) and then the largest (about 33 uA);
+the same run on a clock four times slower (the clock generator's edges and gaps do not
+scale) settles fully, and the difference phase by phase is what the phase's time leaves.
+`benches/phase_post.py` prints it (tests/test_posts.py holds it to a synthetic record).
+Scratch AC decks (one balanced sampling pair at its quiescent point, node admittance at
+1 MHz; a 64-unit cell's drain current against its gate) and op runs of the switch gave the
+terms; not in the repository.  Every figure: 2026-12-21, schematic core.
+
+The budget before (4/0.3 um gate switches, 2.4 um dummies, cmc of 16-unit arrays), tt /
+slow_cold / fast_hot:
+- gaps and edges: the memory switch is on 71.96 / 70.91 / 72.40 ns of the 76.92 ns phase.
+- switch R_on (4u, node at 0.375 to 0.48 V): 0.49-0.67 / 0.77-1.51 / 0.42-0.50 kOhm; times
+  the gate (memory and 30 copy units, about 4.2 / 3.3 / 4.8 pF): 2.1-2.8 / 2.6-5.0 /
+  2.0-2.4 ns.
+- the cell's own lag (cascode nodes and channel charge; phase of a 64-unit cell's drain
+  current against its gate at 1-10 MHz): 3.6 / 3.8 / 3.9 ns.
+- class AB G at the quiescent point: 430 / 387 / 468 uS a node; holding 32 uA it is 1.6 /
+  1.6 / 2.9 % lower, so G does not bind.
+- node capacitance (at 1 MHz, the lags above taken off it): 4.81 / 3.90 / 5.54 pF, so C/G =
+  11.2 / 10.1 / 11.8 ns; of it the cmc's gate 1.86 / 1.76 / 2.12 pF (39 / 45 / 38 %; review
+  R26 counted a quarter), the 30 copy units 1.36 / 1.08 / 1.56 pF (37 units: +0.3 pF).
+- the S/H in series (its held copy, fast against slow, in the phase the core takes the
+  step): -0.56 / -0.74 / -0.52 % of a full-scale step.
+- the core's own error left by the step, quarter state: -0.33 / -0.45 / -0.34 %; the
+  settling loss a transfer holding the quarter state 0.27 / 0.31 / 0.30 %; the same step on
+  the largest state -3.8 / -5.6 / -3.0 % (much of it a lag that comes back in the next
+  phases; the regulator's rail also droops 10 mV at slow_cold under the large state).
+- not settling: the loss a transfer on the slow clock (output conductance, injection) 0.45 /
+  0.40 / 2.01 % holding the quarter state, 1.18 / 0.56 / 2.96 % holding the largest.
+
+The dominant settling term is the node's own charge: each phase the node swings between
+the two memories' gate voltages (0.31 to 0.48 V at the largest state, slow_cold), and when
+the sampling memory's switch closes, the charge on the node's capacitance (the cmc's gate
+first) goes onto the gate.  At slow_cold, full scale, the memory's current went from 24.4
+to 34.3 and down to 10.2 uA within 8 ns of the switch closing, a 22 uA excursion on a 33 uA
+state, and recovered with a time constant near 12 ns, still 0.1-0.2 uA short at the phase
+end; in the filter the integrators settle in series in one phase (each forward copy of a
+sampling memory feeds the next sampling node), so the shortfall is several times the one
+core's.  The passband bench reads it as a tilt: the current phase's input short, the rest
+arriving a phase late (in the model, weights (1 - x) and (1 + x) on N[m] and N[m-1] give
++0.28 dB at 1.6 MHz per 1 % of x).  At fast_hot the hold loss (2 % a transfer) is the largest
+term of all and is not settling: the held memories' output conductance there (review R23).
+
+Attempts on the core at slow_cold (phase bench; core's own step error at the quarter
+state, settling loss a transfer, loss a transfer on the slow clock):
+| variant | step | settle | slow |
+|---|---|---|---|
+| 4u switch, 2.4u dummy, cmc 16 (as built) | -0.45 % | 0.31 % | 0.40 % |
+| 8u / 4.8u | -0.60 % | 0.43 % | 0.40 % |
+| 2u / 1.2u | -0.16 % | 0.04 % | 0.40 % |
+| 1u / 0.6u | +0.34 % | -1.42 % (a transfer gains: the loop rings) | 0.39 % |
+| cmc 8 | -0.15 % | 0.04 % | 0.37 % |
+| cmc 8, 2u / 1.2u | -0.08 % | -0.01 % | 0.37 % |
+| cmc 8, 3u / 1.8u (taken) | -0.12 % | 0.02 % | 0.37 % |
+| 4u, dummies on p1/p2 (freed 2.5 ns after the partner froze) | -0.43 % | 0.31 % | 0.40 % |
+The switch's resistance keeps the node's swing off the gate while the node settles (the
+memory holds its old current meanwhile, which is the new one but for the step): a wide
+switch passes the charge straight on, a 1u one leaves the gate too far behind and the loop
+rings.  3u was taken between the best (2u) and the 1u that rings; at fast_hot the 2u core
+read -0.01 % and 0.0 %.  The cmc halved: its 16 units of gate on each node (32 before) are
+27 / 37 / 26 % of the node's capacitance, C/G 8.1 / 6.1 / 8.7 ns (AC, as above).  Its loop
+still holds: the common mode decays to 0.73 of itself a period through the whole core's
+connections (a linear phase-by-phase model of the 24 memories, scratch; 0.56 with 16-unit
+arrays, 1.0 without cmc), and benches/cmkick.sp now also kicks cint2's own nodes.
+
+The dummies, on the taken core (R27).  Each dummy turns off on the edge that freezes its
+partner; driven from p1/p2 instead (it lets go 2.5 ns after the partner froze) the loss a
+transfer on the slow clock moved by 0.002 % at slow_cold (4u core) and 0.001 % at fast_hot
+(taken core): the race costs nothing measurable.  Without dummies (0.15 um, the smallest)
+the loss a transfer on the slow clock falls from 0.37 to 0.24 % at slow_cold and from 1.89 to
+1.46 % at fast_hot: the 1.8u dummy takes 0.13 / 0.43 % a transfer of the switch's charge
+back.  benches/memstep.sp on the taken core (64-unit memory, 30 copy units, cbiast, 3u
+switch; scratch copy), the gate's shift on opening at a 20 uA step against zero input,
+times G over 20 uA: 0.115 / 0.049 / 0.013 % at slow_cold and 0.49 / 0.24 / 0.10 % at
+fast_hot for no dummy / 1.2u / 1.8u, each a gain (the gate ends higher with the signal).
+So the 1.8u dummy leaves a little of the switch's charge, it does not overshoot, and the
+dummy-less core's smaller loss is that charge standing in for the output conductance's
+leak, a trim that moves with the corner (review R14's lesson): not taken.  The 1.8u dummy
+stays (0.6 of the switch); at fast_hot the slow-clock loss, 1.89 %, is the leak itself.
+The S/H keeps its 4u switches and 16-unit cmc: its own settling (-0.5 to -0.8 % of a step)
+comes back two phases later, (1 - d) + d z^-2, and moves the band edges by under 0.04 dB.
+
+The taken core (3u / 1.8u, cmc 8) at tt / fast_hot (phase bench): core's step error at the
+quarter state -0.04 / -0.04 %, settling loss a transfer 0.03 / -0.01 %, the S/H's share
+-0.61 / -0.53 %, on the largest state -2.7 / -1.3 %; loss a transfer on the slow clock 0.41 /
+1.89 % (quarter), 1.12 / 2.81 % (largest).  cint1 is drawn with them (layout/cint1.py:
+CMC 8, W_GATE_SW 3.0, W_INJ 1.8; its via cuts now centred on the grid, since a 3 um finger
+put eight cuts 2.5 nm off it), `signoff run signoff/cint1.toml --only drc,lvs,pex`: DRC
+clean, LVS matched; area unchanged (the cmc's rows are not the widest).
+
+The filter (`signoff sim signoff/baksif.toml passband`, extracted cint1, this worktree):
+| corner | before | after |
+|---|---|---|
+| tt | 0.548 dB (CI of b7465d5) | 0.112 dB (+0.4 MHz -0.11, +1.6 MHz +0.05 dB) |
+| slow_cold | 0.759 dB (+0.4 -0.46, +1.6 +0.76) | 0.104 dB |
+| fast_hot | 0.853 dB (+0.4 -0.85, +1.6 -0.21) | 0.550 dB (both edges 0.55 dB low) |
+At fast_hot both edges sit equally low, a leak's mark: the hold loss of 1.9 % a transfer.
