@@ -627,7 +627,9 @@ OP_NEW = {c: dict(p, J=p["J"] * _R64[c][0], gm_n=p["gm_n"] * _R64[c][1],
           for c, p in OP_32.items()}
 OP_NEW["tt"].update(xn=0.202, xp=0.632)
 # Review R23: the unit re-split at the same gate areas (N 0.565/9.04 -> 0.51/10, P 0.78/3.12 ->
-# 0.86/2.83 um) with cascodes four times as wide and cbiast's bp from a 1.5/3 um diode.  Both
+# 0.86/2.83 um) with cascodes four times as wide and cbiast's bp from a 1.5/3 um diode (the
+# cascodes kept are twice as wide: benches/memhold.sp reads their G 2.2 % under these at
+# fast_hot, 423 / 380 / 454 uS at tt / slow_cold / fast_hot, not refitted here).  Both
 # units in the same scratch decks (benches/memhold.sp's memories beside greg with cbiast;
 # node capacitance of the diode-connected memory at 1 MHz on greg's vdda held by an ideal
 # source), 2026-12-21: J x 0.992 / 0.992 / 0.994, gm_n x 0.918 / 0.919 / 0.946, gm_p x 1.069 /

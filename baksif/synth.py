@@ -44,9 +44,9 @@ M_MEM = 64
 M_SH = 4                        # the S/H memory (units); its copy is COUNTS["k*alpha1"]
 UNIT = {  # one unit finger of each kind (cells/gcopy.sp): W, L in um.  Review R23: N and P
     # re-split at the same gate areas (N 0.565/9.04 -> 0.51/10, P 0.78/3.12 -> 0.86/2.83) and
-    # the cascodes four times as wide (0.5/1 -> 2/1, 0.55/1 -> 2.2/1), so that a held memory
+    # the cascodes twice as wide (0.5/1 -> 1/1, 0.55/1 -> 1.1/1), so that a held memory
     # keeps its current beside a low node at the fast, hot end
-    "N": (0.51, 10.0), "NC": (2.0, 1.0), "P": (0.86, 2.83), "PC": (2.2, 1.0)}
+    "N": (0.51, 10.0), "NC": (1.0, 1.0), "P": (0.86, 2.83), "PC": (1.1, 1.0)}
 COUNTS = {
     "alpha0 (cross)": 16,           # 0.2521 * 64 = 16.13
     "alpha1 (damping)": 6,          # 0.0972 * 64 = 6.22

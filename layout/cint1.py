@@ -57,8 +57,8 @@ N, P = "n", "p"
 # The table (cells/gmem.sp gmemc, gcopy.sp, cmc.sp, nsw.sp, icore.sp, cbias.sp, cint1.sp)
 # ---------------------------------------------------------------------------------------
 # unit finger (W, L) um of each part of a cascoded unit: every memory, copy and cmc cell
-# (cells/gcopy.sp: N W/L 1/19.6 and P 1/3.3, cascodes 2/1 and 2.2/1 um; review R23)
-UNIT = {"N": (0.51, 10.0), "NC": (2.0, 1.0), "P": (0.86, 2.83), "PC": (2.2, 1.0)}
+# (cells/gcopy.sp: N W/L 1/19.6 and P 1/3.3, cascodes 1/1 and 1.1/1 um; review R23)
+UNIT = {"N": (0.51, 10.0), "NC": (1.0, 1.0), "P": (0.86, 2.83), "PC": (1.1, 1.0)}
 MEMORY = 64                       # units in a memory (gmemc)
 DAMP, CROSS, FORWARD = 6, 16, 8   # units in the damping, cross and forward copies (cint1.sp)
 CMC = 8                           # units in each of the four cmc inverters (cmc.sp, icore ncm)
