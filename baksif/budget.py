@@ -52,7 +52,10 @@ RPPD = {"tt": 260.0, "slow_cold": 286.0, "fast_hot": 234.0}     # ohm/sq, typ/wc
 TEMP_C = {"tt": 27.0, "slow_cold": -10.0, "fast_hot": 70.0}
 TAU_MAX = 10e-9            # settling: >= 7 tau in the 70 ns usable phase at slow_cold
 VDDA_MAX_SLOW = 0.98       # headroom: 1.08 V less 0.1 V across the pass device
-SWITCH_W_UM, SWITCH_L_UM = 4.0, 0.3   # memory gate switch (cells/icore.sp, nsw)
+SWITCH_W_UM, SWITCH_L_UM = 4.0, 0.3   # memory gate switch (cells/sh.sp, nsw; the integrator
+#                                       cores' are 3 um since review R26, cells/icore.sp:
+#                                       their R_on is 4/3 of R_ON_NEW's and their channel
+#                                       charge 3/4 of part (d)'s, not refitted here)
 
 
 def g_reg(corner):
@@ -320,8 +323,8 @@ SNR_ROW_DB = 55.0
 SNR_STRETCH_DB = 60.0
 # Areas of the integrators (um^2): `python3 scripts/area.py` (estimates, 2026-12-21) and
 # the drawn cint1 (signoff, cint1.area_um2): the drawing is ten times its estimate.
-AREA_EST_UM2 = {"cint1": 31380.0, "cint2": 33306.0, "cint3": 32205.0}
-AREA_CINT1_DRAWN_UM2 = 314924.0
+AREA_EST_UM2 = {"cint1": 34809.0, "cint2": 37127.0, "cint3": 35803.0}
+AREA_CINT1_DRAWN_UM2 = 349190.0
 POWER_TT_W = 1.407e-3      # the power row at tt (tone, extracted cint1, CI of b7465d5)
 POWER_ROW_W = 2.0e-3
 N_MEM_INTEGRATORS = 24     # memories of the three integrators: four a core, two cores each

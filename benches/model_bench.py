@@ -38,9 +38,10 @@ from baksif import measure, model, synth  # noqa: E402
 STAIR_SEQUENCE = "model bench staircases"     # the seed's name: its bytes seed the sequence
 N_FIT = 22                # review R28: 18 was tried (a 29-phase deck, so another staircase) and
                           # moved the model's gain 0.04 dB and its image rejection 0.45 dB at tt
-N_WARM = 14               # 10 before the lighter cmc (review R26): the rail then settled 2 mV
-                          # slower and read 0.219 % over the fit window at tt (signoff sim
-                          # model, tt, 2026-12-21); 14 phases put the window on its last 1 mV
+N_WARM = 18               # 10 before the lighter cmc (review R26): the rail then settled 2 mV
+                          # slower and read 0.219 % over the fit window at tt; 14 after it; on
+                          # review R23's unit the rail read 0.213 % at slow_cold with 14 (0.192
+                          # % with 15, the record's own phase ends; signoff sim model, 2026-12-21)
 RAIL_DRIFT_MAX = 0.002    # peak-to-peak rail over the fit window, share of its mean (the rail
                           # jumps 0.5 % as the clocks start from the operating point and
                           # settles in about 1 us at tt: N_WARM phases come first)

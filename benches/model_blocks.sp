@@ -146,10 +146,12 @@ XLcoqn vdda 0 lcoqn lcoqn gmem
 set num_threads=1
 * operating point: the standard one fails on the held gates (and at slow_cold so does
 * the gmin and source stepping that ngspice tries next), so it is found directly by a
-* transient with the sources steady (ngspice optran: 50 ns steps, up to 5 us; review R28:
+* transient with the sources steady (ngspice optran: 20 ns steps, up to 5 us; review R28:
 * 20 ns steps to 20 us cost 26 s of a 124 s run at tt and left the signal nodes within
-* 0.7 mV of where 5 us leave them, which the warm-up phases wipe; doc/design-notes.md, "CI time")
-optran 0 0 0 50n 5u 0
+* 0.7 mV of where 5 us leave them, which the warm-up phases wipe; doc/design-notes.md, "CI
+* time").  50 ns steps stalled at fast_hot on review R23's unit (over 12 CPU-minutes in the
+* transient op, signoff sim model, 2026-12-21)
+optran 0 0 0 20n 5u 0
 * the stop time is written in by model_bench.py from the staircases' length
 tran 1n $TSTOP 0 4n
 set wr_singlescale

@@ -187,8 +187,10 @@ Icqn vcmx cqn DC 0
 set num_threads=1
 * operating point: the standard one fails on the held gates (and at slow_cold so does
 * the gmin and source stepping that ngspice tries next), so it is found directly by a
-* transient with the sources steady (ngspice optran: 20 ns steps, up to 20 us)
-optran 0 0 0 20n 20u 0
+* transient with the sources steady (ngspice optran: 20 ns steps, up to 5 us; review R28:
+* 20 us cost 152 s of CPU at tt against 59 s and moved each block's noise under 0.1 %, the
+* snr 0.005 dB; 50 ns steps failed at xclk.ckb)
+optran 0 0 0 20n 5u 0
 * each analysis: the differential gate noise of the phase-1 memory pair (A+ against A-),
 * integrated; then, from its spectrum plot, the gain from the p terminal's current to that
 * differential gate voltage at the lowest frequency (the node's impedance per side)

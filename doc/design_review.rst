@@ -2,8 +2,9 @@ Design review table
 ===================
 
 The project's record of its design reviews: the review of the architecture before any
-circuit (R1 to R11), the second review of the plan (case C1), and the review of the first
-whole circuit (R12 to R22).  For each finding: the failing case, its severity, the fix,
+circuit (R1 to R11), the second review of the plan (case C1), the review of the first
+whole circuit (R12 to R22), and the review of the landed filter (R23 to R29, with N1, found
+while fixing R24, and the review's lesser points L1 to L5).  For each finding: the failing case, its severity, the fix,
 and the test or run that covers it.  "CI" means the check runs in every ``.ci/run``
 (``make test``); a recorded run names where its result is written.  Severity: *high*
 breaks a row of the specification or voids a sign-off figure; *medium* leaves a row
@@ -217,6 +218,151 @@ without margin or a check that cannot fail; *low* costs time, area or clarity.
      - ``benches/tone_post.py`` with ``measure.tone_still_moving``; ``tests/test_posts.py``
        refuses a growing tone and a window too soon after the rail.
      - CI
+   * - R23
+     - The NMOS memory stack had no headroom at the fast, hot end: a held memory's node sat
+       at the NMOS V_GS, both NMOS devices near triode; full scale at fast_hot read
+       -2.12 dB (row +-1.5 dB), the front end -1.90 dB at ff_hot_lo; full scale was run at
+       slow_cold only, and the pending reason blamed settling.
+     - high
+     - The unit re-split at the same gate areas (N 0.51/10 um, stronger inversion; P
+       0.86/2.83 um keeps G and J), cascodes twice as wide (1/1, 1.1/1 um), cbiast's bp
+       from a 1.5/3 um diode; cint1 redrawn.  Held error at +40 uA, fast_hot: -2.91 %
+       (-4.25 % before).  Attempts (cascodes 4x and 2x) in doc/design-notes.md, "The fast,
+       hot end".  Not done: bn from a replica of a held memory.
+     - ``benches/memhold.sp`` (recorded runs at four corners, cells/gcopy.sp); rows
+       ``fs_gain_fast_hot`` and ``fs_thd_fast_hot`` (tone_fs at fast_hot) and, in
+       crossings, ``core_fs_gain_err`` (``benches/iq_fs.sp``, the front end at full scale
+       at ff_hot_lo); ``centre_gain``, ``offset`` and ``core_gain_err`` rerun on the new
+       unit.
+     - CI; met at fast_hot (full-scale centre gain -1.36 dB, band edges 0.376 dB); the
+       front end at full scale at ff_hot_lo open (pending
+       ``crossings:spec:core_fs_gain_err``, -2.33 dB)
+   * - R24
+     - The SNR estimate left out the noise of every copy that feeds one block from another
+       (about 0.5 dB, fast_hot near 55.2 dB against 55).
+     - high
+     - ``benches/model_noise.sp`` drives each integrator's inputs from its upstream copies
+       (the same units and counts, gates on a diode-connected reference memory of the
+       upstream block); ``model_bench.check_noise_deck`` holds the deck to synth's
+       connection table.
+     - ``tests/test_model.py`` (the deck against the table, a missing or stray copy
+       refused, the noise log's path into the model, the (1 + 1/z) weighting); row ``snr``
+       at every corner.
+     - CI
+   * - N1
+     - Found while fixing R24: in the noise deck the held memories' gates settle where the
+       off switches' junction leakage leaves them (0.28-0.32 V against 0.36-0.40 V
+       quiescent); scratch decks with them at quiescent put the SNR at fast_hot 0.48 dB
+       under the row.
+     - high
+     - Not mended: holding the gates needs an ideal source inside the IP's blocks, which
+       the specification's bench rule does not allow; another way to start the held pairs
+       at their quiescent sample is wanted.
+     - Scratch runs recorded in doc/design-notes.md, "Noise counted in full".
+     - open (pending ``noise_held_gates``)
+   * - R25
+     - The clocks carried a quarter of their wire (0.2 pF a phase; the drawn cint1 alone
+       carries 0.2 pF).
+     - medium
+     - 0.9 pF a phase (cint1's extracted 0.2 pF and a 0.7 pF estimate for the rest) in the
+       top cell, the block decks and clkgen_check; the phase drivers tapered to 20/8 um.
+     - Rows ``clkgen_gap12``, ``clkgen_gap21``, ``clkgen_early1``, ``clkgen_early2``,
+       ``clkgen_no_overlap`` at the three corners and, in crossings, at all eleven
+       (gaps 1.72-3.52 ns in the runs of doc/design-notes.md, "Clocks with their real
+       load").
+     - CI
+   * - R26
+     - The passband was held at tt only (0.548 dB against 0.5) and its miss not explained;
+       the model's fit residual (0.7-0.9 %) adds a mirror the transistors lack.
+     - high
+     - A phase budget from a cell bench (``benches/phase.sp``: one core with its real
+       copies, cmc, switches and clocks, the S/H before it; error left at each phase end
+       against a clock four times slower); the integrators' cmc halved (8-unit arrays)
+       and their gate switches 3 um.  Band edges 0.112 / 0.104 / 0.550 dB at tt /
+       slow_cold / fast_hot on the old unit (0.548 / 0.759 / 0.853 before), then R23's
+       unit.  The model's fit residual: 0.29 / 0.37 % at tt /
+       slow_cold on the unit kept (0.76 / 0.93 % before), its mirror at tt -55.6 dB (-43.0 dB
+       before); signoff sim model, nominal, 2026-12-21.
+     - ``make phase`` (recorded runs, doc/design-notes.md, "The phase budget"); row
+       ``passband_edges`` at every corner.
+     - CI; met at every corner (0.146 / 0.278 / 0.376 dB, signoff sim passband,
+       2026-12-21)
+   * - R27
+     - The memory gate switch and its dummy were sized on the 32-unit memory; each dummy
+       turns off on the edge that freezes its partner.
+     - medium
+     - Switch and dummy re-sized on the 64-unit memory with its copies and cmc (3 um and
+       1.8 um); the dummies driven from p1/p2 instead (released 2.5 ns after the partner
+       froze) moved the loss a transfer by 0.002 % at slow_cold and 0.001 % at fast_hot:
+       the race costs nothing measurable, kept as drawn.
+     - ``benches/phase.sp`` and ``benches/memstep.sp`` on the 64-unit cell (recorded runs,
+       doc/design-notes.md, "The phase budget").
+     - recorded run
+   * - R28
+     - CI could not land on a two-core machine (366-426 CPU-minutes, 71-80 minutes on 8
+       cores).
+     - high
+     - Attempt 1: KLU, trtol 20, the second regulator out of tone, the model's block
+       deck's operating point in 5 us, the model's fault on a nominal row.  Attempt 2: the
+       bench clock's PULSE corners found to set most time points (a smooth clock, tanh of
+       a sine, took 44-56 % less CPU with a 3-4 ns cap on the iq deck) but not taken: with
+       it and a 3-4 ns cap the whole-filter decks stopped on 'timestep too small' in some
+       runs, cause not found; the noise deck's operating point in 5 us taken.  CI
+       after both: @R28FIG@
+     - README's table of bench CPU times from the CI run; doc/design-notes.md, "CI time
+       (review R28)".
+     - @R28STATE@
+   * - R29
+     - cint1 is drawn at a few per cent of device density (0.31 mm^2).
+     - medium
+     - Deferred to the next issue, once the unit cell is settled (it changed here, R23:
+       349,190 um^2 now); the layout script draws the unit kept, DRC and LVS clean.
+     - ``signoff run signoff/cint1.toml`` (DRC, LVS, extraction) in CI.
+     - open (pending ``area``)
+   * - L1
+     - Lesser: the integrators' own common-mode loop had no kick on their nodes.
+     - low
+     - ``benches/cmkick.sp`` also kicks cint2's summing nodes (5 uA, I up and Q down).
+     - ``make cmkick``: after cint2's nodes are kicked apart (5 uA for 200 ns) the output
+       common mode peaks at 0.153 / 0.155 / 0.152 uA and is back within 50 nA in 0.25 us
+       at tt / slow_cold / fast_hot (the S/H-input kick: 9.4 / 9.6 / 9.2 nA; signoff sim
+       cmkick, 2026-12-21)
+     - recorded run
+   * - L2
+     - Lesser: the front end's iq at sf and fs was last run before the 64-unit change.
+     - low
+     - Run again on the unit kept.
+     - ``signoff sim signoff/crossings.toml iq --corner sf`` and ``fs``: -0.47 / -0.55 dB against the counts'
+       ideal, I/Q mismatch 0.0017 dB (nominal, 2026-12-21; tt's two draws -0.50 and
+       -0.53 dB)
+     - recorded run
+   * - L3
+     - Lesser: greg holds G = 1/R on its replica; at the skewed corners the core's G
+       follows only as far as the memories' gm_n and gm_p track the replica's.
+     - low
+     - Measured, not changed.
+     - ``benches/memhold.sp`` at sf and fs (a 64-unit memory's G at zero current beside
+       greg): G 425.5 / 422.0 uS at sf / fs
+       against 423.0 uS at tt (380.2 / 453.8 uS at slow_cold / fast_hot): at the skewed
+       corners the memory's G stays within 0.6 % of tt's (signoff sim, 2026-12-21)
+     - recorded run
+   * - L4
+     - Lesser: the pass device drops about 0.37 mW at tt; the power at fast_hot is over
+       2 mW.
+     - low
+     - None: the power row is the specification's at tt (met); the fast_hot figure is
+       printed by every tone run.
+     - ``tone`` at fast_hot prints ``power_mw`` (CI): @L4@
+     - recorded
+   * - L5
+     - Lesser: at slow_cold, full scale, the memory NMOS drain jumps about 0.5 V for about
+       4 ns at each p1e rise, and nothing looks at it.
+     - low
+     - None: it settles inside the phase; its effect is in the phase-end error that
+       ``benches/phase.sp`` reads (core's own step error at the quarter state -0.12 % at
+       slow_cold on the 3 um switch).
+     - ``make phase`` (recorded runs, doc/design-notes.md, "The phase budget").
+     - recorded run
 
 Second review of the plan, case 1 (C1)
 --------------------------------------

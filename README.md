@@ -184,7 +184,8 @@ three corners, written to tables/), `make budget` (the error budget), `make layo
 (build/gds/cint1.gds), `make extracted` (its netlist, parallel fingers merged), `make
 area` (each block's area estimate), `make cmkick` (the common mode after a kick on the S/H
 inputs and on cint2's nodes, three corners), `make phase` (one integrator core's error
-left at each phase end, three corners; the phase budget of doc/design-notes.md), `make model` (the model bench at typical), the long records on the model after
+left at each phase end, three corners; the phase budget of doc/design-notes.md), `make
+model` (the model bench at typical), the long records on the model after
 `make test` (`make mc`: a 1000-draw Monte Carlo of image rejection and offset at each
 corner; `make spectra`: 4096-sample spectra; results and their run in
 `doc/datasheet.md`), and one bench at typical while designing: `make start`, `make loop`,
@@ -202,14 +203,14 @@ stands on the pending list (`signoff/pending`), which `make test` prints.
 | Path | What |
 |---|---|
 | `cells/` | one block a file: `gcopy` (the cascoded unit cell, n fingers), `gmem` (`gmemc`, the 64-unit SI memory; `gmem`, the regulator's uncascoded replica), `cbias` (cascode bias), `nsw` (NMOS switch), `cmc` (common-mode control), `icore` (double-sampling bilinear integrator core), `sh`, `cint1`, `cint2`, `cint3`, `clkgen`, `greg`, and the top `baksif` |
-| `benches/` | plain ngspice decks (`tone`, `tone_fs`, `offset`, `iq`, `passband`, `loop`, `greg_start`, `clkgen_check`, `cmkick`, `phase`, `memstep`), `coreload.inc` (a switched load like the core's) and the post scripts that read the records; the command benches `model_bench.py` (block decks `model_blocks.sp` and `model_noise.sp`, then the model), `agree_bench.py` (with `agree_tone.sp`) and `ideal_bench.py` |
+| `benches/` | plain ngspice decks (`tone`, `tone_fs`, `offset`, `iq`, `passband`, `loop`, `greg_start`, `clkgen_check`, `iq_fs`, `cmkick`, `phase`, `memhold`, `memstep`), `coreload.inc` (a switched load like the core's) and the post scripts that read the records; the command benches `model_bench.py` (block decks `model_blocks.sp` and `model_noise.sp`, then the model), `agree_bench.py` (with `agree_tone.sp`) and `ideal_bench.py` |
 | `baksif/` | `synth.py` (the one source of coefficients and finger counts), `budget.py` (error budget, its error sources solved in the model), `measure.py` (FFT, image rejection, THD, offset, settling, worst of paths, moving windows), `model.py` (the model: two real paths with each block's fitted parameters and noise, its fits, and the phase-by-phase memory model that checks the wiring signs) |
 | `layout/` | `cint1.py` (the drawing of cint1), `plot.py` (its picture), `extract.toml` (the extraction's configuration) |
 | `signoff/` | `baksif.toml` (the whole filter), `cint1.toml` (the drawn cint1 alone), `crossings.toml` (the crossing corners), the locked limits copied from the lock, `pending` |
 | `scripts/` | `tables.py`, `area.py`, `reduce_extracted.py`, `bench_times.py`, `plot_tone.py`, `model_mc.py` and `model_spectra.py` (long records), `plot_datasheet.py`, `datasheet_table.py` |
 | `tables/` | generated gm/ID and delay tables (`scripts/tables.py`) |
 | `tests/` | pytest; `tests/cases/` holds the records the project writes for them; `tests/faults/` the planted faults |
-| `doc/` | `datasheet.md`, `design_review.rst` (the review table, R1 to R22 and C1), `design-notes.md` (each design failure, its cause and fix), the plots |
+| `doc/` | `datasheet.md`, `design_review.rst` (the review table: R1 to R29, C1, N1 and the lesser points L1 to L5), `design-notes.md` (each design failure, its cause and fix), the plots |
 
 ## References (cited by title and section; none is part of the repository)
 

@@ -350,6 +350,15 @@ the kick is largely absorbed by the S/H's common-mode control before it reaches 
 integrators, and the states inside were not read; a kick placed on the integrators' own
 nodes was not run.
 
+Review R26's lesser point (the integrators' own loop had no kick of its own): the bench now
+also kicks cint2's summing nodes at 7 us (5 uA into each I node and out of each Q node for
+200 ns, so cint2's halves and through its copies cint1's and cint3's start apart).  On the
+filter of reviews R23, R26 and R27 (8-unit cmc arrays in the cores; `make cmkick`, i.e.
+`signoff sim cmkick` at each corner, 2026-12-21): the S/H-input kick moved the output common
+mode 9.4 / 9.6 / 9.2 nA (tt / slow_cold / fast_hot), back at once; the kick on cint2's nodes
+moved it 0.153 / 0.155 / 0.152 uA, back within 50 nA in 0.25 us at every corner, and it did
+not grow.
+
 ## A tone run timed out in CI (bench mechanics)
 
 The second clean-clone CI run voided the tt tone: "ngspice had not finished after 40
@@ -482,8 +491,9 @@ own summing nodes, as if its first four node names had been copied into the last
 [[fault]] on model_agreement.  Run on a patched copy (`signoff sim agree`, 2026-12-21): tt
 transistor gain 2.62 dB against the model's -0.05 dB (gain_err_db 2.67, window moved
 0.006 dB); slow_cold 2.62 against -0.07 (2.69); fast_hot 1.45 against -0.90 (2.35).
-The swapped S/H outputs stay on
-signoff/pending as a listed miss.
+The swapped S/H outputs stay on signoff/pending as a listed miss.  Review R28 retired this
+fault and its patch (three whole-filter tones a rerun) for tests/faults/cint3_output_count.patch
+on the model bench's nominal row model_gain (note "CI time (review R28)").
 
 ## SNR (review R13): attempt 3, met
 
@@ -619,6 +629,12 @@ on the schematic cint1 put the edges at 0.29 dB, on the drawn one at 0.42 dB.  N
 yet (one attempt, the wiring): shorter node lanes, or the S/H's and integrators' inputs
 settled faster, are the levers; the row stays on signoff/pending.
 
+Closed by reviews R26 and R23 (notes "The phase budget" and "The fast, hot end" below): the
+lighter cmc and 3 um gate switches took the tilt out at tt and slow_cold (0.112 / 0.104 dB),
+and the fast, hot end's loss was the held memories' leak, not settling; on the unit kept the
+band edges read 0.146 / 0.278 / 0.376 dB at tt / slow_cold / fast_hot (`signoff sim
+passband`, extracted cint1, 2026-12-21), and the row is judged at every corner.
+
 ## The S/H and cint1 at the fast, hot, low-supply crossings (open)
 
 After the SNR fix the crossings' shortest front-end bench (iq, nominal: the S/H and the
@@ -629,6 +645,13 @@ hold at all eleven (gaps 1.75-3.6 ns; `signoff sim clkgen_check` and `loop`, sam
 Cause, as far as the runs show: the settling loss of the 64-unit memories (tau near 9 ns)
 with cint1's drawn wiring, deepest where the devices are fast but the supply low.  Not
 mended; listed on signoff/pending with the band edges, which share the cause.
+
+Closed by review R23 (note "The fast, hot end"): the cause was the held memories' leak
+beside a low node, not settling.  On the unit kept the front end reads -1.16 / -1.04 /
+-0.45 dB at ff_hot_lo / ff_hot_lo_bcs / ss_cold_lo_bcs, and -0.47 / -0.55 dB at sf / fs
+(`signoff sim signoff/crossings.toml iq`, nominal, 2026-12-21).  At full scale at
+ff_hot_lo (benches/iq_fs.sp, row core_fs_gain_err) it reads -2.33 dB: open, on
+signoff/pending.
 
 Since the SNR fix (64-unit memories, twice the gate area; `make mc` on the CI run of
 b7465d5): the model's offset at 3 sigma is 1.76 / 1.57 / 1.89 % (tt / slow_cold /
@@ -999,3 +1022,91 @@ The filter (`signoff sim signoff/baksif.toml passband`, extracted cint1, this wo
 | slow_cold | 0.759 dB (+0.4 -0.46, +1.6 +0.76) | 0.104 dB |
 | fast_hot | 0.853 dB (+0.4 -0.85, +1.6 -0.21) | 0.550 dB (both edges 0.55 dB low) |
 At fast_hot both edges sit equally low, a leak's mark: the hold loss of 1.9 % a transfer.
+
+## The fast, hot end (review R23)
+
+The failure: at fast_hot a memory's node sits at the NMOS V_GS (0.358 V quiescent, 0.27 to
+0.32 V beside a partner sourcing 40 to 20 uA), which held neither the memory NMOS's nor its
+cascode's V_Dsat: a held memory leaked (g_out/G 1.5 % at +20 uA) and the whole filter at
+full scale read -2.12 dB there (review R23's run), -1.94 dB after reviews R26 and R27
+(`signoff sim tone_fs --corner fast_hot`, extracted cint1, 2026-12-21).  The pending reason
+had blamed settling, which the slow_cold figures rule out.
+
+The bench: `benches/memhold.sp` (by hand, judged by no row): one held 64-unit memory on
+greg's rail with cbiast, its drain held at the node of its partner sampling the opposite
+current, static; it prints the held error at -40 / -20 / 0 / +20 / +40 uA, g_out, G, the
+node and the NMOS drain under the cascode.  The fix, at the cause: the N finger in stronger
+inversion (0.565/9.04 -> 0.51/10 um, 0.82 of the W/L at the same gate area: the node rises
+16-20 mV), the P finger re-split to keep G and J (0.78/3.12 -> 0.86/2.83 um, the same area),
+wider cascodes (lower V_Dsat and V_GS under the node) and cbiast's bp from a 1.5/3 um diode
+(0.15-0.25 V, where a sweep of a fixed bp held best at every corner; the 1.5/8 um diode
+left the wider P cascode in triode beside a high node).  cells/gcopy.sp carries the held
+errors of old and new unit at four corners.  Attempts on the whole filter (extracted cint1,
+each with the layout redrawn: DRC clean, LVS matched; `signoff sim`, 2026-12-21):
+
+| unit | band edges slow_cold / fast_hot | full scale at fast_hot | held error +40 uA, fast_hot |
+|---|---|---|---|
+| old (after R26, R27) | 0.104 / 0.550 dB | -1.94 dB, -46.5 dBc | -4.25 % |
+| re-split, cascodes 2/1 and 2.2/1 um | 0.454 / 0.324 dB | -1.18 dB, -46.4 dBc | -2.57 % |
+| re-split, cascodes 1/1 and 1.1/1 um (kept) | 0.278 / 0.376 dB | -1.36 dB, -47.2 dBc | -2.91 % |
+
+The wider cascodes' drains add capacitance on every summing node: at 2/1 um the band
+tilted at slow_cold (0.454 dB, 0.05 dB inside the row), so the middle width was kept, which
+leaves both rows about 0.13 dB inside.  The front end at ff_hot_lo (S/H and extracted cint1
+against the counts' ideal, half scale) moved from -1.62 to -1.04 dB with the 2/1 um
+cascodes.  cint1 is 349,190 um^2 (314,924 before): the wider cascode rows.  Rows added:
+`fs_gain_fast_hot` and `fs_thd_fast_hot` (tone_fs at fast_hot) and, in
+signoff/crossings.toml, `core_fs_gain_err` (benches/iq_fs.sp: the S/H and cint1 at full
+scale at ff_hot_lo, where vdda and the node are lowest).  Not done: bn from a replica of a
+held memory at its lowest node (the review's other lever); cbiast's bn was left as it is,
+within 0.03 V of the best fixed bn of a static sweep at the hot corners.
+
+## CI time (review R28), attempt 2: the clock's breakpoints
+
+Where the time points went, after attempt 1: ngspice makes every corner of a PULSE or PWL
+source a breakpoint, and on the step after one it drops to first order and cuts the step to
+a tenth of the gap to the next breakpoint: the bench clock's 1 ns edges (four corners a
+period) restarted the step at 0.1 ns and less four times a period, and the model's
+staircases added two more a phase.  Hand runs of signoff's iq deck at ff_hot_lo, nominal
+(S/H and extracted cint1, 6 us; one thread each, a machine with other runs on it, 2026-12-21),
+cint1's gain against the counts' ideal:
+
+| clock source, step cap | CPU s | time points | gain_err_db | off the reference |
+|---|---|---|---|---|
+| PULSE, 4 ns (as built) | 154 | 5918 | -1.6245 | 0.036 dB |
+| PULSE, reltol 1e-4, 1 ns (reference) | 520 | 27,987 | -1.6603 | |
+| tanh of a sine (no breakpoints), 4 ns | 67 | 2232 | -1.6035 | 0.057 dB |
+| tanh of a sine, 3 ns | 86 | 3171 | -1.6386 | 0.022 dB |
+| tanh of a sine, 2.5 ns | 108 | 4856 | -1.6489 | 0.011 dB |
+| tanh of a sine, 2 ns | 131 | 5726 | -1.6568 | 0.004 dB |
+| tanh of a sine, reltol 1e-4, 1 ns | 532 | 27,755 | -1.6604 | |
+| PULSE, 4 ns, minbreak 2 ns | 154 | 5918 | -1.6245 | 0.036 dB |
+
+The clock's shape does not move the figure (the two references agree to 0.0001 dB; the
+edges 1.3 ns 10-90 % against PULSE's 1 ns); the step cap sets the error of the phase-end
+reads, and without breakpoints the cap sets most steps.  trtol 7 or 10 at 4 ns read
+-1.631 dB: the cap, not the truncation tolerance.  The model bench at tt with the smooth
+clock, a 3 ns cap and its staircases as B sources read the same figures as before within
+0.013 dB of gain and 0.01 dB of image rejection.
+
+Not taken: with the smooth clock and a 3 or 4 ns cap the whole-filter decks stopped on
+'timestep too small' at vdd near a clock edge (tone at tt, nominal, at 4.10 us; offset at
+tt, both of two draws; iq, one of two; agree), and a 4 ns cap, itl4 = 100, the Sparse
+solver, or edges of 3 and 6 ns (tanh of 20 and 8 sines) did not clear it on the offset
+draw that failed; with a 2 ns cap that draw ran (0.8132 % against 0.8170 % with PULSE and
+4 ns).  A bench that stops on some draws cannot gate CI, and the cause is not found, so
+every deck keeps its PULSE clock.
+
+Taken in this attempt: the noise deck's transient operating point stops at 5 us (20 us
+before, 20 ns steps both), and the deck fell from 152 to 59 CPU-seconds at tt with each
+block's sampled noise within 0.07 % and snr 56.118 against 56.113 dB (`signoff sim model
+--samples 0`, tt, the model's staircases as B sources in the shorter run; 2026-12-21). The
+staircases as B sources alone, with the PULSE clock, took the block deck from 162.5 to 158.1
+CPU-seconds: not kept.
+
+On review R23's unit two settings of the model bench had to move back (signoff sim model
+--samples 0, 2026-12-21): the block deck's transient operating point stalled at fast_hot
+with 50 ns steps (over 12 CPU-minutes without finishing), so it takes 20 ns steps to 5 us
+as the noise deck does; and the rail drifted 0.213 % over the fit window at slow_cold after
+14 warm-up phases (limit 0.2 %), so N_WARM is 18 (0.093 / 0.120 % at tt / slow_cold), four
+phases more a block deck.
