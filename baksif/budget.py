@@ -299,13 +299,14 @@ def snr_circuit(corner, co=None, parts=False):
 # ---- (a'') what the design target and the stretch would cost (review R24) ---------------
 # The model's SNR with every current into a sampling node counted: benches/model_noise.sp
 # drives each integrator's inputs from the upstream copies of the filter as built (review
-# R24), `signoff sim signoff/baksif.toml model --corner C --samples 0`, extracted cint1,
-# 2026-12-21: snr_db and the in-band noise split the bench prints (its shares, rounded by
-# the bench to 1 %).  Before the full count (CI of b7465d5): 56.20 / 57.26 / 55.78 dB.
+# R24), on review R23's unit: the CI of 87305aa (extracted cint1, 2026-12-21), snr_db and
+# the in-band noise split the bench prints (its shares, rounded by the bench to 1 %).  On
+# the unit before R23 (signoff sim model --samples 0, 2026-12-21): 55.85 / 56.95 / 55.47 dB;
+# before the full count (CI of b7465d5): 56.20 / 57.26 / 55.78 dB.
 MODEL_SNR_FULL = {
-    "tt": (55.85, {"sh": 0.13, "cint1": 0.37, "cint2": 0.40, "cint3": 0.10}),
-    "slow_cold": (56.95, {"sh": 0.13, "cint1": 0.37, "cint2": 0.40, "cint3": 0.09}),
-    "fast_hot": (55.47, {"sh": 0.14, "cint1": 0.37, "cint2": 0.38, "cint3": 0.10}),
+    "tt": (56.15, {"sh": 0.14, "cint1": 0.37, "cint2": 0.40, "cint3": 0.10}),
+    "slow_cold": (57.29, {"sh": 0.14, "cint1": 0.37, "cint2": 0.40, "cint3": 0.09}),
+    "fast_hot": (56.08, {"sh": 0.17, "cint1": 0.37, "cint2": 0.37, "cint3": 0.09}),
 }
 # The same with each integrator's held memories at their quiescent gate voltage instead of
 # the leakage level the noise deck's operating point leaves them at (0.28-0.32 V against
@@ -313,7 +314,8 @@ MODEL_SNR_FULL = {
 # memory's gate voltage (a 0.3729 V source at tt, a 0 V tie to the reference's gate at
 # slow_cold and fast_hot; bench-only, not in benches/model_noise.sp), 2026-12-21, the
 # blocks' noise put into the model with the runs' fitted parameters (doc/design-notes.md,
-# "Noise counted in full (review R24)").  Not a signoff run.
+# "Noise counted in full (review R24)").  Not a signoff run; on the unit before review R23,
+# not rerun on the unit kept.
 MODEL_SNR_HELD_QUIESCENT = {
     "tt": (55.69, {"sh": 0.127, "cint1": 0.367, "cint2": 0.410, "cint3": 0.097}),
     "slow_cold": (56.90, {"sh": 0.132, "cint1": 0.364, "cint2": 0.409, "cint3": 0.096}),
@@ -325,7 +327,7 @@ SNR_STRETCH_DB = 60.0
 # the drawn cint1 (signoff, cint1.area_um2): the drawing is ten times its estimate.
 AREA_EST_UM2 = {"cint1": 34809.0, "cint2": 37127.0, "cint3": 35803.0}
 AREA_CINT1_DRAWN_UM2 = 349190.0
-POWER_TT_W = 1.407e-3      # the power row at tt (tone, extracted cint1, CI of b7465d5)
+POWER_TT_W = 1.344e-3      # the power row at tt (tone, extracted cint1, CI of 87305aa)
 POWER_ROW_W = 2.0e-3
 N_MEM_INTEGRATORS = 24     # memories of the three integrators: four a core, two cores each
 
@@ -914,7 +916,7 @@ def report():
     say(f"  inside the {POWER_ROW_W*1e3:.0f} mW row (A) alone reaches units x {m_pow:.2f}: "
         f"{worst:.1f} dB at the worst corner")
     k = snr_cost(SNR_ROW_DB, table=MODEL_SNR_HELD_QUIESCENT)
-    say(f"  with the held memories at quiescent (scratch decks, not signoff): " + " / ".join(
+    say(f"  with the held memories at quiescent (scratch decks on the unit before review R23, not signoff): " + " / ".join(
         f"{s:.2f}" for s, _ in MODEL_SNR_HELD_QUIESCENT.values()) + f" dB; the {SNR_ROW_DB:.0f} "
         f"dB row then needs C (J/G)^2 x {k['M']:.2f} (at {k['corner']}): units x {k['m']:.2f}, "
         f"+{k['i_extra']*1e3:.2f} mA at tt, or J x {math.sqrt(k['M']):.3f} (route B, inside its "

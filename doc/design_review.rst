@@ -228,7 +228,8 @@ without margin or a check that cannot fail; *low* costs time, area or clarity.
        0.86/2.83 um keeps G and J), cascodes twice as wide (1/1, 1.1/1 um), cbiast's bp
        from a 1.5/3 um diode; cint1 redrawn.  Held error at +40 uA, fast_hot: -2.91 %
        (-4.25 % before).  Attempts (cascodes 4x and 2x) in doc/design-notes.md, "The fast,
-       hot end".  Not done: bn from a replica of a held memory.
+       hot end".  Not done: bn from a replica of a held memory (pending
+       ``bn_held_replica``).
      - ``benches/memhold.sp`` (recorded runs at four corners, cells/gcopy.sp); rows
        ``fs_gain_fast_hot`` and ``fs_thd_fast_hot`` (tone_fs at fast_hot) and, in
        crossings, ``core_fs_gain_err`` (``benches/iq_fs.sp``, the front end at full scale
@@ -308,10 +309,11 @@ without margin or a check that cannot fail; *low* costs time, area or clarity.
        a sine, took 44-56 % less CPU with a 3-4 ns cap on the iq deck) but not taken: with
        it and a 3-4 ns cap the whole-filter decks stopped on 'timestep too small' in some
        runs, cause not found; the noise deck's operating point in 5 us taken.  CI
-       after both: @R28FIG@
+       after both: 360 CPU-minutes by ``time``
+       and 55 minutes on 8 cores (CI of 87305aa; 426 and 80 in the CI of b7465d5).
      - README's table of bench CPU times from the CI run; doc/design-notes.md, "CI time
        (review R28)".
-     - @R28STATE@
+     - open (pending ``ci_time``)
    * - R29
      - cint1 is drawn at a few per cent of device density (0.31 mm^2).
      - medium
@@ -352,7 +354,8 @@ without margin or a check that cannot fail; *low* costs time, area or clarity.
      - low
      - None: the power row is the specification's at tt (met); the fast_hot figure is
        printed by every tone run.
-     - ``tone`` at fast_hot prints ``power_mw`` (CI): @L4@
+     - ``tone`` at fast_hot prints ``power_mw`` (CI): 2.00 mW at fast_hot, 0.90 mW at
+       slow_cold, the row's 1.344 mW at tt (CI of 87305aa)
      - recorded
    * - L5
      - Lesser: at slow_cold, full scale, the memory NMOS drain jumps about 0.5 V for about

@@ -3,9 +3,8 @@
     python3 scripts/plot_tone.py RUN_DIR/tone.dat doc/tone_tt.png "CI run ..."
 
 Reads the record that benches/tone.sp writes (baksif.measure.read_record, so a broken
-record fails) and draws three panels: both regulated rails (the filter's, from a 100 ns
-supply ramp, and the second regulator's, started from a held-off core on a steady supply),
-the differential I and Q output currents sampled at each phase end (the +1 MHz tone, then
+record fails) and draws three panels: the regulated rail (from a 100 ns supply ramp; the
+held-off start is the greg_start bench's since review R28), the differential I and Q output currents sampled at each phase end (the +1 MHz tone, then
 the -1 MHz tone from 12 us), and the output common-mode current.  The PNG names the run in
 its title.  Needs matplotlib (not a dependency of the benches or the tests).
 """
@@ -29,16 +28,15 @@ def main():
     if len(sys.argv) != 4:
         sys.exit(__doc__)
     record, png, run_name = Path(sys.argv[1]), Path(sys.argv[2]), sys.argv[3]
-    names = ["v(vdda)", "v(vdda2)", "i(voip)", "i(voin)", "i(voqp)", "i(voqn)"]
+    names = ["v(vdda)", "i(voip)", "i(voin)", "i(voqp)", "i(voqn)"]
     rec = measure.read_record(record, names)
     t = rec["time"]
     n = int((t[-1] - measure.T_EDGE0) // measure.TS) - 1
     ts = measure.window_start(t[-1], n) + measure.TS * np.arange(n)
-    s = measure.phase_end_window(rec, names[2:], t[-1], n)
+    s = measure.phase_end_window(rec, names[1:], t[-1], n)
 
     fig, ax = plt.subplots(3, 1, figsize=(8, 7), sharex=True)
     ax[0].plot(t * 1e6, rec["v(vdda)"], label="vdda, supply ramped in 100 ns")
-    ax[0].plot(t * 1e6, rec["v(vdda2)"], "--", label="second regulator, core held off, steady supply")
     ax[0].set_ylabel("rail (V)")
     ax[0].legend(loc="lower right", fontsize=8)
     ax[1].plot(ts * 1e6, (s["i(voip)"] - s["i(voin)"]) * 1e6, ".-", ms=2, lw=0.6, label="I out")

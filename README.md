@@ -21,8 +21,8 @@ filter; synthesis, the error budget, the measurement code and the model are Pyth
 
 ## Results
 
-Every figure below comes from one run: `.ci/run` on a fresh clone of commit b7465d5 with
-the shared lock beside it and HOME unset, 2026-12-21 (`make test`; its verdicts are at the
+Every figure below comes from one run: `.ci/run` on a fresh clone of commit 87305aa with
+the shared lock beside it and HOME empty, 2026-12-21 (`make test`; its verdicts are at the
 end of this section), read from each configuration's `build/signoff/NAME/spec/values.csv`
 and the benches' logs for the figures that no row judges.  **Extracted** means the whole
 filter (or, for `iq`, cint1 with its S/H sources and loads) with cint1's extracted netlist
@@ -36,77 +36,95 @@ row has draws).  The full datasheet, with the ports, the areas and the plots, is
 
 | Row | Limit | tt | slow_cold | fast_hot | Source | State |
 |---|---|---|---|---|---|---|
-| `centre_gain` (baksif) | -1.5 to 1.5 dB | -0.2686 dB | -0.2374 dB | -1.308 dB | extracted | met |
-| `image_rejection` (baksif) | >= 25 dB | 31.97 dB (worst of 10) | 31.58 dB (worst of 10) | 31.73 dB (worst of 10) | model (block decks, extracted cint1) | met |
-| `image_rejection_stretch` (stretch) (baksif) | >= 32 dB | 31.97 dB (worst of 10) | 31.58 dB (worst of 10) | 31.73 dB (worst of 10) | model (block decks, extracted cint1) | **missed** (stretch) |
-| `iq_mismatch` (baksif) | <= 0.5 dB | 0.0479 dB (worst of 10) |  |  | extracted | met |
-| `offset` (baksif) | <= 2 % | 0.6692 % (worst of 5) | 0.6062 % (worst of 5) | 0.6434 % (worst of 5) | extracted | met |
-| `thd` (baksif) | <= -40 dBc | -65.47 dBc | -75.98 dBc | -56.96 dBc | extracted | met |
-| `snr` (baksif) | >= 55 dB | 56.2 dB | 57.26 dB | 55.78 dB | model (block decks, extracted cint1) | met |
-| `snr_stretch` (stretch) (baksif) | >= 60 dB | 56.2 dB | 57.26 dB | 55.78 dB | model (block decks, extracted cint1) | **missed** (stretch) |
-| `power` (baksif) | <= 2 mW | 1.407 mW |  |  | extracted | met |
-| `rail_settling` (baksif) | <= 10 us | 2.402 us | 3.171 us | 1.864 us | extracted | met |
-| `transistor_ibr_tt` (baksif) | >= 25 dB | 32.91 dB |  |  | extracted | met |
-| `transistor_ibr` (baksif) | >= 25 dB | 32.91 dB | 32.97 dB | 32.16 dB | extracted | met |
+| `centre_gain` (baksif) | -1.5 to 1.5 dB | -0.1936 dB | -0.1893 dB | -0.8049 dB | extracted | met |
+| `image_rejection` (baksif) | >= 25 dB | 32.72 dB (worst of 10) | 32.68 dB (worst of 10) | 32.51 dB (worst of 10) | model (block decks, extracted cint1) | met |
+| `image_rejection_stretch` (stretch) (baksif) | >= 32 dB | 32.72 dB (worst of 10) | 32.68 dB (worst of 10) | 32.51 dB (worst of 10) | model (block decks, extracted cint1) | met |
+| `iq_mismatch` (baksif) | <= 0.5 dB | 0.0405 dB (worst of 10) |  |  | extracted | met |
+| `offset` (baksif) | <= 2 % | 0.817 % (worst of 5) | 0.7077 % (worst of 5) | 0.8641 % (worst of 5) | extracted | met |
+| `thd` (baksif) | <= -40 dBc | -69.5 dBc | -73.54 dBc | -59.68 dBc | extracted | met |
+| `snr` (baksif) | >= 55 dB | 56.15 dB | 57.29 dB | 56.08 dB | model (block decks, extracted cint1) | met |
+| `snr_stretch` (stretch) (baksif) | >= 60 dB | 56.15 dB | 57.29 dB | 56.08 dB | model (block decks, extracted cint1) | **missed** (stretch) |
+| `power` (baksif) | <= 2 mW | 1.344 mW |  |  | extracted | met |
+| `rail_settling` (baksif) | <= 10 us | 2.479 us | 3.325 us | 1.941 us | extracted | met |
+| `transistor_ibr_tt` (baksif) | >= 25 dB | 32.86 dB |  |  | extracted | met |
+| `transistor_ibr` (baksif) | >= 25 dB | 32.86 dB | 32.89 dB | 32.4 dB | extracted | met |
 | `regulator_stability` (baksif) | >= 45 deg | 101.2 deg | 102.1 deg | 99.53 deg | schematic | met |
-| `model_agreement` (baksif) | <= 0.5 dB | 0.0965 dB | 0.0633 dB | 0.2458 dB | model against extracted | met |
+| `model_agreement` (baksif) | <= 0.5 dB | 0.0967 dB | 0.0934 dB | 0.1271 dB | model against extracted | met |
 | `ideal_response` (baksif) | <= 0.1 dB | 0 dB |  |  | model (ideal) | met |
-| `start_held_off` (baksif) | <= 10 us | 2.018 us | 2.71 us | 1.556 us | extracted | met |
-| `passband_edges` (baksif) | <= 0.5 dB | 0.5475 dB |  |  | extracted | **missed**, on pending |
-| `clkgen_gap12` (baksif) | 1.5 to 4 ns | 2.42 ns | 3.115 ns | 2.155 ns | schematic | met |
-| `clkgen_gap21` (baksif) | 1.5 to 4 ns | 2.421 ns | 3.115 ns | 2.155 ns | schematic | met |
-| `clkgen_early1` (baksif) | >= 1 ns | 2.484 ns | 2.817 ns | 2.329 ns | schematic | met |
-| `clkgen_early2` (baksif) | >= 1 ns | 2.488 ns | 2.822 ns | 2.333 ns | schematic | met |
+| `start_held_off` (baksif) | <= 10 us | 2 us | 2.692 us | 1.538 us | schematic | met |
+| `passband_edges` (baksif) | <= 0.5 dB | 0.1463 dB | 0.2778 dB | 0.3757 dB | extracted | met |
+| `clkgen_gap12` (baksif) | 1.5 to 4 ns | 2.37 ns | 3.045 ns | 2.113 ns | schematic | met |
+| `clkgen_gap21` (baksif) | 1.5 to 4 ns | 2.37 ns | 3.045 ns | 2.113 ns | schematic | met |
+| `clkgen_early1` (baksif) | >= 1 ns | 2.378 ns | 2.694 ns | 2.236 ns | schematic | met |
+| `clkgen_early2` (baksif) | >= 1 ns | 2.382 ns | 2.698 ns | 2.24 ns | schematic | met |
 | `clkgen_no_overlap` (baksif) | >= 1  | 1  | 1  | 1  | schematic | met |
-| `fs_gain_slow_cold` (baksif) | -1.5 to 1.5 dB |  | -0.449 dB |  | extracted | met |
-| `fs_thd_slow_cold` (baksif) | <= -40 dBc |  | -59.43 dBc |  | extracted | met |
-| `iq_mismatch` (cint1) | <= 0.5 dB | 0.0479 dB (worst of 10) |  |  | extracted | met |
+| `fs_gain_slow_cold` (baksif) | -1.5 to 1.5 dB |  | -0.4001 dB |  | extracted | met |
+| `fs_thd_slow_cold` (baksif) | <= -40 dBc |  | -58.47 dBc |  | extracted | met |
+| `fs_gain_fast_hot` (baksif) | -1.5 to 1.5 dB |  |  | -1.363 dB | extracted | met |
+| `fs_thd_fast_hot` (baksif) | <= -40 dBc |  |  | -47.23 dBc | extracted | met |
+| `model_gain` (baksif) | -1.5 to 1.5 dB | -0.0978 dB | -0.0954 dB | -0.6786 dB | model (block decks, extracted cint1) | met |
+| `iq_mismatch` (cint1) | <= 0.5 dB | 0.0405 dB (worst of 10) |  |  | extracted | met |
 
-What changed since the last release of these figures: every SI memory is now 64 units of
-a unit with half the W/L at the same area (twice the gate capacitance at the same current),
-cint1's state is doubled, and cint1 is drawn anew (doc/design-notes.md, "SNR (review R13):
-attempt 3, met").  That met the SNR row (50.8 dB before) and cost the band edges
-(`passband_edges`, 0.35 dB before, now over its 0.5 dB) and the front end's gain at two
-fast, hot, low-supply crossings; both are on signoff/pending with their cause.
+What changed since the last release of these figures (the CI of b7465d5), from the design
+review of the landed filter (doc/design_review.rst, R23 to R29): the unit cell re-split so
+that the NMOS memory runs in stronger inversion (N 0.51/10 um, P 0.86/2.83 um, the same
+gate areas) with cascodes twice as wide and cbiast's bp from a shorter diode (R23, the
+fast, hot end); the integrator cores' common-mode arrays halved and their gate switches 3
+um (R26, R27, from a bench of the phase budget); 0.9 pF of clock wire a phase and tapered
+phase drivers (R25); the noise deck with every copy into a node (R24); and the CI-time
+cuts (R28).  The band edges are now met at every corner (0.548 dB at tt before), full
+scale at fast_hot is a row and met (-2.12 dB before), and the front end's crossings hold;
+the front end at full scale at ff_hot_lo misses (-2.33 dB; signoff/pending).
 
 The model at the nominal point of each corner (`model` bench, same run): centre gain
--0.17 / -0.17 / -1.05 dB, image residue -32.64 / -32.56 / -32.18 dB, mirror -43.0 / -41.2 /
--44.5 dB, band edges (centre removed) 0.42 / 0.41 / 1.21 dB from the ideal, SNR 56.20 /
-57.26 / 55.78 dB; its fits leave 0.67-0.93 % of the blocks' outputs unexplained (since
-cint1 is drawn with the 64-unit memories; 0.1-0.2 % before), which puts a mirror into the
-model that the transistors do not have (their tone, no mismatch: -82 to -87 dB), so the
-model's image rejection is a lower estimate by about 0.5-1 dB; in-band noise at tt from
-cint2 40 %, cint1 36 %, the S/H 14 %, cint3 9 %.  The `agree` bench's own transistor
-tones read -0.27 / -0.24 / -1.30 dB.  Printed by the tone runs, judged by no row: image
-residue -33.18 dB at tt, mirror -82.1 dB (no mismatch in that bench), rail ripple 0.14 %
-peak to peak.
+-0.10 / -0.10 / -0.68 dB, image residue -32.79 / -32.74 / -32.57 dB, mirror -55.6 / -55.6 /
+-57.6 dB, band edges (centre removed) 0.19 / 0.17 / 0.63 dB from the ideal, SNR 56.15 /
+57.29 / 56.08 dB (an estimate from .noise; its held memories sit off their quiescent point,
+signoff/pending `noise_held_gates`); its fits leave 0.21-0.37 % of the blocks' outputs
+unexplained (0.67-0.93 % in the CI of b7465d5), and its mirror is down with it; in-band
+noise at tt from cint2 40 %, cint1 37 %, the S/H 14 %, cint3 10 %.  The `agree` bench's
+own transistor tones read -0.19 / -0.19 / -0.81 dB.  Printed by the tone runs, judged by no
+row: image residue -33.06 dB at tt, mirror -84.4 dB (no mismatch in that bench), rail
+ripple 0.12 % peak to peak, power 0.90 / 2.00 mW at slow_cold / fast_hot (the row is the
+specification's at tt).
 
 The crossing corners (`signoff/crossings.toml`: eleven corners of process, supply,
-temperature and passives beyond the three locked ones): the regulator's loop and the clock generator with the filter's switch gates as its load (152 um on p1 and p2) hold at all eleven (`signoff sim loop` and `clkgen_check` at each, 2026-12-21: gaps 1.75-3.6 ns; in CI at every crossing of the configuration); the front end's gain (the S/H and the extracted cint1 against the counts' ideal, `core_gain_err`) misses at ff_hot_lo and ff_hot_lo_bcs (-1.90 and -1.67 dB against 1.5 dB; on signoff/pending with its cause, the 64-unit memories' settling).
+temperature and passives beyond the three locked ones): the regulator's loop and the
+clock generator with the filter's switch gates and 0.9 pF of wire a phase hold at all
+eleven (in CI at every crossing); the front end's gain (the S/H and the extracted cint1
+against the counts' ideal, `core_gain_err`) reads -0.45 / -1.16 / -1.04 dB at
+ss_cold_lo_bcs / ff_hot_lo / ff_hot_lo_bcs, and at full scale at ff_hot_lo
+(`core_fs_gain_err`, benches/iq_fs.sp) -2.33 dB against 1.5 dB: on signoff/pending with its
+cause (the held memories' leak beside a low node) and its attempts.  Run by hand at sf /
+fs (2026-12-21): -0.47 / -0.55 dB.
 
-The verdicts of `make test` in that run: pytest 132 passed and 2 xfailed; `SIGNOFF OPEN baksif (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`; `SIGNOFF PASS cint1: 6 passed; not applicable: lef, rebuilt, goals`; `SIGNOFF OPEN crossings (not signed off): 1 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults`; exit 0, 80 minutes on 8 cores, 426 CPU-minutes by `time` (the long-record scripts, `make mc` and `make spectra` on its model folders, ran beside it for under a minute).
+The verdicts of `make test` in that run: pytest 142 passed and 2 xfailed; `SIGNOFF PASS
+baksif: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals` (25 of
+25 rows, 2 of 2 faults caught); `SIGNOFF PASS cint1: 6 passed; not applicable: lef, rebuilt,
+goals`; `SIGNOFF OPEN crossings (not signed off): 1 passed; open: spec; not applicable:
+logic, liberty, arcs, reference, rebuilt, goals, faults` (9 of 10 rows; core_fs_gain_err
+is on pending); exit 0, 55 minutes on 8 cores, 360 CPU-minutes by `time`.
 
 The long records on the model (`make mc`, `make spectra`, run by hand on that run's model
-and offset bench folders): image rejection at 3 sigma 31.13 / 30.47 / 31.18 dB over 1000
-draws a corner; the model's offset at 3 sigma 1.76 / 1.57 / 1.89 % of full scale (one path
-at a time the model spreads about 1.3 times the transistors' locked draws; doc/datasheet.md
-and doc/design-notes.md, "Offset at 3 sigma"); SNR from 4096-sample spectra within 0.3 dB
-of the model's transfer-function figure.
+and offset bench folders): image rejection at 3 sigma 32.49 / 32.35 / 32.32 dB over 1000
+draws a corner; the model's offset at 3 sigma 1.48 / 1.28 / 1.59 % of full scale (one
+path at a time the model spreads about 1.2 times the transistors' locked draws;
+doc/datasheet.md); SNR from 4096-sample spectra within 0.3 dB of the model's
+transfer-function figure.
 
 ![Frequency response: ideal, model, transistors](doc/response.png)
 
 The tone bench at typical (`doc/tone_tt.png`, from that run's record, drawn by
-`python3 scripts/plot_tone.py`; needs matplotlib): both rails settle (the filter's from the
-100 ns supply ramp, the second regulator's from a held-off core on a steady supply,
-driving a switched load like the core's), the +1 MHz tone passes, the -1 MHz tone from
-12 us is rejected, and the output common mode stays put after the start.
+`python3 scripts/plot_tone.py`; needs matplotlib): the rail settles from the 100 ns supply
+ramp (the held-off start is the greg_start bench's), the +1 MHz tone passes, the -1 MHz
+tone from 12 us is rejected, and the output common mode stays put after the start.
 
 ![The tone bench at typical](doc/tone_tt.png)
 
 The drawn cint1 (`doc/cint1_layout.png`, drawn by `python3 layout/plot.py`): I core left,
 Q core mirrored right, each memory common-centroid with its copies and dummies, the clock
 and memory-gate spines between vss shields, the summing and commutating nodes' lanes on
-Metal4 and Metal5 over a grounded Metal3 plate, the cascode bias on top; 457 x 689 um.
+Metal4 and Metal5 over a grounded Metal3 plate, the cascode bias on top; 491.9 x 709.9 um.
 
 ![cint1 layout](doc/cint1_layout.png)
 
@@ -114,60 +132,63 @@ Metal4 and Metal5 over a grounded Metal3 plate, the cascode bias on top; 457 x 6
 
 | Block | Area (um^2) | How |
 |---|---|---|
-| cint1 | 314,924 | drawn (`layout/cint1.py`; signoff, `cint1.area_um2`, `signoff run signoff/cint1.toml --only drc,lvs,pex`, 2026-12-21) |
-| cint2 | 33,306 | estimate (`make area`, devices x surround x 2) |
-| cint3 | 32,205 | estimate |
-| sh (two) | 10,178 each | estimate |
+| cint1 | 349,190 | drawn (`layout/cint1.py`; signoff, `cint1.area_um2`, in the CI run) |
+| cint2 | 37,127 | estimate (`make area`, devices x surround x 2) |
+| cint3 | 35,803 | estimate |
+| sh (two) | 12,032 each | estimate |
 | greg | 153,992 | estimate (4.8 mm pass device, 200 pF of NMOS decoupling, 94 pF of MIM) |
-| clkgen | 278 | estimate |
+| clkgen | 792 | estimate |
 
 The estimate is ten times under the drawing for cint1, whose common-centroid rows of
-64-unit memories (9.04 um N fingers), lane channels and shielded spines are sparse; cint2,
-cint3 and the S/H drawn alike would bring the filter to about 1.3 mm^2, over the 0.3 mm^2
-aimed at (signoff/pending, `area`).  Doubling the memories' gate area was the price of the
-SNR row (doc/design-notes.md, "SNR (review R13): attempt 3, met").
+64-unit memories (10 um N fingers, cascodes twice as wide since review R23), lane channels
+and shielded spines are sparse; cint2, cint3 and the S/H drawn alike would bring the filter
+to about 1.3 mm^2, over the 0.3 mm^2 aimed at (signoff/pending, `area`; the dense
+redrawing of review R29 is next).
 
 ### CPU time
 
 Bench CPU time in that run (`python3 scripts/bench_times.py build/signoff/NAME`, ngspice
 analysis time summed over corners and samples, each command bench's decks included;
-review R19 budgets 150 CPU-minutes for all of CI):
+review R28 budgets 150 CPU-minutes for all of CI):
 
 `baksif`:
 
 | bench | runs | CPU minutes |
 |---|---|---|
-| agree | 3 | 26.3 |
-| clkgen_check | 3 | 1.1 |
-| iq | 10 | 27.2 |
+| agree | 3 | 27.7 |
+| clkgen_check | 3 | 1.3 |
+| greg_start | 3 | 3.6 |
+| iq | 10 | 22.3 |
 | loop | 3 | 0.0 |
-| model | 33 | 97.8 |
-| offset | 15 | 62.8 |
-| passband | 1 | 19.5 |
-| tone | 3 | 100.0 |
-| tone_fs | 1 | 12.4 |
-| all | 72 | 347.0 |
+| model | 33 | 95.0 |
+| offset | 15 | 58.4 |
+| passband | 3 | 37.7 |
+| tone | 3 | 44.8 |
+| tone_fs | 2 | 19.0 |
+| all | 78 | 309.7 |
 
 `cint1`:
 
 | bench | runs | CPU minutes |
 |---|---|---|
-| iq | 10 | 24.1 |
-| all | 10 | 24.1 |
+| iq | 10 | 18.9 |
+| all | 10 | 18.9 |
 
 `crossings`:
 
 | bench | runs | CPU minutes |
 |---|---|---|
-| clkgen_check | 11 | 5.4 |
-| iq | 3 | 6.9 |
+| clkgen_check | 11 | 5.8 |
+| iq | 3 | 4.8 |
+| iq_fs | 1 | 1.6 |
 | loop | 11 | 0.0 |
-| all | 25 | 12.3 |
+| all | 26 | 12.2 |
 
-The whole `.ci/run` took 80 minutes on 8 cores (426 CPU-minutes by `time`, the faults' reruns
-and the layout checks included), over the 150 CPU-minutes and 30 minutes aimed at
-(signoff/pending, `ci_time`).  What is still open is listed, with its reason, in
-`signoff/pending`.
+The whole `.ci/run` took 55 minutes on 8 cores (360 CPU-minutes by `time`, the faults'
+reruns and the layout checks included; 80 minutes and 426 CPU-minutes in the CI of
+b7465d5), still over the 150 CPU-minutes aimed at (signoff/pending, `ci_time`; the two
+attempts of review R28 are in doc/design-notes.md).  What is still open is listed, with its
+reason, in `signoff/pending`.
 
 ## Use
 

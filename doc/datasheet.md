@@ -27,10 +27,12 @@ under each table.
   integrators (`python3 -m baksif.synth` prints every coefficient and its finger count).
   The ideal response: 0 dB at +1 MHz, -0.5 dB at the band edges, image at -1 MHz
   32.7 dB down.
-- Every SI memory is 64 cascoded class AB unit cells (NMOS 0.565/9.04 um, PMOS
-  0.78/3.12 um, cascodes 0.5/1 and 0.55/1 um; the S/H a 4-unit memory beside its 31-unit
-  copy), every coefficient a count of the same unit, so the ratios hold at every corner
-  without trim.  State scaling k1/k2/k3 = 9.10/8.09/18.3.
+- Every SI memory is 64 cascoded class AB unit cells (NMOS 0.51/10 um, PMOS 0.86/2.83 um,
+  cascodes 1/1 and 1.1/1 um: the NMOS in stronger inversion so that a held memory keeps
+  its current beside a low node at the fast, hot end; the S/H a 4-unit memory beside its
+  31-unit copy), every coefficient a count of the same unit, so the ratios hold at every
+  corner without trim.  State scaling k1/k2/k3 = 9.10/8.09/18.3.  Common-mode control on
+  every balanced pair: 8-unit arrays in the integrator cores, 16-unit in the S/H.
 - The regulator sets vdda so that a replica cell's transconductance equals 1/R of an rppd
   resistor (4.8 mm PMOS pass device, 200 pF of MOS decoupling); the clock generator makes
   the two non-overlapping phases and their early versions from the 6.5 MHz bench clock.
@@ -51,46 +53,50 @@ terminal on vdda.  A +1 MHz complex signal is I = cos, Q = sin.
 
 ## Performance
 
-Run: `.ci/run` on a fresh clone of commit b7465d5, shared lock beside it, HOME unset,
+Run: `.ci/run` on a fresh clone of commit 87305aa, shared lock beside it, HOME empty,
 2026-12-21 (`make test`).  The table is printed by `python3 scripts/datasheet_table.py`
 from that run's values (worst over the mismatch draws where a row has draws; the State
 column against the limit, "on pending" where signoff/pending lists the row).
 
 | Row | Limit | tt | slow_cold | fast_hot | Source | State |
 |---|---|---|---|---|---|---|
-| `centre_gain` (baksif) | -1.5 to 1.5 dB | -0.2686 dB | -0.2374 dB | -1.308 dB | extracted | met |
-| `image_rejection` (baksif) | >= 25 dB | 31.97 dB (worst of 10) | 31.58 dB (worst of 10) | 31.73 dB (worst of 10) | model (block decks, extracted cint1) | met |
-| `image_rejection_stretch` (stretch) (baksif) | >= 32 dB | 31.97 dB (worst of 10) | 31.58 dB (worst of 10) | 31.73 dB (worst of 10) | model (block decks, extracted cint1) | **missed** (stretch) |
-| `iq_mismatch` (baksif) | <= 0.5 dB | 0.0479 dB (worst of 10) |  |  | extracted | met |
-| `offset` (baksif) | <= 2 % | 0.6692 % (worst of 5) | 0.6062 % (worst of 5) | 0.6434 % (worst of 5) | extracted | met |
-| `thd` (baksif) | <= -40 dBc | -65.47 dBc | -75.98 dBc | -56.96 dBc | extracted | met |
-| `snr` (baksif) | >= 55 dB | 56.2 dB | 57.26 dB | 55.78 dB | model (block decks, extracted cint1) | met |
-| `snr_stretch` (stretch) (baksif) | >= 60 dB | 56.2 dB | 57.26 dB | 55.78 dB | model (block decks, extracted cint1) | **missed** (stretch) |
-| `power` (baksif) | <= 2 mW | 1.407 mW |  |  | extracted | met |
-| `rail_settling` (baksif) | <= 10 us | 2.402 us | 3.171 us | 1.864 us | extracted | met |
-| `transistor_ibr_tt` (baksif) | >= 25 dB | 32.91 dB |  |  | extracted | met |
-| `transistor_ibr` (baksif) | >= 25 dB | 32.91 dB | 32.97 dB | 32.16 dB | extracted | met |
+| `centre_gain` (baksif) | -1.5 to 1.5 dB | -0.1936 dB | -0.1893 dB | -0.8049 dB | extracted | met |
+| `image_rejection` (baksif) | >= 25 dB | 32.72 dB (worst of 10) | 32.68 dB (worst of 10) | 32.51 dB (worst of 10) | model (block decks, extracted cint1) | met |
+| `image_rejection_stretch` (stretch) (baksif) | >= 32 dB | 32.72 dB (worst of 10) | 32.68 dB (worst of 10) | 32.51 dB (worst of 10) | model (block decks, extracted cint1) | met |
+| `iq_mismatch` (baksif) | <= 0.5 dB | 0.0405 dB (worst of 10) |  |  | extracted | met |
+| `offset` (baksif) | <= 2 % | 0.817 % (worst of 5) | 0.7077 % (worst of 5) | 0.8641 % (worst of 5) | extracted | met |
+| `thd` (baksif) | <= -40 dBc | -69.5 dBc | -73.54 dBc | -59.68 dBc | extracted | met |
+| `snr` (baksif) | >= 55 dB | 56.15 dB | 57.29 dB | 56.08 dB | model (block decks, extracted cint1) | met |
+| `snr_stretch` (stretch) (baksif) | >= 60 dB | 56.15 dB | 57.29 dB | 56.08 dB | model (block decks, extracted cint1) | **missed** (stretch) |
+| `power` (baksif) | <= 2 mW | 1.344 mW |  |  | extracted | met |
+| `rail_settling` (baksif) | <= 10 us | 2.479 us | 3.325 us | 1.941 us | extracted | met |
+| `transistor_ibr_tt` (baksif) | >= 25 dB | 32.86 dB |  |  | extracted | met |
+| `transistor_ibr` (baksif) | >= 25 dB | 32.86 dB | 32.89 dB | 32.4 dB | extracted | met |
 | `regulator_stability` (baksif) | >= 45 deg | 101.2 deg | 102.1 deg | 99.53 deg | schematic | met |
-| `model_agreement` (baksif) | <= 0.5 dB | 0.0965 dB | 0.0633 dB | 0.2458 dB | model against extracted | met |
+| `model_agreement` (baksif) | <= 0.5 dB | 0.0967 dB | 0.0934 dB | 0.1271 dB | model against extracted | met |
 | `ideal_response` (baksif) | <= 0.1 dB | 0 dB |  |  | model (ideal) | met |
-| `start_held_off` (baksif) | <= 10 us | 2.018 us | 2.71 us | 1.556 us | extracted | met |
-| `passband_edges` (baksif) | <= 0.5 dB | 0.5475 dB |  |  | extracted | **missed**, on pending |
-| `clkgen_gap12` (baksif) | 1.5 to 4 ns | 2.42 ns | 3.115 ns | 2.155 ns | schematic | met |
-| `clkgen_gap21` (baksif) | 1.5 to 4 ns | 2.421 ns | 3.115 ns | 2.155 ns | schematic | met |
-| `clkgen_early1` (baksif) | >= 1 ns | 2.484 ns | 2.817 ns | 2.329 ns | schematic | met |
-| `clkgen_early2` (baksif) | >= 1 ns | 2.488 ns | 2.822 ns | 2.333 ns | schematic | met |
+| `start_held_off` (baksif) | <= 10 us | 2 us | 2.692 us | 1.538 us | schematic | met |
+| `passband_edges` (baksif) | <= 0.5 dB | 0.1463 dB | 0.2778 dB | 0.3757 dB | extracted | met |
+| `clkgen_gap12` (baksif) | 1.5 to 4 ns | 2.37 ns | 3.045 ns | 2.113 ns | schematic | met |
+| `clkgen_gap21` (baksif) | 1.5 to 4 ns | 2.37 ns | 3.045 ns | 2.113 ns | schematic | met |
+| `clkgen_early1` (baksif) | >= 1 ns | 2.378 ns | 2.694 ns | 2.236 ns | schematic | met |
+| `clkgen_early2` (baksif) | >= 1 ns | 2.382 ns | 2.698 ns | 2.24 ns | schematic | met |
 | `clkgen_no_overlap` (baksif) | >= 1  | 1  | 1  | 1  | schematic | met |
-| `fs_gain_slow_cold` (baksif) | -1.5 to 1.5 dB |  | -0.449 dB |  | extracted | met |
-| `fs_thd_slow_cold` (baksif) | <= -40 dBc |  | -59.43 dBc |  | extracted | met |
-| `iq_mismatch` (cint1) | <= 0.5 dB | 0.0479 dB (worst of 10) |  |  | extracted | met |
+| `fs_gain_slow_cold` (baksif) | -1.5 to 1.5 dB |  | -0.4001 dB |  | extracted | met |
+| `fs_thd_slow_cold` (baksif) | <= -40 dBc |  | -58.47 dBc |  | extracted | met |
+| `fs_gain_fast_hot` (baksif) | -1.5 to 1.5 dB |  |  | -1.363 dB | extracted | met |
+| `fs_thd_fast_hot` (baksif) | <= -40 dBc |  |  | -47.23 dBc | extracted | met |
+| `model_gain` (baksif) | -1.5 to 1.5 dB | -0.0978 dB | -0.0954 dB | -0.6786 dB | model (block decks, extracted cint1) | met |
+| `iq_mismatch` (cint1) | <= 0.5 dB | 0.0405 dB (worst of 10) |  |  | extracted | met |
 
-Not met: the band edges (`passband_edges`, a project row, 0.35 dB before the SNR fix) and,
-at two of the crossing corners (`signoff/crossings.toml`, not in this table), the front
-end's gain against the counts' ideal: -1.90 and -1.67 dB at ff_hot_lo and ff_hot_lo_bcs
-against 1.5 dB (`signoff sim iq` at each, 2026-12-21).  Both come from the settling of
-the 64-unit memories (tau near 9 ns) with cint1's drawn wiring, and are on
-`signoff/pending` with that cause.  The stretch rows (image rejection 32 dB, SNR 60 dB)
-are not met.
+Every row of the specification and of the project is met at its corners.  Not met: at the
+fast, hot, low-supply crossing (`signoff/crossings.toml`, not in this table) the front end
+at full scale (`core_fs_gain_err`, the S/H and cint1 at 20 uA) reads -2.33 dB against the
+counts' ideal (limit 1.5 dB; the same run), from the held memories' leak beside a low node;
+it is on `signoff/pending` with its attempts.  At half scale the front end reads -0.45 /
+-1.16 / -1.04 dB at ss_cold_lo_bcs / ff_hot_lo / ff_hot_lo_bcs (`core_gain_err`, met).
+The SNR stretch row (60 dB) is not met; the image-rejection stretch row (32 dB) is met at
+every corner (32.51 dB worst of 10 draws).
 
 ## The model
 
@@ -106,25 +112,29 @@ nominal point (same run; assembled from the model and agree benches' logs):
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| Centre gain (model) | -0.17 dB | -0.17 dB | -1.05 dB |
-| Centre gain (transistors, `agree`'s own tone) | -0.27 dB | -0.24 dB | -1.30 dB |
-| Image residue / mirror | -32.64 / -43.0 dB | -32.56 / -41.2 dB | -32.18 / -44.5 dB |
-| Image-band rejection (nominal) | 32.26 dB | 32.00 dB | 31.94 dB |
-| Band edges from the ideal, centre removed | 0.42 dB | 0.41 dB | 1.21 dB |
-| SNR (an estimate from .noise) | 56.20 dB | 57.26 dB | 55.78 dB |
-| Fit residual (worst block) | 0.76 % | 0.93 % | 0.67 % |
+| Centre gain (model) | -0.10 dB | -0.10 dB | -0.68 dB |
+| Centre gain (transistors, `agree`'s own tone) | -0.19 dB | -0.19 dB | -0.81 dB |
+| Image residue / mirror | -32.79 / -55.6 dB | -32.74 / -55.6 dB | -32.57 / -57.6 dB |
+| Image-band rejection (nominal) | 32.76 dB | 32.72 dB | 32.56 dB |
+| Band edges from the ideal, centre removed | 0.19 dB | 0.17 dB | 0.63 dB |
+| SNR (an estimate from .noise) | 56.15 dB | 57.29 dB | 56.08 dB |
+| Fit residual (worst block) | 0.29 % | 0.37 % | 0.21 % |
 
-The model's mirror at the nominal point (-41 to -45 dB) is larger than the transistors'
-(the whole filter's tone, no mismatch: -82 to -87 dB): since cint1 is drawn with the
-64-unit memories its fits leave 0.7-0.9 % of the block outputs unexplained (0.1-0.2 %
-before), and the part the linear model cannot hold lands in each path's parameters a
-little differently.  Its image rejection is therefore a lower estimate by about 0.5-1 dB.
-In-band noise at tt: {'sh': 14, 'cint1': 36, 'cint2': 40, 'cint3': 9}.  The budget's estimate of the same (`python3 -m
-baksif.budget`, part a') is 56.5 / 57.9 / 54.9 dB.
+The model's mirror at the nominal point (-56 to -58 dB) is still larger than the
+transistors' (the whole filter's tone, no mismatch: -84 dB at tt): its fits leave 0.2-0.4 %
+of the block outputs unexplained (0.7-0.9 % in the CI of b7465d5, before reviews R26 and
+R23), and the part the linear model cannot hold lands in each path's parameters a little
+differently, so its image rejection is a lower estimate, now by a few tenths of a dB.  The
+model's band edges at fast_hot (0.63 dB) sit further from the ideal than the transistors'
+passband bench (0.376 dB).  In-band noise at tt: cint2 40 %, cint1 37 %, the S/H 14 %,
+cint3 10 %.  The SNR is an estimate whose noise deck holds its held memories off their
+quiescent point (doc/design_review.rst, N1; signoff/pending `noise_held_gates`).  The
+budget's estimate of the same (`python3 -m baksif.budget`, part a') is 56.5 / 57.9 /
+54.9 dB.
 
 ### Long records (make targets, outside CI)
 
-Both read the model bench's runs that the CI run of b7465d5 left (its nominal run and its
+Both read the model bench's runs that the CI run of 87305aa left (its nominal run and its
 ten locked draws at each corner), and `make mc` the offset bench's draws of the same run;
 run by hand after it, 2026-12-21 (`python3 scripts/model_mc.py MODEL_FOLDER
 OFFSET_FOLDER`, `python3 scripts/model_spectra.py MODEL_FOLDER`).
@@ -136,58 +146,59 @@ about 25 %).  The offset is the model's DC output from the fitted constants.
 
 | Corner | IBR nominal | IBR mean | IBR sigma | IBR mean - 3 sigma | IBR worst of 1000 | offset mean | offset sigma | offset mean + 3 sigma | offset worst |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 32.26 dB | 32.17 dB | 0.35 dB | 31.13 dB | 30.77 dB | 0.67 % | 0.36 % | 1.76 % | 1.97 % |
-| slow_cold | 32.00 dB | 31.89 dB | 0.47 dB | 30.47 dB | 30.01 dB | 0.59 % | 0.33 % | 1.57 % | 2.07 % |
-| fast_hot | 31.94 dB | 31.88 dB | 0.23 dB | 31.18 dB | 30.81 dB | 0.72 % | 0.39 % | 1.89 % | 2.19 % |
+| tt | 32.76 dB | 32.72 dB | 0.08 dB | 32.49 dB | 32.09 dB | 0.56 % | 0.31 % | 1.48 % | 1.60 % |
+| slow_cold | 32.72 dB | 32.66 dB | 0.10 dB | 32.35 dB | 32.10 dB | 0.48 % | 0.27 % | 1.28 % | 1.54 % |
+| fast_hot | 32.56 dB | 32.52 dB | 0.07 dB | 32.32 dB | 32.14 dB | 0.61 % | 0.33 % | 1.59 % | 1.78 % |
 
-Image rejection holds 25 dB with about 5 dB to spare at 3 sigma.  The offset one path at a
-time (rms over paths and draws): the Monte Carlo 0.61 / 0.53 / 0.65 %, the model on its
-own ten fitted draws 0.48 / 0.43 / 0.52 %, the transistors' offset bench on its five locked
-draws 0.36 / 0.32 / 0.39 % (tt / slow_cold / fast_hot); 0.0 / 0.1 / 0.3 % of the Monte
-Carlo's draws have a path over the 2 % row.  The model's offset spreads about 1.3 times
-the transistors' (20 model values against 10 transistor values a corner: not a separated
-difference), and the Monte Carlo's independent draws add about 1.25 times more, so its
-3-sigma figure is an upper estimate.  The structural cure that the design review names
-for offset (R12: the copies' threshold error chopped at fs/4) is not built; the larger
-gate area of the 64-unit memories halved the offset instead (1.24-1.33 % worst of five
-draws before, 0.61-0.67 % now).
+Image rejection holds 25 dB with about 7 dB to spare at 3 sigma.  The offset one path at a
+time (rms over paths and draws): the Monte Carlo 0.50 / 0.43 / 0.54 %, the model on its
+own ten fitted draws 0.45 / 0.40 / 0.50 %, the transistors' offset bench on its five locked
+draws 0.39 / 0.34 / 0.42 % (tt / slow_cold / fast_hot); none of the Monte Carlo's draws has
+a path over the 2 % row.  The model's offset spreads about 1.2 times the transistors' (20
+model values against 10 transistor values a corner: not a separated difference), and the
+Monte Carlo's independent draws add about 1.1 times more, so its 3-sigma figure is an upper
+estimate.  The structural cure that the design review names for offset (R12: the copies'
+threshold error chopped at fs/4) is not built; the larger gate area of the 64-unit
+memories halved the offset instead (1.24-1.33 % worst of five draws before the SNR fix,
+0.71-0.86 % in this run).
 
 `make spectra` (scripts/model_spectra.py): a full-scale +1 MHz tone through the model's
 time-domain equations with its sampled noise, 4096 samples (Hann) after 1024 to settle:
 
 | Corner | Gain | SNR from the spectrum | SNR from the transfer functions | Image (-1 MHz) | Spur at fs/2 - f |
 |---|---|---|---|---|---|
-| tt | -0.17 dB | 56.38 dB | 56.20 dB | -74.7 dBc | -87.4 dBc |
-| slow_cold | -0.17 dB | 57.56 dB | 57.26 dB | -77.5 dBc | -85.1 dBc |
-| fast_hot | -1.05 dB | 55.96 dB | 55.78 dB | -72.5 dBc | -75.1 dBc |
+| tt | -0.10 dB | 56.34 dB | 56.15 dB | -77.2 dBc | -98.0 dBc |
+| slow_cold | -0.09 dB | 57.58 dB | 57.29 dB | -76.0 dBc | -90.2 dBc |
+| fast_hot | -0.68 dB | 56.25 dB | 56.08 dB | -83.8 dBc | -75.6 dBc |
 
 The two SNR estimates agree within 0.3 dB.  The double-sampling spur comes from the two
 phases' difference of each integrator's parameters (Path.par).  The model is linear: it
-has no harmonics, so linearity against amplitude is the transistors' (THD -65.5 / -76.0 /
--57.0 dBc at half scale, and -59.4 dBc at full scale at slow_cold, above), not this
-record's.
+has no harmonics, so linearity against amplitude is the transistors' (THD -69.5 / -73.5 /
+-59.7 dBc at half scale, -58.5 / -47.2 dBc at full scale at slow_cold / fast_hot, above),
+not this record's.
 
 ## Area
 
 | Block | Area (um^2) | How |
 |---|---|---|
-| cint1 | 314,924 (457.3 x 688.6 um) | drawn (`layout/cint1.py`), DRC and LVS clean |
-| cint2 | 33,306 | estimate (`make area`: devices x surround x 2) |
-| cint3 | 32,205 | estimate |
-| sh (two) | 10,178 each | estimate |
+| cint1 | 349,190 (491.9 x 709.9 um) | drawn (`layout/cint1.py`), DRC and LVS clean |
+| cint2 | 37,127 | estimate (`make area`: devices x surround x 2) |
+| cint3 | 35,803 | estimate |
+| sh (two) | 12,032 each | estimate |
 | greg | 153,992 | estimate (4.8 mm pass device, 200 pF of MOS decoupling, 94 pF of MIM) |
-| clkgen | 278 | estimate |
+| clkgen | 792 | estimate (phase drivers tapered to 20/8 um, review R25) |
 
 The estimate is ten times under the drawing for cint1, whose common-centroid rows of
-64-unit memories (9.04 um N fingers), lane channels and shielded spines are sparse: drawn
-alike, the filter would be about 1.3 mm^2, over the 0.3 mm^2 aimed at (`signoff/pending`,
-`area`).  The memories' doubled gate area is what the SNR row took.
+64-unit memories (10 um N fingers, and since review R23 cascodes twice as wide), lane
+channels and shielded spines are sparse: drawn alike, the filter would be about 1.3 mm^2,
+over the 0.3 mm^2 aimed at (`signoff/pending`, `area`; the dense redrawing of review R29
+comes next).  The memories' doubled gate area is what the SNR row took.
 
 ## Plots
 
 Frequency response: the ideal (exact coefficients), the model fitted at tt, and the
 transistor points of the passband bench at tt (`python3 scripts/plot_datasheet.py`, from
-the records of the CI run of b7465d5 and `make mc` on them):
+the records of the CI run of 87305aa and `make mc` on them):
 
 ![Frequency response](response.png)
 
@@ -195,8 +206,8 @@ Image-band rejection of the model's 1000-draw Monte Carlo at each corner (`make 
 
 ![Model Monte Carlo](ibr_mc.png)
 
-The rail start-up and the tone bench at typical (`python3 scripts/plot_tone.py`, the tone
-record at tt of the CI run of b7465d5):
+The rail's start-up and the tone bench at typical (`python3 scripts/plot_tone.py`, the tone
+record at tt of the CI run of 87305aa; the held-off start is the greg_start bench's):
 
 ![Tone bench at typical](tone_tt.png)
 

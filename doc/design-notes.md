@@ -1110,3 +1110,11 @@ with 50 ns steps (over 12 CPU-minutes without finishing), so it takes 20 ns step
 as the noise deck does; and the rail drifted 0.213 % over the fit window at slow_cold after
 14 warm-up phases (limit 0.2 %), so N_WARM is 18 (0.093 / 0.120 % at tt / slow_cold), four
 phases more a block deck.
+
+The CI after both attempts (`.ci/run` on a fresh clone of 87305aa, 2026-12-21): 55 minutes
+on 8 cores and 360 CPU-minutes by `time` (80 and 426 in the CI of b7465d5), with review
+R23's unit and the runs that reviews R23 and R26 added (passband at two more corners,
+tone_fs at fast_hot, iq_fs at ff_hot_lo, four more warm-up phases in every block deck).
+The per-bench table is in the README; the largest are the model bench's 33 runs (95
+CPU-minutes of analysis), offset's 15 (58), tone's 3 (45) and passband's 3 (38).  Still
+over the 150 CPU-minutes (signoff/pending, `ci_time`).
