@@ -296,8 +296,8 @@ without margin or a check that cannot fail; *low* costs time, area or clarity.
        1.8 um); the dummies driven from p1/p2 instead (released 2.5 ns after the partner
        froze) moved the loss a transfer by 0.002 % at slow_cold and 0.001 % at fast_hot:
        the race costs nothing measurable, kept as drawn.
-     - ``benches/phase.sp`` and ``benches/memstep.sp`` on the 64-unit cell (recorded runs,
-       doc/design-notes.md, "The phase budget").
+     - ``benches/phase.sp`` (recorded runs) and a scratch copy of ``benches/memstep.sp`` on
+       the 64-unit cell with its copies (doc/design-notes.md, "The phase budget").
      - recorded run
    * - R28
      - CI could not land on a two-core machine (366-426 CPU-minutes, 71-80 minutes on 8
