@@ -1118,3 +1118,11 @@ tone_fs at fast_hot, iq_fs at ff_hot_lo, four more warm-up phases in every block
 The per-bench table is in the README; the largest are the model bench's 33 runs (95
 CPU-minutes of analysis), offset's 15 (58), tone's 3 (45) and passband's 3 (38).  Still
 over the 150 CPU-minutes (signoff/pending, `ci_time`).
+
+Leads left for the next attempt (hand runs, 2026-12-21, not in the product): on the offset
+draw that failed, the smooth clock with trapezoidal integration and a 3 ns cap ran (114
+CPU-s, offset 0.8126 %), but on the iq deck trapezoidal integration stopped the same way
+with a 2 ns cap, and with 3 ns it read cint1's gain 0.011 dB off the reference and an I/Q
+mismatch of 0.0082 dB where the reference reads 0.0002 dB (48.6 CPU-s); backward Euler
+(maxord 1) had not finished the offset draw after 9 CPU-minutes.  So the stop is not
+gear's alone, and the smooth clock stays a lead, not a fix.
