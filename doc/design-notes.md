@@ -1124,5 +1124,5 @@ draw that failed, the smooth clock with trapezoidal integration and a 3 ns cap r
 CPU-s, offset 0.8126 %), but on the iq deck trapezoidal integration stopped the same way
 with a 2 ns cap, and with 3 ns it read cint1's gain 0.011 dB off the reference and an I/Q
 mismatch of 0.0082 dB where the reference reads 0.0002 dB (48.6 CPU-s); backward Euler
-(maxord 1) had not finished the offset draw after 9 CPU-minutes.  So the stop is not
-gear's alone, and the smooth clock stays a lead, not a fix.
+(maxord 1) ran the offset draw but took 678 CPU-s (PULSE and gear: about 200 s alone).  So
+the stop is not gear's alone, and the smooth clock stays a lead, not a fix.
