@@ -916,7 +916,8 @@ def report():
     say(f"  inside the {POWER_ROW_W*1e3:.0f} mW row (A) alone reaches units x {m_pow:.2f}: "
         f"{worst:.1f} dB at the worst corner")
     k = snr_cost(SNR_ROW_DB, table=MODEL_SNR_HELD_QUIESCENT)
-    say(f"  with the held memories at quiescent (scratch decks on the unit before review R23, not signoff): " + " / ".join(
+    say("  with the held memories at quiescent (scratch decks on the unit before review R23, "
+        "not signoff): " + " / ".join(
         f"{s:.2f}" for s, _ in MODEL_SNR_HELD_QUIESCENT.values()) + f" dB; the {SNR_ROW_DB:.0f} "
         f"dB row then needs C (J/G)^2 x {k['M']:.2f} (at {k['corner']}): units x {k['m']:.2f}, "
         f"+{k['i_extra']*1e3:.2f} mA at tt, or J x {math.sqrt(k['M']):.3f} (route B, inside its "

@@ -70,10 +70,10 @@ W_INJ = 1.8                       # nsw: the gate switches' charge-injection dum
 # cbiast (one, shared by both cores): name, kind, finger W, L, fingers, d, g, s.  The
 # reference and its copies are 8 units of the memory fingers; bn is the stack of a 1/1 um
 # diode (N1) over a 16/1 um diode (N1b, eight 2 um fingers, node bm); bp a 1.5/3 um diode.
-BIAS = [("RN", N, 0.51, 10.0, 8, "br", "br", "vss"),
-        ("N2", N, 0.51, 10.0, 8, "bp", "br", "vss"),
+BIAS = [("RN", N, *UNIT["N"], 8, "br", "br", "vss"),
+        ("N2", N, *UNIT["N"], 8, "bp", "br", "vss"),
         ("N1", N, 1.0, 1.0, 1, "bn", "bn", "bm"), ("N1b", N, 2.0, 1.0, 8, "bm", "bm", "vss"),
-        ("RP", P, 0.86, 2.83, 8, "br", "br", "vdda"), ("P1", P, 0.86, 2.83, 8, "bn", "br", "vdda"),
+        ("RP", P, *UNIT["P"], 8, "br", "br", "vdda"), ("P1", P, *UNIT["P"], 8, "bn", "br", "vdda"),
         ("P2", P, 1.5, 3.0, 1, "bp", "bp", "vdda")]
 
 PORTS = ["vdda", "vss", "p1", "p1e", "p2", "p2e", "inip", "inin", "inqp", "inqn",

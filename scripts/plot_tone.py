@@ -4,8 +4,9 @@
 
 Reads the record that benches/tone.sp writes (baksif.measure.read_record, so a broken
 record fails) and draws three panels: the regulated rail (from a 100 ns supply ramp; the
-held-off start is the greg_start bench's since review R28), the differential I and Q output currents sampled at each phase end (the +1 MHz tone, then
-the -1 MHz tone from 12 us), and the output common-mode current.  The PNG names the run in
+held-off start is the greg_start bench's since review R28), the differential I and Q
+output currents sampled at each phase end (the +1 MHz tone, then the -1 MHz tone from
+12 us), and the output common-mode current.  The PNG names the run in
 its title.  Needs matplotlib (not a dependency of the benches or the tests).
 """
 

@@ -135,23 +135,18 @@ def test_sh_memory_and_copy():
 def test_cmc_arrays():
     # four arrays of the cell's n units each: 16 (a quarter memory) by default, where the
     # S/H uses it; the integrator cores pass ncm = 8 (review R26)
-    cps = copies_raw("cmc")
+    cps = [(nets[2], nets[3], par["n"]) for _, nets, model, par in SUBS["cmc"]["inst"]
+           if model == "gcopy"]
     assert [n for *_, n in cps] == ["{n}"] * 4
     assert SUBS["cmc"]["params"]["n"] == str(synth.M_MEM // 4)
     # diode- and cross-connected: each node has one of each
-    assert sorted((g, d) for _, g, d, _ in cps) == sorted(
+    assert sorted((g, d) for g, d, _ in cps) == sorted(
         [("np", "np"), ("nn", "np"), ("nn", "nn"), ("np", "nn")])
     cm = {c: [par for _, _, model, par in SUBS[c]["inst"] if model == "cmc"]
           for c in ("sh", "icore")}
     assert all("n" not in par for par in cm["sh"]) and len(cm["sh"]) == 2
     assert [par.get("n") for par in cm["icore"]] == ["{ncm}"]
     assert SUBS["icore"]["params"]["ncm"] == str(synth.M_MEM // 8)
-
-
-def copies_raw(cell):
-    """(instance, gate net, drain net, n as written) of every gcopy in a cell."""
-    return [(inst, nets[2], nets[3], par["n"]) for inst, nets, model, par in SUBS[cell]["inst"]
-            if model == "gcopy"]
 
 
 def test_a_wrong_count_is_caught(monkeypatch):
