@@ -299,27 +299,20 @@ def snr_circuit(corner, co=None, parts=False):
 # ---- (a'') what the design target and the stretch would cost (review R24) ---------------
 # The model's SNR with every current into a sampling node counted: benches/model_noise.sp
 # drives each integrator's inputs from the upstream copies of the filter as built (review
-# R24), on review R23's unit: the CI of 87305aa (extracted cint1, 2026-12-21), snr_db and
-# the in-band noise split the bench prints (its shares, rounded by the bench to 1 %).  On
-# the unit before R23 (signoff sim model --samples 0, 2026-12-21): 55.85 / 56.95 / 55.47 dB;
-# before the full count (CI of b7465d5): 56.20 / 57.26 / 55.78 dB.
+# R24) and, since finding N1, starts its held memories at their quiescent sample (the
+# deck's release of p2e in the operating point's transient), on review R23's unit: `signoff
+# sim signoff/baksif.toml model --corner C --samples 0`, extracted cint1, 2026-12-21
+# (worktree wn1), snr_db and the in-band noise split the bench prints (its shares, rounded
+# by the bench to 1 %).  With the held gates where the deck's start left them (CI of
+# 87305aa): 56.15 / 57.29 / 56.08 dB; on the unit before R23: 55.85 / 56.95 / 55.47 dB;
+# before the full count (CI of b7465d5): 56.20 / 57.26 / 55.78 dB.  Scratch decks with the
+# held gates tied to the reference memory's gate (ideal sources, the unit before R23) read
+# 55.69 / 56.90 / 54.52 dB (doc/design-notes.md, "Noise counted in full (review R24)" and
+# "Noise deck's held memories (finding N1)").
 MODEL_SNR_FULL = {
-    "tt": (56.15, {"sh": 0.14, "cint1": 0.37, "cint2": 0.40, "cint3": 0.10}),
-    "slow_cold": (57.29, {"sh": 0.14, "cint1": 0.37, "cint2": 0.40, "cint3": 0.09}),
-    "fast_hot": (56.08, {"sh": 0.17, "cint1": 0.37, "cint2": 0.37, "cint3": 0.09}),
-}
-# The same with each integrator's held memories at their quiescent gate voltage instead of
-# the leakage level the noise deck's operating point leaves them at (0.28-0.32 V against
-# 0.36-0.40 V): scratch copies of the run decks with each held gate held at the reference
-# memory's gate voltage (a 0.3729 V source at tt, a 0 V tie to the reference's gate at
-# slow_cold and fast_hot; bench-only, not in benches/model_noise.sp), 2026-12-21, the
-# blocks' noise put into the model with the runs' fitted parameters (doc/design-notes.md,
-# "Noise counted in full (review R24)").  Not a signoff run; on the unit before review R23,
-# not rerun on the unit kept.
-MODEL_SNR_HELD_QUIESCENT = {
-    "tt": (55.69, {"sh": 0.127, "cint1": 0.367, "cint2": 0.410, "cint3": 0.097}),
-    "slow_cold": (56.90, {"sh": 0.132, "cint1": 0.364, "cint2": 0.409, "cint3": 0.096}),
-    "fast_hot": (54.52, {"sh": 0.116, "cint1": 0.373, "cint2": 0.404, "cint3": 0.107}),
+    "tt": (55.77, {"sh": 0.13, "cint1": 0.37, "cint2": 0.40, "cint3": 0.10}),
+    "slow_cold": (57.09, {"sh": 0.13, "cint1": 0.37, "cint2": 0.40, "cint3": 0.10}),
+    "fast_hot": (54.48, {"sh": 0.12, "cint1": 0.38, "cint2": 0.40, "cint3": 0.10}),
 }
 SNR_ROW_DB = 55.0
 SNR_STRETCH_DB = 60.0
@@ -915,14 +908,15 @@ def report():
                 for s, sh in MODEL_SNR_FULL.values())
     say(f"  inside the {POWER_ROW_W*1e3:.0f} mW row (A) alone reaches units x {m_pow:.2f}: "
         f"{worst:.1f} dB at the worst corner")
-    k = snr_cost(SNR_ROW_DB, table=MODEL_SNR_HELD_QUIESCENT)
-    say("  with the held memories at quiescent (scratch decks on the unit before review R23, "
-        "not signoff): " + " / ".join(
-        f"{s:.2f}" for s, _ in MODEL_SNR_HELD_QUIESCENT.values()) + f" dB; the {SNR_ROW_DB:.0f} "
-        f"dB row then needs C (J/G)^2 x {k['M']:.2f} (at {k['corner']}): units x {k['m']:.2f}, "
-        f"+{k['i_extra']*1e3:.2f} mA at tt, or J x {math.sqrt(k['M']):.3f} (route B, inside its "
-        f"bound); {SNR_DESIGN_DB:.0f} dB needs C (J/G)^2 x "
-        f"{snr_cost(SNR_DESIGN_DB, table=MODEL_SNR_HELD_QUIESCENT)['M']:.2f}")
+    k = snr_cost(SNR_ROW_DB)
+    worst_c = min(MODEL_SNR_FULL, key=lambda c: MODEL_SNR_FULL[c][0])
+    say(f"  the {SNR_ROW_DB:.0f} dB row (worst corner {worst_c}, "
+        f"{MODEL_SNR_FULL[worst_c][0]:.2f} dB): C (J/G)^2 x {k['M']:.2f} (at {k['corner']}): "
+        f"(A) units x {k['m']:.2f}, +{k['i_extra']*1e3:.2f} mA at tt (power "
+        f"{(POWER_TT_W + 1.2 * k['i_extra'])*1e3:.2f} mW, row {POWER_ROW_W*1e3:.0f} mW), memory "
+        f"gate {k['c_mem']*1e12:.2f} pF, integrators {k['area_drawn']/1e6:.2f} mm^2 drawn as "
+        f"cint1 is; or (B) J x {math.sqrt(k['M']):.3f} at the same C and G (inside its bound "
+        f"J x {x:.2f}, square law): +{(math.sqrt(k['M']) - 1) * k['i_now']*1e3:.2f} mA at tt")
     s_fh, sh_fh = MODEL_SNR_FULL["fast_hot"]
     say(f"  the S/H's share ({100 * sh_fh['sh']:.0f} % at fast_hot), which neither route "
         f"lowers, bounds both at {s_fh - 10 * math.log10(sh_fh['sh']):.1f} dB there")

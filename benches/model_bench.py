@@ -7,7 +7,9 @@ SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_CORNER set.  It
    run deck blocks.sp from benches/model_blocks.sp, and runs ngspice on it: the S/H pair
    and the three integrators, each alone between its sources and loads;
 2. writes noise.sp from benches/model_noise.sp and runs it: .noise of each block's
-   sampling memory gate with the clocks held in phase 1, and the node's impedance;
+   sampling memory gate with the clocks held in phase 1, the phase-2 memories holding the
+   sample they took in the operating point's transient (finding N1), and the node's
+   impedance;
 3. fits every block's phase-end samples to the equations of baksif/model.py, per path;
 4. prints the model's figures: ibr_db (image-band rejection, residue and mirror), snr_db
    (an estimate from .noise), gain_db (centre gain), and the fit's quality.
@@ -242,9 +244,35 @@ def upstream_units_in_deck(text):
     return out
 
 
+def noise_deck_p2e(text):
+    """(the clock generator's p2e output node, {the blocks' p2e nodes}) of a noise deck's
+    top-level instances (clkgen: vdd vss clk p1 p1e p2 p2e; a block: vdda vss p1 p1e p2 p2e)."""
+    gen, blocks = None, set()
+    inside = False
+    for line in text.splitlines():
+        tok = line.split()
+        if not tok or tok[0].startswith("*"):
+            continue
+        low = tok[0].lower()
+        if low == ".subckt":
+            inside = True
+        elif low == ".ends":
+            inside = False
+        elif not inside and low.startswith("x") and len(tok) > 7:
+            cell = tok[-1].lower()
+            if cell == "clkgen":
+                gen = tok[7].lower()
+            elif cell in BLOCKS.values():
+                blocks.add(tok[6].lower())
+    return gen, blocks
+
+
 def check_noise_deck(text):
     """Every integrator input of the noise deck is fed by the upstream copies of the filter
-    as built, and no Norton resistor is left on one (review R24): else BenchError."""
+    as built, and no Norton resistor is left on one (review R24); the blocks' p2e line is
+    not the clock generator's, which holds it low from the start, so that the phase-2
+    memories sample their node in the operating point's transient (finding N1): else
+    BenchError."""
     want, got = upstream_units_expected(), upstream_units_in_deck(text)
     if got != want:
         diff = sorted(k for k in set(want) | set(got) if want.get(k) != got.get(k))
@@ -257,6 +285,11 @@ def check_noise_deck(text):
         if (len(tok) > 2 and tok[0][:1].lower() == "r"
                 and any(NOISE_INPUT_RE.fullmatch(x.lower()) for x in tok[1:3])):
             raise BenchError(f"noise deck: {tok[0]} loads an integrator input")
+    gen, blocks = noise_deck_p2e(text)
+    if gen is None or not blocks or gen in blocks:
+        raise BenchError("noise deck: the blocks' p2e line is the clock generator's (or "
+                         "either is missing): the phase-2 memories would float from the "
+                         "start of the operating point (finding N1)")
 
 
 def read_noise(text):
@@ -282,9 +315,11 @@ def simulate_noise(run):
     """{block: noise variance per sample of its differential state, as node current (A^2)}.
 
     Clocks held in phase 1 (clk high): each block's phase-1 memory pair is diode-connected,
-    the other pair holds.  .noise gives the pair's differential gate noise integrated over
-    NOISE_F (the stationary variance that the switches freeze) and the gate's response to
-    a current into the node; their ratio is the noise as a node current.  Each integrator's
+    the other pair holds the sample it took, beside its partner, before the deck's release
+    let p2e fall in the operating point's transient (finding N1).  .noise gives the pair's
+    differential gate noise integrated over NOISE_F (the stationary variance that the
+    switches freeze) and the gate's response to a current into the node; their ratio is
+    the noise as a node current.  Each integrator's
     inputs are driven by the copies that feed them in the filter (check_noise_deck), so
     their channel noise is in its figure (review R24).  An estimate from small-signal noise
     (ngspice has no periodic noise analysis).

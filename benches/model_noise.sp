@@ -2,7 +2,8 @@ baksif model noise: each block's sampling memory, .noise and .ac with the clocks
 * Deck of the model bench (benches/model_bench.py writes the run deck from this file).  The
 * same blocks and loads as benches/model_blocks.sp, each alone, on a steady supply with the
 * bench clock held high: the clock generator holds phase 1, so each block's phase-1 memory
-* is diode-connected through its gate switch and the other holds its gate.  .noise gives
+* is diode-connected through its gate switch and the other holds its gate, at the sample it
+* took in the operating point's transient (the release below, finding N1).  .noise gives
 * the differential gate noise of each sampling memory pair integrated over $FSTART to
 * $FSTOP Hz (its own bandwidth is tens of MHz): the variance its switches freeze; the same
 * analysis gives the gain from a current into the p terminal to that gate voltage, so that
@@ -23,7 +24,31 @@ baksif model noise: each block's sampling memory, .noise and .ac with the clocks
 Vsup vdd 0 {vdd}
 Vck ckx 0 {vdd}
 Rck ckx clk 200
-XCLK vdd 0 clk p1 p1e p2 p2e clkgen
+XCLK vdd 0 clk p1 p1e p2 p2ex clkgen
+* The phase-2 memories' sample (finding N1, doc/design-notes.md "Noise deck's held memories
+* (finding N1)").  The clock generator's p2e output is left on p2ex; the blocks' p2e line
+* comes from the release driver below.  The operating point is a transient (the optran
+* command below) that starts from every node at 0 V and runs the circuit's own dynamics but
+* holds every independent source at its time-0 value (a PWL clock stays where it starts:
+* ngspice's optran keeps its time to itself), so the sample is timed by an RC: rel rises
+* on vdd with tau = 5 us and crosses the first inverter's threshold near 3.5 us, when the
+* circuit has settled from the start.  Until then p2e is high with p1 and p1e: both
+* memories of every pair (and the S/H's phase-2 pair) are diode-connected on their node,
+* where the running clock leaves them at zero input (each phase's sampling memory settles
+* where its partner holds, and the cmc sets the node).  Then the three inverters (the clock
+* generator's sizes) pull p2e to 0 and every phase-2 memory holds its sample through the
+* analyses: held gates within 2.0 mV of the reference memory's gate at tt, slow_cold and
+* fast_hot (scratch op runs, 2026-12-21), against 53-103 mV below it when they floated from
+* the start.  Real devices on the bench's side of the blocks' p2e port: no source inside a
+* block.
+Rrel vdd rel 500k
+Crel rel 0 10p
+XRP1 rl1 rel vdd vdd sg13_lv_pmos w=1u l=0.13u
+XRN1 rl1 rel 0 0 sg13_lv_nmos w=0.5u l=0.13u
+XRP2 rl2 rl1 vdd vdd sg13_lv_pmos w=2u l=0.13u
+XRN2 rl2 rl1 0 0 sg13_lv_nmos w=0.8u l=0.13u
+XRP3 p2e rl2 vdd vdd sg13_lv_pmos w=20u l=0.13u
+XRN3 p2e rl2 0 0 sg13_lv_nmos w=8u l=0.13u
 XREG vdd 0 vdda greg
 * the top cell's estimated clock wire loads, 0.7 pF a phase (review R25; cells/baksif.sp)
 XW1 p1 0 cap_cmim w=21.55u l=21.55u
@@ -189,7 +214,8 @@ set num_threads=1
 * the gmin and source stepping that ngspice tries next), so it is found directly by a
 * transient with the sources steady (ngspice optran: 20 ns steps, up to 5 us; review R28:
 * 20 us cost 152 s of CPU at tt against 59 s and moved each block's noise under 0.1 %, the
-* snr 0.005 dB; 50 ns steps failed at xclk.ckb)
+* snr 0.005 dB; 50 ns steps failed at xclk.ckb).  Each analysis runs it anew, from 0 V:
+* the release (above) samples the phase-2 memories near 3.5 us of it
 optran 0 0 0 20n 5u 0
 * each analysis: the differential gate noise of the phase-1 memory pair (A+ against A-),
 * integrated; then, from its spectrum plot, the gain from the p terminal's current to that

@@ -256,11 +256,18 @@ without margin or a check that cannot fail; *low* costs time, area or clarity.
        quiescent); scratch decks with them at quiescent put the SNR at fast_hot 0.48 dB
        under the row.
      - high
-     - Not mended: holding the gates needs an ideal source inside the IP's blocks, which
-       the specification's bench rule does not allow; another way to start the held pairs
-       at their quiescent sample is wanted.
-     - Scratch runs recorded in doc/design-notes.md, "Noise counted in full".
-     - open (pending ``noise_held_gates``)
+     - ``benches/model_noise.sp`` drives the blocks' p2e from a release driver on the bench
+       (an RC on vdd into three inverters): p2e is high with p1 and p1e through the first
+       3.5 us of the operating point's transient, both memories of each pair diode-connected,
+       then falls, so the held memories keep their quiescent sample (held gates within
+       2 mV of the reference at the three corners).  ngspice's optran holds a PWL clock at
+       its first value, so the timing is real R and C.  The snr row then misses at
+       fast_hot: 54.48 dB (55.77 / 57.09 at tt / slow_cold).
+     - ``model_bench.check_noise_deck`` refuses a deck whose blocks take the clock
+       generator's p2e (``tests/test_model.py``); row ``snr`` at every corner; op and
+       clocked scratch runs in doc/design-notes.md, "Noise deck's held memories (finding
+       N1)".
+     - mended on the bench; the snr row is on pending (``baksif:spec:snr``)
    * - R25
      - The clocks carried a quarter of their wire (0.2 pF a phase; the drawn cint1 alone
        carries 0.2 pF).

@@ -192,8 +192,9 @@ def _noise_log(vn):
 def test_noise_deck_feeds_every_integrator_input_from_its_upstream_copies():
     """The deck drains into each integrator input the copies the filter as built drains
     there (45 / 24 / 28 units into cint1 / cint2 / cint3), on their upstream block's
-    reference; a deck with one copy short, a copy on the wrong block or a Norton resistor
-    back on an input is refused."""
+    reference; a deck with one copy short, a copy on the wrong block, a Norton resistor
+    back on an input, or the blocks' p2e on the clock generator (the phase-2 memories
+    floating from the start, finding N1) is refused."""
     mb = _bench()
     text = (mb.ROOT / "benches" / "model_noise.sp").read_text()
     mb.check_noise_deck(text)
@@ -203,7 +204,8 @@ def test_noise_deck_feeds_every_integrator_input_from_its_upstream_copies():
     bad = (text.replace("XUBaip2 vdda 0 rbg aip rbn rbp gcopy n=7\n", ""),
            text.replace("XUCbqn2 vdda 0 rcg bqn", "XUCbqn2 vdda 0 rag bqn"),
            text.replace("XUSain vdda 0 rsig ain", "XUSain vdda 0 rsqg ain"),
-           text.replace(".control", "Rbip bip vcmx 200k\n.control"))
+           text.replace(".control", "Rbip bip vcmx 200k\n.control"),
+           text.replace("p2 p2ex clkgen", "p2 p2e clkgen"))
     for deck in bad:
         assert deck != text
         with pytest.raises(mb.BenchError):

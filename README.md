@@ -79,8 +79,10 @@ the front end at full scale at ff_hot_lo misses (-2.33 dB; signoff/pending).
 The model at the nominal point of each corner (`model` bench, same run): centre gain
 -0.10 / -0.10 / -0.68 dB, image residue -32.79 / -32.74 / -32.57 dB, mirror -55.6 / -55.6 /
 -57.6 dB, band edges (centre removed) 0.19 / 0.17 / 0.63 dB from the ideal, SNR 56.15 /
-57.29 / 56.08 dB (an estimate from .noise; its held memories sit off their quiescent point,
-signoff/pending `noise_held_gates`); its fits leave 0.21-0.37 % of the blocks' outputs
+57.29 / 56.08 dB (an estimate from .noise, its held memories where the deck's start left
+them; with them at their quiescent sample, finding N1's bench fix, `signoff sim model
+--samples 0` reads 55.77 / 57.09 / 54.48 dB, the row missed at fast_hot: signoff/pending
+`baksif:spec:snr`); its fits leave 0.21-0.37 % of the blocks' outputs
 unexplained (0.67-0.93 % in the CI of b7465d5), and its mirror is down with it; in-band
 noise at tt from cint2 40 %, cint1 37 %, the S/H 14 %, cint3 10 %.  The `agree` bench's
 own transistor tones read -0.19 / -0.19 / -0.81 dB.  Printed by the tone runs, judged by no

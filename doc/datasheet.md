@@ -127,10 +127,12 @@ R23), and the part the linear model cannot hold lands in each path's parameters 
 differently, so its image rejection is a lower estimate, now by a few tenths of a dB.  The
 model's band edges at fast_hot (0.63 dB) sit further from the ideal than the transistors'
 passband bench (0.376 dB).  In-band noise at tt: cint2 40 %, cint1 37 %, the S/H 14 %,
-cint3 10 %.  The SNR is an estimate whose noise deck holds its held memories off their
-quiescent point (doc/design_review.rst, N1; signoff/pending `noise_held_gates`).  The
-budget's estimate of the same (`python3 -m baksif.budget`, part a') is 56.5 / 57.9 /
-54.9 dB.
+cint3 10 %.  The SNR is an estimate; in this run its noise deck held its held memories
+off their quiescent point (doc/design_review.rst, N1).  With the bench fixed they hold
+their quiescent sample and `signoff sim model --samples 0` reads 55.77 / 57.09 / 54.48 dB
+(doc/design-notes.md, "Noise deck's held memories (finding N1)"): the snr row is missed
+at fast_hot (signoff/pending `baksif:spec:snr`).  The budget's estimate of the same
+(`python3 -m baksif.budget`, part a') is 56.5 / 58.0 / 54.6 dB.
 
 ### Long records (make targets, outside CI)
 

@@ -779,7 +779,8 @@ Not separated further.  The SNR fell 0.35 / 0.31 / 0.31 dB; the snr row (55 dB) 
 every corner, 0.47 dB above it at fast_hot.  Every other figure of the runs (gain, residue,
 mirror, image rejection, band edges, fits) is unchanged to the printed digit.
 
-Found on the way, open (not R24's, not mended).  With the clocks held the noise deck's
+Found on the way (not R24's; finding N1, mended on the bench since: "Noise deck's held
+memories (finding N1)" below, where the leakage reading is corrected).  With the clocks held the noise deck's
 held memories (the phase-2 pair of every integrator) float from the start of the
 transient operating point and settle where the off switch's leakage leaves them: gates at
 0.31 / 0.32 V at tt against the quiescent 0.373 V, 0.28-0.29 against 0.357 V at fast_hot
@@ -817,6 +818,128 @@ are unchanged.
 
 Not run: the model's mismatch draws (no draw moves the noise deck, which runs at the
 nominal point only), and agree, which does not use the noise deck.
+
+## Noise deck's held memories (finding N1)
+
+Cause.  benches/model_noise.sp holds the bench clock high, so the clock generator holds
+phase 1 from the first step of the deck's operating point, a transient (ngspice `optran`)
+from every node at 0 V.  The phase-2 memory of every pair (gates gibp, gibn, gqbp, gqbn of
+each integrator core; the S/H's glp, gln) never samples: its gate switch is off from the
+start, and the gate stays near where the supply's start coupled it, drifting after that
+by leakage at about 0.06 mV/us at tt (scratch transient of the deck from 0 V: 0.2936 V at
+5 us, 0.2940 V at 12 us).  The gates are therefore left by the start, not by a balance
+of leakage as the R24 section read it.  A held memory then holds less than its quiescent
+current, and the phase-1 memory on the same node samples the rest, 47-95 mV of gate
+above its quiescent point.
+
+What ngspice's optran does with a clock (ngspice-45, scratch deck, checked before choosing
+the fix): it integrates the circuit with a time of its own and leaves the circuit's time
+at 0, so every independent source holds its time-0 value throughout.  A PWL from 0 to 1 V
+at 1 us read 0 V after a 5 us optran, while an RC (1 us) on a DC source read 0.9933 V
+(1 - e^-5); a following `op` gave the same, so each analysis redoes the optran from 0 V.
+A PWL or PULSE clock that samples and then releases is therefore held at its first value.
+A timing made of real R and C works.  One phase-2 sample alone does not set the pair
+either: the split of a node's current between its two memories is the integrator's
+state.  B samples what A does not hold, and A then takes back what it held, so nothing
+but the cmc (about 0.7 of itself a period with the clock running) brings the pair back.
+Scratch runs with the bench clock input ramped up by an RC, so that phase 2 came first,
+left the held gates at 270 mV (ramp of 1 us, sampled before the circuit had settled) or
+at 401 mV (ramp of 2 us) against the reference's 389 mV at tt.
+
+Fix (benches/model_noise.sp; no change to any cell).  The blocks' p2e line no longer comes
+from the clock generator, whose p2e output is left on its own node.  It comes from a
+release driver on the bench: rel rises on vdd through 500 kOhm and 10 pF (tau 5 us) into
+three inverters of the clock generator's sizes (the last 20/8 um, driving the p2e wire's
+0.7 pF).  Until rel crosses the first inverter's threshold, near 3.5 us of the 5 us
+transient, p2e is high together with p1 and p1e: both memories of every pair, and the
+S/H's phase-2 pair on its own node, are diode-connected.  The node then settles where the
+running clock leaves it at zero input, since in each phase the sampling memory settles
+beside a partner that holds the same gate.  p2e then falls to 0 and every phase-2 memory
+holds its sample through the analyses.  These are real devices on the bench's side of the
+blocks' p2e port, not a source inside a block.  model_bench.check_noise_deck refuses a
+deck whose blocks share the clock generator's p2e, and tests/test_model.py holds it to
+that.  The deck's outputs (`<blk>_vn`, `<blk>_z`) and what the model reads are unchanged.
+
+Operating point (scratch: the committed deck as signoff writes it at each corner, with
+the analyses replaced by `optran 0 0 0 20n 5u 0` and `op`, ngspice-45, 2026-12-21).
+Gates in mV.  A = the phase-1 (sampling) gates, B = the held gates, over the three
+integrators; ref = the reference memory's gate (the diode-connected 64-unit memory the
+copies hang on, at quiescent current):
+
+| corner | ref, before / after | A before | B before | A after | B after | B - ref after | S/H held pair, before / after |
+|---|---|---|---|---|---|---|---|
+| tt | 389.1 / 389.2 | 449.4-465.6 | 303.4-321.3 | 389.5-389.9 | 388.1-388.3 | -0.8 to -1.1 | 322.7 / 386.6 |
+| slow_cold | 412.0 / 412.2 | 458.6-478.1 | 336.7-358.8 | 413.3-413.6 | 410.1-410.4 | -1.7 to -2.0 | 359.3 / 409.1 |
+| fast_hot | 377.1 / 377.1 | 463.1-472.6 | 274.0-287.9 | 377.3-378.1 | 375.5-376.0 | -1.1 to -1.6 | 291.2 / 374.1 |
+
+Check against the running clock (scratch: the run deck before the fix at tt and fast_hot,
+Vck a 6.5 MHz PULSE after the same operating point, `tran 1n 4u 0 4n`, phase-end
+samples).  From the old point the pairs come back at about 0.7 of their offset a period
+(the split between A and B, 162 mV at tt at the start: 7.5 mV after 8 periods, 1.6 mV
+after 12).  After 24 periods (3.7 us) the
+gates sit at 388.8-389.3 mV at tt and 376.3-377.3 mV at fast_hot, A and B alike, within
+1.7 mV of the released deck's.  The release's timing is settled too: releasing at
+2.8 us, or at 4.2 us, or at 3.5 us with a 6 us transient moved each block's noise by at
+most 0.5 % at any corner.  The variant kept reads within 0.35 % of the 6 us one.
+
+Runs: `signoff sim signoff/baksif.toml model --corner C --samples 0 --out build/signoff/m_C`
+at tt, slow_cold and fast_hot, extracted cint1, 2026-12-21, worktree wn1.  Before = the
+same command on the bench before the fix (out build/signoff/base_C, same day), which
+reads the CI of 87305aa's snr to the digit.  Noise is the bench's sampled noise of the
+differential state as node current (nA rms a sample), before -> after.  The split is the
+bench's in-band noise by block (sh / cint1 / cint2 / cint3):
+
+| corner | snr_db before | after | sh | cint1 | cint2 | cint3 | split after |
+|---|---|---|---|---|---|---|---|
+| tt | 56.15 | 55.77 | 27.83 -> 27.84 | 39.09 -> 40.91 | 38.80 -> 40.96 | 43.16 -> 45.60 | 13 / 37 / 40 / 10 % |
+| slow_cold | 57.29 | 57.09 | 24.49 -> 24.51 | 34.14 -> 34.84 | 34.04 -> 35.07 | 37.86 -> 39.02 | 13 / 37 / 40 / 10 % |
+| fast_hot | 56.08 | 54.48 | 31.27 -> 31.28 | 38.67 -> 47.28 | 36.89 -> 46.14 | 40.73 -> 51.33 | 12 / 38 / 40 / 10 % |
+
+The integrators' noise power rose by 9.5 / 11.4 / 11.6 % at tt, 4.1 / 6.1 / 6.2 % at
+slow_cold and 49.5 / 56.5 / 58.8 % at fast_hot (cint1 / cint2 / cint3); the S/H's is
+unchanged (its held pair is parked off its node).  The integrated gate noise hardly moves
+(cint1 at fast_hot: 87.2 -> 87.8 uV).  The node's impedance falls at the quiescent point
+(2256 -> 1856 Ohm for cint1 at fast_hot, 2214 -> 2040 at tt), and the noise as node
+current goes as its inverse.  Every other figure of the runs (gain, residue, mirror, image
+rejection, band edges, fits, rail drift) is unchanged to the printed digit: the block deck
+is not touched.  The noise deck's analyses took 40.4 / 38.7 / 44.5 CPU-seconds against
+52.0 / 66.4 / 53.8 before (noise.log, `rusage time`).
+
+Against the scratch method of the R24 section (the held gates tied to the reference's gate
+by 0 V sources, on this unit; scratch runs at tt and fast_hot), the release reads 2.0-3.1 %
+less integrator noise power.  A tie grounds the held gate to the reference in AC; the
+release leaves it on its own capacitance, as a held memory is.  The figures on the unit
+before R23 (55.69 / 56.90 / 54.52 dB, ties) and these agree on the outcome.
+
+Outcome: the snr row (55 dB) is missed at fast_hot, 54.48 dB, by 0.52 dB; it is met at tt
+(55.77) and slow_cold (57.09).  Nothing in the design was changed to move it.  What it
+would take (`python3 -m baksif.budget`, part a'', from the figures above; estimates, not
+built):
+
+- the row: the integrators' C (J/G)^2 x 1.15 at fast_hot, that is 1.15 times their units
+  (+0.13 mA at tt, about 1.50 mW against the 2 mW row, 4.49 pF a memory, 1.24 mm^2 of
+  integrators drawn as cint1 is, against 1.08), or J x 1.071 at the same C and G (inside
+  the square-law headroom bound of J x 1.14 at slow_cold; +0.06 mA);
+- 58 dB: x 2.71, units x 2.71 (+1.52 mA, 3.17 mW), or J x 1.14 and units x 2.07 (+1.22 mA,
+  2.80 mW).  Neither route fits the 2 mW row now (before the fix J x 1.14 and units x 1.34
+  did, at 1.91 mW).  Units alone inside the row (x 1.62) reach 56.3 dB at the worst
+  corner;
+- 60 dB: x 5.48 (units x 5.48, 6.1 mW; or J x 1.14 and x 4.18, 5.4 mW).
+
+signoff/pending: `noise_held_gates` removed; `baksif:spec:snr` added with this analysis;
+`snr_budget` with these figures.
+
+Not run: the model's mismatch draws (no draw moves the noise deck, which runs at the
+nominal point only), agree (it does not use the noise deck), the crossings, and the CI.
+The tables of README.md and doc/datasheet.md still carry the CI of 87305aa's snr (56.15 /
+57.29 / 56.08 dB, "met") until the next CI run writes them; their text points here.
+
+Seen on the way, not changed: the block deck (benches/model_blocks.sp) starts its PULSE
+clock low, so its own operating point holds phase 2, and its phase-1 memories start off
+their quiescent gate in the same way.  The running clock brings them back at about 0.7 a
+period during N_WARM's 18 phases (9 periods), before the fit window.  The offset is
+common to a pair's p and n sides, so it does not reach the differential outputs to first
+order.
 
 ## CI time (review R28): where the cost per simulated microsecond went
 
