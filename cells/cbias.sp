@@ -45,17 +45,32 @@ XP2 bp bp vdda vdda sg13_lv_pmos w=1.5u l=4u
 * of the full-scale run (tone_fs, slow_cold: -0.90 dB, -39.86 dBc): not kept.
 * The figures above are review R4's, on the earlier units.  Review R23 (the fast, hot end):
 * the reference and its copies on the re-split unit (cells/gcopy.sp) and bp from a 1.5/3 um
-* diode (below); the bn stack as it was: bn 0.445 / 0.471 / 0.576 / 0.687 V at ff_hot_lo /
-* fast_hot / tt / slow_cold, within 0.03 V of the best fixed bn of a static sweep at the hot
-* corners and 0.06 V above it at slow_cold (benches/memhold.sp with fixed gates, scratch).
+* diode (below).  Review R23, attempt 3 (doc/design-notes.md): XN1b is eight 4/1 um fingers
+* (32 um), as cint1 draws it.  It was one 16/1 um finger here and eight 2/1 um fingers in
+* the drawing (LVS merges parallel fingers); the narrow fingers' higher V_TH held the drawn
+* cint1's bn 39-47 mV above this netlist's: 0.484 / 0.511 / 0.619 / 0.734 V against 0.445 /
+* 0.471 / 0.576 / 0.687 V at ff_hot_lo / fast_hot / tt / slow_cold (benches/memhold.sp with
+* the stack as drawn; 0.484 V in the front end's full-scale run).  Now bn 0.446 / 0.472 /
+* 0.583 / 0.700 V here and in the drawing: near the best fixed bn of a static sweep at the
+* hot corners and tt (benches/memhold.sp with fixed gates, scratch: about 0.42-0.47 /
+* 0.46-0.48 / 0.58-0.60 V) and above it at slow_cold (0.66 V holds +40 uA to -0.41 %, 0.70 V
+* to -0.58 %); the front end at full scale at ff_hot_lo with bn held by a source in the S/H
+* and cint1 read its best at 0.435-0.45 V (-2.23 dB; 0.42 and 0.47 V -2.29 dB), so a bn
+* from a replica of a held memory, which is a fixed bn at each corner, cannot close that
+* row.  The stack's current is the copy XP1's: unchanged (a cbiast draws 7.57 uA from vdda
+* at tt, its three branches, against 7.56 uA with the stack as drawn before).
 .subckt cbiast vdda vss bn bp
 XRN r r vss vss sg13_lv_nmos w=4.08u l=10u ng=8
 XRP r r vdda vdda sg13_lv_pmos w=6.88u l=2.83u ng=8
 * bn: PMOS copy of the reference into the stack XN1 over XN1b
 XP1 bn r vdda vdda sg13_lv_pmos w=6.88u l=2.83u ng=8
 XN1 bn bn m vss sg13_lv_nmos w=1u l=1u
-* XN1b: wide and short, weak inversion: its V_GS is about V_TH, so bn follows the threshold
-XN1b m m vss vss sg13_lv_nmos w=16u l=1u
+* XN1b: wide and short, weak inversion: its V_GS is about V_TH, so bn follows the threshold.
+* Eight 4 um fingers, as drawn.  At ff_hot_lo the kit's V_TH reads 0.178 V for eight 2 um
+* fingers (16 um), 0.136 V for one 16 um finger (above the model's 10 um finger range) and
+* 0.170 V for eight 4 um fingers, whose twice total width brings V_GS back to the one
+* finger's (0.118 against 0.117 V); bn is within 13 mV of that one finger's at every corner
+XN1b m m vss vss sg13_lv_nmos w=32u l=1u ng=8
 * bp: NMOS copy of the reference out of a 1.5/3 um PMOS diode: bp 0.150 / 0.158 / 0.195 /
 * 0.255 V at ff_hot_lo / fast_hot / tt / slow_cold (review R23; 1.5/8 um before, bp 0.06 /
 * 0.06 / 0.07 / 0.11 V: with the wider PMOS cascode it left the held memory's P cascode in

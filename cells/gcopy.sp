@@ -27,9 +27,12 @@
 *                  current).  Fingers inside the model's 0.15-10 um range (R15).
 *   PC 1.1/1 um    PMOS cascode finger, twice the old 0.55/1 um, as NC.
 * Held at its partner's node beside greg and cbiast (benches/memhold.sp, static, signoff sim
-* at each corner, 2026-12-21): held error at -40 / -20 / +20 / +40 uA -0.48 / -0.18 / -0.23 /
-* -1.19 % at tt, -0.60 / -0.20 / -0.17 / -0.50 % at slow_cold, -1.02 / -0.30 / -1.12 / -2.91 %
-* at fast_hot, -1.59 / -0.34 / -1.39 / -4.19 % at ff_hot_lo (the old unit with cbiast's old
+* at each corner, 2026-12-21, cbiast's XN1b as eight 4 um fingers, review R23 attempt 3):
+* held error at -40 / -20 / +20 / +40 uA -0.50 / -0.20 / -0.24 / -1.17 % at tt, -0.62 /
+* -0.23 / -0.21 / -0.57 % at slow_cold, -1.02 / -0.30 / -1.12 / -2.91 % at fast_hot, -1.58 /
+* -0.34 / -1.39 / -4.20 % at ff_hot_lo (with XN1b one 16 um finger, before: -0.48 / -0.18 /
+* -0.23 / -1.19, -0.60 / -0.20 / -0.17 / -0.50, the same at fast_hot, -1.59 / -0.34 / -1.39 /
+* -4.19 %; the old unit with cbiast's old
 * bp: -0.43 / -0.18 / -0.32 / -1.93, -0.26 / -0.14 / -0.18 / -0.54, -1.66 / -0.49 / -1.70 /
 * -4.25, -2.49 / -0.51 / -2.06 / -5.89 %).  Review R23's attempts, the whole filter with
 * cint1 drawn and extracted (signoff sim, 2026-12-21; the old unit after reviews R26, R27

@@ -229,7 +229,9 @@ without margin or a check that cannot fail; *low* costs time, area or clarity.
        from a 1.5/3 um diode; cint1 redrawn.  Held error at +40 uA, fast_hot: -2.91 %
        (-4.25 % before).  Attempts (cascodes 4x and 2x) in doc/design-notes.md, "The fast,
        hot end".  Not done: bn from a replica of a held memory (pending
-       ``bn_held_replica``).
+       ``bn_held_replica``); attempt 3 ("The fast, hot end (review R23), attempt 3") bounds
+       it with bn from a source (best -2.23 dB) and draws cbiast's XN1b as eight 4 um
+       fingers, as its schematic now states (the drawn bn sat 39-47 mV high).
      - ``benches/memhold.sp`` (recorded runs at four corners, cells/gcopy.sp); rows
        ``fs_gain_fast_hot`` and ``fs_thd_fast_hot`` (tone_fs at fast_hot) and, in
        crossings, ``core_fs_gain_err`` (``benches/iq_fs.sp``, the front end at full scale
@@ -237,7 +239,7 @@ without margin or a check that cannot fail; *low* costs time, area or clarity.
        unit.
      - CI; met at fast_hot (full-scale centre gain -1.36 dB, band edges 0.376 dB); the
        front end at full scale at ff_hot_lo open (pending
-       ``crossings:spec:core_fs_gain_err``, -2.33 dB)
+       ``crossings:spec:core_fs_gain_err``, -2.33 dB; -2.23 dB after attempt 3)
    * - R24
      - The SNR estimate left out the noise of every copy that feeds one block from another
        (about 0.5 dB, fast_hot near 55.2 dB against 55).

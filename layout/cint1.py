@@ -69,10 +69,12 @@ W_IN_SW, NF_IN_SW = 4.0, 2
 W_INJ = 1.8                       # nsw: the gate switches' charge-injection dummies (icore wdum)
 # cbiast (one, shared by both cores): name, kind, finger W, L, fingers, d, g, s.  The
 # reference and its copies are 8 units of the memory fingers; bn is the stack of a 1/1 um
-# diode (N1) over a 16/1 um diode (N1b, eight 2 um fingers, node bm); bp a 1.5/3 um diode.
+# diode (N1) over a 32/1 um diode (N1b, eight 4 um fingers, node bm, as cells/cbias.sp
+# states them); bp a 1.5/3 um diode.  Review R23, attempt 3: eight 2 um fingers (16 um)
+# set bn 39-47 mV above the schematic's one 16 um finger (narrow fingers, higher V_TH).
 BIAS = [("RN", N, *UNIT["N"], 8, "br", "br", "vss"),
         ("N2", N, *UNIT["N"], 8, "bp", "br", "vss"),
-        ("N1", N, 1.0, 1.0, 1, "bn", "bn", "bm"), ("N1b", N, 2.0, 1.0, 8, "bm", "bm", "vss"),
+        ("N1", N, 1.0, 1.0, 1, "bn", "bn", "bm"), ("N1b", N, 4.0, 1.0, 8, "bm", "bm", "vss"),
         ("RP", P, *UNIT["P"], 8, "br", "br", "vdda"), ("P1", P, *UNIT["P"], 8, "bn", "br", "vdda"),
         ("P2", P, 1.5, 3.0, 1, "bp", "bp", "vdda")]
 

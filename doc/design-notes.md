@@ -1059,7 +1059,8 @@ cascodes.  cint1 is 349,190 um^2 (314,924 before): the wider cascode rows.  Rows
 signoff/crossings.toml, `core_fs_gain_err` (benches/iq_fs.sp: the S/H and cint1 at full
 scale at ff_hot_lo, where vdda and the node are lowest).  Not done: bn from a replica of a
 held memory at its lowest node (the review's other lever); cbiast's bn was left as it is,
-within 0.03 V of the best fixed bn of a static sweep at the hot corners.
+within 0.03 V of the best fixed bn of a static sweep at the hot corners (the schematic's;
+the drawn stack sat 39-47 mV higher, and no bn closes the row: attempt 3, the last note).
 
 ## CI time (review R28), attempt 2: the clock's breakpoints
 
@@ -1126,3 +1127,150 @@ with a 2 ns cap, and with 3 ns it read cint1's gain 0.011 dB off the reference a
 mismatch of 0.0082 dB where the reference reads 0.0002 dB (48.6 CPU-s); backward Euler
 (maxord 1) ran the offset draw but took 678 CPU-s (PULSE and gear: about 200 s alone).  So
 the stop is not gear's alone, and the smooth clock stays a lead, not a fix.
+
+## The fast, hot end (review R23), attempt 3
+
+The row: `core_fs_gain_err` (signoff/crossings.toml), the S/H and the extracted cint1 at
+full scale at ff_hot_lo against the counts' ideal, -2.33 dB against +-1.5 dB after attempts
+1 and 2 (note above).  The lever the architecture names (section 4, "Headroom (fast_hot
+and ff at 1.08 V)"): bn from a replica of a held memory at its lowest node, not from the
+quiescent reference.  Analysed before building, since cbiast's bn already sat near the best
+fixed bn of a static sweep.
+
+**The bound on any bn.**  A replica sets one bn at each corner, so a fixed bn swept over
+its range bounds what a replica can do.  benches/memhold.sp (scratch copies of signoff's
+run folder, cbiast's bn output left open and bn from a source), held error at -40 / -20 /
++20 / +40 uA:
+
+| bn | ff_hot_lo | fast_hot |
+|---|---|---|
+| 0.40 V | -2.21 / -0.39 / -1.78 / -3.95 % | -1.61 / -0.55 / -1.93 / -3.35 % |
+| 0.42 V | -1.84 / -0.34 / -1.56 / -3.92 % | -1.32 / -0.41 / -1.63 / -3.04 % |
+| 0.44 V | -1.62 / -0.34 / -1.42 / -4.11 % | -1.15 / -0.33 / -1.39 / -2.87 % |
+| 0.46 V | -1.51 / -0.36 / -1.34 / -4.46 % | -1.05 / -0.30 / -1.20 / -2.85 % |
+| 0.48 V | -1.46 / -0.42 / -1.30 / -4.90 % | -1.00 / -0.31 / -1.08 / -2.98 % |
+| 0.50 V | -1.45 / -0.51 / -1.29 / -5.32 % | -1.00 / -0.34 / -1.01 / -3.19 % |
+| cbiast (0.445 / 0.471 V) | -1.59 / -0.34 / -1.39 / -4.19 % | -1.02 / -0.30 / -1.12 / -2.91 % |
+
+No bn takes the +40 uA error near half of cbiast's: a lower bn gives the cascode the
+volts and takes them from the memory NMOS under it, and the +-20 uA and -40 uA states lose.
+The row's own figure with bn held by a source (scratch copies of the iq_fs run folder at
+ff_hot_lo, a source on bn inside the S/H's cbiast and inside the extracted cint1):
+
+| bn | 0.40 | 0.42 | 0.435 | 0.445 | 0.45 | 0.455 | 0.46 | 0.47 | 0.50 V | cbiast as drawn |
+|---|---|---|---|---|---|---|---|---|---|---|
+| gain_err_db | -2.456 | -2.288 | -2.236 | -2.230 | -2.235 | -2.243 | -2.255 | -2.287 | -2.413 | -2.328 |
+
+The best any bn does is -2.23 dB, at cbiast's schematic level: a replica cannot close the
+row, and none was built (signoff/pending `bn_held_replica`).
+
+**What the sweep found.**  With cbiast's own bn the run read -2.33 dB, as at 0.48-0.49 V:
+the drawn cint1's bn sat at 0.484 V (saved in a scratch run), not the 0.445 V of the
+schematic.  XN1b, the weak-inversion diode under bn, was one 16/1 um finger in
+cells/cbias.sp and eight 2/1 um fingers in the drawing (LVS merges parallel fingers, W
+adds); the narrow fingers' higher V_TH (0.178 against 0.136 V at ff_hot_lo, the kit's
+operating point) lifted the drawn bn 39-47 mV at every corner:
+0.484 / 0.511 / 0.619 / 0.734 V against 0.445 / 0.471 / 0.576 / 0.687 V at ff_hot_lo /
+fast_hot / tt / slow_cold (memhold with the stack as drawn).  The S/H, cint2 and cint3 run
+the schematic.  (The 16 um finger was also above the model's 10 um finger range, note
+"Full scale at slow_cold compresses".)
+
+**The change, kept.**  XN1b is eight 4/1 um fingers (32 um), in cells/cbias.sp (`ng=8`) and
+in the drawing (layout/cint1.py `BIAS`; V_TH 0.170 V, twice the width bringing V_GS back):
+bn 0.446 / 0.472 / 0.583 / 0.700 V in both, within 13 mV of the old schematic's at every
+corner (sixteen 2 um fingers, 32 um, read 0.454 / 0.479 / 0.593 / 0.712 V: the
+narrow-finger shift stays).  The stack's current is the copy
+XP1's: a cbiast draws 7.57 uA at tt (7.56 uA before), no power added.  cint1 is 2 um
+taller for the 4 um fingers, 350,175 um^2 (349,190); DRC, LVS and extraction pass
+(`signoff run signoff/cint1.toml --only drc,lvs,pex`).  Figures (2026-12-21, nominal,
+extracted cint1):
+
+| figure | before | attempt 3 |
+|---|---|---|
+| core_fs_gain_err, iq_fs at ff_hot_lo | -2.3284 dB | -2.2298 dB |
+| core_gain_err, iq at ff_hot_lo (half scale) | -1.16 dB | -1.1499 dB |
+| core_gain_err at ss_cold_lo_bcs / ff_hot_lo_bcs | -0.45 / -1.04 dB | -0.3397 / -1.0449 dB |
+| fs_gain / fs_thd at slow_cold, tone_fs | -0.40 dB / -58.47 dBc | -0.354 dB / -58.09 dBc |
+| fs_gain / fs_thd at fast_hot, tone_fs | -1.363 dB / -47.23 dBc | -1.371 dB / -47.22 dBc |
+| passband_edges tt / slow_cold / fast_hot | 0.146 / 0.278 / 0.376 dB | 0.140 / 0.238 / 0.386 dB |
+| memhold +40 uA held, ff_hot_lo / fast_hot / tt / slow_cold | -4.19 / -2.91 / -1.19 / -0.50 % | -4.20 / -2.91 / -1.17 / -0.57 % |
+
+(memhold runs the schematic, which moved only by up to 13 mV; its figures are the
+S/H's, cint2's and cint3's, whose bn rose that much at slow_cold.  "Before" for the whole
+filter is the CI of 87305aa; core_fs_gain_err's before is this branch's run before the
+change.)  What moved is cint1's bn, 34-39 mV lower: at slow_cold, where it sat 0.07 V or
+more above its best, full scale and the band edges gain 0.05 and 0.04 dB (THD 0.4 dB
+higher, still 18 dB inside) and the cold crossing's front end 0.11 dB; at fast_hot both
+lose about 0.01 dB; the row gains 0.10 dB, as the source at 0.445 V had read.
+
+**Why the row stays open: the headroom budget.**  The held memory of memhold, by the
+kit's PSP operating point (V_TH and saturation voltage vdss of the 10 um N finger and of
+its 1 um cascode; the node is the partner's; run before the change, bn 0.445 / 0.471 /
+0.576 / 0.687 V):
+
+| corner | V_TH, N finger | X = 0: vdss N + NC against the node | X = +40 uA |
+|---|---|---|---|
+| slow_cold | 0.260 V | 0.164 + 0.102 = 0.266 V, node 0.413 V | 0.232 + 0.119 = 0.351 V, node 0.307 V |
+| tt | 0.193 V | 0.200 + 0.118 = 0.318 V, node 0.389 V | 0.263 + 0.131 = 0.394 V, node 0.298 V |
+| fast_hot | 0.120 V | 0.248 + 0.136 = 0.384 V, node 0.378 V | 0.312 + 0.147 = 0.459 V, node 0.295 V |
+| ff_hot_lo | 0.120 V | 0.233 + 0.134 = 0.367 V, node 0.354 V | 0.306 + 0.146 = 0.452 V, node 0.260 V |
+
+The node is the sampling NMOS's V_TH plus its overdrive; the held NMOS at +X needs its own
+overdrive, higher by about 2X/G, and the cascode's vdss on top.  So the stack holds while
+V_TH is above about 2X/G + vdss_NC: 0.30 V for cint1's peak state (34 uA at full scale)
+at G = 406 uS, where the long N finger has 0.12 V at ff, 70 C (0.26 V at slow_cold).  At
++40 uA at ff_hot_lo the held memory's NMOS sits at V_DS 0.189 V (vdss 0.306 V) and its
+cascode at 0.071 V (vdss 0.146 V), both in triode; bn only chooses how that deficit is
+split, which is why its sweep is flat.  Other levers, each with memhold at ff_hot_lo
+(held error at -40 / +40 uA) and where run the row's scratch deck:
+
+- bp held by a source at 0.10 / 0.20 V (cbiast 0.150 V): -1.65 / -3.97 %, -1.50 / -4.91 %;
+  iq_fs -2.367 / -2.482 dB.
+- The N cascode finger 1/0.5, 1/0.7, 1/2, 2/2 um: +40 uA -4.08 / -4.08 / -4.47 / -4.34 %;
+  2/1 with the P cascode 2.2/1 um (attempt 1) -0.94 / -3.83 % (iq_fs -2.18 dB, recorded).
+- The N/P split at the same L: N 0.42 um with P 1.0 um -2.53 / -3.58 % (G 391 uS); N 0.65,
+  P 0.72 um -1.12 / -5.44 %: a split moves the deficit between the two stacks.
+- More J and G at the same states (greg's rppd shorter by k; G, J and vdda rise): k = 0.9 /
+  0.8 / 0.7: -1.19 / -3.31, -0.90 / -2.60, -0.69 / -2.05 % (G 436 / 471 / 513 uS, J 25.9 /
+  29.7 / 34.7 uA, vdda 0.800 / 0.833 / 0.872 V; 406 uS, 22.9 uA, 0.773 V now); iq_fs
+  -2.011 / -1.725 / -1.485 dB.  That is the headroom the row asks for: about 0.1 V more vdda
+  at ff_hot_lo (G x1.26, J x1.51).  The same k everywhere puts slow_cold's vdda at 0.997 V
+  (0.931 V now; the architecture's ceiling 0.98 V for the pass device at 1.08 V) and tt's
+  J at 30.6 uA a memory (20.2 uA), about 1.5 times the core's current against the 2 mW
+  row: not built.
+- Smaller states (iq_fs with the tone at 5 / 10 / 13 / 16 / 20 uA, gain against the ideal at
+  that amplitude): -0.82 / -1.16 / -1.46 / -1.81 / -2.33 dB.  The row holds to about 13 uA
+  (cint1's states about 22 uA), and the design aim of +-1.0 dB is missed even at 5 uA at
+  this corner: about -0.8 dB of the loss is there at small states, where the held error is
+  small; it was not traced in this attempt.
+
+Leads for a next attempt (not tried): a rail that rises where V_TH is low and not at
+slow_cold (greg's G target following the NMOS threshold, or greg holding the quiescent node
+instead of G: about +0.1 V at ff_hot_lo, none at slow_cold), or cint1's states smaller
+against G in the synthesis (a noise cost).
+
+Not run on the change: the tone bench (power, centre gain, THD; the power is the same by
+the stack's current), the model's decks (snr, image rejection), offset, agree, cint1's
+iq_mismatch, the crossings' regulator and clock rows (greg and clkgen are unchanged).
+
+Commands (2026-12-21, this branch):
+
+    signoff sim signoff/crossings.toml iq_fs --corner ff_hot_lo --out build/signoff/x_iqfs
+    (before the change: the same, --out build/signoff/x_iqfs_base)
+    signoff sim signoff/crossings.toml iq --corner ff_hot_lo --samples 0
+    signoff sim signoff/crossings.toml iq --corner ss_cold_lo_bcs,ff_hot_lo_bcs --samples 0
+    signoff sim signoff/baksif.toml tone_fs --corner slow_cold,fast_hot
+    signoff sim signoff/baksif.toml passband --corner slow_cold,fast_hot
+    signoff sim signoff/baksif.toml passband --corner tt
+    signoff sim signoff/crossings.toml memhold --corner ff_hot_lo
+    signoff sim signoff/baksif.toml memhold --corner tt,slow_cold,fast_hot
+    make extracted; signoff run signoff/cint1.toml --only drc,lvs,pex
+    signoff run signoff/cint1.toml --only faults     (the layout fault still caught)
+
+The sweeps are scratch decks, not in the repository: copies of the run folders that
+`signoff sim ... memhold` and `... iq_fs` leave under build/signoff/NAME/spec, edited (bn
+or bp from a source; greg's two rppd lengths times k; the gmemc and reference fingers; the
+deck's `amp`), run with `ngspice -b run.sp` beside signoff's .spiceinit
+(SPICE_USERINIT_DIR=build/signoff/NAME/spice) and read by `SIGNOFF_DIR=folder python3
+benches/iq_post.py --fs`; the device figures are memhold's held memory's PSP operating
+point (`@n.xp40.xh.xmn.nsg13_lv_nmos[vdss]` and the like).
