@@ -916,7 +916,14 @@ def report():
         f"{(POWER_TT_W + 1.2 * k['i_extra'])*1e3:.2f} mW, row {POWER_ROW_W*1e3:.0f} mW), memory "
         f"gate {k['c_mem']*1e12:.2f} pF, integrators {k['area_drawn']/1e6:.2f} mm^2 drawn as "
         f"cint1 is; or (B) J x {math.sqrt(k['M']):.3f} at the same C and G (inside its bound "
-        f"J x {x:.2f}, square law): +{(math.sqrt(k['M']) - 1) * k['i_now']*1e3:.2f} mA at tt")
+        f"J x {x:.2f}, square law): +{(math.sqrt(k['M']) - 1) * k['i_now']*1e3:.2f} mA at tt, "
+        "with the states scaled up by as much (new counts)")
+    # Attempt 4 (doc/design-notes.md, "SNR after finding N1 (attempt 4)"): at fixed counts
+    # J/G moves no noise (the noise as node current goes as G sqrt(kT/C) against the
+    # specification's full scale), and greg's replica is gmem, not the unit
+    say("  at fixed counts the SNR goes as C/G^2 = tau/G, not C (J/G)^2 (attempt 4, "
+        "doc/design-notes.md): a unit's W/L alone moves J and G together under greg, and a "
+        "higher vdda has 8 mV of pass-device saturation left at the crossing ss_cold_lo_bcs")
     s_fh, sh_fh = MODEL_SNR_FULL["fast_hot"]
     say(f"  the S/H's share ({100 * sh_fh['sh']:.0f} % at fast_hot), which neither route "
         f"lowers, bounds both at {s_fh - 10 * math.log10(sh_fh['sh']):.1f} dB there")

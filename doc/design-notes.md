@@ -1249,3 +1249,80 @@ with a 2 ns cap, and with 3 ns it read cint1's gain 0.011 dB off the reference a
 mismatch of 0.0082 dB where the reference reads 0.0002 dB (48.6 CPU-s); backward Euler
 (maxord 1) ran the offset draw but took 678 CPU-s (PULSE and gear: about 200 s alone).  So
 the stop is not gear's alone, and the smooth clock stays a lead, not a fix.
+
+## SNR after finding N1 (attempt 4): stronger inversion
+
+The miss: the model's SNR at fast_hot is 54.48 dB against the 55 dB row (finding N1).  The
+plan was the architecture's lever, stronger inversion of the memory unit: a smaller W/L at
+the same gate area, so that greg's rail, holding G = 1/R, would give more J at the same G
+and C (the budget's J x 1.071).  Not met; the design is unchanged (R23's unit).
+
+Cause, in three parts.
+- greg regulates its own replica (gmem, 6/3 and 24/3 um), not the unit: the unit's W/L
+  leaves vdda where it is, so J and G of every memory move together.  N 0.51/10 ->
+  0.46/10 and P 0.86/2.83 -> 0.90/3.28 um (0.90 of each W/L; N is at the model's 10 um, so
+  N's lost area goes to P) read J/G +0.9 % at fast_hot, G -9.9 % (table below).
+- With the finger counts fixed, the full-scale currents are the specification's and do
+  not scale with J: the noise as node current goes as G sqrt(kT/C), so the SNR goes as
+  C/G^2 = tau/G.  J/G counts only with the states scaled by J (the counts' k), which the
+  budget's route B assumes (inversion_bound).  The lowered G did buy the SNR: +0.87 dB at
+  tt, +0.88 dB at fast_hot.
+- Each of C/G^2's levers hits another row.  tau at slow_cold: the band edge error there
+  grows by about 0.075 dB per % of tau (0.278 dB now, row 0.5 dB: about 3 % left, worth
+  about 0.26 dB of SNR).  J at fast_hot: a held memory beside a low node (review R23)
+  loses more with less J, and full scale there reads -1.49 dB at J -9 % (row -1.5 dB).
+  vdda: making greg's vdda rise (replica and core W x b) gives the J back but the
+  crossing ss_cold_lo_bcs has 8.4 mV of pass-device saturation left (row
+  greg_pass_saturated), and b = 0.9 already takes it to -2.6 mV.
+
+Static runs (scratch copies of `signoff sim signoff/baksif.toml memhold --corner C`, one
+diode-connected memory beside greg and cbiast added for J, 2026-12-22).  G and J of a
+64-unit memory at zero current, vdda; held error of a +40 uA state at fast_hot:
+
+| unit (N; P um), greg | G tt / slow_cold / fast_hot uS | J uA | vdda V | held +40 uA, fast_hot |
+|---|---|---|---|---|
+| 0.51/10; 0.86/2.83 (R23, kept) | 423.0 / 380.1 / 453.6 | 20.17 / 14.69 / 27.82 | 0.869 / 0.931 / 0.817 | -2.91 % |
+| 0.46/10; 0.90/3.28 (4a) | 382.0 / 341.5 / 408.9 | 18.28 / 13.21 / 25.31 | 0.869 / 0.931 / 0.817 | -3.42 % |
+| 0.51/10; 1.15/3.78 (4b, P area +1.9 um^2) | - / 377.9 / 449.0 | - / - / 27.43 | as kept | -3.02 % |
+| 0.413/10; 0.916/3.72, greg W x 0.8 | 381.3 / 335.7 / 407.6 | 19.67 / 13.80 / 27.82 | 0.904 / 0.955 / 0.866 | -2.91 % |
+
+The last row is the brief's point (J kept at fast_hot, G -10 %, J/G +11 %), reached only
+with greg's replica and core at 0.8 of their W: vdda +25 mV at slow_cold and G -12 % there
+(tau +13 %).  greg's loop deck at ss_cold_lo_bcs (scratch copies of `signoff sim
+signoff/crossings.toml loop --corner ss_cold_lo_bcs`, replica, M1, M2 and their copies
+at b times their W): pass |Vds| - |Vdsat| 8.4 / 3.7 / -2.6 / -21.4 mV, vdda 0.966 / 0.971 /
+0.977 / 0.995 V at b = 1 / 0.95 / 0.9 / 0.8.
+
+Whole filter, each unit with cint1 redrawn and extracted (`make layout extracted`;
+`signoff sim signoff/baksif.toml BENCH --corner C`, 2026-12-22; before = the CI figures and
+the R23 unit's runs of finding N1):
+
+| figure | before | 4a: 0.90 of the W/L | 4b: P on 25 % more area |
+|---|---|---|---|
+| model snr_db tt | 55.77 | 56.64 (gain 0.004 dB, ibr 32.80 dB) | 56.63 (gain 0.086 dB, ibr 32.78 dB) |
+| model snr_db fast_hot | 54.48 (rerun here: 54.475, gain -0.679 dB, ibr 32.56 dB) | no value; 55.35 by scratch (below) | no value |
+| passband edge_err_db slow_cold | 0.278 | 1.075 (+0.4 MHz -0.95, +1.6 MHz +0.46 dB against -0.49) | 2.028 (-1.12, +1.46) |
+| tone_fs fast_hot gain, thd | -1.363 dB, -47.2 dBc | -1.487 dB, -45.7 dBc | not run |
+
+The model at fast_hot gave no value for either unit: the noise deck's transient operating
+point (optran, 20 ns steps to 5 us) stopped on 'timestep too small' at the clock
+generator's xclk.ckb (killed after 16 and 9 CPU-minutes of retries).  A scratch copy of
+4a's noise deck with 10 ns steps ran; with 4a's block deck it reads 55.35 dB at fast_hot
+(gain -0.615 dB), each block's noise as node current 28.28 / 42.80 / 41.62 / 46.32 nA
+against 31.28 / 47.28 / 46.14 / 51.33 (sh / cint1 / cint2 / cint3; -18 % in power; the
+model bench's own code on the run's files, /tmp scratch).  The same scratch with 10 ns
+steps on the kept unit reads 54.475 dB, as the bench does with 20 ns.  The integrated
+gate noise hardly moved (cint1 87.76 -> 87.90 uV); the node's impedance rose with 1/G
+(1856 -> 2054 Ohm).  The noise deck's step is a
+fragility a changed unit must expect; it was not changed here.
+
+What would meet the row, not tried: settling at slow_cold freed (the band edges' tau
+sensitivity; "Band edges after the SNR fix"), so that G may fall there; or the hold at
+the fast, hot end made independent of J (bn from a replica of a held memory at its lowest
+node, `bn_held_replica`), after which smaller units at the same tau (SNR as 1/G) or a
+lower G cost only the class AB range.  A greg whose vdda rises at the fast, hot corners
+alone would do the same for J.  Each is a change of the architecture's plan, for review.
+
+Not run (no unit kept): tone at tt and fast_hot, passband at tt and fast_hot, offset,
+tone_fs at slow_cold, model at slow_cold, `signoff run signoff/cint1.toml` on either
+redrawn cint1 (both drew and extracted without error; the kept drawing is rebuilt).
