@@ -16,18 +16,20 @@ baksif iq_fs: the S/H and cint1 at full scale, +1 MHz, nominal (design review R2
 .include $ROOT/cells/cmc.sp
 .include $ROOT/cells/cbias.sp
 .param tclk={2/13e6} amp=20u
-Vsup vsup 0 PWL(0 0 100n {vdd})
-Rsup vsup vdd 0.5
+* supply: 100 ns ramp at the pins (review R28, attempt 3: through the 0.5 Ohm of source it
+* had, one run in about twenty stopped on 'timestep too small' at vdd with trtol 100;
+* doc/design-notes.md "CI time (review R28), attempt 3")
+Vsup vdd 0 PWL(0 0 100n {vdd})
 Vck ckx 0 PULSE(0 {vdd} 20n 1n 1n {tclk/2-1n} {tclk})
 Rck ckx clk 200
 XCLK vdd 0 clk p1 p1e p2 p2e clkgen
 XREG vdd 0 vdda greg
 Vcmx vcmx 0 PWL(0 0 100n 0.35)
 * the signal currents follow the supply source too (no current into an unpowered chip)
-Bip vcmx iip I = 0.5*{amp}*cos(2*pi*1e6*time)*v(vsup)/{vdd}
-Bin vcmx iin I = -0.5*{amp}*cos(2*pi*1e6*time)*v(vsup)/{vdd}
-Bqp vcmx iqp I = 0.5*{amp}*sin(2*pi*1e6*time)*v(vsup)/{vdd}
-Bqn vcmx iqn I = -0.5*{amp}*sin(2*pi*1e6*time)*v(vsup)/{vdd}
+Bip vcmx iip I = 0.5*{amp}*cos(2*pi*1e6*time)*v(vdd)/{vdd}
+Bin vcmx iin I = -0.5*{amp}*cos(2*pi*1e6*time)*v(vdd)/{vdd}
+Bqp vcmx iqp I = 0.5*{amp}*sin(2*pi*1e6*time)*v(vdd)/{vdd}
+Bqn vcmx iqn I = -0.5*{amp}*sin(2*pi*1e6*time)*v(vdd)/{vdd}
 Rip iip vcmx 200k
 Rin iin vcmx 200k
 Rqp iqp vcmx 200k
@@ -59,7 +61,13 @@ XLqn vdda 0 lqn lqn gmem
 * points, are stepped less finely; at tt, two fixed draws, iq_mismatch_db moved under
 * 0.001 dB and gain_err_db 0.007 dB, in 29 % less CPU than with trtol 7 and a 2 ns cap
 * (signoff sim iq, tt, --samples 2, 2026-12-21); not run at other corners with this option
-.option method=gear reltol=1e-3 trtol=20
+* review R28, attempt 3: trtol 100 (20 before).  The PULSE clock's breakpoints and the step
+* cap set the steps at the edges and on the flat tops, and the truncation test binds little
+* there: on the iq deck (tt, draw 1) 38 % fewer Newton iterations, I/Q mismatch and gain
+* error within 0.0004 / 0.005 dB; the other benches at three corners in doc/design-notes.md
+* ("CI time (review R28), attempt 3")
+* KLU as in the other decks (review R28; left out when this deck was written)
+.option method=gear reltol=1e-3 trtol=100 klu
 .save v(vdda) i(Vfip) i(Vfin) i(Vfqp) i(Vfqn)
 .control
 set num_threads=1

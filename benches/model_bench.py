@@ -74,19 +74,27 @@ def phase_start(k):
 
 
 def stair_lines(seq, n):
-    """I sources (vcmx -> terminal): +u/2 into the p terminal, -u/2 into the n terminal."""
+    """B sources (vcmx -> terminal): +u/2 into the p terminal, -u/2 into the n terminal.
+
+    Each staircase is a piecewise-linear function of time inside a B source rather than a
+    PWL source: the same steps (2 ns ramps from 2 ns into each phase), but its corners are
+    not breakpoints, each of which restarts ngspice's step at a tenth of the gap to the next
+    one at first order (review R28, attempt 3; doc/design-notes.md "CI time (review R28),
+    attempt 3").  The last level is repeated at t = 1 s, since pwl() extends its last segment.
+    """
     lines = ["* staircase currents, written by benches/model_bench.py (sequence "
              f"'{STAIR_SEQUENCE}', {n} phases)"]
     for (b, p), vals in seq.items():
         for side, sgn in (("p", 1), ("n", -1)):
-            pts = ["0 0"]
+            pts = [("0", "0")]
             for k in range(n):
                 t0 = phase_start(k) + 2e-9
                 level = sgn * 0.5 * AMP[b] * vals[k]
-                prev = pts[-1].split()[1]
-                pts.append(f"{t0:.4e} {prev}")
-                pts.append(f"{t0 + 2e-9:.4e} {level:.5e}")
-            lines.append(f"I{b}{p}{side} vcmx {b}{p}{side} PWL({' '.join(pts)})")
+                pts.append((f"{t0:.4e}", pts[-1][1]))
+                pts.append((f"{t0 + 2e-9:.4e}", f"{level:.5e}"))
+            pts.append(("1", pts[-1][1]))
+            body = ", ".join(f"{t}, {v}" for t, v in pts)
+            lines.append(f"B{b}{p}{side} vcmx {b}{p}{side} I = pwl(time, {body})")
     return lines
 
 

@@ -18,8 +18,10 @@ baksif model blocks: each block alone between its sources and loads, driven by s
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .param tclk={2/13e6}
-Vsup vsup 0 {vdd}
-Rsup vsup vdd 0.5
+* supply: steady, at the pins (review R28, attempt 3: through the 0.5 Ohm of source it
+* had, one run in about twenty stopped on 'timestep too small' at vdd with trtol 100;
+* doc/design-notes.md "CI time (review R28), attempt 3")
+Vsup vdd 0 {vdd}
 Vck ckx 0 PULSE(0 {vdd} 20n 1n 1n {tclk/2-1n} {tclk})
 Rck ckx clk 200
 XCLK vdd 0 clk p1 p1e p2 p2e clkgen
@@ -138,7 +140,12 @@ XLcoqn vdda 0 lcoqn lcoqn gmem
 * trtol 20 and a 4 ns cap on the step: the offset and iq decks (two draws) and the tone deck
 * read the same figures with them at tt in 27-38 % less CPU (signoff sim, 2026-12-21)
 * review R28: the KLU solver (doc/design-notes.md, "CI time (review R28)")
-.option method=gear reltol=1e-3 trtol=20 klu
+* review R28, attempt 3: trtol 100 (20 before).  The PULSE clock's breakpoints and the step
+* cap set the steps at the edges and on the flat tops, and the truncation test binds little
+* there: on the iq deck (tt, draw 1) 38 % fewer Newton iterations, I/Q mismatch and gain
+* error within 0.0004 / 0.005 dB; the other benches at three corners in doc/design-notes.md
+* ("CI time (review R28), attempt 3")
+.option method=gear reltol=1e-3 trtol=100 klu
 .save v(vdda) i(VLsoip) i(VLsoin) i(VLsoqp) i(VLsoqn) i(VLafip) i(VLafin) i(VLafqp) i(VLafqn)
 + i(VLbfip) i(VLbfin) i(VLbfqp) i(VLbfqn) i(VLbbip) i(VLbbin) i(VLbbqp) i(VLbbqn)
 + i(VLcbip) i(VLcbin) i(VLcbqp) i(VLcbqn) i(VLcoip) i(VLcoin) i(VLcoqp) i(VLcoqn)

@@ -9,8 +9,10 @@ baksif offset: the whole filter at zero input, with mismatch
 * of FS (design review R19: the read of the first circuit had settled by 5.5 us).
 .include $ROOT/cells/baksif.sp
 .param tclk={2/13e6}
-Vsup vsup 0 PWL(0 0 100n {vdd})
-Rsup vsup vdd 0.5
+* supply: 100 ns ramp at the pins (review R28, attempt 3: through the 0.5 Ohm of source it
+* had, one run in about twenty stopped on 'timestep too small' at vdd with trtol 100;
+* doc/design-notes.md "CI time (review R28), attempt 3")
+Vsup vdd 0 PWL(0 0 100n {vdd})
 Vck ckx 0 PULSE(0 {vdd} 20n 1n 1n {tclk/2-1n} {tclk})
 Rck ckx clk 200
 Vcmx vcmx 0 PWL(0 0 100n 0.35)
@@ -38,7 +40,12 @@ XLqn vdda 0 lqn lqn gmem
 * tt, --samples 2, 2026-12-21); at fast_hot draw 2 read 1.7300 % against 1.7312 % (draw 1
 * not compared); slow_cold not run with this option
 * review R28: the KLU solver (doc/design-notes.md, "CI time (review R28)")
-.option method=gear reltol=1e-3 trtol=20 klu
+* review R28, attempt 3: trtol 100 (20 before).  The PULSE clock's breakpoints and the step
+* cap set the steps at the edges and on the flat tops, and the truncation test binds little
+* there: on the iq deck (tt, draw 1) 38 % fewer Newton iterations, I/Q mismatch and gain
+* error within 0.0004 / 0.005 dB; the other benches at three corners in doc/design-notes.md
+* ("CI time (review R28), attempt 3")
+.option method=gear reltol=1e-3 trtol=100 klu
 .save v(vdda) i(Voip) i(Voin) i(Voqp) i(Voqn)
 .control
 set num_threads=1

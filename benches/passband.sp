@@ -10,9 +10,10 @@ baksif passband: the shape of the passband on transistors, six complex tones at 
 * The tone frequencies, phases and amplitude are also written in passband_post.py.
 .include $ROOT/cells/baksif.sp
 .param tclk={2/13e6} a=1.5u
-* supply: 100 ns ramp through 0.5 Ohm of source and wiring
-Vsup vsup 0 PWL(0 0 100n {vdd})
-Rsup vsup vdd 0.5
+* supply: 100 ns ramp at the pins (review R28, attempt 3: through the 0.5 Ohm of source it
+* had, one run in about twenty stopped on 'timestep too small' at vdd with trtol 100;
+* doc/design-notes.md "CI time (review R28), attempt 3")
+Vsup vdd 0 PWL(0 0 100n {vdd})
 * clock: 6.5 MHz, 50 %, 1 ns edges, through 200 Ohm; first rising edge at 20 ns
 Vck ckx 0 PULSE(0 {vdd} 20n 1n 1n {tclk/2-1n} {tclk})
 Rck ckx clk 200
@@ -24,10 +25,10 @@ Vcmx vcmx 0 PWL(0 0 100n 0.35)
 .param ph1=0 ph2=1.9 ph3=4.2 ph4=0.9 ph5=3.1 ph6=5.4
 .func zi(t) {cos(2*pi*0.4e6*t+ph1)+cos(2*pi*1e6*t+ph2)+cos(2*pi*1.6e6*t+ph3)+cos(-2*pi*0.4e6*t+ph4)+cos(-2*pi*1e6*t+ph5)+cos(-2*pi*1.6e6*t+ph6)}
 .func zq(t) {sin(2*pi*0.4e6*t+ph1)+sin(2*pi*1e6*t+ph2)+sin(2*pi*1.6e6*t+ph3)+sin(-2*pi*0.4e6*t+ph4)+sin(-2*pi*1e6*t+ph5)+sin(-2*pi*1.6e6*t+ph6)}
-Bip vcmx iip I = 0.5*{a}*zi(time)*v(vsup)/{vdd}
-Bin vcmx iin I = -0.5*{a}*zi(time)*v(vsup)/{vdd}
-Bqp vcmx iqp I = 0.5*{a}*zq(time)*v(vsup)/{vdd}
-Bqn vcmx iqn I = -0.5*{a}*zq(time)*v(vsup)/{vdd}
+Bip vcmx iip I = 0.5*{a}*zi(time)*v(vdd)/{vdd}
+Bin vcmx iin I = -0.5*{a}*zi(time)*v(vdd)/{vdd}
+Bqp vcmx iqp I = 0.5*{a}*zq(time)*v(vdd)/{vdd}
+Bqn vcmx iqn I = -0.5*{a}*zq(time)*v(vdd)/{vdd}
 Rip iip vcmx 200k
 Rin iin vcmx 200k
 Rqp iqp vcmx 200k
@@ -52,6 +53,11 @@ XLqn vlim 0 lqn lqn gmem
 * review R28: trtol 20 and the KLU solver, as the tone bench (doc/design-notes.md, "CI time
 * (review R28)"); at tt the band edges read 0.553 dB (0.5475 before); with the
 * 4 ns cap of the tone deck they read 0.610 dB, so the cap stays at 2 ns here
+* review R28, attempt 3: trtol stays 20 here.  At slow_cold against a reference run (reltol
+* 1e-4, trtol 7, 1 ns cap: edge_err_db 0.2888) trtol 20 reads 0.2778, 40 reads 0.2627 and
+* 100 reads 0.2412 (the +1.6 MHz gain 0.004 dB off the reference at 20, 0.054 dB at 100):
+* the band edges want finer steps than the other benches' reads (doc/design-notes.md "CI time
+* (review R28), attempt 3")
 .option method=gear reltol=1e-3 trtol=20 klu
 .save v(vdda) i(Voip) i(Voin) i(Voqp) i(Voqn)
 .control

@@ -7,9 +7,10 @@ baksif tone_fs: the whole filter at full scale, +1 MHz, for the slow_cold row (r
 * against the 8-10 us window (R22) and prints gain_db and thd_dbc.
 .include $ROOT/cells/baksif.sp
 .param tclk={2/13e6} amp=20u
-* supply: 100 ns ramp through 0.5 Ohm of source and wiring
-Vsup vsup 0 PWL(0 0 100n {vdd})
-Rsup vsup vdd 0.5
+* supply: 100 ns ramp at the pins (review R28, attempt 3: through the 0.5 Ohm of source it
+* had, one run in about twenty stopped on 'timestep too small' at vdd with trtol 100;
+* doc/design-notes.md "CI time (review R28), attempt 3")
+Vsup vdd 0 PWL(0 0 100n {vdd})
 * clock: 6.5 MHz, 50 %, 1 ns edges, through 200 Ohm; first rising edge at 20 ns
 Vck ckx 0 PULSE(0 {vdd} 20n 1n 1n {tclk/2-1n} {tclk})
 Rck ckx clk 200
@@ -18,10 +19,10 @@ Rck ckx clk 200
 * rises with the supply: the mixer shares it
 Vcmx vcmx 0 PWL(0 0 100n 0.35)
 * the signal currents follow the supply source too (no current into an unpowered chip)
-Bip vcmx iip I = 0.5*{amp}*cos(2*pi*1e6*time)*v(vsup)/{vdd}
-Bin vcmx iin I = -0.5*{amp}*cos(2*pi*1e6*time)*v(vsup)/{vdd}
-Bqp vcmx iqp I = 0.5*{amp}*sin(2*pi*1e6*time)*v(vsup)/{vdd}
-Bqn vcmx iqn I = -0.5*{amp}*sin(2*pi*1e6*time)*v(vsup)/{vdd}
+Bip vcmx iip I = 0.5*{amp}*cos(2*pi*1e6*time)*v(vdd)/{vdd}
+Bin vcmx iin I = -0.5*{amp}*cos(2*pi*1e6*time)*v(vdd)/{vdd}
+Bqp vcmx iqp I = 0.5*{amp}*sin(2*pi*1e6*time)*v(vdd)/{vdd}
+Bqn vcmx iqn I = -0.5*{amp}*sin(2*pi*1e6*time)*v(vdd)/{vdd}
 Rip iip vcmx 200k
 Rin iin vcmx 200k
 Rqp iqp vcmx 200k
@@ -45,7 +46,12 @@ XLqn vlim 0 lqn lqn gmem
 * review R28: trtol 20 and the KLU solver, as the tone bench (doc/design-notes.md, "CI time
 * (review R28)"); the 4 ns cap of the tone deck moved the full-scale gain by
 * 0.035 dB at slow_cold, so the cap stays at 2 ns here
-.option method=gear reltol=1e-3 trtol=20 klu
+* review R28, attempt 3: trtol 100 (20 before).  The PULSE clock's breakpoints and the step
+* cap set the steps at the edges and on the flat tops, and the truncation test binds little
+* there: on the iq deck (tt, draw 1) 38 % fewer Newton iterations, I/Q mismatch and gain
+* error within 0.0004 / 0.005 dB; the other benches at three corners in doc/design-notes.md
+* ("CI time (review R28), attempt 3")
+.option method=gear reltol=1e-3 trtol=100 klu
 .save v(vdda) i(Vsup) i(Voip) i(Voin) i(Voqp) i(Voqn)
 .control
 set num_threads=1
