@@ -1474,3 +1474,118 @@ alone would do the same for J.  Each is a change of the architecture's plan, for
 Not run (no unit kept): tone at tt and fast_hot, passband at tt and fast_hot, offset,
 tone_fs at slow_cold, model at slow_cold, `signoff run signoff/cint1.toml` on either
 redrawn cint1 (both drew and extracted without error; the kept drawing is rebuilt).
+
+## CI time (review R28), attempt 3: the smooth clock's stops, and the truncation test
+
+The smooth clock (attempt 2's lead) was taken up first, and is not taken.  Hand runs of
+signoff's own decks (one thread each on a machine shared with other runs, so Newton
+iterations are the measure where CPU seconds are noisy; `rusage all`; 2026-12-22):
+
+- Where it stops.  Saving the clock nodes up to the stop (the offset draw of attempt 2, and
+  the iq deck at tt, draw 1) showed the same thing both times: one accepted step of 2.7-3 ns
+  crosses a whole clock edge (the input clk from 1.20 V to 0.02-0.59 V, the clock
+  generator's first stages half-way), and every later step fails down to 4e-21 s.  The clock
+  generator's input gates swing about 2 fC, under the charge floor of ngspice's truncation
+  test (chgtol 1e-14 C, times trtol), so no truncation error saw the edge; the PULSE's
+  breakpoints are what keep a step from crossing one.
+- What was tried against it, each on a deck that had stopped: chgtol 1e-15 (the offset draw
+  with a 100 pF supply capacitor ran, 0.8135 % against 0.8137 %; the iq deck through the
+  0.5 Ohm supply stopped at 2.25 us at vdd, the offset deck at 2.79 us); 1 pF across the
+  ideal clock source, whose charge puts each edge in the truncation test (2 % more
+  iterations on the iq deck; passband at tt ran, tone_fs at slow_cold stopped at 11.56 us
+  and tone at slow_cold at 0.56 us, both at clk); the supply at the pins instead of through
+  0.5 Ohm (the iq and offset decks ran; passband at tt stopped at 7.56 us at iip, tone_fs at
+  slow_cold at 3.87 us at clk); a breakpoint 1 ns before each mid-edge from a dummy
+  triangle source (three decks that had stopped stopped again); abstol 1e-10 and vntol 1e-5
+  (stopped); trtol 7 or a 2 ns cap (ran, at no less CPU than PULSE).  A clock that stops
+  some runs cannot gate CI, so every deck keeps its PULSE clock.
+
+Taken: the truncation test's tolerance.  With PULSE's breakpoints at each clock edge and the
+cap on the flat tops, the truncation test sets few of the steps that matter to a read.  The
+iq deck at tt, draw 1 (S/H and extracted cint1, PULSE, 4 ns cap; reference: reltol 1e-4,
+trtol 7, 1 ns cap, 99,246 Newton iterations):
+
+| trtol, cap | Newton iterations | time points | iq_mismatch_db | gain_err_db | off the reference |
+|---|---|---|---|---|---|
+| reference | 99,246 | | 0.0139 | -0.5679 | |
+| 20, 4 ns (as built) | 29,622 | 6096 | 0.0133 | -0.5329 | 0.035 dB |
+| 40, 4 ns | 21,366 | 4235 | 0.0141 | -0.5308 | 0.037 dB |
+| 100, 4 ns (taken) | 18,420 | 3249 | 0.0137 | -0.5377 | 0.030 dB |
+| 40, 3 ns | 22,227 | 4629 | 0.0140 | -0.5473 | 0.021 dB |
+| 100, 3 ns | 19,435 | 3694 | 0.0138 | -0.5544 | 0.014 dB |
+| reltol 2e-3, trtol 20, 4 ns | 20,961 | 4239 | 0.0141 | -0.5309 | 0.037 dB |
+
+(The smooth clock with a 3 ns cap, trtol 20 and the supply at the pins: 18,660 iterations,
+-0.5351 dB.)  The band edges are the exception: passband at slow_cold against a reference
+run (reltol 1e-4, trtol 7, 1 ns cap, 2400 CPU-s) reads edge_err_db 0.2888 there, trtol 20
+0.2778, trtol 40 0.2627 and trtol 100 0.2412 (the +1.6 MHz gain -0.3786 / -0.3828 /
+-0.4018 / -0.4324 dB): the error grows with trtol and flatters the row, so passband keeps
+trtol 20.
+
+With trtol 100 one of 28 transient runs stopped the same way at vdd (the iq deck at tt,
+draw 2, at 2.48 us, 2.3 ns after a clock edge, through the 0.5 Ohm supply source; signoff
+sim, three corners of every bench, 2026-12-22).  With the supply at the pins (the source on
+vdd, as the noise deck has always had it) none of 49 runs stopped: the ten iq draws at tt
+(draw 2 among them), the model's eleven block decks at tt and its nominal ones at slow_cold
+and fast_hot, five offset draws at fast_hot and two at tt and slow_cold, tone, agree (its
+block deck and its tone), tone_fs and passband at their corners and the three crossing runs.  The 0.5 Ohm was the bench's
+own choice (the architecture gives benches a real source impedance for signals and clocks,
+none for the supply); the figures below show what it moved.  Cause of the stop not found
+beyond a Newton failure at vdd from which no smaller step recovers.
+
+Taken in this attempt: trtol 100 in the tone, tone_fs, offset, iq, iq_fs, agree-tone and
+model block decks, each with its cap as it was (passband keeps trtol 20); the supply at the
+pins in those decks and passband; the model's staircases as piecewise-linear functions of
+time in B sources (the same steps, without two breakpoints a phase); KLU in iq_fs, which
+lacked it.  Before: the CI of 87305aa; after: `signoff sim` of each bench on this change
+(extracted cint1 of review R23's unit, before the bn diode's redrawing), 2026-12-22.  CPU
+seconds are of one run (or the sum of a command bench's decks), on a loaded machine:
+
+| bench, corner | before | after | CPU s, before -> after |
+|---|---|---|---|
+| tone, tt | -0.1936 / 32.8638 / -69.5031 / 1.3444 / 2.479 | -0.1971 / 32.8631 / -69.5729 / 1.3459 / 2.479 | 929 -> 543 |
+| tone, slow_cold | -0.1893 / 32.893 / -73.538 / 0.9034 / 3.3252 | -0.1997 / 32.8818 / -73.8984 / 0.9051 / 3.3252 | 855 -> 393 |
+| tone, fast_hot | -0.8049 / 32.4019 / -59.6777 / 1.9963 / 1.9406 | -0.8129 / 32.3976 / -59.7451 / 1.9987 / 1.9406 | 904 -> 416 |
+| tone_fs, slow_cold | -0.4001 / -58.4695 | -0.4126 / -58.4584 | 504 -> 289 |
+| tone_fs, fast_hot | -1.3633 / -47.2266 | -1.371 / -47.2152 | 638 -> 335 |
+| agree, tt | 0.0967 | 0.094 | 623 -> 299 |
+| agree, slow_cold | 0.0934 | 0.0934 | 495 -> 269 |
+| agree, fast_hot | 0.1271 | 0.1241 | 543 -> 277 |
+| model, tt | -0.0978 / 32.7637 / 56.1516 / 0.2938 | -0.1043 / 32.7593 / 56.1502 / 0.2885 | 192 -> 149 |
+| model, tt draw 1 | -0.0759 / 32.7971 / 0.3242 | -0.0838 / 32.7902 / 0.3171 | 182 -> 143 |
+| model, tt draw 2 | -0.0949 / 32.7717 / 0.2623 | -0.1109 / 32.7586 / 0.2571 | 170 -> 148 |
+| model, slow_cold | -0.0954 / 32.7227 / 57.2878 / 0.3679 | -0.1051 / 32.7071 / 57.2844 / 0.36 | 168 -> 114 |
+| model, fast_hot | -0.6786 / 32.5573 / 56.0757 / 0.209 | -0.689 / 32.5491 / 56.0743 / 0.2069 | 216 -> 112 |
+| offset, tt draw 1 | 0.817 | 0.8162 | 266 -> 129 |
+| offset, tt draw 2 | 0.5909 | 0.59 | 264 -> 95 |
+| offset, slow_cold draw 1 | 0.7077 | 0.7078 | 196 -> 105 |
+| offset, slow_cold draw 2 | 0.5438 | 0.5437 | 195 -> 113 |
+| offset, fast_hot draw 1 | 0.8641 | 0.8623 | 230 -> 234 |
+| offset, fast_hot draw 2 | 0.5878 | 0.5871 | 246 -> 258 |
+| offset, fast_hot draw 3 | 0.2942 | 0.2941 | 237 -> 216 |
+| offset, fast_hot draw 4 | 0.2681 | 0.2667 | 236 -> 191 |
+| offset, fast_hot draw 5 | 0.2843 | 0.2848 | 231 -> 237 |
+| iq, tt draw 1 | 0.0133 / -0.5329 | 0.0137 / -0.5377 | 133 -> 126 |
+| iq, tt draw 2 | 0.0405 / -0.4963 | 0.0402 / -0.5081 | 130 -> 108 |
+| iq, ff_hot_lo | 0.0007 / -1.1615 | 0.0001 / -1.1582 | 96 -> 53 |
+| iq, ss_cold_lo_bcs | 0.003 / -0.4526 | 0.0032 / -0.4583 | 94 -> 55 |
+| iq_fs, ff_hot_lo | -2.3284 | -2.3225 | 97 -> 51 |
+| passband (trtol 20, supply at the pins), tt | 0.1463 | 0.1467 | 764 -> 796 |
+| passband (trtol 20, supply at the pins), slow_cold | 0.2778 | 0.279 | 678 -> 680 |
+| passband (trtol 20, supply at the pins), fast_hot | 0.3757 | 0.3749 | 818 -> 811 |
+
+Columns: tone gain_db / ibr_db / thd_dbc / power_mw / settle_us; tone_fs gain_db / thd_dbc;
+model gain_db / ibr_db / snr_db / fit_residual_pct (a draw has no snr); offset offset_pct;
+iq iq_mismatch_db / gain_err_db; iq_fs gain_err_db; passband edge_err_db; agree gain_err_db.
+The other eight iq draws at tt moved at most 0.0008 dB of I/Q mismatch and 0.008 dB of gain
+error, the other eight model draws at most 0.015 dB of gain and 0.013 dB of image rejection.
+Tolerance stated for this cut: 0.02 dB on gains and image rejection, 0.5 dB on THD, 0.02 us
+on settling, 0.005 % of full scale on offset, 0.01 mW on power; every figure above is
+inside it (the largest: the model's gain at tt draw 2, 0.016 dB; THD at slow_cold, 0.36 dB
+at -73.9 dBc).  The CPU seconds are of runs that shared the machine with up to twenty
+others; the whole filter's decks took about half their time, the iq decks 10-45 % less.
+Not compared before and after: cint1's own iq_mismatch row (the same deck as baksif's iq;
+in the CI of 87305aa its ten draws read the same figures as baksif's to the digit),
+greg_start, loop and clkgen_check (unchanged decks), cmkick, phase and memhold (not in CI;
+they keep their PULSE and 0.5 Ohm).  The figures in the CI that follows also carry review
+R23's attempt 3 (cbiast's bn diode drawn as simulated) and finding N1.
