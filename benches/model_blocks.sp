@@ -18,10 +18,12 @@ baksif model blocks: each block alone between its sources and loads, driven by s
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .param tclk={2/13e6}
-* supply: steady, at the pins (review R28, attempt 3: through the 0.5 Ohm of source it
-* had, one run in about twenty stopped on 'timestep too small' at vdd with trtol 100;
-* doc/design-notes.md "CI time (review R28), attempt 3")
-Vsup vdd 0 {vdd}
+* supply: steady, through 0.5 Ohm of source.  Review R28, attempt 3: at the pins, as the
+* other decks have it now, this deck's transient operating point stopped on 'timestep too
+* small' with trtol 100 at slow_cold on one draw of ten (draw 8, CI of 5f90e26; it runs
+* with the 0.5 Ohm, or with trtol 20; hand runs of that deck, 2026-12-22)
+Vsup vsup 0 {vdd}
+Rsup vsup vdd 0.5
 Vck ckx 0 PULSE(0 {vdd} 20n 1n 1n {tclk/2-1n} {tclk})
 Rck ckx clk 200
 XCLK vdd 0 clk p1 p1e p2 p2e clkgen
