@@ -301,26 +301,27 @@ def snr_circuit(corner, co=None, parts=False):
 # drives each integrator's inputs from the upstream copies of the filter as built (review
 # R24) and, since finding N1, starts its held memories at their quiescent sample (the
 # deck's release of p2e in the operating point's transient), on review R23's unit: `signoff
-# sim signoff/baksif.toml model --corner C --samples 0`, extracted cint1, 2026-12-21
-# (worktree wn1), snr_db and the in-band noise split the bench prints (its shares, rounded
-# by the bench to 1 %).  With the held gates where the deck's start left them (CI of
-# 87305aa): 56.15 / 57.29 / 56.08 dB; on the unit before R23: 55.85 / 56.95 / 55.47 dB;
-# before the full count (CI of b7465d5): 56.20 / 57.26 / 55.78 dB.  Scratch decks with the
-# held gates tied to the reference memory's gate (ideal sources, the unit before R23) read
-# 55.69 / 56.90 / 54.52 dB (doc/design-notes.md, "Noise counted in full (review R24)" and
-# "Noise deck's held memories (finding N1)").
+# sim signoff/baksif.toml model`, extracted cint1: the CI of e28e3d8 (2026-12-22, cbiast's
+# bn diode drawn as simulated), snr_db and the in-band noise split the bench prints (its
+# shares, rounded by the bench to 1 %); 55.77 / 57.09 / 54.48 dB with --samples 0 in
+# worktree wn1 before that diode, 2026-12-21.  With the held gates where the deck's start
+# left them (CI of 87305aa): 56.15 / 57.29 / 56.08 dB; on the unit before R23: 55.85 /
+# 56.95 / 55.47 dB; before the full count (CI of b7465d5): 56.20 / 57.26 / 55.78 dB.
+# Scratch decks with the held gates tied to the reference memory's gate (ideal sources, the
+# unit before R23) read 55.69 / 56.90 / 54.52 dB (doc/design-notes.md, "Noise counted in
+# full (review R24)" and "Noise deck's held memories (finding N1)").
 MODEL_SNR_FULL = {
-    "tt": (55.77, {"sh": 0.13, "cint1": 0.37, "cint2": 0.40, "cint3": 0.10}),
-    "slow_cold": (57.09, {"sh": 0.13, "cint1": 0.37, "cint2": 0.40, "cint3": 0.10}),
-    "fast_hot": (54.48, {"sh": 0.12, "cint1": 0.38, "cint2": 0.40, "cint3": 0.10}),
+    "tt": (55.79, {"sh": 0.13, "cint1": 0.38, "cint2": 0.40, "cint3": 0.10}),
+    "slow_cold": (57.11, {"sh": 0.13, "cint1": 0.37, "cint2": 0.40, "cint3": 0.10}),
+    "fast_hot": (54.51, {"sh": 0.12, "cint1": 0.37, "cint2": 0.41, "cint3": 0.10}),
 }
 SNR_ROW_DB = 55.0
 SNR_STRETCH_DB = 60.0
 # Areas of the integrators (um^2): `python3 scripts/area.py` (estimates, 2026-12-21) and
-# the drawn cint1 (signoff, cint1.area_um2): the drawing is ten times its estimate.
+# the drawn cint1 (signoff, cint1.area_um2, CI of e28e3d8): the drawing is ten times its estimate.
 AREA_EST_UM2 = {"cint1": 34809.0, "cint2": 37127.0, "cint3": 35803.0}
-AREA_CINT1_DRAWN_UM2 = 349190.0
-POWER_TT_W = 1.344e-3      # the power row at tt (tone, extracted cint1, CI of 87305aa)
+AREA_CINT1_DRAWN_UM2 = 350175.0
+POWER_TT_W = 1.346e-3      # the power row at tt (tone, extracted cint1, CI of e28e3d8)
 POWER_ROW_W = 2.0e-3
 N_MEM_INTEGRATORS = 24     # memories of the three integrators: four a core, two cores each
 
@@ -879,7 +880,7 @@ def report():
     # (a'') the design target and the stretch against the model with every copy counted
     say("")
     say("(a'') What 58 and 60 dB would cost, from the model with every copy into a node "
-        "counted (review R24; model bench, extracted cint1, 2026-12-21): SNR " + " / ".join(
+        "counted (review R24; model bench, extracted cint1, CI of e28e3d8): SNR " + " / ".join(
             f"{s:.2f}" for s, _ in MODEL_SNR_FULL.values()) + " dB (tt / slow_cold / "
         "fast_hot); a block's SNR goes as C (J/G)^2, tau = C/G kept near 9 ns")
     x = inversion_bound()

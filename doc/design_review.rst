@@ -237,9 +237,9 @@ without margin or a check that cannot fail; *low* costs time, area or clarity.
        crossings, ``core_fs_gain_err`` (``benches/iq_fs.sp``, the front end at full scale
        at ff_hot_lo); ``centre_gain``, ``offset`` and ``core_gain_err`` rerun on the new
        unit.
-     - CI; met at fast_hot (full-scale centre gain -1.36 dB, band edges 0.376 dB); the
-       front end at full scale at ff_hot_lo open (pending
-       ``crossings:spec:core_fs_gain_err``, -2.33 dB; -2.23 dB after attempt 3)
+     - CI; met at fast_hot (full-scale centre gain -1.38 dB, band edges 0.385 dB, CI of
+       e28e3d8); the front end at full scale at ff_hot_lo open (pending
+       ``crossings:spec:core_fs_gain_err``, -2.23 dB after attempt 3; -2.33 dB before)
    * - R24
      - The SNR estimate left out the noise of every copy that feeds one block from another
        (about 0.5 dB, fast_hot near 55.2 dB against 55).
@@ -264,7 +264,12 @@ without margin or a check that cannot fail; *low* costs time, area or clarity.
        then falls, so the held memories keep their quiescent sample (held gates within
        2 mV of the reference at the three corners).  ngspice's optran holds a PWL clock at
        its first value, so the timing is real R and C.  The snr row then misses at
-       fast_hot: 54.48 dB (55.77 / 57.09 at tt / slow_cold).
+       fast_hot: 54.51 dB (55.79 / 57.11 at tt / slow_cold; CI of e28e3d8).  Attempt 4
+       on the row (doc/design-notes.md, "SNR after finding N1 (attempt 4)"): a unit of
+       lower W/L
+       at the same gate area lowers G (greg regulates its own replica, not the unit)
+       and reached the row on the model only with the band edges at slow_cold far over
+       theirs; design unchanged.
      - ``model_bench.check_noise_deck`` refuses a deck whose blocks take the clock
        generator's p2e (``tests/test_model.py``); row ``snr`` at every corner; op and
        clocked scratch runs in doc/design-notes.md, "Noise deck's held memories (finding
@@ -295,8 +300,7 @@ without margin or a check that cannot fail; *low* costs time, area or clarity.
        before); signoff sim model, nominal, 2026-12-21.
      - ``make phase`` (recorded runs, doc/design-notes.md, "The phase budget"); row
        ``passband_edges`` at every corner.
-     - CI; met at every corner (0.146 / 0.278 / 0.376 dB, signoff sim passband,
-       2026-12-21)
+     - CI; met at every corner (0.140 / 0.240 / 0.385 dB, CI of e28e3d8)
    * - R27
      - The memory gate switch and its dummy were sized on the 32-unit memory; each dummy
        turns off on the edge that freezes its partner.
@@ -320,6 +324,18 @@ without margin or a check that cannot fail; *low* costs time, area or clarity.
        runs, cause not found; the noise deck's operating point in 5 us taken.  CI
        after both: 360 CPU-minutes by ``time``
        and 55 minutes on 8 cores (CI of 87305aa; 426 and 80 in the CI of b7465d5).
+       Attempt 3: the smooth clock's stop traced to one step crossing a whole clock edge
+       (the input gates' charge is under the truncation test's floor); chgtol, a
+       capacitor across the clock source, the supply at the pins and a breakpoint before
+       each edge each left some runs stopping: not taken.  Taken: trtol 100 in every
+       deck but passband (against a reference run its band edges at slow_cold read 0.011
+       dB off with trtol 20 and 0.048 dB with 100, flattering the row), the supply at the
+       pins (through 0.5 Ohm one of 28 runs stopped at vdd with trtol 100; the model's
+       block deck keeps the 0.5 Ohm, whose transient operating point stopped once at the
+       pins), the model's staircases without breakpoints, KLU in iq_fs; every figure
+       within the stated tolerance at three corners.  CI after it: 260 CPU-minutes by
+       ``time`` and 47 minutes on 8 cores (CI of e28e3d8; the first CI of the
+       attempt, 5f90e26, stopped on that operating point).
      - README's table of bench CPU times from the CI run; doc/design-notes.md, "CI time
        (review R28)".
      - open (pending ``ci_time``)
@@ -327,7 +343,8 @@ without margin or a check that cannot fail; *low* costs time, area or clarity.
      - cint1 is drawn at a few per cent of device density (0.31 mm^2).
      - medium
      - Deferred to the next issue, once the unit cell is settled (it changed here, R23:
-       349,190 um^2 now); the layout script draws the unit kept, DRC and LVS clean.
+       350,175 um^2 now, with cbiast's bn diode drawn as simulated); the layout script
+       draws the unit kept, DRC and LVS clean.
      - ``signoff run signoff/cint1.toml`` (DRC, LVS, extraction) in CI.
      - open (pending ``area``)
    * - L1
@@ -363,8 +380,8 @@ without margin or a check that cannot fail; *low* costs time, area or clarity.
      - low
      - None: the power row is the specification's at tt (met); the fast_hot figure is
        printed by every tone run.
-     - ``tone`` at fast_hot prints ``power_mw`` (CI): 2.00 mW at fast_hot, 0.90 mW at
-       slow_cold, the row's 1.344 mW at tt (CI of 87305aa)
+     - ``tone`` at fast_hot prints ``power_mw`` (CI): 2.00 mW at fast_hot, 0.91 mW at
+       slow_cold, the row's 1.346 mW at tt (CI of e28e3d8)
      - recorded
    * - L5
      - Lesser: at slow_cold, full scale, the memory NMOS drain jumps about 0.5 V for about

@@ -21,8 +21,8 @@ filter; synthesis, the error budget, the measurement code and the model are Pyth
 
 ## Results
 
-Every figure below comes from one run: `.ci/run` on a fresh clone of commit 87305aa with
-the shared lock beside it and HOME empty, 2026-12-21 (`make test`; its verdicts are at the
+Every figure below comes from one run: `.ci/run` on a fresh clone of commit e28e3d8 with
+the shared lock beside it and HOME empty, 2026-12-22 (`make test`; its verdicts are at the
 end of this section), read from each configuration's `build/signoff/NAME/spec/values.csv`
 and the benches' logs for the figures that no row judges.  **Extracted** means the whole
 filter (or, for `iq`, cint1 with its S/H sources and loads) with cint1's extracted netlist
@@ -36,81 +36,84 @@ row has draws).  The full datasheet, with the ports, the areas and the plots, is
 
 | Row | Limit | tt | slow_cold | fast_hot | Source | State |
 |---|---|---|---|---|---|---|
-| `centre_gain` (baksif) | -1.5 to 1.5 dB | -0.1936 dB | -0.1893 dB | -0.8049 dB | extracted | met |
-| `image_rejection` (baksif) | >= 25 dB | 32.72 dB (worst of 10) | 32.68 dB (worst of 10) | 32.51 dB (worst of 10) | model (block decks, extracted cint1) | met |
-| `image_rejection_stretch` (stretch) (baksif) | >= 32 dB | 32.72 dB (worst of 10) | 32.68 dB (worst of 10) | 32.51 dB (worst of 10) | model (block decks, extracted cint1) | met |
-| `iq_mismatch` (baksif) | <= 0.5 dB | 0.0405 dB (worst of 10) |  |  | extracted | met |
-| `offset` (baksif) | <= 2 % | 0.817 % (worst of 5) | 0.7077 % (worst of 5) | 0.8641 % (worst of 5) | extracted | met |
-| `thd` (baksif) | <= -40 dBc | -69.5 dBc | -73.54 dBc | -59.68 dBc | extracted | met |
-| `snr` (baksif) | >= 55 dB | 56.15 dB | 57.29 dB | 56.08 dB | model (block decks, extracted cint1) | met |
-| `snr_stretch` (stretch) (baksif) | >= 60 dB | 56.15 dB | 57.29 dB | 56.08 dB | model (block decks, extracted cint1) | **missed** (stretch) |
-| `power` (baksif) | <= 2 mW | 1.344 mW |  |  | extracted | met |
+| `centre_gain` (baksif) | -1.5 to 1.5 dB | -0.1509 dB | -0.1526 dB | -0.8328 dB | extracted | met |
+| `image_rejection` (baksif) | >= 25 dB | 32.72 dB (worst of 10) | 32.68 dB (worst of 10) | 32.48 dB (worst of 10) | model (block decks, extracted cint1) | met |
+| `image_rejection_stretch` (stretch) (baksif) | >= 32 dB | 32.72 dB (worst of 10) | 32.68 dB (worst of 10) | 32.48 dB (worst of 10) | model (block decks, extracted cint1) | met |
+| `iq_mismatch` (baksif) | <= 0.5 dB | 0.0434 dB (worst of 10) |  |  | extracted | met |
+| `offset` (baksif) | <= 2 % | 1.022 % (worst of 5) | 0.912 % (worst of 5) | 1.089 % (worst of 5) | extracted | met |
+| `thd` (baksif) | <= -40 dBc | -69.65 dBc | -72.44 dBc | -59.73 dBc | extracted | met |
+| `snr` (baksif) | >= 55 dB | 55.79 dB | 57.11 dB | 54.51 dB | model (block decks, extracted cint1) | **missed**, on pending |
+| `snr_stretch` (stretch) (baksif) | >= 60 dB | 55.79 dB | 57.11 dB | 54.51 dB | model (block decks, extracted cint1) | **missed** (stretch) |
+| `power` (baksif) | <= 2 mW | 1.346 mW |  |  | extracted | met |
 | `rail_settling` (baksif) | <= 10 us | 2.479 us | 3.325 us | 1.941 us | extracted | met |
-| `transistor_ibr_tt` (baksif) | >= 25 dB | 32.86 dB |  |  | extracted | met |
-| `transistor_ibr` (baksif) | >= 25 dB | 32.86 dB | 32.89 dB | 32.4 dB | extracted | met |
+| `transistor_ibr_tt` (baksif) | >= 25 dB | 32.9 dB |  |  | extracted | met |
+| `transistor_ibr` (baksif) | >= 25 dB | 32.9 dB | 32.92 dB | 32.38 dB | extracted | met |
 | `regulator_stability` (baksif) | >= 45 deg | 101.2 deg | 102.1 deg | 99.53 deg | schematic | met |
-| `model_agreement` (baksif) | <= 0.5 dB | 0.0967 dB | 0.0934 dB | 0.1271 dB | model against extracted | met |
+| `model_agreement` (baksif) | <= 0.5 dB | 0.0879 dB | 0.0838 dB | 0.1235 dB | model against extracted | met |
 | `ideal_response` (baksif) | <= 0.1 dB | 0 dB |  |  | model (ideal) | met |
 | `start_held_off` (baksif) | <= 10 us | 2 us | 2.692 us | 1.538 us | schematic | met |
-| `passband_edges` (baksif) | <= 0.5 dB | 0.1463 dB | 0.2778 dB | 0.3757 dB | extracted | met |
+| `passband_edges` (baksif) | <= 0.5 dB | 0.1399 dB | 0.2398 dB | 0.3853 dB | extracted | met |
 | `clkgen_gap12` (baksif) | 1.5 to 4 ns | 2.37 ns | 3.045 ns | 2.113 ns | schematic | met |
 | `clkgen_gap21` (baksif) | 1.5 to 4 ns | 2.37 ns | 3.045 ns | 2.113 ns | schematic | met |
 | `clkgen_early1` (baksif) | >= 1 ns | 2.378 ns | 2.694 ns | 2.236 ns | schematic | met |
 | `clkgen_early2` (baksif) | >= 1 ns | 2.382 ns | 2.698 ns | 2.24 ns | schematic | met |
 | `clkgen_no_overlap` (baksif) | >= 1  | 1  | 1  | 1  | schematic | met |
-| `fs_gain_slow_cold` (baksif) | -1.5 to 1.5 dB |  | -0.4001 dB |  | extracted | met |
-| `fs_thd_slow_cold` (baksif) | <= -40 dBc |  | -58.47 dBc |  | extracted | met |
-| `fs_gain_fast_hot` (baksif) | -1.5 to 1.5 dB |  |  | -1.363 dB | extracted | met |
-| `fs_thd_fast_hot` (baksif) | <= -40 dBc |  |  | -47.23 dBc | extracted | met |
-| `model_gain` (baksif) | -1.5 to 1.5 dB | -0.0978 dB | -0.0954 dB | -0.6786 dB | model (block decks, extracted cint1) | met |
-| `iq_mismatch` (cint1) | <= 0.5 dB | 0.0405 dB (worst of 10) |  |  | extracted | met |
+| `fs_gain_slow_cold` (baksif) | -1.5 to 1.5 dB |  | -0.3655 dB |  | extracted | met |
+| `fs_thd_slow_cold` (baksif) | <= -40 dBc |  | -58.11 dBc |  | extracted | met |
+| `fs_gain_fast_hot` (baksif) | -1.5 to 1.5 dB |  |  | -1.379 dB | extracted | met |
+| `fs_thd_fast_hot` (baksif) | <= -40 dBc |  |  | -47.21 dBc | extracted | met |
+| `model_gain` (baksif) | -1.5 to 1.5 dB | -0.0643 dB | -0.0678 dB | -0.7095 dB | model (block decks, extracted cint1) | met |
+| `iq_mismatch` (cint1) | <= 0.5 dB | 0.0434 dB (worst of 10) |  |  | extracted | met |
 
-What changed since the last release of these figures (the CI of b7465d5), from the design
-review of the landed filter (doc/design_review.rst, R23 to R29): the unit cell re-split so
-that the NMOS memory runs in stronger inversion (N 0.51/10 um, P 0.86/2.83 um, the same
-gate areas) with cascodes twice as wide and cbiast's bp from a shorter diode (R23, the
-fast, hot end); the integrator cores' common-mode arrays halved and their gate switches 3
-um (R26, R27, from a bench of the phase budget); 0.9 pF of clock wire a phase and tapered
-phase drivers (R25); the noise deck with every copy into a node (R24); and the CI-time
-cuts (R28).  The band edges are now met at every corner (0.548 dB at tt before), full
-scale at fast_hot is a row and met (-2.12 dB before), and the front end's crossings hold;
-the front end at full scale at ff_hot_lo misses (-2.33 dB; signoff/pending).
+What changed since the last release of these figures (the CI of 87305aa): the noise
+deck's held memories take their quiescent sample (finding N1, doc/design_review.rst), and
+with it the model's SNR at fast_hot reads 54.51 dB against the 55 dB row: on
+signoff/pending (`baksif:spec:snr`) with four attempts and what meeting it would cost;
+cbiast's bn diode is drawn as it is simulated (review R23, attempt 3: the drawn bn had sat
+39-47 mV high; a bn sweep shows no replica bn closes the front end at full scale at
+ff_hot_lo, -2.23 dB, on pending); and review R28's attempt 3 on CI time (trtol 100 in
+every deck but passband, the supply at the pins but for the model's block deck, the
+model's staircases without breakpoints): 260 CPU-minutes against 360, still over the 150
+(pending `ci_time`).  The redrawn bn moved the centre gain at tt from -0.19 to -0.15 dB
+and the offset's worst draws from 0.71-0.86 % to 0.91-1.09 % of full scale (the row is 2
+%); every other row moved by a few hundredths of a dB.
 
 The model at the nominal point of each corner (`model` bench, same run): centre gain
--0.10 / -0.10 / -0.68 dB, image residue -32.79 / -32.74 / -32.57 dB, mirror -55.6 / -55.6 /
--57.6 dB, band edges (centre removed) 0.19 / 0.17 / 0.63 dB from the ideal, SNR 56.15 /
-57.29 / 56.08 dB (an estimate from .noise, its held memories where the deck's start left
-them; with them at their quiescent sample, finding N1's bench fix, `signoff sim model
---samples 0` reads 55.77 / 57.09 / 54.48 dB, the row missed at fast_hot: signoff/pending
-`baksif:spec:snr`); its fits leave 0.21-0.37 % of the blocks' outputs
-unexplained (0.67-0.93 % in the CI of b7465d5), and its mirror is down with it; in-band
-noise at tt from cint2 40 %, cint1 37 %, the S/H 14 %, cint3 10 %.  The `agree` bench's
-own transistor tones read -0.19 / -0.19 / -0.81 dB.  Printed by the tone runs, judged by no
-row: image residue -33.06 dB at tt, mirror -84.4 dB (no mismatch in that bench), rail
-ripple 0.12 % peak to peak, power 0.90 / 2.00 mW at slow_cold / fast_hot (the row is the
-specification's at tt).
+-0.06 / -0.07 / -0.71 dB, image residue -32.81 / -32.77 / -32.55 dB, mirror -56.8 / -57.3 /
+-56.4 dB, band edges (centre removed) 0.18 / 0.16 / 0.65 dB from the ideal, SNR 55.79 /
+57.11 / 54.51 dB (an estimate from .noise, its held memories at their quiescent sample:
+the row missed at fast_hot, signoff/pending `baksif:spec:snr`); its fits leave 0.23-0.28 %
+of the blocks' outputs unexplained; in-band noise at tt from cint2 40 %, cint1 38 %, the
+S/H 13 %, cint3 10 %.  The `agree` bench's own transistor tones read -0.15 / -0.15 / -0.83
+dB.  Printed by the tone runs, judged by no row: image residue -33.05 dB at tt, mirror
+-84.2 dB (no mismatch in that bench), rail ripple 0.12 % peak to peak, power 0.91 / 2.00
+mW at slow_cold / fast_hot (the row is the specification's at tt).
 
 The crossing corners (`signoff/crossings.toml`: eleven corners of process, supply,
 temperature and passives beyond the three locked ones): the regulator's loop and the
 clock generator with the filter's switch gates and 0.9 pF of wire a phase hold at all
 eleven (in CI at every crossing); the front end's gain (the S/H and the extracted cint1
-against the counts' ideal, `core_gain_err`) reads -0.45 / -1.16 / -1.04 dB at
+against the counts' ideal, `core_gain_err`) reads -0.34 / -1.15 / -1.05 dB at
 ss_cold_lo_bcs / ff_hot_lo / ff_hot_lo_bcs, and at full scale at ff_hot_lo
-(`core_fs_gain_err`, benches/iq_fs.sp) -2.33 dB against 1.5 dB: on signoff/pending with its
-cause (the held memories' leak beside a low node) and its attempts.  Run by hand at sf /
-fs (2026-12-21): -0.47 / -0.55 dB.
+(`core_fs_gain_err`, benches/iq_fs.sp) -2.23 dB against 1.5 dB: on signoff/pending with its
+cause (the held memories' leak beside a low node: at ff, 70 C the N finger's threshold is
+0.12 V) and its three attempts.  Run by hand at sf / fs (2026-12-21, before the redrawn bn):
+-0.47 / -0.55 dB.
 
-The verdicts of `make test` in that run: pytest 142 passed and 2 xfailed; `SIGNOFF PASS
-baksif: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals` (25 of
-25 rows, 2 of 2 faults caught); `SIGNOFF PASS cint1: 6 passed; not applicable: lef, rebuilt,
-goals`; `SIGNOFF OPEN crossings (not signed off): 1 passed; open: spec; not applicable:
-logic, liberty, arcs, reference, rebuilt, goals, faults` (9 of 10 rows; core_fs_gain_err
-is on pending); exit 0, 55 minutes on 8 cores, 360 CPU-minutes by `time`.
+The verdicts of `make test` in that run: pytest 142 passed and 2 xfailed; `SIGNOFF OPEN
+baksif (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs,
+reference, rebuilt, goals` (24 of 25 rows; snr is on pending; 2 of 2 faults caught);
+`SIGNOFF PASS cint1: 6 passed; not applicable: lef, rebuilt, goals`; `SIGNOFF OPEN
+crossings (not signed off): 1 passed; open: spec; not applicable: logic, liberty, arcs,
+reference, rebuilt, goals, faults` (9 of 10 rows; core_fs_gain_err is on pending); exit 0,
+47 minutes on 8 cores, 260 CPU-minutes by `time`.  The first CI of these changes (5f90e26)
+stopped on one model block deck's operating point (doc/design-notes.md, "CI time (review
+R28), attempt 3"); the deck was mended and CI run again.
 
 The long records on the model (`make mc`, `make spectra`, run by hand on that run's model
-and offset bench folders): image rejection at 3 sigma 32.49 / 32.35 / 32.32 dB over 1000
-draws a corner; the model's offset at 3 sigma 1.48 / 1.28 / 1.59 % of full scale (one
-path at a time the model spreads about 1.2 times the transistors' locked draws;
+and offset bench folders): image rejection at 3 sigma 32.45 / 32.32 / 32.27 dB over 1000
+draws a corner; the model's offset at 3 sigma 1.44 / 1.26 / 1.55 % of full scale (one
+path at a time the model spreads about as the transistors' locked draws;
 doc/datasheet.md); SNR from 4096-sample spectra within 0.3 dB of the model's
 transfer-function figure.
 
@@ -126,7 +129,7 @@ tone from 12 us is rejected, and the output common mode stays put after the star
 The drawn cint1 (`doc/cint1_layout.png`, drawn by `python3 layout/plot.py`): I core left,
 Q core mirrored right, each memory common-centroid with its copies and dummies, the clock
 and memory-gate spines between vss shields, the summing and commutating nodes' lanes on
-Metal4 and Metal5 over a grounded Metal3 plate, the cascode bias on top; 491.9 x 709.9 um.
+Metal4 and Metal5 over a grounded Metal3 plate, the cascode bias on top; 491.9 x 711.9 um.
 
 ![cint1 layout](doc/cint1_layout.png)
 
@@ -134,7 +137,7 @@ Metal4 and Metal5 over a grounded Metal3 plate, the cascode bias on top; 491.9 x
 
 | Block | Area (um^2) | How |
 |---|---|---|
-| cint1 | 349,190 | drawn (`layout/cint1.py`; signoff, `cint1.area_um2`, in the CI run) |
+| cint1 | 350,175 | drawn (`layout/cint1.py`; signoff, `cint1.area_um2`, in the CI run) |
 | cint2 | 37,127 | estimate (`make area`, devices x surround x 2) |
 | cint3 | 35,803 | estimate |
 | sh (two) | 12,032 each | estimate |
@@ -157,40 +160,41 @@ review R28 budgets 150 CPU-minutes for all of CI):
 
 | bench | runs | CPU minutes |
 |---|---|---|
-| agree | 3 | 27.7 |
-| clkgen_check | 3 | 1.3 |
-| greg_start | 3 | 3.6 |
-| iq | 10 | 22.3 |
+| agree | 3 | 17.3 |
+| clkgen_check | 3 | 2.1 |
+| greg_start | 3 | 4.4 |
+| iq | 10 | 14.4 |
 | loop | 3 | 0.0 |
-| model | 33 | 95.0 |
-| offset | 15 | 58.4 |
-| passband | 3 | 37.7 |
-| tone | 3 | 44.8 |
-| tone_fs | 2 | 19.0 |
-| all | 78 | 309.7 |
+| model | 33 | 58.3 |
+| offset | 15 | 39.5 |
+| passband | 3 | 44.5 |
+| tone | 3 | 28.9 |
+| tone_fs | 2 | 13.0 |
+| all | 78 | 222.3 |
 
 `cint1`:
 
 | bench | runs | CPU minutes |
 |---|---|---|
-| iq | 10 | 18.9 |
-| all | 10 | 18.9 |
+| iq | 10 | 12.1 |
+| all | 10 | 12.1 |
 
 `crossings`:
 
 | bench | runs | CPU minutes |
 |---|---|---|
-| clkgen_check | 11 | 5.8 |
-| iq | 3 | 4.8 |
-| iq_fs | 1 | 1.6 |
+| clkgen_check | 11 | 6.0 |
+| iq | 3 | 3.0 |
+| iq_fs | 1 | 0.8 |
 | loop | 11 | 0.0 |
-| all | 26 | 12.2 |
+| all | 26 | 9.9 |
 
-The whole `.ci/run` took 55 minutes on 8 cores (360 CPU-minutes by `time`, the faults'
-reruns and the layout checks included; 80 minutes and 426 CPU-minutes in the CI of
-b7465d5), still over the 150 CPU-minutes aimed at (signoff/pending, `ci_time`; the two
-attempts of review R28 are in doc/design-notes.md).  What is still open is listed, with its
-reason, in `signoff/pending`.
+The whole `.ci/run` took 47 minutes on 8 cores (260 CPU-minutes by `time`, the faults'
+reruns (8.6 CPU-minutes of analysis) and the layout checks included; 55 minutes and 360
+CPU-minutes in the CI of 87305aa, 80 and 426 in that of b7465d5), still over the 150
+CPU-minutes aimed at (signoff/pending, `ci_time`; the three attempts of review R28 are in
+doc/design-notes.md).  What is still open is listed, with its reason, in
+`signoff/pending`.
 
 ## Use
 

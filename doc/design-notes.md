@@ -1535,7 +1535,8 @@ beyond a Newton failure at vdd from which no smaller step recovers.
 
 Taken in this attempt: trtol 100 in the tone, tone_fs, offset, iq, iq_fs, agree-tone and
 model block decks, each with its cap as it was (passband keeps trtol 20); the supply at the
-pins in those decks and passband; the model's staircases as piecewise-linear functions of
+pins in those decks and passband (the model's block deck went back to its 0.5 Ohm after the
+first CI, below); the model's staircases as piecewise-linear functions of
 time in B sources (the same steps, without two breakpoints a phase); KLU in iq_fs, which
 lacked it.  Before: the CI of 87305aa; after: `signoff sim` of each bench on this change
 (extracted cint1 of review R23's unit, before the bn diode's redrawing), 2026-12-22.  CPU
@@ -1589,3 +1590,15 @@ in the CI of 87305aa its ten draws read the same figures as baksif's to the digi
 greg_start, loop and clkgen_check (unchanged decks), cmkick, phase and memhold (not in CI;
 they keep their PULSE and 0.5 Ohm).  The figures in the CI that follows also carry review
 R23's attempt 3 (cbiast's bn diode drawn as simulated) and finding N1.
+
+The first CI of this attempt (`.ci/run` on a fresh clone of 5f90e26, 2026-12-22) stopped in
+`signoff run signoff/baksif.toml` after 38 minutes on 8 cores: the model's block deck at
+slow_cold, draw 8, failed its transient operating point ('timestep too small' at the
+initial time point, at clk), so image_rejection had no value there; every other run of
+baksif's configuration ran (the benches' analysis 193 CPU-minutes against 310 in the CI
+of 87305aa; cint1 and crossings did not run).  Hand runs of that draw's deck: with trtol
+100 and the supply at the pins the operating point stops; with trtol 20, or with the
+0.5 Ohm source back, it runs (an `option trtol=20` before `optran` does not help: the
+transient operating point runs inside the `tran` that follows).  The block deck keeps its
+0.5 Ohm (the ten draws and the nominal run at slow_cold and fast_hot then ran, and at tt
+the nominal one; `signoff sim model`, 2026-12-22), and the CI was run again.
