@@ -17,7 +17,7 @@ baksif iq_fs: the S/H and cint1 at full scale, +1 MHz, nominal (design review R2
 .include $ROOT/cells/cbias.sp
 .param tclk={2/13e6} amp=20u
 * supply: 100 ns ramp at the pins (review R28, attempt 3: through the 0.5 Ohm of source it
-* had, one run in about twenty stopped on 'timestep too small' at vdd with trtol 100;
+* had, one of 28 runs stopped on 'timestep too small' at vdd with trtol 100;
 * doc/design-notes.md "CI time (review R28), attempt 3")
 Vsup vdd 0 PWL(0 0 100n {vdd})
 Vck ckx 0 PULSE(0 {vdd} 20n 1n 1n {tclk/2-1n} {tclk})

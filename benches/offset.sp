@@ -10,7 +10,7 @@ baksif offset: the whole filter at zero input, with mismatch
 .include $ROOT/cells/baksif.sp
 .param tclk={2/13e6}
 * supply: 100 ns ramp at the pins (review R28, attempt 3: through the 0.5 Ohm of source it
-* had, one run in about twenty stopped on 'timestep too small' at vdd with trtol 100;
+* had, one of 28 runs stopped on 'timestep too small' at vdd with trtol 100;
 * doc/design-notes.md "CI time (review R28), attempt 3")
 Vsup vdd 0 PWL(0 0 100n {vdd})
 Vck ckx 0 PULSE(0 {vdd} 20n 1n 1n {tclk/2-1n} {tclk})

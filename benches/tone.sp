@@ -19,7 +19,7 @@ baksif tone: the whole filter from a supply ramp, +1 MHz then -1 MHz complex ton
 * t_sw and the 20 us stop time are also written in tone_post.py and in the tran line
 .param tclk={2/13e6} t_sw=12u amp=10u
 * supply: 100 ns ramp at the pins (review R28, attempt 3: through the 0.5 Ohm of source it
-* had, one run in about twenty stopped on 'timestep too small' at vdd with trtol 100;
+* had, one of 28 runs stopped on 'timestep too small' at vdd with trtol 100;
 * doc/design-notes.md "CI time (review R28), attempt 3")
 Vsup vdd 0 PWL(0 0 100n {vdd})
 * clock: 6.5 MHz, 50 %, 1 ns edges, through 200 Ohm; first rising edge at 20 ns

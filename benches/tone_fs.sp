@@ -8,7 +8,7 @@ baksif tone_fs: the whole filter at full scale, +1 MHz, for the slow_cold row (r
 .include $ROOT/cells/baksif.sp
 .param tclk={2/13e6} amp=20u
 * supply: 100 ns ramp at the pins (review R28, attempt 3: through the 0.5 Ohm of source it
-* had, one run in about twenty stopped on 'timestep too small' at vdd with trtol 100;
+* had, one of 28 runs stopped on 'timestep too small' at vdd with trtol 100;
 * doc/design-notes.md "CI time (review R28), attempt 3")
 Vsup vdd 0 PWL(0 0 100n {vdd})
 * clock: 6.5 MHz, 50 %, 1 ns edges, through 200 Ohm; first rising edge at 20 ns
