@@ -226,10 +226,8 @@ def upstream_units_expected():
     return out
 
 
-def upstream_units_in_deck(text):
-    """{(terminal, source): units} of the top-level gcopy instances of a noise deck whose
-    drain is an integrator input terminal, by the reference their gate hangs on."""
-    out = {}
+def top_instances(text):
+    """The token lists of a deck's subcircuit instances outside any .subckt definition."""
     inside = False
     for line in text.splitlines():
         tok = line.split()
@@ -240,7 +238,16 @@ def upstream_units_in_deck(text):
             inside = True
         elif low == ".ends":
             inside = False
-        elif not inside and low.startswith("x") and "gcopy" in (x.lower() for x in tok):
+        elif not inside and low.startswith("x"):
+            yield tok
+
+
+def upstream_units_in_deck(text):
+    """{(terminal, source): units} of the top-level gcopy instances of a noise deck whose
+    drain is an integrator input terminal, by the reference their gate hangs on."""
+    out = {}
+    for tok in top_instances(text):
+        if "gcopy" in (x.lower() for x in tok):
             g, d = tok[3].lower(), tok[4].lower()
             n = int(next((x.split("=")[1] for x in tok if x.lower().startswith("n=")), "1"))
             if NOISE_INPUT_RE.fullmatch(d):
@@ -256,17 +263,8 @@ def noise_deck_p2e(text):
     """(the clock generator's p2e output node, {the blocks' p2e nodes}) of a noise deck's
     top-level instances (clkgen: vdd vss clk p1 p1e p2 p2e; a block: vdda vss p1 p1e p2 p2e)."""
     gen, blocks = None, set()
-    inside = False
-    for line in text.splitlines():
-        tok = line.split()
-        if not tok or tok[0].startswith("*"):
-            continue
-        low = tok[0].lower()
-        if low == ".subckt":
-            inside = True
-        elif low == ".ends":
-            inside = False
-        elif not inside and low.startswith("x") and len(tok) > 7:
+    for tok in top_instances(text):
+        if len(tok) > 7:
             cell = tok[-1].lower()
             if cell == "clkgen":
                 gen = tok[7].lower()
