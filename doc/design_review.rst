@@ -4,7 +4,8 @@ Design review table
 The project's record of its design reviews: the review of the architecture before any
 circuit (R1 to R11), the second review of the plan (case C1), the review of the first
 whole circuit (R12 to R22), and the review of the landed filter (R23 to R29, with N1, found
-while fixing R24, and the review's lesser points L1 to L5).  For each finding: the failing case, its severity, the fix,
+while fixing R24, and the review's lesser points L1 to L5), and D1, a later finding on
+the documents.  For each finding: the failing case, its severity, the fix,
 and the test or run that covers it.  "CI" means the check runs in every ``.ci/run``
 (``make test``); a recorded run names where its result is written.  Severity: *high*
 breaks a row of the specification or voids a sign-off figure; *medium* leaves a row
@@ -392,6 +393,13 @@ without margin or a check that cannot fail; *low* costs time, area or clarity.
        slow_cold on the 3 um switch).
      - ``make phase`` (recorded runs, doc/design-notes.md, "The phase budget").
      - recorded run
+   * - D1
+     - The tables did not say how gain, THD and band edges are read.
+     - low
+     - README and datasheet: phase-end samples against the Norton current; the continuous
+       current's sinc and settling; passband's six 1.5 uA tones.
+     - doc/datasheet.md, "Performance".
+     - documented
 
 Second review of the plan, case 1 (C1)
 --------------------------------------

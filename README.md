@@ -65,6 +65,16 @@ row has draws).  The full datasheet, with the ports, the areas and the plots, is
 | `model_gain` (baksif) | -1.5 to 1.5 dB | -0.0643 dB | -0.0678 dB | -0.7095 dB | model (block decks, extracted cint1) | met |
 | `iq_mismatch` (cint1) | <= 0.5 dB | 0.0434 dB (worst of 10) |  |  | extracted | met |
 
+How the transistor rows are read: centre gain, THD, `transistor_ibr`, the full-scale rows
+and `passband_edges` come from the differential output current sampled once a phase, 3 ns
+before each edge of the bench clock (the tone, tone_fs and passband post scripts), and gain
+is referred to the mixer's Norton current (the signal of the bench's source, ahead of its
+200 kOhm || 200 fF a terminal).  The continuous output current into the limiter carries,
+in addition, the hold's sin(x)/x and each phase's settling, so it reads lower in gain and
+higher in THD than these samples.  `passband_edges` is read with six complex tones of
+1.5 uA differential peak each, driven at once (+/-0.4, +/-1.0 and +/-1.6 MHz); at fast_hot,
+larger tones read further from the ideal.
+
 What changed since the last release of these figures (the CI of 87305aa): the noise
 deck's held memories take their quiescent sample (finding N1, doc/design_review.rst), and
 with it the model's SNR at fast_hot reads 54.51 dB against the 55 dB row: on
@@ -237,7 +247,7 @@ stands on the pending list (`signoff/pending`), which `make test` prints.
 | `scripts/` | `tables.py`, `area.py`, `reduce_extracted.py`, `bench_times.py`, `plot_tone.py`, `model_mc.py` and `model_spectra.py` (long records), `plot_datasheet.py`, `datasheet_table.py` |
 | `tables/` | generated gm/ID and delay tables (`scripts/tables.py`) |
 | `tests/` | pytest; `tests/cases/` holds the records the project writes for them; `tests/faults/` the planted faults |
-| `doc/` | `datasheet.md`, `design_review.rst` (the review table: R1 to R29, C1, N1 and the lesser points L1 to L5), `design-notes.md` (each design failure, its cause and fix), the plots |
+| `doc/` | `datasheet.md`, `design_review.rst` (the review table: R1 to R29, C1, N1, the lesser points L1 to L5 and D1), `design-notes.md` (each design failure, its cause and fix), the plots |
 
 ## References (cited by title and section; none is part of the repository)
 

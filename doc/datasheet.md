@@ -89,6 +89,16 @@ column against the limit, "on pending" where signoff/pending lists the row).
 | `model_gain` (baksif) | -1.5 to 1.5 dB | -0.0643 dB | -0.0678 dB | -0.7095 dB | model (block decks, extracted cint1) | met |
 | `iq_mismatch` (cint1) | <= 0.5 dB | 0.0434 dB (worst of 10) |  |  | extracted | met |
 
+How the transistor rows are read: centre gain, THD, `transistor_ibr`, the full-scale rows
+and `passband_edges` come from the differential output current sampled once a phase, 3 ns
+before each edge of the bench clock, and gain is referred to the mixer's Norton current
+(the signal of the source under "Ports and operating conditions", ahead of its 200 kOhm ||
+200 fF a terminal).  The continuous output current into the limiter carries, in addition,
+the hold's sin(x)/x and each phase's settling, so it reads lower in gain and higher in THD
+than these samples.  `passband_edges` is read with six complex tones of 1.5 uA
+differential peak each, driven at once (+/-0.4, +/-1.0 and +/-1.6 MHz); at fast_hot,
+larger tones read further from the ideal.
+
 Every row of the specification and of the project is met at its corners but one: the
 model's SNR at fast_hot reads 54.51 dB against 55 dB (its noise deck's held memories at
 their quiescent sample since finding N1; on `signoff/pending` with four attempts and what
